@@ -1,0 +1,447 @@
+import dataclasses
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, kit, liberty, logic, measure, rawfile
+from .ngspice import Job
+from .table import Table
+
+START_PS = 5.0
+STEPS_PER_SLEW = 40
+RETRIES = 2
+ITERATIONS = {"itl1": 500, "itl4": 100}
+PINCAP_SLEW_PS = 20.0
+PINCAP_HOLD_PS = 200.0
+GRIDS = Path("benches/grids")
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Series:
+    cell: str
+    output: str
+    related: str
+    state: tuple
+    sense: str
+    input_edge: str
+
+    @property
+    def output_edge(self):
+        if self.sense == "positive_unate":
+            return self.input_edge
+        return "fall" if self.input_edge == "rise" else "rise"
+
+    @property
+    def label(self):
+        side = logic.when(self.state) or "none"
+        return f"{self.cell}/{self.output}/{self.related}/{side}/{self.input_edge}"
+
+
+# CELL DESCRIPTION
+
+@dataclasses.dataclass
+class CellSetup:
+    name: str
+    flavour: str
+    ports: list
+    inputs: list
+    outputs: dict
+    kit_arcs: dict
+    area: float
+
+
+def cell_setup(kit_access, flavour, corner_name, name):
+    kit_cell = kit_access.liberty_cell(flavour, corner_name, name)
+    inputs, outputs, kit_arcs = [], {}, {}
+    for pin in kit_cell.get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        direction = str(pin["direction"])
+        if direction == "input":
+            inputs.append(pin_name)
+        elif direction == "output":
+            outputs[pin_name] = str(pin["function"]).strip('"')
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                kit_arcs.setdefault((pin_name, related), _kit_tables(timing))
+    ports = kit_access.cell_ports(flavour, name)
+    for pin in inputs + list(outputs):
+        if pin not in ports:
+            raise CharacterizeError(f"pin {pin} of {name} in the kit Liberty is not a port of its netlist")
+    return CellSetup(name, flavour, ports, inputs, outputs, kit_arcs, kit_access.area(flavour, name))
+
+
+def _kit_tables(timing):
+    tables = {}
+    for kind in liberty.TABLES:
+        group = timing.get_group(kind)
+        tables[kind] = Table(_index(group, "index_1"), _index(group, "index_2"), group.get_array("values"))
+    return tables
+
+
+def _index(group, name):
+    return [float(value) for value in str(group[name][0]).strip('"').split(",")]
+
+
+def series_of(setup):
+    found = []
+    for output, function in setup.outputs.items():
+        for related in setup.inputs:
+            for state, sense in logic.side_states(function, related, setup.inputs):
+                for edge in ("rise", "fall"):
+                    found.append(Series(setup.name, output, related, state, sense, edge))
+    return found
+
+
+# GRIDS
+
+def grid_path(flavour, cell, root=GRIDS):
+    return Path(root) / flavour / f"{cell}.json"
+
+
+def load_grid(setup, root=GRIDS):
+    path = grid_path(setup.flavour, setup.name, root)
+    if path.is_file():
+        try:
+            data = json.loads(path.read_text())
+            return {tuple(key.split("/")): (value["index_1"], value["index_2"]) for key, value in data["arcs"].items()}
+        except (json.JSONDecodeError, KeyError, AttributeError) as error:
+            raise CharacterizeError(f"grid file {path} does not parse: {error}") from None
+    grid = {}
+    for (output, related), tables in setup.kit_arcs.items():
+        grid[(output, related)] = (list(tables["cell_rise"].index_1), list(tables["cell_rise"].index_2))
+    return grid
+
+
+def save_grid(setup, grid, root=GRIDS, note=""):
+    path = grid_path(setup.flavour, setup.name, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {"generator": "urban-pi refine; generated file, do not edit", "note": note, "cell": setup.name,
+            "arcs": {f"{output}/{related}": {"index_1": [float(x) for x in index_1], "index_2": [float(x) for x in index_2]}
+                     for (output, related), (index_1, index_2) in sorted(grid.items())}}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+# DECKS
+
+def _voltage(value, corner):
+    return corner.vdd if value else 0.0
+
+
+def _ports(setup, series, pin_node):
+    nodes = []
+    for port in setup.ports:
+        if port.upper() == "VSS":
+            nodes.append("vss")
+        elif port.upper() == "VDD":
+            nodes.append("vdd")
+        elif port in pin_node:
+            nodes.append(pin_node[port])
+        elif port in setup.outputs:
+            nodes.append(f"open_{port}")
+        else:
+            raise CharacterizeError(f"port {port} of {setup.name} has no connection")
+    return " ".join(nodes)
+
+
+def _side_sources(state, corner):
+    return "\n".join(f"vside_{pin} side_{pin} 0 {_voltage(value, corner)}" for pin, value in state) or "* no side pins"
+
+
+def estimate(setup, series, slew, load):
+    tables = setup.kit_arcs[(series.output, series.related)]
+    delay = tables[f"cell_{series.output_edge}"].lookup(slew, load)
+    transition = tables[f"{series.output_edge}_transition"].lookup(slew, load)
+    return max(abs(delay), 1.0), max(transition, 1.0)
+
+
+def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale=1.0):
+    share = thresholds.ramp_share(series.input_edge)
+    start, end = (0.0, corner.vdd) if series.input_edge == "rise" else (corner.vdd, 0.0)
+    lines = []
+    for slew, load in points:
+        ramp = slew / share
+        delay, transition = estimate(setup, series, slew, load)
+        stop = START_PS + ramp + scale * (delay + 2.0 * transition)
+        step = transition / STEPS_PER_SLEW
+        lines += [f"alter cload {load:.6g}e-15",
+                  f"alter @vin[pwl] = [ 0 {start} {START_PS:g}e-12 {start} {START_PS + ramp:.6g}e-12 {end} ]",
+                  f"tran {step:.4g}p {stop:.6g}p 0 {step:.4g}p",
+                  "write out.raw v(in) v(out)"]
+    pin_node = {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
+    text = deck.render("arc.sp", cell=setup.name, related=series.related, output=series.output,
+                       input_edge=series.input_edge, side=logic.when(series.state) or "none",
+                       card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
+                       itl1=ITERATIONS["itl1"], itl4=ITERATIONS["itl4"], vdd=f"{corner.vdd:g}",
+                       side_sources=_side_sources(series.state, corner), input_start=start, input_end=end,
+                       ports=_ports(setup, series, pin_node), points="\n".join(lines))
+    request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds),
+               "input_edge": series.input_edge, "output_edge": series.output_edge, "points": len(points)}
+    return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent), "urban_pi.characterize:measure_arc",
+               request)
+
+
+def pincap_job(setup, pin, corner, card, cell_netlist):
+    state = _pincap_state(setup, pin)
+    ramp = PINCAP_SLEW_PS / 0.8
+    rise_at, fall_at = 10.0, 10.0 + ramp + PINCAP_HOLD_PS
+    stop = fall_at + ramp + PINCAP_HOLD_PS
+    waveform = (f"0 0 {rise_at:g}p 0 {rise_at + ramp:g}p {corner.vdd:g} {fall_at:g}p {corner.vdd:g} "
+                f"{fall_at + ramp:g}p 0")
+    pin_node = {pin: "in"} | {side: f"side_{side}" for side, _ in state}
+    series = Series(setup.name, "", pin, state, "", "rise")
+    text = deck.render("pincap.sp", cell=setup.name, pin=pin, side=logic.when(state) or "none",
+                       card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
+                       itl1=ITERATIONS["itl1"], itl4=ITERATIONS["itl4"], vdd=f"{corner.vdd:g}",
+                       side_sources=_side_sources(state, corner), waveform=waveform, step="0.25p",
+                       stop=f"{stop:g}p", ports=_ports(setup, series, pin_node))
+    return Job(f"{setup.name}/{pin}/pincap/{corner.name}", text, str(Path(cell_netlist).parent),
+               "urban_pi.characterize:measure_pincap", {"vdd": corner.vdd, "split_ps": fall_at})
+
+
+def _pincap_state(setup, pin):
+    for function in setup.outputs.values():
+        states = logic.side_states(function, pin, setup.inputs)
+        if states:
+            return states[0][0]
+    raise CharacterizeError(f"no output of {setup.name} follows pin {pin}")
+
+
+# MEASUREMENTS
+
+def measure_arc(raw_path, request):
+    plots = rawfile.read_raw(raw_path)
+    if len(plots) != request["points"]:
+        raise measure.MeasureError(f"{len(plots)} plots for {request['points']} points")
+    thresholds = measure.Thresholds(**request["thresholds"])
+    vdd = request["vdd"]
+    delays, slews, settled = [], [], []
+    for plot in plots:
+        time, vin, vout = plot["time"], plot["v(in)"], plot["v(out)"]
+        delays.append(1e12 * measure.delay(time, vin, vout, vdd, request["input_edge"], request["output_edge"],
+                                           thresholds))
+        slews.append(1e12 * measure.slew(time, vout, vdd, request["output_edge"], thresholds))
+        settled.append(measure.settled(vout, vdd, request["output_edge"]))
+    return {"delay_ps": delays, "slew_ps": slews, "settled": settled}
+
+
+def measure_pincap(raw_path, request):
+    plot = rawfile.read_raw(raw_path)[0]
+    time, current = plot["time"], plot["i(vin)"]
+    split = request["split_ps"] * 1e-12
+    rising = time <= split
+    falling = time >= split
+
+    # The source's branch current is negative while it charges the pin.
+    charge_rise = -np.trapezoid(current[rising], time[rising])
+    charge_fall = np.trapezoid(current[falling], time[falling])
+    return {"rise_capacitance_ff": 1e15 * charge_rise / request["vdd"],
+            "fall_capacitance_ff": 1e15 * charge_fall / request["vdd"]}
+
+
+# RUNS
+
+def write_cell_netlist(kit_access, flavour, name, build):
+    path = Path(build) / "cells" / flavour / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = f"* {name} from the kit's {flavour} netlist, devices renamed for OSDI\n" + kit_access.cell_netlist(flavour, name)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    return path.resolve()
+
+
+def run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist):
+    """Simulate each series on its points, retrying unsettled ones at twice and four times the stop time."""
+    results = {}
+    waiting = list(series_list)
+    scale = 1.0
+    for attempt in range(RETRIES + 1):
+        jobs = [arc_job(setup, series, corner, card, thresholds, points_of(series), cell_netlist, scale)
+                for series in waiting]
+        records = runner.run(jobs)
+        retry = []
+        for series, record in zip(waiting, records):
+            if not record["ok"]:
+                raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
+            if all(record["values"]["settled"]) or attempt == RETRIES:
+                if not all(record["values"]["settled"]):
+                    raise CharacterizeError(f"{record['name']} has not settled within 1 % of the rail after "
+                                            f"{RETRIES} retries")
+                results[series] = record
+            else:
+                retry.append(series)
+        waiting = retry
+        scale *= 2.0
+        if not waiting:
+            break
+    return results
+
+
+def slowest(tables_by_state):
+    """The default arc: at every point the table values of the state with the largest delay."""
+    merged = {}
+    for edge in ("rise", "fall"):
+        delays = np.array([tables[f"cell_{edge}"] for tables in tables_by_state])
+        transitions = np.array([tables[f"{edge}_transition"] for tables in tables_by_state])
+        worst = np.argmax(delays, axis=0)
+        merged[f"cell_{edge}"] = np.take_along_axis(delays, worst[None], axis=0)[0]
+        merged[f"{edge}_transition"] = np.take_along_axis(transitions, worst[None], axis=0)[0]
+    return merged
+
+
+def characterize_cell(runner, kit_access, flavour, corner_name, name, build, grid_root=GRIDS):
+    corner = kit.corner(corner_name)
+    thresholds = kit_access.thresholds(flavour, corner_name)
+    setup = cell_setup(kit_access, flavour, corner_name, name)
+    cell_netlist = write_cell_netlist(kit_access, flavour, name, build)
+    grid = load_grid(setup, grid_root)
+    series_list = series_of(setup)
+    for series in series_list:
+        if (series.output, series.related) not in grid:
+            raise CharacterizeError(f"no grid for arc {series.output}/{series.related} of {name}")
+
+    def points_of(series):
+        index_1, index_2 = grid[(series.output, series.related)]
+        return [(slew, load) for slew in index_1 for load in index_2]
+
+    card = kit_access.card(corner_name)
+    results = run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist)
+    pincaps = runner.run([pincap_job(setup, pin, corner, card, cell_netlist) for pin in setup.inputs])
+
+    inputs = {}
+    for pin, record in zip(setup.inputs, pincaps):
+        if not record["ok"]:
+            raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
+        rise, fall = record["values"]["rise_capacitance_ff"], record["values"]["fall_capacitance_ff"]
+        inputs[pin] = ((rise + fall) / 2.0, rise, fall)
+
+    outputs = {}
+    for output, function in setup.outputs.items():
+        arcs = []
+        for related in setup.inputs:
+            index_1, index_2 = grid[(output, related)]
+            shape = (len(index_1), len(index_2))
+            states = {}
+            for series in series_list:
+                if series.output != output or series.related != related:
+                    continue
+                values = results[series]["values"]
+                tables = states.setdefault((series.state, series.sense), {})
+                tables[f"cell_{series.output_edge}"] = np.reshape(values["delay_ps"], shape)
+                tables[f"{series.output_edge}_transition"] = np.reshape(values["slew_ps"], shape)
+            for (state, sense), tables in states.items():
+                if not state:
+                    continue
+                arcs.append(liberty.ArcModel(related, sense, logic.when(state) or None, index_1, index_2, tables))
+            for sense in sorted({sense for _, sense in states}):
+                chosen = [tables for (state, kind), tables in states.items() if kind == sense]
+                arcs.append(liberty.ArcModel(related, sense, None, index_1, index_2, slowest(chosen)))
+        load_limit = max(index_2[-1] for (out, _), (_, index_2) in grid.items() if out == output)
+        outputs[output] = liberty.OutputModel(function, float(load_limit), arcs)
+
+    cpu = sum(record["cpu_s"] for record in results.values()) + sum(record["cpu_s"] for record in pincaps)
+    points = sum(len(points_of(series)) for series in series_list)
+    model = liberty.CellModel(name, setup.area, inputs, outputs)
+    return model, {"cell": name, "corner": corner_name, "series": len(series_list), "points": points, "cpu_s": cpu}
+
+
+# REFINEMENT
+
+REFINE_PERCENT = 2.5
+REFINE_PS = 1.0
+REFINE_PASSES = 3
+REFINE_LIMIT = 12
+
+
+def _midpoints(index):
+    return [(index[position] + index[position + 1]) / 2.0 for position in range(len(index) - 1)]
+
+
+def interpolation_misses(index_1, index_2, tables, probes, probe_values):
+    """Probes where bilinear interpolation of the grid misses the simulated value by more than both bounds."""
+    misses = []
+    for kind, values in tables.items():
+        table = Table(index_1, index_2, values)
+        for (slew, load), simulated in zip(probes, probe_values[kind]):
+            error = table.lookup(slew, load) - simulated
+            percent = 100.0 * abs(error) / abs(simulated) if simulated else float("inf")
+            if abs(error) > REFINE_PS and percent > REFINE_PERCENT:
+                misses.append({"kind": kind, "slew": slew, "load": load, "error_ps": error, "error_pct": percent})
+    return misses
+
+
+def _insert(index, values, limit):
+    merged = sorted(set(index) | set(values))
+    return merged if len(merged) <= limit else None
+
+
+def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root=GRIDS, progress=print):
+    setup = cell_setup(kit_access, flavour, corners[0], name)
+    cell_netlist = write_cell_netlist(kit_access, flavour, name, build)
+    grid = load_grid(setup, grid_root)
+    series_list = series_of(setup)
+    misses = {}
+    for attempt in range(REFINE_PASSES + 1):
+        misses = {}
+        for corner_name in corners:
+            corner = kit.corner(corner_name)
+            thresholds = kit_access.thresholds(flavour, corner_name)
+            card = kit_access.card(corner_name)
+            corner_setup = cell_setup(kit_access, flavour, corner_name, name)
+
+            def grid_points(series):
+                index_1, index_2 = grid[(series.output, series.related)]
+                return [(slew, load) for slew in index_1 for load in index_2]
+
+            def probe_points(series):
+                index_1, index_2 = grid[(series.output, series.related)]
+                return [(slew, load) for slew in _midpoints(index_1) for load in _midpoints(index_2)]
+
+            on_grid = run_series(runner, corner_setup, series_list, corner, card, thresholds, grid_points, cell_netlist)
+            probed = run_series(runner, corner_setup, series_list, corner, card, thresholds, probe_points, cell_netlist)
+            for series in series_list:
+                index_1, index_2 = grid[(series.output, series.related)]
+                shape = (len(index_1), len(index_2))
+                edge = series.output_edge
+                tables = {f"cell_{edge}": np.reshape(on_grid[series]["values"]["delay_ps"], shape),
+                          f"{edge}_transition": np.reshape(on_grid[series]["values"]["slew_ps"], shape)}
+                probe_values = {f"cell_{edge}": probed[series]["values"]["delay_ps"],
+                                f"{edge}_transition": probed[series]["values"]["slew_ps"]}
+                found = interpolation_misses(index_1, index_2, tables, probe_points(series), probe_values)
+                for miss in found:
+                    miss.update(series=series.label, corner=corner_name)
+                misses.setdefault((series.output, series.related), []).extend(found)
+
+        missed = {arc: found for arc, found in misses.items() if found}
+        progress(f"{name} pass {attempt}: {sum(len(found) for found in missed.values())} probes miss in "
+                 f"{len(missed)} arcs")
+        if not missed or attempt == REFINE_PASSES:
+            break
+        grown = False
+        for arc, found in missed.items():
+            index_1, index_2 = grid[arc]
+            ranked = sorted(found, key=lambda miss: -miss["error_pct"])
+            for miss in ranked:
+                wider_1 = _insert(index_1, [miss["slew"]], REFINE_LIMIT)
+                wider_2 = _insert(index_2, [miss["load"]], REFINE_LIMIT)
+                if wider_1 is not None and wider_1 != index_1:
+                    index_1, grown = wider_1, True
+                if wider_2 is not None and wider_2 != index_2:
+                    index_2, grown = wider_2, True
+            grid[arc] = (index_1, index_2)
+        if not grown:
+            break
+
+    remaining = {f"{output}/{related}": max(found, key=lambda miss: miss["error_pct"])
+                 for (output, related), found in misses.items() if found}
+    path = save_grid(setup, grid, grid_root)
+    if remaining:
+        data = json.loads(path.read_text())
+        data["misses"] = remaining
+        path.write_text(json.dumps(data, indent=1) + "\n")
+    return grid, remaining

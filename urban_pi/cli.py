@@ -1,0 +1,168 @@
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from . import characterize, deck, kit, liberty, ngspice
+
+BUILD = Path("build")
+
+
+def _runner(arguments):
+    return ngspice.Runner(arguments.build, kit.Kit().osdi, workers=arguments.workers, keep_raw=arguments.keep_raw)
+
+
+def _names(text, flavour):
+    return [kit.cell_name(base, flavour) for base in text.split(",") if base]
+
+
+# CHECK-NAMES
+
+def sweep_source(kit_access, flavour):
+    candidates = []
+    for name in kit_access.liberty_cells(flavour, "tt"):
+        text = kit_access.liberty_cell_text(flavour, "tt", name)
+        inputs = re.findall(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{[^{}]*?direction\s*:\s*input", text)
+        functions = re.findall(r"\bfunction\s*:\s*\"([^\"]*)\"", text)
+        if inputs == ["A"] and len(functions) == 1 and re.sub(r"[\s()]", "", functions[0]) == "!A":
+            candidates.append(name)
+    if not candidates:
+        raise kit.KitError(f"no cell of function !A in the {flavour} kit Liberty")
+    fins = {name: kit.output_fins(kit_access.cell_netlist(flavour, name), name, "Y") for name in candidates}
+    best = max(candidates, key=lambda name: (fins[name]["n"] + fins[name]["p"], name))
+    return best, fins[best], len(candidates)
+
+
+def check_names(arguments):
+    kit_access = kit.Kit(arguments.kit)
+    missing = []
+    for flavour in arguments.flavours.split(","):
+        for base in (*kit.DRIVERS, kit.RECEIVER):
+            name = kit.cell_name(base, flavour)
+            found = kit_access.has_cell(flavour, name)
+            print(f"{flavour:3} {name:28} {'found' if found else 'MISSING'}")
+            if not found:
+                missing.append(name)
+        source, fins, count = sweep_source(kit_access, flavour)
+        print(f"{flavour:3} sweep source {source} ({fins['n']} n and {fins['p']} p fins on Y, "
+              f"largest of {count} cells of function !A)")
+    if missing:
+        print(f"missing: {' '.join(missing)}")
+        return 1
+    return 0
+
+
+# CHARACTERIZE
+
+def _sample(path):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        return [(entry["flavour"], entry["corners"], entry["cells"]) for entry in data["library"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SystemExit(f"sample {path} does not read: {error}")
+
+
+def _libraries(arguments):
+    if arguments.sample:
+        return _sample(arguments.sample)
+    corners = list(kit.CORNERS) if arguments.corner == "all" else arguments.corner.split(",")
+    return [(arguments.flavour, corners, arguments.cells.split(","))]
+
+
+def characterize_command(arguments):
+    kit_access = kit.Kit()
+    runner = _runner(arguments)
+    summary, failed = [], []
+    for flavour, corners, bases in _libraries(arguments):
+        for corner_name in corners:
+            corner = kit.corner(corner_name)
+            models = []
+            for name in [kit.cell_name(base, flavour) for base in bases]:
+                grid_file = characterize.grid_path(flavour, name, arguments.grids)
+                if grid_file.is_file() and "misses" in json.loads(grid_file.read_text()):
+                    failed.append(f"{name}/{corner_name}: its refined grid still misses interpolation")
+                    continue
+                try:
+                    model, figures = characterize.characterize_cell(runner, kit_access, flavour, corner_name, name,
+                                                                    arguments.build, arguments.grids)
+                except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError) as error:
+                    failed.append(f"{name}/{corner_name}: {error}")
+                    continue
+                models.append(model)
+                summary.append(figures)
+            path = arguments.build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
+            thresholds = kit_access.thresholds(flavour, corner_name)
+            liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", corner, thresholds, models)
+            print(f"wrote {path} with {len(models)} cells")
+
+    points = sum(figures["points"] for figures in summary)
+    cpu = sum(figures["cpu_s"] for figures in summary)
+    report = {"points": points, "cpu_s": round(cpu, 2), "cpu_s_per_point": round(cpu / points, 4) if points else None,
+              "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary, "failed": failed}
+    (arguments.build / "lib").mkdir(parents=True, exist_ok=True)
+    (arguments.build / "lib" / "characterization.json").write_text(json.dumps(report, indent=1) + "\n")
+    print(f"table points {points}, CPU {cpu:.1f} s, {report['cpu_s_per_point']} CPU-s a point; "
+          f"decks simulated {runner.simulated}, from cache {runner.cached}")
+    for line in failed:
+        print(f"left out: {line}")
+    return 1 if failed else 0
+
+
+def refine_command(arguments):
+    kit_access = kit.Kit()
+    runner = _runner(arguments)
+    corners = list(kit.CORNERS) if arguments.corner == "all" else arguments.corner.split(",")
+    status = 0
+    for name in _names(arguments.cells, arguments.flavour):
+        grid, remaining = characterize.refine_cell(runner, kit_access, arguments.flavour, name, corners,
+                                                   arguments.build, arguments.grids)
+        sizes = ", ".join(f"{output}/{related} {len(index_1)}x{len(index_2)}"
+                          for (output, related), (index_1, index_2) in sorted(grid.items()))
+        print(f"{name}: {sizes}")
+        for arc, miss in remaining.items():
+            print(f"{name} {arc} still misses: {miss['kind']} {miss['error_pct']:.1f} % at slew {miss['slew']:g} ps, "
+                  f"load {miss['load']:g} fF ({miss['series']} {miss['corner']})")
+            status = 1
+    print(f"decks simulated {runner.simulated}, from cache {runner.cached}, CPU {runner.cpu_s:.1f} s")
+    return status
+
+
+# ENTRY
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="urban-pi")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--keep-raw", action="store_true")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    names = commands.add_parser("check-names", help="look up the bench cells in the kit netlists")
+    names.add_argument("--kit", default="asap7")
+    names.add_argument("--flavours", default="R,L,SL")
+
+    run = commands.add_parser("characterize", help="characterise cells into Liberty")
+    run.add_argument("--flavour", default="R")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--cells", default="INVx2,NAND2xp33")
+    run.add_argument("--sample", type=Path)
+    run.add_argument("--grids", type=Path, default=characterize.GRIDS)
+
+    refine = commands.add_parser("refine", help="add index points where interpolation misses")
+    refine.add_argument("--flavour", default="R")
+    refine.add_argument("--corner", default="all")
+    refine.add_argument("--cells", default="INVx2,NAND2xp33")
+    refine.add_argument("--grids", type=Path, default=characterize.GRIDS)
+
+    arguments = parser.parse_args(argv)
+    handlers = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command}
+    try:
+        return handlers[arguments.command](arguments)
+    except (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError) as error:
+        print(f"urban-pi: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

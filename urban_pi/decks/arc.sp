@@ -1,0 +1,23 @@
+* urban-pi arc ${cell} ${related} to ${output}, input ${input_edge}, side ${side}
+.include ${card}
+.include ${cell_netlist}
+.temp ${temp}
+.options itl1=${itl1} itl4=${itl4}
+
+* SUPPLIES AND SIDE PINS
+vdd vdd 0 ${vdd}
+vss vss 0 0
+${side_sources}
+
+* STIMULUS AND LOAD
+vin in 0 pwl(0 ${input_start} 1p ${input_start} 2p ${input_end})
+xdut ${ports} ${cell}
+cload out 0 1f
+
+* One transient a point; the load and the input ramp change by alter, so the models load once.
+.control
+set filetype=binary
+set appendwrite
+${points}
+.endc
+.end
