@@ -67,7 +67,9 @@ def cell_setup(kit_access, flavour, corner_name, name):
             outputs[pin_name] = str(pin["function"]).strip('"')
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                kit_arcs.setdefault((pin_name, related), _kit_tables(timing))
+                tables = kit_arcs.setdefault((pin_name, related), {})
+                for kind, table in _kit_tables(timing).items():
+                    tables.setdefault(kind, table)
     ports = kit_access.cell_ports(flavour, name)
     for pin in inputs + list(outputs):
         if pin not in ports:
@@ -78,8 +80,8 @@ def cell_setup(kit_access, flavour, corner_name, name):
 def _kit_tables(timing):
     tables = {}
     for kind in liberty.TABLES:
-        group = timing.get_group(kind)
-        tables[kind] = Table(_index(group, "index_1"), _index(group, "index_2"), group.get_array("values"))
+        for group in timing.get_groups(kind):
+            tables[kind] = Table(_index(group, "index_1"), _index(group, "index_2"), group.get_array("values"))
     return tables
 
 
@@ -117,10 +119,10 @@ def load_grid(setup, root=GRIDS):
     return grid
 
 
-def save_grid(setup, grid, root=GRIDS, note=""):
+def save_grid(setup, grid, root=GRIDS):
     path = grid_path(setup.flavour, setup.name, root)
     path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"generator": "urban-pi refine; generated file, do not edit", "note": note, "cell": setup.name,
+    data = {"generator": "urban-pi refine; generated file, do not edit", "cell": setup.name,
             "arcs": {f"{output}/{related}": {"index_1": [float(x) for x in index_1], "index_2": [float(x) for x in index_2]}
                      for (output, related), (index_1, index_2) in sorted(grid.items())}}
     path.write_text(json.dumps(data, indent=1) + "\n")
@@ -155,6 +157,9 @@ def _side_sources(state, corner):
 
 def estimate(setup, series, slew, load):
     tables = setup.kit_arcs[(series.output, series.related)]
+    for kind in (f"cell_{series.output_edge}", f"{series.output_edge}_transition"):
+        if kind not in tables:
+            raise CharacterizeError(f"the kit has no {kind} table for {series.label}, so no stop time")
     delay = tables[f"cell_{series.output_edge}"].lookup(slew, load)
     transition = tables[f"{series.output_edge}_transition"].lookup(slew, load)
     return max(abs(delay), 1.0), max(transition, 1.0)
@@ -168,7 +173,10 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
         ramp = slew / share
         delay, transition = estimate(setup, series, slew, load)
         stop = START_PS + ramp + scale * (delay + 2.0 * transition)
-        step = transition / STEPS_PER_SLEW
+
+        # The step also follows the input ramp: a step longer than a quarter of the ramp stalled ngspice
+        # (timestep too small) on NAND2xp33 at 15 ps and 17.28 fF.
+        step = min(transition / STEPS_PER_SLEW, ramp / 4.0)
         lines += [f"alter cload {load:.6g}e-15",
                   f"alter @vin[pwl] = [ 0 {start} {START_PS:g}e-12 {start} {START_PS + ramp:.6g}e-12 {end} ]",
                   f"tran {step:.4g}p {stop:.6g}p 0 {step:.4g}p",

@@ -1,11 +1,14 @@
 import argparse
+import datetime
 import json
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from . import characterize, deck, kit, liberty, ngspice
+from . import characterize, deck, kit, liberty, ngspice, pending, report
 
 BUILD = Path("build")
 
@@ -87,7 +90,7 @@ def characterize_command(arguments):
                 try:
                     model, figures = characterize.characterize_cell(runner, kit_access, flavour, corner_name, name,
                                                                     arguments.build, arguments.grids)
-                except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError) as error:
+                except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError, kit.KitError) as error:
                     failed.append(f"{name}/{corner_name}: {error}")
                     continue
                 models.append(model)
@@ -129,6 +132,38 @@ def refine_command(arguments):
     return status
 
 
+# PENDING
+
+def pending_command(arguments):
+    rows = pending.read_pending(arguments.path)
+    print(f"signoff/pending: {len(rows)} open rows")
+    for key, reason in rows:
+        print(f"  {key:40} {reason}")
+    accuracy = pending.accuracy_rows(rows)
+    for key, _ in accuracy:
+        print(f"an accuracy figure may not stand on the pending list: {key}")
+    return 1 if accuracy else 0
+
+
+# REPORT
+
+def _source_state():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=False)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                           check=False)
+    if head.returncode != 0:
+        return "outside a git checkout"
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def report_command(arguments):
+    run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
+           f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
+    report.write_characterization(arguments.build, arguments.output, run)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 # ENTRY
 
 def main(argv=None):
@@ -155,11 +190,19 @@ def main(argv=None):
     refine.add_argument("--cells", default="INVx2,NAND2xp33")
     refine.add_argument("--grids", type=Path, default=characterize.GRIDS)
 
+    listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
+    listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+
+    written = commands.add_parser("report", help="write the characterisation report from the last run")
+    written.add_argument("--output", type=Path, default=Path("reports/characterization.md"))
+
     arguments = parser.parse_args(argv)
-    handlers = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command}
+    handlers = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
+                "pending": pending_command, "report": report_command}
     try:
         return handlers[arguments.command](arguments)
-    except (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError) as error:
+    except (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError,
+            pending.PendingError, report.ReportError) as error:
         print(f"urban-pi: {error}", file=sys.stderr)
         return 2
 

@@ -63,8 +63,9 @@ def _read(path, section=None):
     return _section(text, section, path) if section else text
 
 
-def walk(text, base, source="deck", seen=()):
-    """Yield (source, text) for the deck and every file it reaches through .include and .lib."""
+def walk(text, base, source="deck", seen=(), visited=None):
+    """Yield (source, text) for the deck and, once each, every file it reaches through .include and .lib."""
+    visited = set() if visited is None else visited
     yield source, text
     for line in _logical_lines(text):
         match = _include(line)
@@ -74,7 +75,22 @@ def walk(text, base, source="deck", seen=()):
         label = f"{path}" + (f" section {section}" if section else "")
         if label in seen:
             raise DeckError(f"{label} includes itself")
-        yield from walk(_read(path, section), path.parent, label, (*seen, label))
+        if label in visited:
+            continue
+        visited.add(label)
+        yield from walk(_read(path, section), path.parent, label, (*seen, label), visited)
+
+
+def absolute_includes(text, base):
+    """The deck with every include path made absolute, so that it runs from any folder."""
+    lines = []
+    for line in text.splitlines():
+        match = _include(line)
+        if match:
+            path, section = _include_target(match, base)
+            line = f".{match.group(1)} {path}" + (f" {section}" if section else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def content_hash(text, base, seen=()):

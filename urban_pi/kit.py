@@ -207,6 +207,8 @@ def output_fins(text, cell, output):
 
     # The parasitic subcircuit takes the ground rail as its first port; a device whose source is on a
     # rail is not on the output net.
+    if not nodes:
+        raise KitError(f"{cell} has no parasitic subcircuit for output {output}")
     nodes -= {"vss", "vdd"}
     fins = {"n": 0, "p": 0}
     for line in _joined(text).splitlines():

@@ -110,6 +110,8 @@ def side_states(function, pin, pins):
     names, evaluate = parse(function)
     if pin not in pins:
         raise FunctionError(f"pin {pin} is not an input of the cell")
+    if unknown := set(names) - set(pins):
+        raise FunctionError(f"function {function!r} names {', '.join(sorted(unknown))}, which are not input pins")
     others = [other for other in pins if other != pin]
     states = []
     for bits in itertools.product((False, True), repeat=len(others)):

@@ -17,7 +17,8 @@ from . import deck as deck_module
 from . import measure, rawfile
 
 RAW = "out.raw"
-ERROR_LINE = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|no convergence)\b.*$")
+ERROR_LINE = re.compile(r"(?im)^(?!circuit:).*(\berror\b\s*(:|on line)|fatal error|simulation\(s\) aborted"
+                        r"|timestep too small|singular matrix|no convergence|stepping failed).*$")
 
 
 class RunError(Exception):
@@ -108,13 +109,26 @@ def _spiceinit(osdi):
     return f"osdi {osdi}\nset num_threads=1\n"
 
 
+def _error_lines(output):
+    lines = output.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if ERROR_LINE.match(line):
+            found.append(line.strip())
+
+            # ngspice names the offending deck line on the line after "Error on line".
+            if "on line" in line.lower() and number + 1 < len(lines):
+                found.append(lines[number + 1].strip())
+    return found
+
+
 def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
     folder = Path(run_root) / f"worker{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(_spiceinit(osdi))
     raw = folder / RAW
     raw.unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(job.deck)
+    (folder / "deck.sp").write_text(deck_module.absolute_includes(job.deck, job.base))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -124,9 +138,9 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     record = {"name": job.name, "key": key, "cpu_s": round(cpu, 4), "ok": False}
-    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(result.stdout + "\n" + result.stderr)]
+    errors = _error_lines(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or errors or not raw.is_file():
-        record["message"] = "; ".join(errors[:5]) or f"ngspice exit {result.returncode}, no raw file"
+        record["message"] = "; ".join(errors[:8]) or f"ngspice exit {result.returncode}, no raw file"
     else:
         module_name, _, function_name = job.measure.partition(":")
         function = getattr(importlib.import_module(module_name), function_name)

@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed twice before it was built. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 to 90 % time of 100 ps written as a 125 ps slew, so every slew table misses by a quarter.
+     - high
+     - The slew is (t_upper - t_lower) / ``slew_derate_from_library``, with the thresholds read from the kit's header.
+     - ``tests/test_measure.py`` (straight ramps at derate 1 and 0.6, both edges, asymmetric thresholds); the slew items of signoff's ``arcs`` check.
+   * - R2
+     - A single 50 % Ceff ramp misses the driver delay on BUFx4 into 1000 um of thin wire by 6 to 14 % and the far-end slew by 40 %.
+     - high
+     - A Thevenin driver charge-matched to the pi load.
+     - Not built: ``unbuilt:ceff``.
+   * - R3
+     - The CI budget assumed a third of the measured cost of a point.
+     - high
+     - Budget 0.1 CPU-s a point, refinement probes outside CI with the grid committed, 12 values an axis at most.
+     - ``reports/characterization.md`` gives the measured cost of the CI sample. The cost of FAx1 is case S6 below.
+   * - R4
+     - Under ``signoff`` a bench would load the configuration's card, not the corner's.
+     - high
+     - The reference takes card, temperature, supply and cells only from the ``SIGNOFF_*`` files.
+     - Not built: ``unbuilt:wires``.
+   * - R5
+     - A model name defined twice is settled silently by include order.
+     - high
+     - Every ``.model``, ``.subckt`` and top-level ``.param`` name is collected over all includes before a run, and a duplicate names both files.
+     - ``tests/test_deck.py`` (both include orders, nested includes); ``tests/test_ngspice.py`` (the runner stops before simulating).
+   * - R6
+     - A card edited in place is simulated on both sides of a drift and shows no drift.
+     - high
+     - Stored reference sets with the hashes of their files, and pinned include hashes.
+     - The cache half: ``tests/test_ngspice.py`` (a card edited in place misses). The regression bench is not built: ``unbuilt:drift``.
+   * - R7
+     - The weak cells drove nets far past their tables.
+     - medium
+     - Each driver drives only nets within its ``max_capacitance``.
+     - Not built: ``unbuilt:wires``.
+   * - R8
+     - The transient stop time ignored the driver.
+     - medium
+     - Stop at the ramp plus the table delay and twice the table slew, require the output within 1 % of the rail, retry at double time at most twice.
+     - Arc decks: ``tests/test_characterize.py`` (stop time, both retries, the failure after them). Net decks are not built: ``unbuilt:wires``.
+   * - R9
+     - Include paths in the cache key made every fault copy simulate again.
+     - medium
+     - Include lines are replaced by the content hash of what they reach.
+     - ``tests/test_deck.py`` and ``tests/test_ngspice.py`` (the same deck from a second folder hits the cache).
+   * - R10
+     - The planted beta fault had no passing item to break.
+     - medium
+     - Beta fitted per case and edge on half of the coupled nets, held on the other half.
+     - Not built: ``unbuilt:coupled``.
+
+Second review
+-------------
+
+These cases were found by reading the plan. We checked each against the code where the part exists, and by reasoning where it does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Case
+     - Rule or fix
+     - Covered by
+   * - S1
+     - Running a configuration overwrote the stored result set that the same drift command had been given as its reference, so an edited card showed no drift.
+     - A result set is named by the hash of its configuration and the files it reached, a different set is never overwritten, and stored sets are loaded before any run starts.
+     - Not built: ``unbuilt:drift:reference_kept``.
+   * - S2
+     - Net names had no output pin, so the CON and SN nets of FAx1 collided and one of them was lost on both sides of a drift.
+     - The net name carries the output pin as a field of its own, and a duplicate name in the net list is an error.
+     - Not built: ``unbuilt:wires:output_pin_in_name``.
+   * - S3
+     - Cached measurements outlived a change to the measurement code or to the thresholds.
+     - The cache key holds the source of ``measure.py``, ``rawfile.py`` and the measuring module, and the measurement request with its thresholds.
+     - ``tests/test_ngspice.py`` (a changed request misses, changed measurement code changes the key).
+   * - S4
+     - The Thevenin fit had three unknowns and two equations, so its answer depended on the starting guess.
+     - The resistance comes from a third condition, the table delay at a second load near Ceff, and start and duration are then fitted to the delay and slew at Ceff.
+     - Not built: ``unbuilt:ceff:thevenin_resistance``.
+   * - S5
+     - A card edited behind a nested include still hit the cache.
+     - Includes are followed recursively, and the key holds the hash of every file reached.
+     - ``tests/test_deck.py`` (a nested edit changes the hash); ``tests/test_ngspice.py`` (a nested edit misses).
+   * - S6
+     - The budget was scaled from an inverter, and its fallback dropped cells that the locked list requires.
+     - We budget from measured FAx1 and AOI22 series and never drop a cell to save time. The cost goes down by cheaper points instead.
+     - ``reports/cost.md`` gives the measured series. Open as ``cost:fax1``.

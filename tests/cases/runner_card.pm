@@ -1,0 +1,2 @@
+* urban-pi runner case, model card
+.param rload=1k

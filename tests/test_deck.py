@@ -1,0 +1,294 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from urban_pi.deck import DeckError, DuplicateDefinition, content_hash, definitions, render
+
+CASES = Path(__file__).parent / "cases"
+TITLE = "* urban-pi deck test\n"
+
+ARC_VALUES = {
+    "cell": "INVx2_ASAP7_75t_R",
+    "related": "A",
+    "output": "Y",
+    "input_edge": "rise",
+    "side": "none",
+    "card": "card.pm",
+    "cell_netlist": "cells.sp",
+    "temp": "25",
+    "itl1": "100",
+    "itl4": "10",
+    "vdd": "0.7",
+    "side_sources": "",
+    "input_start": "0",
+    "input_end": "0.7",
+    "ports": "in out vdd vss",
+    "points": "tran 1p 100p",
+}
+
+
+def write(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def includes(*paths):
+    return "".join(f".include {path}\n" for path in paths)
+
+
+# RENDER
+
+def test_render_fills_template():
+    text = render("arc.sp", **ARC_VALUES)
+
+    assert text.splitlines()[0] == "* urban-pi arc INVx2_ASAP7_75t_R A to Y, input rise, side none"
+    assert ".include card.pm" in text.splitlines()
+    assert ".options itl1=100 itl4=10" in text.splitlines()
+    assert "$" not in text
+
+
+def test_render_missing_value_fails():
+    values = dict(ARC_VALUES)
+    del values["vdd"]
+
+    with pytest.raises(DeckError, match="arc.sp needs a value for 'vdd'"):
+        render("arc.sp", **values)
+
+
+def test_render_unknown_template_fails():
+    with pytest.raises(DeckError, match="no deck template nokit.sp"):
+        render("nokit.sp", **ARC_VALUES)
+
+
+# DUPLICATE DEFINITIONS
+
+@pytest.mark.parametrize("order", [("first.pm", "second.pm"), ("second.pm", "first.pm")])
+def test_duplicate_model_names_both_files(tmp_path, order):
+    write(tmp_path, "first.pm", ".model nch nmos level=1 vto=0.3\n")
+    write(tmp_path, "second.pm", ".model nch nmos level=1 vto=0.25\n")
+    deck = TITLE + includes(*(tmp_path / name for name in order))
+
+    with pytest.raises(DuplicateDefinition) as error:
+        definitions(deck, tmp_path)
+
+    message = str(error.value)
+    assert ".model nch is defined twice" in message
+    assert str((tmp_path / "first.pm").resolve()) in message
+    assert str((tmp_path / "second.pm").resolve()) in message
+
+
+def test_duplicate_model_ignores_case(tmp_path):
+    write(tmp_path, "first.pm", ".model nch nmos level=1\n")
+    write(tmp_path, "second.pm", ".MODEL NCH nmos level=1\n")
+
+    with pytest.raises(DuplicateDefinition, match="NCH is defined twice"):
+        definitions(TITLE + includes(tmp_path / "first.pm", tmp_path / "second.pm"), tmp_path)
+
+
+def test_duplicate_subckt_names_both_files(tmp_path):
+    write(tmp_path, "cells.sp", ".subckt inv a y\nr1 a y 1k\n.ends inv\n")
+    write(tmp_path, "edit.sp", ".subckt inv a y\nr1 a y 2k\n.ends inv\n")
+
+    with pytest.raises(DuplicateDefinition) as error:
+        definitions(TITLE + includes(tmp_path / "cells.sp", tmp_path / "edit.sp"), tmp_path)
+
+    message = str(error.value)
+    assert ".subckt inv is defined twice" in message
+    assert str((tmp_path / "cells.sp").resolve()) in message
+    assert str((tmp_path / "edit.sp").resolve()) in message
+
+
+def test_duplicate_param_names_both_files(tmp_path):
+    write(tmp_path, "card.pm", ".param vdd_nominal=0.7 temp_nominal=25\n")
+    write(tmp_path, "corner.pm", ".param temp_nominal=100\n")
+
+    with pytest.raises(DuplicateDefinition) as error:
+        definitions(TITLE + includes(tmp_path / "card.pm", tmp_path / "corner.pm"), tmp_path)
+
+    message = str(error.value)
+    assert ".param temp_nominal is defined twice" in message
+    assert str((tmp_path / "card.pm").resolve()) in message
+    assert str((tmp_path / "corner.pm").resolve()) in message
+
+
+def test_duplicate_param_in_deck_names_deck(tmp_path):
+    write(tmp_path, "card.pm", ".param supply=0.7\n")
+    deck = TITLE + ".param supply=0.77\n" + includes(tmp_path / "card.pm")
+
+    with pytest.raises(DuplicateDefinition, match=r"in deck and in .*card\.pm"):
+        definitions(deck, tmp_path)
+
+
+def test_duplicate_through_nested_include(tmp_path):
+    write(tmp_path, "a.sp", "* cells of the bench\n.include b.sp\n")
+    write(tmp_path, "b.sp", ".model pch pmos level=1 vto=-0.3\n")
+    write(tmp_path, "c.pm", ".model pch pmos level=1 vto=-0.25\n")
+
+    with pytest.raises(DuplicateDefinition) as error:
+        definitions(TITLE + includes(tmp_path / "a.sp", tmp_path / "c.pm"), tmp_path)
+
+    message = str(error.value)
+    assert str((tmp_path / "b.sp").resolve()) in message
+    assert str((tmp_path / "c.pm").resolve()) in message
+
+
+def test_definitions_reach_nested_includes(tmp_path):
+    write(tmp_path, "a.sp", ".include b.sp\n.subckt buf a y\nr1 a y 1k\n.ends buf\n")
+    write(tmp_path, "b.sp", ".model pch pmos level=1\n")
+
+    found = definitions(TITLE + includes(tmp_path / "a.sp"), tmp_path)
+
+    assert found == {
+        ("model", "pch"): str((tmp_path / "b.sp").resolve()),
+        ("subckt", "buf"): str((tmp_path / "a.sp").resolve()),
+    }
+
+
+# LOCAL DEFINITIONS
+
+def test_model_and_param_inside_subckt_are_local(tmp_path):
+    write(tmp_path, "cells.sp", (
+        ".subckt inv a y\n"
+        ".param rpull=1k\n"
+        ".model nch nmos level=1\n"
+        "r1 a y {rpull}\n"
+        ".ends inv\n"
+        ".model pch pmos level=1\n"
+    ))
+    write(tmp_path, "card.pm", ".model nch nmos level=1 vto=0.3\n.param rpull=2k\n")
+
+    found = definitions(TITLE + includes(tmp_path / "cells.sp", tmp_path / "card.pm"), tmp_path)
+
+    card = str((tmp_path / "card.pm").resolve())
+    cells = str((tmp_path / "cells.sp").resolve())
+    assert found[("model", "nch")] == card
+    assert found[("param", "rpull")] == card
+    assert found[("subckt", "inv")] == cells
+    assert found[("model", "pch")] == cells
+
+
+# LIBRARY SECTIONS
+
+def test_lib_section_reads_only_that_section():
+    library = CASES / "deck_corners.lib"
+
+    found = definitions(TITLE + f".lib {library} tt\n", CASES)
+
+    assert found == {
+        ("param", "corner_vdd"): f"{library.resolve()} section tt",
+        ("model", "nch"): f"{library.resolve()} section tt",
+    }
+
+
+def test_two_sections_defining_one_model_are_duplicates():
+    library = CASES / "deck_corners.lib"
+
+    with pytest.raises(DuplicateDefinition, match="section tt and in .* section ff"):
+        definitions(TITLE + f".lib {library} tt\n.lib {library} ff\n", CASES)
+
+
+def test_missing_lib_section_fails():
+    with pytest.raises(DeckError, match="no .lib section ss"):
+        definitions(TITLE + f".lib {CASES / 'deck_corners.lib'} ss\n", CASES)
+
+
+# BROKEN INCLUDES
+
+def test_missing_include_fails(tmp_path):
+    deck = TITLE + includes(tmp_path / "absent.pm")
+
+    with pytest.raises(DeckError, match="absent.pm does not exist"):
+        definitions(deck, tmp_path)
+    with pytest.raises(DeckError, match="absent.pm does not exist"):
+        content_hash(deck, tmp_path)
+
+
+def test_missing_nested_include_fails(tmp_path):
+    write(tmp_path, "a.sp", ".include absent.pm\n")
+
+    with pytest.raises(DeckError, match="absent.pm does not exist"):
+        definitions(TITLE + includes(tmp_path / "a.sp"), tmp_path)
+
+
+def test_file_including_itself_fails(tmp_path):
+    write(tmp_path, "loop.sp", ".model nch nmos level=1\n.include loop.sp\n")
+    deck = TITLE + includes(tmp_path / "loop.sp")
+
+    with pytest.raises(DeckError, match="loop.sp includes itself"):
+        definitions(deck, tmp_path)
+    with pytest.raises(DeckError, match="loop.sp includes itself"):
+        content_hash(deck, tmp_path)
+
+
+def test_include_cycle_over_two_files_fails(tmp_path):
+    write(tmp_path, "a.sp", ".include b.sp\n")
+    write(tmp_path, "b.sp", ".include a.sp\n")
+    deck = TITLE + includes(tmp_path / "a.sp")
+
+    with pytest.raises(DeckError, match="includes itself"):
+        definitions(deck, tmp_path)
+    with pytest.raises(DeckError, match="includes itself"):
+        content_hash(deck, tmp_path)
+
+
+# CONTENT HASH
+
+def project_copy(folder):
+    folder.mkdir()
+    write(folder, "card.pm", ".param rload=1k\n.model nch nmos level=1 vto=0.3\n")
+    write(folder, "my_card.sp", "* wrapper of the card\n.include card.pm\n")
+    write(folder, "cells.sp", ".subckt inv a y\nr1 a y {rload}\n.ends inv\n")
+    return folder
+
+
+def bench_deck(folder, order=("my_card.sp", "cells.sp")):
+    return TITLE + includes(*(folder / name for name in order)) + "xinv in out inv\nc1 out 0 1f\n.end\n"
+
+
+def test_hash_equal_from_two_folders(tmp_path):
+    first = project_copy(tmp_path / "first")
+    second = tmp_path / "second"
+    shutil.copytree(first, second)
+
+    assert bench_deck(first) != bench_deck(second)
+    assert content_hash(bench_deck(first), first) == content_hash(bench_deck(second), second)
+
+
+def test_hash_follows_included_file(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    before = content_hash(bench_deck(folder), folder)
+
+    write(folder, "cells.sp", ".subckt inv a y\nr1 a y {2*rload}\n.ends inv\n")
+
+    assert content_hash(bench_deck(folder), folder) != before
+
+
+def test_hash_follows_nested_include(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    before = content_hash(bench_deck(folder), folder)
+
+    write(folder, "card.pm", ".param rload=1k\n.model nch nmos level=1 vto=0.31\n")
+
+    assert content_hash(bench_deck(folder), folder) != before
+
+
+def test_hash_follows_include_order(tmp_path):
+    folder = project_copy(tmp_path / "project")
+
+    assert (content_hash(bench_deck(folder, ("my_card.sp", "cells.sp")), folder)
+            != content_hash(bench_deck(folder, ("cells.sp", "my_card.sp")), folder))
+
+
+def test_hash_follows_lib_section_only(tmp_path):
+    library = tmp_path / "corners.lib"
+    shutil.copy(CASES / "deck_corners.lib", library)
+    deck = TITLE + f".lib {library} tt\n"
+    before = content_hash(deck, tmp_path)
+
+    library.write_text(library.read_text().replace("vto=0.25", "vto=0.2"))
+    assert content_hash(deck, tmp_path) == before
+
+    library.write_text(library.read_text().replace("vto=0.3", "vto=0.35"))
+    assert content_hash(deck, tmp_path) != before

@@ -1,0 +1,39 @@
+# urban-pi
+
+urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty, and will reduce RC nets to pi models and compute Ceff delays beside OpenSTA.
+
+What is built so far is the characterisation path: kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup and the Liberty writer. INVx2 and NAND2xp33 of the R flavour are characterised at tt, ff and ss and signed off. Everything not built yet stands in `signoff/pending`.
+
+## Commands
+
+On a fresh machine with the kit and the flow in `$PDK_ROOT` and `$FLOW_HOME`, these two commands do all the set-up.
+
+| Command | Does |
+|---|---|
+| `make` | installs the package into `.venv`, characterises the CI sample (`benches/ci.toml`) into `build/lib/<corner>/`, prints the pending list and runs `signoff run signoff/urban_pi.toml` |
+| `make test` | installs the package into `.venv` and runs the tests |
+
+The command line is `urban-pi` (in `.venv/bin`).
+
+| Subcommand | Does |
+|---|---|
+| `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists; exit 1 on a missing name |
+| `characterize --sample benches/ci.toml` | runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib` |
+| `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
+| `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run |
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It simulates our Liberty again in ngspice and judges it, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state while parts of the specification are not built.
+
+The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff run` compares with the shared lock. We never edit it.
+
+## Figures
+
+The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them. The budget is 0.1 CPU-s a table point.
+
+## Notes
+
+- `doc/method.md` describes how a table point is simulated and measured.
+- `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.

@@ -1,0 +1,50 @@
+# Characterisation method
+
+We characterise each cell from the kit's own `.sp` netlist with its layout parasitics, the same netlist that `signoff` simulates. A cell is cut out of the flavour's netlist together with its `PM_<cell>%<net>` parasitic subcircuits. Device lines `M..` become `N..` and lose `W=`, because the OSDI BSIM-CMG takes instance names starting with `N` and has no width parameter. This rewrite happens in `urban_pi/kit.py` and nowhere else.
+
+## One series
+
+A series is one input pin of one output, in one side state, with one input edge. The side states come from the Liberty function of the output: every assignment of the other inputs under which the output follows the pin. The sense is positive unate when the output rises with the input.
+
+Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits between a straight input ramp on `in` and a capacitor `cload` on `out`, with the side pins tied to their rail and any other output left open. Every table point is one transient in that session.
+
+- The load and the ramp change by `alter` between transients. This needs no re-parse, so the model card is read once a series.
+- The ramp's full swing lasts slew divided by the share of the swing between the slew thresholds, so its 10 to 90 % time is the index slew. It starts at 5 ps.
+- The stop time is the ramp plus the kit's table delay and twice its slew at the point, looked up with linear extrapolation outside the kit's index.
+- The largest time step is the kit's slew at the point over 40, and never more than a quarter of the ramp. A longer step stalled ngspice with "timestep too small" on NAND2xp33 at 15 ps and 17.28 fF.
+- A series whose output has not settled within 1 % of the rail at the stop time of any point runs again at twice the stop time, and once more at four times. A series that still has not settled fails, and its cell is left out.
+- Convergence limits are ngspice's iteration counts (`itl1=500`, `itl4=100`), never time.
+
+The step rule was set on INVx2 at tt against a run at 80 steps a slew. At 20 steps a slew, delays were within 0.8 ps and slews within 0.6 ps of it. At 40 steps, which we use, they were within 0.4 ps and 0.2 ps.
+
+## Measurement
+
+`urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction after it. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.
+
+Pin capacitance is the charge that an ideal source delivers into the pin over a 20 ps rise and then a fall, divided by the supply (`urban_pi/decks/pincap.sp`). The other inputs sit in the first side state that lets the output switch, and the outputs are unloaded. The same deck with an ideal 0.5 fF capacitor in place of the cell measures 0.5 fF within 0.5 % in both edges (`tests/test_characterize.py`).
+
+## Liberty
+
+Each side state becomes a `when` arc. A default arc per input, output and sense holds, at every point, the delay of the slowest side state and that state's slew, so the default arc is never optimistic. A cell with no side pins has only the default arc. `capacitance` is the mean of the rise and fall values.
+
+The header carries the corner's voltage and temperature, the kit's thresholds, and units of 1 ps, 1 fF, 1 V and 1 mA. `max_capacitance` is the largest load of the cell's index.
+
+## Grids
+
+Characterisation starts from the kit's index for each arc and runs exactly the index in `benches/grids/<flavour>/<cell>.json` once `urban-pi refine` has written one. Refinement simulates the midpoint of every grid cell at every corner and, where bilinear interpolation misses by more than both 2.5 % and 1 ps, inserts that slew and that load into the index. It repeats at most three times, and an axis stops at 12 values. A grid that still misses records its worst probe, and `characterize` leaves that cell out and lists it.
+
+## Runner and cache
+
+Each deck runs in its own ngspice process with one thread, in a run folder of its worker under `build/run/`, and `SPICE_USERINIT_DIR` points at that folder so that a user's `.spiceinit` cannot change a result. Before a deck runs, every `.model`, `.subckt` and top-level `.param` name over all its includes is collected, and a name defined twice stops the run with both files named.
+
+The cache key is the SHA-256 of these parts.
+
+| Part | Why |
+|---|---|
+| the deck text, each include line replaced by the hash of what it reaches, recursively | a card edited in place, even behind a nested include, misses; the same deck from another folder hits |
+| the OSDI binary | a rebuilt model misses |
+| the ngspice version line | a new simulator misses |
+| the source of `measure.py`, `rawfile.py` and the measuring module | corrected measurement code measures again |
+| the measurement request, thresholds included | changed thresholds measure again |
+
+A record is written to a temporary name and renamed. A failed run is a record too, with ngspice's error lines. A record that does not parse is an error that names its file.
