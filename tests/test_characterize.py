@@ -38,12 +38,14 @@ def test_default_arc_takes_slowest_state_at_each_point(order):
     second = _tables([[20, 25]], [[3, 4]], [[7, 6]], [[70, 80]])
     states = [first, second] if order == 0 else [second, first]
 
-    merged = characterize.slowest(states)
+    merged, chosen = characterize.slowest(states)
 
     assert merged["cell_rise"].tolist() == [[20, 30]]
     assert merged["rise_transition"].tolist() == [[3, 2]]
     assert merged["cell_fall"].tolist() == [[7, 8]]
     assert merged["fall_transition"].tolist() == [[70, 60]]
+    second_position = 1 - order
+    assert chosen["rise"].tolist() == [[second_position, 1 - second_position]]
 
 
 # REFINEMENT BOUNDS
@@ -148,12 +150,17 @@ class _Runner:
         self.stops = []
 
     def run(self, jobs):
+        if jobs[0].measure.endswith("measure_operating_point"):
+            return [{"name": job.name, "ok": True, "cpu_s": 0.0, "values": {"voltages": {"xdut.n1": 0.7}}}
+                    for job in jobs]
+        assert ".nodeset v(xdut.n1)=0.7" in jobs[0].deck
         call = len(self.stops)
         self.stops.append([float(line.split()[2].rstrip("p")) for line in jobs[0].deck.splitlines()
                            if line.startswith("tran ")])
         settled = self.settled_by_call[call]
         return [{"name": job.name, "ok": True, "cpu_s": 0.0,
-                 "values": {"delay_ps": [1.0], "slew_ps": [1.0], "settled": [settled]}} for job in jobs]
+                 "values": {"delay_ps": [1.0], "slew_ps": [1.0], "settled": [settled], "stalled": [False]}}
+                for job in jobs]
 
 
 def _inverter():
@@ -186,7 +193,137 @@ def test_unsettled_series_runs_again_at_twice_the_stop(tmp_path):
 
 def test_series_unsettled_after_two_retries_fails(tmp_path):
     runner = _Runner([False, False, False])
-    with pytest.raises(characterize.CharacterizeError, match="not settled"):
+    with pytest.raises(characterize.CharacterizeError, match="did not settle"):
         _run(runner, tmp_path)
     assert len(runner.stops) == 3
     assert runner.stops[2][0] == pytest.approx(5.0 + 6.25 + 4 * (10.0 + 8.0))
+
+
+# ASSEMBLY OF A NON-UNATE CELL
+
+class _AnyRunner:
+    def run(self, jobs):
+        records = []
+        for job in jobs:
+            if job.measure.endswith("measure_operating_point"):
+                values = {"voltages": {}}
+            elif job.measure.endswith("measure_pincap"):
+                values = {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.7}
+            else:
+                count = job.request["points"]
+                delay = 10.0 if "side !B" in job.deck.splitlines()[0] else 20.0
+                values = {"delay_ps": [delay] * count, "slew_ps": [5.0] * count, "settled": [True] * count,
+                          "stalled": [False] * count}
+            records.append({"name": job.name, "ok": True, "cpu_s": 0.01, "values": values})
+        return records
+
+
+def test_xor_arcs_carry_both_senses(tmp_path):
+    model, figures = characterize.characterize_cell(_AnyRunner(), kit.Kit(), "R", "tt", "XOR2xp5_ASAP7_75t_R",
+                                                    tmp_path, tmp_path / "grids")
+    arcs = [(arc.related, arc.when, arc.sense) for arc in model.outputs["Y"].arcs]
+
+    # Y = A ^ B: with B low the output follows A, with B high it inverts it
+    assert ("A", "!B", "positive_unate") in arcs
+    assert ("A", "B", "negative_unate") in arcs
+    assert ("B", "!A", "positive_unate") in arcs
+    assert ("B", "A", "negative_unate") in arcs
+    assert ("A", None, "positive_unate") in arcs and ("A", None, "negative_unate") in arcs
+    assert model.inputs["A"] == pytest.approx((0.6, 0.5, 0.7))
+    assert figures["series"] == 8
+
+
+class _StallingRunner(_Runner):
+    def __init__(self, stalls):
+        super().__init__([True] * (stalls + 1))
+        self.stalls = stalls
+        self.steps = []
+        self.rules = []
+
+    def run(self, jobs):
+        if jobs[0].measure.endswith("measure_operating_point"):
+            return super().run(jobs)
+        self.steps.append([float(line.split()[1].rstrip("p")) for line in jobs[0].deck.splitlines()
+                           if line.startswith("tran ")][0])
+        self.rules.append([line[len("option "):] for line in jobs[0].deck.splitlines()
+                           if line.startswith("option ")][0])
+        if len(self.steps) <= self.stalls:
+            assert job_tolerates_stalls(jobs[0])
+            return [{"name": job.name, "ok": True, "cpu_s": 0.0,
+                     "values": {"delay_ps": [None], "slew_ps": [None], "settled": [False], "stalled": [True]}}
+                    for job in jobs]
+        return super().run(jobs)
+
+
+def job_tolerates_stalls(job):
+    return "timestep too small" in job.request["tolerate"]
+
+
+def test_stalled_point_climbs_the_ladder(tmp_path):
+    runner = _StallingRunner(3)
+    _run(runner, tmp_path)
+    # the kit's slew of 4 ps over 25 steps, then over 50, 400 and 400
+    assert runner.steps == [pytest.approx(4.0 / 25), pytest.approx(4.0 / 50), pytest.approx(4.0 / 400),
+                            pytest.approx(4.0 / 400)]
+    assert runner.rules == ["method=trapezoidal maxord=2", "method=gear maxord=2", "method=gear maxord=2",
+                            "method=gear maxord=1"]
+
+
+def test_point_stalled_under_every_rule_fails(tmp_path):
+    with pytest.raises(characterize.CharacterizeError, match="under every integration rule"):
+        _run(_StallingRunner(4), tmp_path)
+
+
+@pytest.mark.ngspice
+def test_measure_arc_marks_a_transient_that_ended_early(tmp_path):
+    raw = run_deck("characterize_two_transients.sp", tmp_path)
+    request = {"points": 2, "vdd": 1.0, "thresholds": {}, "input_edge": "rise", "output_edge": "rise",
+               "stops_ps": [200.0, 200.0]}
+    values = characterize.measure_arc(raw, request)
+    assert values["stalled"] == [False, True]
+    assert values["delay_ps"][1] is None
+
+    # RC of 10 ps behind a 20 ps ramp: t + 10 exp(-t / 10) = 20 ps gives t = 18.41 ps, 8.41 ps after the input
+    assert values["delay_ps"][0] == pytest.approx(8.41, abs=0.05)
+
+
+def test_other_ngspice_failure_is_not_retried(tmp_path):
+    class Failing(_Runner):
+        def run(self, jobs):
+            if jobs[0].measure.endswith("measure_operating_point"):
+                return super().run(jobs)
+            self.stops.append(None)
+            return [{"name": job.name, "ok": False, "cpu_s": 0.0, "message": "Error: unknown subckt"} for job in jobs]
+
+    runner = Failing([True])
+    with pytest.raises(characterize.CharacterizeError, match="unknown subckt"):
+        _run(runner, tmp_path)
+    assert len(runner.stops) == 1
+
+
+# A STALL OF THE TRAPEZOIDAL RULE ON FAx1
+
+@pytest.mark.ngspice
+def test_fax1_point_that_stalls_under_the_trapezoidal_rule(tmp_path):
+    kit_access = kit.Kit()
+    name = "FAx1_ASAP7_75t_R"
+    setup = characterize.cell_setup(kit_access, "R", "tt", name)
+    netlist = characterize.write_cell_netlist(kit_access, "R", name, tmp_path)
+    series = [chosen for chosen in characterize.series_of(setup)
+              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "CI", "rise",
+                                                                                     (("A", 0), ("B", 1)))][0]
+    corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
+    runner = ngspice.Runner(tmp_path / "build", OSDI)
+    voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
+    points = [(5.0, 46.08)] * 4
+
+    rungs = [("trapezoidal", 2, 1.0), ("trapezoidal", 2, 2.0), ("trapezoidal", 2, 4.0), ("gear", 2, 2.0)]
+    job = characterize.arc_job(setup, series, corner, card, thresholds, points, netlist, voltages=voltages,
+                               rungs=rungs)
+    record = runner.run([job])[0]
+
+    assert record["ok"], record.get("message")
+    assert record["values"]["stalled"] == [True, True, True, False]
+    results = characterize.run_series(runner, setup, [series], corner, card, thresholds, lambda _: [(5.0, 46.08)],
+                                      netlist)
+    assert results[series]["values"]["delay_ps"][0] == pytest.approx(record["values"]["delay_ps"][3])

@@ -156,3 +156,19 @@ def test_function_pin_missing_from_list_fails():
 def test_when():
     assert when((("B", 1), ("CI", 0))) == "B & !CI"
     assert when((("A2", 0),)) == "!A2"
+
+
+def test_full_adder_states_with_the_kit_function_strings():
+    carry = "(!A * !B) + (!A * !CI) + (!B * !CI)"
+    total = "(A * B * !CI) + (A * !B * CI) + (!A * B * CI) + (!A * !B * !CI)"
+    pins = ["A", "B", "CI"]
+
+    # CON follows A only where B and CI differ, inverting it
+    assert side_states(carry, "A", pins) == [((("B", 0), ("CI", 1)), "negative_unate"),
+                                             ((("B", 1), ("CI", 0)), "negative_unate")]
+
+    # SN is the inverted parity: it inverts A where B equals CI and follows A where they differ
+    assert side_states(total, "A", pins) == [((("B", 0), ("CI", 0)), "negative_unate"),
+                                             ((("B", 0), ("CI", 1)), "positive_unate"),
+                                             ((("B", 1), ("CI", 0)), "positive_unate"),
+                                             ((("B", 1), ("CI", 1)), "negative_unate")]

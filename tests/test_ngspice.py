@@ -255,3 +255,24 @@ def test_duplicate_model_stops_run_before_simulation(tmp_path, stand_in_osdi):
 
     assert runner.simulated == 0
     assert not (tmp_path / "build").exists()
+
+
+# ERROR LINES
+
+STALLED_OUTPUT = """Circuit: * urban-pi arc with an error budget in its title
+doAnalyses: TRAN:  Timestep too small; time = 3.5e-11, timestep = 9e-24: trouble with node "xdut.n_m0_g"
+tran simulation(s) aborted
+Error on line 12 or its substitute:
+  d1 out 0 nodiode
+"""
+
+
+def test_error_lines_name_the_offending_deck_line():
+    found = ngspice.error_lines(STALLED_OUTPUT)
+    assert len(found) == 4
+    assert found[-1] == "d1 out 0 nodiode"
+
+
+def test_tolerated_stall_leaves_other_errors():
+    found = ngspice.error_lines(STALLED_OUTPUT, ["timestep too small", "simulation(s) aborted"])
+    assert found == ["Error on line 12 or its substitute:", "d1 out 0 nodiode"]

@@ -69,4 +69,43 @@ def test_markdown_names_the_run_and_cost(tmp_path):
                                             "Run: the test run.")
     assert "Run: the test run." in text
     assert "0.05 CPU-s a point" in text
-    assert "| INVx2_ASAP7_75t_R | tt | 2 | 98 | 4.9 | 5.00 | 0.50 |" in text
+    assert "| INVx2_ASAP7_75t_R | tt | 2 |  | 0 | 98 | 0.050 |  | 5.00 | 0.50 |" in text
+
+
+def test_cell_median_by_hand():
+    rows = [{"cell": "A", "own_ps": "11", "kit_ps": "10"},
+            {"cell": "A", "own_ps": "9.7", "kit_ps": "10"},
+            {"cell": "A", "own_ps": "10.5", "kit_ps": "10"},
+            {"cell": "B", "own_ps": "20", "kit_ps": "25"},
+            {"cell": "B", "own_ps": "26", "kit_ps": "25"}]
+    medians = report.cell_medians(rows)
+    # A: 10, 3 and 5 % give 5; B: 20 and 4 % give 12
+    assert medians["A"] == pytest.approx(5.0)
+    assert medians["B"] == pytest.approx(12.0)
+
+
+def test_garbled_reference_row_fails():
+    with pytest.raises(report.ReportError, match="own_ps"):
+        report.cell_medians([{"cell": "A", "own_ps": "x", "kit_ps": "1"}])
+
+
+def test_ci_times_read_and_garbled(tmp_path):
+    path = tmp_path / "ci_times.txt"
+    path.write_text("tests 60.5 50 5\ncharacterize 300 2000 100\n")
+    steps = report.ci_times(path)
+    assert steps[1] == {"step": "characterize", "wall_s": 300.0, "cpu_s": 2100.0}
+    path.write_text("tests 60.5\n")
+    with pytest.raises(report.ReportError, match="a step needs"):
+        report.ci_times(path)
+
+
+def test_two_core_estimate_is_half_the_cpu_or_the_wall():
+    summary = {"points": 98, "cpu_s": 4.9, "cpu_s_per_point": 0.05, "failed": [],
+               "cells": [{"cell": "INVx2_ASAP7_75t_R", "corner": "tt", "series": 2, "points": 98, "cpu_s": 4.9}]}
+    steps = [{"step": "tests", "wall_s": 120.0, "cpu_s": 60.0}, {"step": "characterize", "wall_s": 60.0, "cpu_s": 480.0}]
+    text = report.characterization_markdown(summary, _signoff([_item("INVx2_ASAP7_75t_R/tt/delay/A-Y/rise", 10, 10)]),
+                                            "Run: test.", steps=steps)
+    # tests: the wall time, 2 min; characterize: 480 / 2 s, 4 min; total 6 min
+    assert "| tests | 120 | 60 | 2.0 |" in text
+    assert "| characterize | 60 | 480 | 4.0 |" in text
+    assert "| total | 180 | 540 | 6.0 |" in text

@@ -9,11 +9,23 @@ from .ngspice import Job
 from .table import Table
 
 START_PS = 5.0
-STEPS_PER_SLEW = 40
+STEPS_PER_SLEW = 25
+RAMP_STEPS = 4
 RETRIES = 2
-ITERATIONS = {"itl1": 500, "itl4": 100}
+STALLS = ["timestep too small", "simulation(s) aborted"]
+
+# Integration rule (ngspice method and maxord) and steps a slew, as multiples of STEPS_PER_SLEW, for a point
+# at its first run and after each stall
+LADDER = [("trapezoidal", 2, 1.0), ("gear", 2, 2.0), ("gear", 2, 16.0), ("gear", 1, 16.0)]
 PINCAP_SLEW_PS = 20.0
 PINCAP_HOLD_PS = 200.0
+
+# Convergence is limited by iteration counts. A shunt of 1e13 ohm from every node lets Newton converge from the
+# nodesets in a few iterations; it draws 0.07 pA at 0.7 V. An absolute current tolerance of 100 pA, against
+# ngspice's 1 pA, cut the Newton iterations of FAx1 tenfold, where the node currents never settled to 1 pA.
+# KLU took 38 % less time than Sparse on FAx1.
+OPTIONS = "itl1=500 itl4=100 rshunt=1e13 abstol=1e-10 klu"
+
 GRIDS = Path("benches/grids")
 
 
@@ -58,6 +70,9 @@ class CellSetup:
 def cell_setup(kit_access, flavour, corner_name, name):
     kit_cell = kit_access.liberty_cell(flavour, corner_name, name)
     inputs, outputs, kit_arcs = [], {}, {}
+
+    # The kit's FAx1 has an arc from its output CON to SN; we time only arcs from inputs.
+    input_names = {str(pin.args[0]).strip('"') for pin in kit_cell.get_groups("pin") if str(pin["direction"]) == "input"}
     for pin in kit_cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         direction = str(pin["direction"])
@@ -67,6 +82,8 @@ def cell_setup(kit_access, flavour, corner_name, name):
             outputs[pin_name] = str(pin["function"]).strip('"')
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
+                if related not in input_names:
+                    continue
                 tables = kit_arcs.setdefault((pin_name, related), {})
                 for kind, table in _kit_tables(timing).items():
                     tables.setdefault(kind, table)
@@ -165,31 +182,53 @@ def estimate(setup, series, slew, load):
     return max(abs(delay), 1.0), max(transition, 1.0)
 
 
-def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale=1.0):
+def operating_point_job(setup, series, corner, card, cell_netlist):
+    level = 0.0 if series.input_edge == "rise" else corner.vdd
+    pin_node = {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
+    text = deck.render("op.sp", cell=setup.name, related=series.related, input_level=f"{level:g}",
+                       side=logic.when(series.state) or "none", card=card, cell_netlist=cell_netlist,
+                       temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{corner.vdd:g}",
+                       side_sources=_side_sources(series.state, corner), ports=_ports(setup, series, pin_node))
+    return Job(f"{series.label}/{corner.name}/op", text, str(Path(cell_netlist).parent),
+               "urban_pi.characterize:measure_operating_point", {})
+
+
+def nodesets(voltages):
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())) or "* no nodes"
+
+
+def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scales=None, voltages=None, rungs=None):
     share = thresholds.ramp_share(series.input_edge)
     start, end = (0.0, corner.vdd) if series.input_edge == "rise" else (corner.vdd, 0.0)
-    lines = []
-    for slew, load in points:
+    scales = scales or [1.0] * len(points)
+    rungs = rungs or [LADDER[0]] * len(points)
+    lines, stops = [], []
+    for (slew, load), scale, (method, order, density) in zip(points, scales, rungs):
         ramp = slew / share
         delay, transition = estimate(setup, series, slew, load)
         stop = START_PS + ramp + scale * (delay + 2.0 * transition)
+        stops.append(round(stop, 6))
 
-        # The step also follows the input ramp: a step longer than a quarter of the ramp stalled ngspice
-        # (timestep too small) on NAND2xp33 at 15 ps and 17.28 fF.
-        step = min(transition / STEPS_PER_SLEW, ramp / 4.0)
+        # The ramp is written in equal pieces so that ngspice steps at least that often on it. A step longer
+        # than a quarter of the ramp stalled ngspice (timestep too small) on NAND2xp33 at 15 ps and 17.28 fF.
+        step = transition / (STEPS_PER_SLEW * density)
+        corners = " ".join(f"{START_PS + ramp * fraction:.6g}e-12 {start + (end - start) * fraction:.6g}"
+                           for fraction in np.linspace(0.0, 1.0, RAMP_STEPS + 1))
         lines += [f"alter cload {load:.6g}e-15",
-                  f"alter @vin[pwl] = [ 0 {start} {START_PS:g}e-12 {start} {START_PS + ramp:.6g}e-12 {end} ]",
-                  f"tran {step:.4g}p {stop:.6g}p 0 {step:.4g}p",
+                  f"alter @vin[pwl] = [ 0 {start} {corners} ]",
+                  f"option method={method} maxord={order}",
+                  f"tran {step:.4g}p {stop:.6f}p 0 {step:.4g}p",
                   "write out.raw v(in) v(out)"]
     pin_node = {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
     text = deck.render("arc.sp", cell=setup.name, related=series.related, output=series.output,
                        input_edge=series.input_edge, side=logic.when(series.state) or "none",
                        card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
-                       itl1=ITERATIONS["itl1"], itl4=ITERATIONS["itl4"], vdd=f"{corner.vdd:g}",
+                       options=OPTIONS, vdd=f"{corner.vdd:g}",
+                       nodesets=nodesets(voltages or {}),
                        side_sources=_side_sources(series.state, corner), input_start=start, input_end=end,
                        ports=_ports(setup, series, pin_node), points="\n".join(lines))
-    request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds),
-               "input_edge": series.input_edge, "output_edge": series.output_edge, "points": len(points)}
+    request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds), "input_edge": series.input_edge,
+               "output_edge": series.output_edge, "points": len(points), "stops_ps": stops, "tolerate": STALLS}
     return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent), "urban_pi.characterize:measure_arc",
                request)
 
@@ -205,7 +244,7 @@ def pincap_job(setup, pin, corner, card, cell_netlist):
     series = Series(setup.name, "", pin, state, "", "rise")
     text = deck.render("pincap.sp", cell=setup.name, pin=pin, side=logic.when(state) or "none",
                        card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
-                       itl1=ITERATIONS["itl1"], itl4=ITERATIONS["itl4"], vdd=f"{corner.vdd:g}",
+                       options=OPTIONS, vdd=f"{corner.vdd:g}",
                        side_sources=_side_sources(state, corner), waveform=waveform, step="0.25p",
                        stop=f"{stop:g}p", ports=_ports(setup, series, pin_node))
     return Job(f"{setup.name}/{pin}/pincap/{corner.name}", text, str(Path(cell_netlist).parent),
@@ -228,14 +267,38 @@ def measure_arc(raw_path, request):
         raise measure.MeasureError(f"{len(plots)} plots for {request['points']} points")
     thresholds = measure.Thresholds(**request["thresholds"])
     vdd = request["vdd"]
-    delays, slews, settled = [], [], []
-    for plot in plots:
+    delays, slews, settled, stalled = [], [], [], []
+    for plot, stop in zip(plots, request["stops_ps"]):
         time, vin, vout = plot["time"], plot["v(in)"], plot["v(out)"]
+
+        # A transient that stalled leaves a plot that ends before its stop time.
+        if time[-1] < stop * 1e-12 * (1.0 - 1e-6):
+            delays.append(None)
+            slews.append(None)
+            settled.append(False)
+            stalled.append(True)
+            continue
         delays.append(1e12 * measure.delay(time, vin, vout, vdd, request["input_edge"], request["output_edge"],
                                            thresholds))
         slews.append(1e12 * measure.slew(time, vout, vdd, request["output_edge"], thresholds))
         settled.append(measure.settled(vout, vdd, request["output_edge"]))
-    return {"delay_ps": delays, "slew_ps": slews, "settled": settled}
+        stalled.append(False)
+    return {"delay_ps": delays, "slew_ps": slews, "settled": settled, "stalled": stalled}
+
+
+def measure_operating_point(raw_path, request):
+    plot = rawfile.read_raw(raw_path)[0]
+    if plot.points != 1:
+        raise measure.MeasureError(f"an operating point has {plot.points} points")
+    voltages = {}
+    for name in plot.variables:
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else None
+
+        # Nodes with '#' are internal to an OSDI device; a nodeset cannot name them.
+        if node is None or "#" in node or node.lower() in ("in", "vdd", "vss") or node.lower().startswith("side_"):
+            continue
+        voltages[node] = float(plot[name][0])
+    return {"voltages": voltages}
 
 
 def measure_pincap(raw_path, request):
@@ -264,42 +327,73 @@ def write_cell_netlist(kit_access, flavour, name, build):
 
 
 def run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist):
-    """Simulate each series on its points, retrying unsettled ones at twice and four times the stop time."""
-    results = {}
-    waiting = list(series_list)
-    scale = 1.0
-    for attempt in range(RETRIES + 1):
-        jobs = [arc_job(setup, series, corner, card, thresholds, points_of(series), cell_netlist, scale)
+    """Simulate each series on its points; a point that did not settle or stalled runs again."""
+    voltages, spent = {}, {}
+    for series, record in zip(series_list, runner.run([operating_point_job(setup, series, corner, card, cell_netlist)
+                                                       for series in series_list])):
+        if not record["ok"]:
+            raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
+        voltages[series] = record["values"]["voltages"]
+        spent[series] = record["cpu_s"]
+
+    # An unsettled point runs again at twice the stop time, at most twice. A point that stalled with "timestep
+    # too small" climbs the ladder of integration rules.
+    points = {series: points_of(series) for series in series_list}
+    scale = {series: [1.0] * len(points[series]) for series in series_list}
+    rung = {series: [0] * len(points[series]) for series in series_list}
+    found = {series: [None] * len(points[series]) for series in series_list}
+    todo = {series: list(range(len(points[series]))) for series in series_list}
+    names = {}
+    while any(todo.values()):
+        waiting = [series for series in series_list if todo[series]]
+        jobs = [arc_job(setup, series, corner, card, thresholds, [points[series][i] for i in todo[series]],
+                        cell_netlist, [scale[series][i] for i in todo[series]], voltages[series],
+                        [LADDER[rung[series][i]] for i in todo[series]])
                 for series in waiting]
-        records = runner.run(jobs)
-        retry = []
-        for series, record in zip(waiting, records):
+        for series, record in zip(waiting, runner.run(jobs)):
+            names[series] = record["name"]
+            spent[series] += record["cpu_s"]
             if not record["ok"]:
                 raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
-            if all(record["values"]["settled"]) or attempt == RETRIES:
-                if not all(record["values"]["settled"]):
-                    raise CharacterizeError(f"{record['name']} has not settled within 1 % of the rail after "
-                                            f"{RETRIES} retries")
-                results[series] = record
-            else:
-                retry.append(series)
-        waiting = retry
-        scale *= 2.0
-        if not waiting:
-            break
+            values = record["values"]
+            again = []
+            for position, index in enumerate(todo[series]):
+                point = points[series][index]
+                if values["stalled"][position]:
+                    rung[series][index] += 1
+                    if rung[series][index] == len(LADDER):
+                        raise CharacterizeError(f"{record['name']} stalled at (slew ps, load fF) {point} under "
+                                                f"every integration rule")
+                    again.append(index)
+                elif not values["settled"][position]:
+                    scale[series][index] *= 2.0
+                    if scale[series][index] > 2.0 ** RETRIES:
+                        raise CharacterizeError(f"{record['name']} did not settle within 1 % of the rail at "
+                                                f"(slew ps, load fF) {point} after {RETRIES} retries")
+                    again.append(index)
+                else:
+                    found[series][index] = (values["delay_ps"][position], values["slew_ps"][position])
+            todo[series] = again
+
+    results = {}
+    for series in series_list:
+        results[series] = {"name": names[series], "ok": True, "cpu_s": spent[series],
+                           "values": {"delay_ps": [delay for delay, _ in found[series]],
+                                      "slew_ps": [slew for _, slew in found[series]]}}
     return results
 
 
 def slowest(tables_by_state):
     """The default arc: at every point the table values of the state with the largest delay."""
-    merged = {}
+    merged, chosen = {}, {}
     for edge in ("rise", "fall"):
         delays = np.array([tables[f"cell_{edge}"] for tables in tables_by_state])
         transitions = np.array([tables[f"{edge}_transition"] for tables in tables_by_state])
         worst = np.argmax(delays, axis=0)
         merged[f"cell_{edge}"] = np.take_along_axis(delays, worst[None], axis=0)[0]
         merged[f"{edge}_transition"] = np.take_along_axis(transitions, worst[None], axis=0)[0]
-    return merged
+        chosen[edge] = worst
+    return merged, chosen
 
 
 def characterize_cell(runner, kit_access, flavour, corner_name, name, build, grid_root=GRIDS):
@@ -328,7 +422,7 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
         rise, fall = record["values"]["rise_capacitance_ff"], record["values"]["fall_capacitance_ff"]
         inputs[pin] = ((rise + fall) / 2.0, rise, fall)
 
-    outputs = {}
+    outputs, slowest_states = {}, {}
     for output, function in setup.outputs.items():
         arcs = []
         for related in setup.inputs:
@@ -347,15 +441,27 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
                     continue
                 arcs.append(liberty.ArcModel(related, sense, logic.when(state) or None, index_1, index_2, tables))
             for sense in sorted({sense for _, sense in states}):
-                chosen = [tables for (state, kind), tables in states.items() if kind == sense]
-                arcs.append(liberty.ArcModel(related, sense, None, index_1, index_2, slowest(chosen)))
+                members = [(state, tables) for (state, kind), tables in states.items() if kind == sense]
+                merged, chosen = slowest([tables for _, tables in members])
+                arcs.append(liberty.ArcModel(related, sense, None, index_1, index_2, merged))
+                slowest_states[f"{output}/{related}/{sense}"] = {
+                    logic.when(state) or "none": {edge: int(np.count_nonzero(chosen[edge] == position))
+                                                  for edge in ("rise", "fall")}
+                    for position, (state, _) in enumerate(members)}
         load_limit = max(index_2[-1] for (out, _), (_, index_2) in grid.items() if out == output)
         outputs[output] = liberty.OutputModel(function, float(load_limit), arcs)
 
     cpu = sum(record["cpu_s"] for record in results.values()) + sum(record["cpu_s"] for record in pincaps)
     points = sum(len(points_of(series)) for series in series_list)
     model = liberty.CellModel(name, setup.area, inputs, outputs)
-    return model, {"cell": name, "corner": corner_name, "series": len(series_list), "points": points, "cpu_s": cpu}
+    kit_points = {f"{output}/{related}": len(tables["cell_rise"].index_1) * len(tables["cell_rise"].index_2)
+                  for (output, related), tables in setup.kit_arcs.items() if "cell_rise" in tables}
+    added = sum(len(index_1) * len(index_2) - kit_points.get(f"{output}/{related}", 0)
+                for (output, related), (index_1, index_2) in grid.items())
+    return model, {"cell": name, "corner": corner_name, "series": len(series_list), "points": points, "cpu_s": cpu,
+                   "added_index_points": added, "slowest": slowest_states,
+                   "grid": {f"{output}/{related}": f"{len(index_1)}x{len(index_2)}"
+                            for (output, related), (index_1, index_2) in sorted(grid.items())}}
 
 
 # REFINEMENT

@@ -66,8 +66,9 @@ def file_hash(path):
 
 @functools.lru_cache(maxsize=None)
 def measurement_hash(function_name):
-    module_name, _, _ = function_name.partition(":")
-    sources = [inspect.getsource(measure), inspect.getsource(rawfile), inspect.getsource(importlib.import_module(module_name))]
+    module_name, _, name = function_name.partition(":")
+    function = getattr(importlib.import_module(module_name), name)
+    sources = [inspect.getsource(measure), inspect.getsource(rawfile), inspect.getsource(function)]
     return hashlib.sha256("\n".join(sources).encode()).hexdigest()
 
 
@@ -109,11 +110,13 @@ def _spiceinit(osdi):
     return f"osdi {osdi}\nset num_threads=1\n"
 
 
-def _error_lines(output):
+def error_lines(output, tolerated=()):
+    """ngspice's error lines, less those naming a tolerated failure that the measurement detects itself."""
     lines = output.splitlines()
+    tolerated = [pattern.lower() for pattern in tolerated]
     found = []
     for number, line in enumerate(lines):
-        if ERROR_LINE.match(line):
+        if ERROR_LINE.match(line) and not any(pattern in line.lower() for pattern in tolerated):
             found.append(line.strip())
 
             # ngspice names the offending deck line on the line after "Error on line".
@@ -138,7 +141,7 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     record = {"name": job.name, "key": key, "cpu_s": round(cpu, 4), "ok": False}
-    errors = _error_lines(result.stdout + "\n" + result.stderr)
+    errors = error_lines(result.stdout + "\n" + result.stderr, job.request.get("tolerate", []))
     if result.returncode != 0 or errors or not raw.is_file():
         record["message"] = "; ".join(errors[:8]) or f"ngspice exit {result.returncode}, no raw file"
     else:

@@ -1,6 +1,9 @@
+import csv
 import json
 import re
 from pathlib import Path
+
+import numpy as np
 
 
 class ReportError(Exception):
@@ -61,11 +64,49 @@ def kit_medians(signoff_report):
     return found
 
 
+def cell_medians(rows):
+    """Median relative error of our table entries against the kit's, per cell, from signoff's reference rows."""
+    errors = {}
+    for row in rows:
+        try:
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"reference row {row} has no own_ps and kit_ps") from None
+        if kit == 0.0:
+            continue
+        errors.setdefault(row["cell"], []).append(100.0 * abs(own - kit) / abs(kit))
+    return {cell: float(np.median(values)) for cell, values in errors.items()}
+
+
+def _reference_rows(build, corner):
+    path = Path(build) / "signoff" / "urban_pi" / "models" / f"reference.{corner}.csv"
+    if not path.is_file():
+        raise ReportError(f"sign-off reference table {path} does not exist")
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+def ci_times(path):
+    """Wall and CPU seconds of each CI step, as .ci/run records them."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    steps = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise ReportError(f"{path}: a step needs a name, wall, user and system seconds: {line!r}")
+        name, wall, user, system = fields[0], *map(float, fields[1:])
+        steps.append({"step": name, "wall_s": wall, "cpu_s": user + system})
+    return steps
+
+
 # MARKDOWN
 
-def characterization_markdown(characterization, signoff_report, run):
+def characterization_markdown(characterization, signoff_report, run, medians_by_cell=None, steps=()):
     worst = arc_errors(signoff_report)
     medians = kit_medians(signoff_report)
+    medians_by_cell = medians_by_cell or {}
     lines = [
         "# Characterisation",
         "",
@@ -74,23 +115,60 @@ def characterization_markdown(characterization, signoff_report, run):
         "## Cost",
         "",
         f"The run simulated {characterization['points']} table points in {characterization['cpu_s']} CPU-s of ngspice, "
-        f"{characterization['cpu_s_per_point']} CPU-s a point. The CPU time includes the pin-capacitance decks and "
-        f"counts the decks read from the cache at the cost they had when simulated.",
+        f"{characterization['cpu_s_per_point']} CPU-s a point. The CPU time includes the operating-point and "
+        f"pin-capacitance decks and any retries, and counts the decks read from the cache at the cost they had "
+        f"when simulated.",
+    ]
+    if steps:
+        lines += ["", "| CI step | Wall (s) | CPU (s) | Estimate on 2 cores (min) |", "|---|---|---|---|"]
+        for step in steps:
+            lines.append(f"| {step['step']} | {step['wall_s']:.0f} | {step['cpu_s']:.0f} | "
+                         f"{max(step['wall_s'], step['cpu_s'] / 2.0) / 60.0:.1f} |")
+        total_wall = sum(step["wall_s"] for step in steps)
+        total_estimate = sum(max(step["wall_s"], step["cpu_s"] / 2.0) for step in steps)
+        lines.append(f"| total | {total_wall:.0f} | {sum(step['cpu_s'] for step in steps):.0f} | "
+                     f"{total_estimate / 60.0:.1f} |")
+        lines += ["", "The estimate for two cores is the larger of the wall time here and half the CPU time, "
+                      "since every step but the tests keeps all cores busy."]
+    lines += [
         "",
         "## Cells",
         "",
-        "| Cell | Corner | Series | Points | CPU-s | Worst arc error against signoff (%) | (ps) | Item |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Cell | Corner | Series | Grid | Added points | Points | CPU-s a point | Kit median (%) "
+        "| Worst arc error (%) | (ps) | Item |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for figures in characterization["cells"]:
         key = (figures["cell"], figures["corner"])
         found = worst.get(key)
         if found is None:
             raise ReportError(f"signoff judged no arc of {key[0]} at {key[1]}")
-        lines.append(f"| {figures['cell']} | {figures['corner']} | {figures['series']} | {figures['points']} | "
-                     f"{figures['cpu_s']:.1f} | {found['error_pct']:.2f} | {found['error_ps']:.2f} | {found['item']} |")
-    lines += ["", "## Kit median", "", "| Corner | Median error against the kit's tables (%) |", "|---|---|"]
+        median = medians_by_cell.get(key)
+        grid = ", ".join(f"{arc} {size}" for arc, size in figures.get("grid", {}).items())
+        lines.append(f"| {figures['cell']} | {figures['corner']} | {figures['series']} | {grid} | "
+                     f"{figures.get('added_index_points', 0)} | {figures['points']} | "
+                     f"{figures['cpu_s'] / figures['points']:.3f} | "
+                     f"{'' if median is None else f'{median:.2f}'} | {found['error_pct']:.2f} | "
+                     f"{found['error_ps']:.2f} | {found['item']} |")
+    lines += ["", "The worst arc error is the largest relative error of a table value against signoff's own ngspice "
+                  "run among the points it simulated.", "", "## Kit median", "",
+              "| Corner | Median error against the kit's tables (%) |", "|---|---|"]
     lines += [f"| {corner} | {value:.2f} |" for corner, value in sorted(medians.items())]
+
+    slowest_rows = []
+    for figures in characterization["cells"]:
+        for arc, states in sorted(figures.get("slowest", {}).items()):
+            if len(states) < 2:
+                continue
+            for state, counts in states.items():
+                slowest_rows.append(f"| {figures['cell']} | {figures['corner']} | {arc} | {state} | "
+                                    f"{counts['rise']} | {counts['fall']} |")
+    if slowest_rows:
+        lines += ["", "## Slowest side state", "",
+                  "Each default arc holds, at every point, the side state with the largest delay. The table counts "
+                  "the points at which each state was the slowest, for the rising and the falling output.", "",
+                  "| Cell | Corner | Arc | Side state | Rise points | Fall points |", "|---|---|---|---|---|---|"]
+        lines += slowest_rows
     if characterization.get("failed"):
         lines += ["", "## Left out", ""] + [f"- {line}" for line in characterization["failed"]]
     return "\n".join(lines) + "\n"
@@ -99,7 +177,12 @@ def characterization_markdown(characterization, signoff_report, run):
 def write_characterization(build, output, run):
     characterization = _load(Path(build) / "lib" / "characterization.json", "characterisation summary")
     signoff_report = _load(Path(build) / "signoff" / "urban_pi" / "report.json", "sign-off report")
-    text = characterization_markdown(characterization, signoff_report, run)
+    medians = {}
+    for corner in sorted({figures["corner"] for figures in characterization["cells"]}):
+        for cell, value in cell_medians(_reference_rows(build, corner)).items():
+            medians[(cell, corner)] = value
+    steps = ci_times(Path(build) / "ci_times.txt")
+    text = characterization_markdown(characterization, signoff_report, run, medians, steps)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return text

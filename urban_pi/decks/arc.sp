@@ -2,7 +2,7 @@
 .include ${card}
 .include ${cell_netlist}
 .temp ${temp}
-.options itl1=${itl1} itl4=${itl4}
+.options ${options}
 
 * SUPPLIES AND SIDE PINS
 vdd vdd 0 ${vdd}
@@ -14,10 +14,16 @@ vin in 0 pwl(0 ${input_start} 1p ${input_start} 2p ${input_end})
 xdut ${ports} ${cell}
 cload out 0 1f
 
+* OPERATING POINT OF THE STARTING STATE
+${nodesets}
+
 * One transient a point; the load and the input ramp change by alter, so the models load once.
 .control
 set filetype=binary
 set appendwrite
 ${points}
+
+* Leaving by quit keeps batch mode from reporting "no simulations run" when the last transient stalled.
+quit
 .endc
 .end

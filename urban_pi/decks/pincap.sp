@@ -2,7 +2,7 @@
 .include ${card}
 .include ${cell_netlist}
 .temp ${temp}
-.options itl1=${itl1} itl4=${itl4}
+.options ${options}
 
 * SUPPLIES AND SIDE PINS
 vdd vdd 0 ${vdd}
@@ -17,5 +17,6 @@ xdut ${ports} ${cell}
 set filetype=binary
 tran ${step} ${stop} 0 ${step}
 write out.raw v(in) i(vin)
+quit
 .endc
 .end
