@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import datetime
 import json
 import os
@@ -76,29 +77,38 @@ def _libraries(arguments):
 
 def characterize_command(arguments):
     kit_access = kit.Kit()
-    runner = _runner(arguments)
-    summary, failed = [], []
-    for flavour, corners, bases in _libraries(arguments):
-        for corner_name in corners:
-            corner = kit.corner(corner_name)
-            models = []
-            for name in [kit.cell_name(base, flavour) for base in bases]:
-                grid_file = characterize.grid_path(flavour, name, arguments.grids)
-                if grid_file.is_file() and "misses" in json.loads(grid_file.read_text()):
-                    failed.append(f"{name}/{corner_name}: its refined grid still misses interpolation")
-                    continue
-                try:
-                    model, figures = characterize.characterize_cell(runner, kit_access, flavour, corner_name, name,
-                                                                    arguments.build, arguments.grids)
-                except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError, kit.KitError) as error:
-                    failed.append(f"{name}/{corner_name}: {error}")
-                    continue
-                models.append(model)
-                summary.append(figures)
-            path = arguments.build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
-            thresholds = kit_access.thresholds(flavour, corner_name)
-            liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", corner, thresholds, models)
-            print(f"wrote {path} with {len(models)} cells")
+    tasks = [(flavour, corner_name, kit.cell_name(base, flavour))
+             for flavour, corners, bases in _libraries(arguments) for corner_name in corners for base in bases]
+
+    def characterize_one(task):
+        flavour, corner_name, name = task
+        grid_file = characterize.grid_path(flavour, name, arguments.grids)
+        if grid_file.is_file() and "misses" in json.loads(grid_file.read_text()):
+            return None, f"{name}/{corner_name}: its refined grid still misses interpolation"
+        try:
+            return characterize.characterize_cell(runner, kit_access, flavour, corner_name, name, arguments.build,
+                                                  arguments.grids), None
+        except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError, kit.KitError) as error:
+            return None, f"{name}/{corner_name}: {error}"
+
+    # Cells and corners run side by side on one pool of ngspice workers.
+    with _runner(arguments) as runner, concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks) or 1) as threads:
+        outcomes = list(threads.map(characterize_one, tasks))
+
+    summary, failed, models = [], [], {}
+    for (flavour, corner_name, _), (result, failure) in zip(tasks, outcomes):
+        models.setdefault((flavour, corner_name), [])
+        if failure:
+            failed.append(failure)
+            continue
+        model, figures = result
+        models[(flavour, corner_name)].append(model)
+        summary.append(figures)
+    for (flavour, corner_name), cells in models.items():
+        path = arguments.build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
+        liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", kit.corner(corner_name),
+                              kit_access.thresholds(flavour, corner_name), cells)
+        print(f"wrote {path} with {len(cells)} cells")
 
     points = sum(figures["points"] for figures in summary)
     cpu = sum(figures["cpu_s"] for figures in summary)
@@ -115,7 +125,11 @@ def characterize_command(arguments):
 
 def refine_command(arguments):
     kit_access = kit.Kit()
-    runner = _runner(arguments)
+    with _runner(arguments) as runner:
+        return _refine(arguments, kit_access, runner)
+
+
+def _refine(arguments, kit_access, runner):
     corners = list(kit.CORNERS) if arguments.corner == "all" else arguments.corner.split(",")
     status = 0
     for name in _names(arguments.cells, arguments.flavour):

@@ -11,6 +11,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from . import deck as deck_module
@@ -174,6 +175,26 @@ class Runner:
         self.simulated = 0
         self.cached = 0
         self.cpu_s = 0.0
+        self._lock = threading.Lock()
+        self._pool = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        if self._pool is not None:
+            self._pool.shutdown()
+            self._pool = None
+
+    def _executor(self):
+        # One pool serves every run call, so that threads characterising cells side by side share the workers.
+        with self._lock:
+            if self.executor is None and self._pool is None:
+                self._pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers)
+            return self.executor or self._pool
 
     @property
     def cache_root(self):
@@ -192,25 +213,24 @@ class Runner:
             path = self.record_path(key)
             if path.is_file():
                 records[position] = read_record(path)
-                self.cached += 1
+                with self._lock:
+                    self.cached += 1
             else:
                 pending.append(position)
 
         if pending:
-            executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.workers)
-            try:
-                futures = {executor.submit(simulate, jobs[position], keys[position], self.build / "run",
-                                           self.cache_root, self.osdi, self.keep_raw): position
-                           for position in pending}
-                failures = 0
-                for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                    record = future.result()
-                    records[futures[future]] = record
+            executor = self._executor()
+            futures = {executor.submit(simulate, jobs[position], keys[position], self.build / "run",
+                                       self.cache_root, self.osdi, self.keep_raw): position
+                       for position in pending}
+            failures = 0
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                record = future.result()
+                records[futures[future]] = record
+                failures += not record["ok"]
+                with self._lock:
                     self.cpu_s += record["cpu_s"]
-                    failures += not record["ok"]
-                    self.progress(f"decks {done}/{len(pending)} done, {failures} failed")
-            finally:
-                if self.executor is None:
-                    executor.shutdown()
-            self.simulated += len(pending)
+                    self.simulated += 1
+                self.progress(f"{jobs[futures[future]].name.split('/')[0]}: decks {done}/{len(pending)} done, "
+                              f"{failures} failed")
         return records
