@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before it was built. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Two reviews read the plan before it was built. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - The CI budget assumed a third of the measured cost of a point.
      - high
      - Budget 0.1 CPU-s a point, refinement probes outside CI with the grid committed, 12 values an axis at most.
-     - ``reports/characterization.md`` gives the measured cost of the CI sample. The cost of FAx1 is case S6 below.
+     - ``reports/characterization.md`` gives the measured cost of the CI sample and the time of each CI step. The cost of FAx1 is case S6 below.
    * - R4
      - Under ``signoff`` a bench would load the configuration's card, not the corner's.
      - high
@@ -100,6 +100,6 @@ These cases were found by reading the plan. We checked each against the code whe
      - Includes are followed recursively, and the key holds the hash of every file reached.
      - ``tests/test_deck.py`` (a nested edit changes the hash); ``tests/test_ngspice.py`` (a nested edit misses).
    * - S6
-     - The budget was scaled from an inverter, and its fallback dropped cells that the locked list requires.
-     - We budget from measured FAx1 and AOI22 series and never drop a cell to save time. The cost goes down by cheaper points instead.
-     - ``reports/cost.md`` gives the measured series. Open as ``cost:fax1``.
+     - The budget was scaled from an inverter, and its fallback dropped cells that the locked list requires. It held: a series of FAx1 cost 16.9 CPU-s a point, 570 times an INVx2 series.
+     - We budget from measured series of every cell and never drop a cell to save time. The cost came down by cheaper points: one operating point a series with nodesets, pieces on the input ramp in place of a step cap, KLU, and 25 steps a slew.
+     - ``reports/cost.md`` (each cell's first series before and after); ``reports/characterization.md`` (the whole R sample against the budget).

@@ -109,3 +109,9 @@ def test_two_core_estimate_is_half_the_cpu_or_the_wall():
     assert "| tests | 120 | 60 | 2.0 |" in text
     assert "| characterize | 60 | 480 | 4.0 |" in text
     assert "| total | 180 | 540 | 6.0 |" in text
+
+
+def test_error_is_the_distance_outside_the_span():
+    assert report.arc_error(80.0, [79.37, 80.96]) == (0.0, 80.0)
+    assert report.arc_error(82.0, [80.96, 79.37]) == (pytest.approx(1.04), pytest.approx(80.96))
+    assert report.arc_error(78.0, [79.37, 80.96]) == (pytest.approx(1.37), pytest.approx(79.37))

@@ -342,13 +342,14 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
     scale = {series: [1.0] * len(points[series]) for series in series_list}
     rung = {series: [0] * len(points[series]) for series in series_list}
     found = {series: [None] * len(points[series]) for series in series_list}
-    todo = {series: list(range(len(points[series]))) for series in series_list}
+    remaining = {series: list(range(len(points[series]))) for series in series_list}
     names = {}
-    while any(todo.values()):
-        waiting = [series for series in series_list if todo[series]]
-        jobs = [arc_job(setup, series, corner, card, thresholds, [points[series][i] for i in todo[series]],
-                        cell_netlist, [scale[series][i] for i in todo[series]], voltages[series],
-                        [LADDER[rung[series][i]] for i in todo[series]])
+    while any(remaining.values()):
+        waiting = [series for series in series_list if remaining[series]]
+        jobs = [arc_job(setup, series, corner, card, thresholds,
+                        [points[series][index] for index in remaining[series]], cell_netlist,
+                        [scale[series][index] for index in remaining[series]], voltages[series],
+                        [LADDER[rung[series][index]] for index in remaining[series]])
                 for series in waiting]
         for series, record in zip(waiting, runner.run(jobs)):
             names[series] = record["name"]
@@ -357,7 +358,7 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
                 raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
             values = record["values"]
             again = []
-            for position, index in enumerate(todo[series]):
+            for position, index in enumerate(remaining[series]):
                 point = points[series][index]
                 if values["stalled"][position]:
                     rung[series][index] += 1
@@ -373,7 +374,7 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
                     again.append(index)
                 else:
                     found[series][index] = (values["delay_ps"][position], values["slew_ps"][position])
-            todo[series] = again
+            remaining[series] = again
 
     results = {}
     for series in series_list:

@@ -25,6 +25,18 @@ def _load(path, what):
 ARC_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/")
 
 
+def arc_error(table, simulated):
+    """Distance of a table value outside the span of signoff's ngspice values for one item, and its reference.
+
+    Signoff gives one value per side state that the arc allows, and for FAx1 per load on the other output, and
+    passes a table value inside the span."""
+    low, high = min(simulated), max(simulated)
+    if low <= table <= high:
+        return 0.0, abs(table)
+    nearest = low if table < low else high
+    return abs(table - nearest), abs(nearest)
+
+
 def arc_errors(signoff_report):
     """Worst relative and absolute error of the table against signoff's ngspice, per cell and corner."""
     try:
@@ -38,15 +50,13 @@ def arc_errors(signoff_report):
             continue
         if "table_ps" not in item or not item.get("ngspice_ps"):
             raise ReportError(f"arc item {item['name']} has no table_ps or ngspice_ps")
-        table = float(item["table_ps"])
-        for simulated in item["ngspice_ps"]:
-            error_ps = abs(table - float(simulated))
-            error_pct = 100.0 * error_ps / abs(float(simulated))
-            key = (match.group("cell"), match.group("corner"))
-            best = worst.get(key)
-            if best is None or error_pct > best["error_pct"]:
-                worst[key] = {"error_pct": error_pct, "error_ps": error_ps, "item": item["name"],
-                              "status": item.get("status")}
+        error_ps, reference = arc_error(float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]])
+        error_pct = 100.0 * error_ps / reference
+        key = (match.group("cell"), match.group("corner"))
+        best = worst.get(key)
+        if best is None or error_pct > best["error_pct"]:
+            worst[key] = {"error_pct": error_pct, "error_ps": error_ps, "item": item["name"],
+                          "status": item.get("status")}
     if not worst:
         raise ReportError("the sign-off report has no delay or slew item")
     return worst
@@ -151,7 +161,9 @@ def characterization_markdown(characterization, signoff_report, run, medians_by_
                      f"{'' if median is None else f'{median:.2f}'} | {found['error_pct']:.2f} | "
                      f"{found['error_ps']:.2f} | {found['item']} |")
     lines += ["", "The worst arc error is the largest relative error of a table value against signoff's own ngspice "
-                  "run among the points it simulated.", "", "## Kit median", "",
+                  "runs among the points it simulated. Where signoff gives several values for one item, one for "
+                  "each side state that the arc allows and, for FAx1, for each load on the other output, the error "
+                  "is the distance outside their span.", "", "## Kit median", "",
               "| Corner | Median error against the kit's tables (%) |", "|---|---|"]
     lines += [f"| {corner} | {value:.2f} |" for corner, value in sorted(medians.items())]
 

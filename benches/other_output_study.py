@@ -1,0 +1,53 @@
+import argparse
+import json
+from pathlib import Path
+
+from urban_pi import characterize, kit, logic, ngspice
+
+
+def main():
+    parser = argparse.ArgumentParser(description="delay and slew of one FAx1 point against the load on the other output")
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--output", default="CON")
+    parser.add_argument("--related", default="A")
+    parser.add_argument("--edge", default="rise")
+    parser.add_argument("--side", default="B & !CI")
+    parser.add_argument("--slew", type=float, default=80.0)
+    parser.add_argument("--load", type=float, default=1.44)
+    parser.add_argument("--other-loads", default="0,0.72,1.44,5.76,46.08")
+    parser.add_argument("--build", type=Path, default=Path("build/other_output"))
+    arguments = parser.parse_args()
+
+    kit_access = kit.Kit()
+    corner = kit.corner(arguments.corner)
+    card = kit_access.card(arguments.corner)
+    name = kit.cell_name("FAx1", "R")
+    setup = characterize.cell_setup(kit_access, "R", arguments.corner, name)
+    netlist = characterize.write_cell_netlist(kit_access, "R", name, arguments.build)
+    series = [chosen for chosen in characterize.series_of(setup)
+              if (chosen.output, chosen.related, chosen.input_edge, logic.when(chosen.state))
+              == (arguments.output, arguments.related, arguments.edge, arguments.side)][0]
+    other = next(pin for pin in setup.outputs if pin != arguments.output)
+
+    rows = []
+    with ngspice.Runner(arguments.build, kit_access.osdi) as runner:
+        voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]
+        for load in [float(value) for value in arguments.other_loads.split(",")]:
+            job = characterize.arc_job(setup, series, corner, card, kit_access.thresholds("R", arguments.corner),
+                                       [(arguments.slew, arguments.load)], netlist,
+                                       voltages=voltages["values"]["voltages"])
+
+            # The other output is open in the product's decks; here it gets a capacitor of its own.
+            if load:
+                job.deck = job.deck.replace("cload out 0 1f", f"cload out 0 1f\ncother open_{other} 0 {load}f")
+            record = runner.run([job])[0]
+            if not record["ok"] or record["values"]["stalled"][0]:
+                raise SystemExit(f"{record['name']} failed: {record.get('message', 'stalled')}")
+            rows.append({"series": record["name"], "slew_ps": arguments.slew, "load_ff": arguments.load,
+                         f"{other}_load_ff": load, "delay_ps": round(record["values"]["delay_ps"][0], 2),
+                         "output_slew_ps": round(record["values"]["slew_ps"][0], 2)})
+    print(json.dumps(rows, indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty, and will reduce RC nets to pi models and compute Ceff delays beside OpenSTA.
 
-What is built so far is the characterisation path: kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup and the Liberty writer. INVx2 and NAND2xp33 of the R flavour are characterised at tt, ff and ss and signed off. Everything not built yet stands in `signoff/pending`.
+What is built so far is the characterisation path: kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. Everything not built yet, the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -31,7 +31,9 @@ The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff 
 
 ## Figures
 
-The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them. The budget is 0.1 CPU-s a table point.
+The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage. The budget is 0.1 CPU-s a table point.
+
+`libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
 
 ## Notes
 

@@ -33,6 +33,17 @@ The decks set these ngspice options.
 
 We set the step from `benches/step_study.py`, which runs the first series of INVx2 and of FAx1 at tt on the kit's index with each integration rule and number of steps a slew, against the trapezoidal rule at 80 steps. The figures quoted here are from its run named in `reports/cost.md`.
 
+### The other output of FAx1
+
+While one output of FAx1 is timed, the other is left open. Where both outputs switch, this matters, and `benches/other_output_study.py` shows how much at one point each. The figures are from its run on the commit that added it.
+
+| Point at ff | Other output open | Other output loaded |
+|---|---|---|
+| CON from A rising, B high, CI low, 80 ps, 1.44 fF: slew | 35.06 ps | 33.21 ps with SN at 1.44 fF |
+| SN from CI falling, A high, B low, 10 ps, 46.08 fF: delay | 210.16 ps | 603.86 ps with CON at 46.08 fF |
+
+Signoff simulates both cases and spans them. SN waits for CON in the mirror adder, so our SN delays where CON switches too lie about 45 % below the kit's, whose tables load CON. `signoff/pending` lists this as `case:fax1_sn_with_con_open`.
+
 ## Measurement
 
 `urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction after it. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.

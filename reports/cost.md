@@ -1,0 +1,37 @@
+# Cost of a table point
+
+We budget 0.1 CPU-s of ngspice a table point. This note gives the runs that set the method, and `reports/characterization.md` gives the cost of the whole CI sample with the time of each CI step.
+
+## Before the operating-point stage
+
+Run: `benches/cost_probe.py` at commit 671b8f9, the first series of each cell at tt, on the kit's index or the grid then committed, one transient a point with its own operating point.
+
+| Series | Points | CPU-s a point |
+|---|---|---|
+| FAx1_ASAP7_75t_R/CON/A/!B & CI/rise | 49 | 16.89 |
+| AOI22xp5_ASAP7_75t_R/Y/A1/A2 & !B1 & !B2/rise | 49 | 0.062 |
+| NAND2xp33_ASAP7_75t_R/Y/A/B/rise | 88 | 0.032 |
+| INVx2_ASAP7_75t_R/Y/A/none/rise | 108 | 0.030 |
+
+FAx1 cost 570 times an INVx2 point. Its operating point failed the direct solve on every transient, and gmin or source stepping took most of the time. With 36 series of FAx1 at three corners, the R library alone would have taken hours of CPU, and a whole-cell fallback would have dropped FAx1, which the locked cell list requires.
+
+## Integration rule and steps a slew
+
+Run: `benches/step_study.py` at commit 16fcd0d, the first series of INVx2 and of FAx1 at tt on the kit's index, against the trapezoidal rule at 80 steps a slew. It ran beside a CI run, so its CPU figures read high and are left out here.
+
+| Cell | Rule | Steps a slew | Worst delay difference (ps) | (%) | Worst slew difference (ps) | (%) |
+|---|---|---|---|---|---|---|
+| INVx2 | trapezoidal | 20 | 0.119 | 0.065 | 0.720 | 0.353 |
+| INVx2 | trapezoidal | 25 | 0.069 | 0.054 | 0.423 | 0.212 |
+| INVx2 | trapezoidal | 40 | 0.044 | 0.029 | 0.140 | 0.077 |
+| INVx2 | Gear | 25 | 0.253 | 0.152 | 0.634 | 0.412 |
+| INVx2 | Gear | 50 | 0.120 | 0.073 | 0.123 | 0.098 |
+| INVx2 | backward Euler | 400 | 0.381 | 0.167 | 0.472 | 0.176 |
+| FAx1 | trapezoidal | 20 | 0.170 | 0.103 | 0.614 | 0.292 |
+| FAx1 | trapezoidal | 25 | 0.127 | 0.077 | 0.632 | 0.170 |
+| FAx1 | trapezoidal | 40 | 0.041 | 0.061 | 0.233 | 0.059 |
+| FAx1 | Gear | 25 | 0.230 | 0.117 | 1.093 | 0.392 |
+| FAx1 | Gear | 50 | 0.093 | 0.049 | 0.254 | 0.094 |
+| FAx1 | backward Euler | 400 | 0.651 | 0.217 | 0.902 | 0.335 |
+
+We run the trapezoidal rule at 25 steps a slew. A point that stalls climbs to Gear's rule at 50 and 400 steps a slew and last to backward Euler at 400, each within 1.1 ps of the reference here.
