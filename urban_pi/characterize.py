@@ -21,9 +21,8 @@ PINCAP_SLEW_PS = 20.0
 PINCAP_HOLD_PS = 200.0
 
 # Convergence is limited by iteration counts. A shunt of 1e13 ohm from every node lets Newton converge from the
-# nodesets in a few iterations; it draws 0.07 pA at 0.7 V. An absolute current tolerance of 100 pA, against
-# ngspice's 1 pA, cut the Newton iterations of FAx1 tenfold, where the node currents never settled to 1 pA.
-# KLU took 38 % less time than Sparse on FAx1.
+# nodesets in a few iterations; it draws 0.07 pA at 0.7 V. The node currents of FAx1 never settled to ngspice's
+# default tolerance of 1 pA, so we take 100 pA. KLU ran FAx1 faster than Sparse.
 OPTIONS = "itl1=500 itl4=100 rshunt=1e13 abstol=1e-10 klu"
 
 GRIDS = Path("benches/grids")
@@ -210,7 +209,7 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
         stops.append(round(stop, 6))
 
         # The ramp is written in equal pieces so that ngspice steps at least that often on it. A step longer
-        # than a quarter of the ramp stalled ngspice (timestep too small) on NAND2xp33 at 15 ps and 17.28 fF.
+        # than a quarter of the ramp stalled ngspice (timestep too small) on NAND2xp33.
         step = transition / (STEPS_PER_SLEW * density)
         corners = " ".join(f"{START_PS + ramp * fraction:.6g}e-12 {start + (end - start) * fraction:.6g}"
                            for fraction in np.linspace(0.0, 1.0, RAMP_STEPS + 1))

@@ -11,10 +11,10 @@ Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits betw
 - The load and the ramp change by `alter` between transients. This needs no re-parse, so the model card is read once a series.
 - The ramp's full swing lasts slew divided by the share of the swing between the slew thresholds, so its 10 to 90 % time is the index slew. It starts at 5 ps.
 - The stop time is the ramp plus the kit's table delay and twice its slew at the point, looked up with linear extrapolation outside the kit's index.
-- The largest time step is the kit's slew at the point over 25. The ramp is written with four equal pieces, so that ngspice takes at least four steps on it whatever the largest step. A longer step on the ramp stalled ngspice with "timestep too small" on NAND2xp33 at 15 ps and 17.28 fF.
+- The largest time step is the kit's slew at the point over 25. The ramp is written with four equal pieces, so that ngspice takes at least four steps on it whatever the largest step. A longer step on the ramp stalled ngspice with "timestep too small" on NAND2xp33.
 - A point whose output has not settled within 1 % of the rail at its stop time runs again at twice the stop time, and once more at four times.
 - A point whose transient stalls with "timestep too small" runs again with Gear's rule at twice the steps a slew, then at 16 times, and last with backward Euler at 16 times. The stall is told from a plot that ends before its stop time. It happened on FAx1 at a few points of some series, always at a node of a side pin. At SN from CI of FAx1 at tt, 5 ps and 46.08 fF, the trapezoidal rule stalls at 25, 50 and 100 steps a slew, where Gear's rule at 50 passes. `tests/test_characterize.py` keeps that point as a case.
-- A point that still misses after two retries fails its series, and its cell is left out and listed.
+- A point that still misses after its retries fails its series, and its cell is left out and listed.
 
 ### Operating point
 
@@ -25,9 +25,9 @@ The decks set these ngspice options.
 | Option | Value | Why |
 |---|---|---|
 | `itl1`, `itl4` | 500, 100 | convergence is limited by iteration counts, never by time |
-| `rshunt` | 1e13 ohm | lets Newton converge from the nodesets in about five iterations; it draws 0.07 pA at 0.7 V |
-| `abstol` | 1e-10 A | node currents of FAx1 never settled to ngspice's 1 pA, and 100 pA cut its Newton iterations tenfold |
-| `klu` | | KLU took 38 % less time than Sparse on FAx1 |
+| `rshunt` | 1e13 ohm | lets Newton converge from the nodesets, which it did not do on FAx1 without the shunt; it draws 0.07 pA at 0.7 V |
+| `abstol` | 1e-10 A | the node currents of FAx1 never settled to ngspice's default of 1 pA |
+| `klu` | | KLU ran FAx1 faster than Sparse |
 
 ### Time step
 
