@@ -171,6 +171,10 @@ def _side_sources(state, corner):
     return "\n".join(f"vside_{pin} side_{pin} 0 {_voltage(value, corner)}" for pin, value in state) or "* no side pins"
 
 
+def _pin_nodes(series):
+    return {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
+
+
 def estimate(setup, series, slew, load):
     tables = setup.kit_arcs[(series.output, series.related)]
     for kind in (f"cell_{series.output_edge}", f"{series.output_edge}_transition"):
@@ -183,11 +187,11 @@ def estimate(setup, series, slew, load):
 
 def operating_point_job(setup, series, corner, card, cell_netlist):
     level = 0.0 if series.input_edge == "rise" else corner.vdd
-    pin_node = {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
     text = deck.render("op.sp", cell=setup.name, related=series.related, input_level=f"{level:g}",
                        side=logic.when(series.state) or "none", card=card, cell_netlist=cell_netlist,
                        temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{corner.vdd:g}",
-                       side_sources=_side_sources(series.state, corner), ports=_ports(setup, series, pin_node))
+                       side_sources=_side_sources(series.state, corner),
+                       ports=_ports(setup, series, _pin_nodes(series)))
     return Job(f"{series.label}/{corner.name}/op", text, str(Path(cell_netlist).parent),
                "urban_pi.characterize:measure_operating_point", {})
 
@@ -218,14 +222,13 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
                   f"option method={method} maxord={order}",
                   f"tran {step:.4g}p {stop:.6f}p 0 {step:.4g}p",
                   "write out.raw v(in) v(out)"]
-    pin_node = {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
     text = deck.render("arc.sp", cell=setup.name, related=series.related, output=series.output,
                        input_edge=series.input_edge, side=logic.when(series.state) or "none",
                        card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
                        options=OPTIONS, vdd=f"{corner.vdd:g}",
                        nodesets=nodesets(voltages or {}),
                        side_sources=_side_sources(series.state, corner), input_start=start, input_end=end,
-                       ports=_ports(setup, series, pin_node), points="\n".join(lines))
+                       ports=_ports(setup, series, _pin_nodes(series)), points="\n".join(lines))
     request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds), "input_edge": series.input_edge,
                "output_edge": series.output_edge, "points": len(points), "stops_ps": stops, "tolerate": STALLS}
     return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent), "urban_pi.characterize:measure_arc",

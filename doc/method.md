@@ -29,6 +29,8 @@ The decks set these ngspice options.
 | `abstol` | 1e-10 A | the node currents of FAx1 never settled to ngspice's default of 1 pA |
 | `klu` | | KLU ran FAx1 faster than Sparse |
 
+The reasons for `rshunt`, `abstol` and `klu` come from single probe runs on FAx1 decks while the stage was built. Those probes were not kept, and their figures are not quoted here.
+
 ### Time step
 
 We set the step from `benches/step_study.py`, which runs the first series of INVx2 and of FAx1 at tt on the kit's index with each integration rule and number of steps a slew, against the trapezoidal rule at 80 steps. The figures quoted here are from its run named in `reports/cost.md`.

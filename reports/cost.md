@@ -34,4 +34,4 @@ Run: `benches/step_study.py` at commit 16fcd0d, the first series of INVx2 and of
 | FAx1 | Gear | 50 | 0.093 | 0.049 | 0.254 | 0.094 |
 | FAx1 | backward Euler | 400 | 0.651 | 0.217 | 0.902 | 0.335 |
 
-We run the trapezoidal rule at 25 steps a slew. A point that stalls climbs to Gear's rule at 50 and 400 steps a slew and last to backward Euler at 400, each within 1.1 ps of the reference here.
+We run the trapezoidal rule at 25 steps a slew. A point that stalls climbs to Gear's rule at 50 and 400 steps a slew and last to backward Euler at 400. Gear's rule at 50 stays within 0.26 ps and backward Euler at 400 within 0.91 ps of the reference here. Gear's rule at 400 was not in this study.
