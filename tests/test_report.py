@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from urban_pi import report
+from urban_pi import report, transient
 
 
 def _item(name, table, simulated):
@@ -115,3 +117,210 @@ def test_error_is_the_distance_outside_the_span():
     assert report.arc_error(80.0, [79.37, 80.96]) == (0.0, 80.0)
     assert report.arc_error(82.0, [80.96, 79.37]) == (pytest.approx(1.04), pytest.approx(80.96))
     assert report.arc_error(78.0, [79.37, 80.96]) == (pytest.approx(1.37), pytest.approx(79.37))
+
+
+# PI PLAYBACK
+
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+
+def _net(name, net_ps, pi_ps, corner="tt"):
+    return {"net": name, "corner": corner, "output_edge": "rise", "total_capacitance_ff": 20.0, "receiver_ff": 0.6,
+            "c_near_ff": 3.25, "resistance_ohm": 410.0, "c_far_ff": 16.15, "elmore_ps": 7.5,
+            "net_delay_ps": net_ps, "net_slew_ps": 30.0, "far_delay_ps": net_ps + 8.0, "far_slew_ps": 40.0,
+            "peak_supply_ma": 0.2, "pi_delay_ps": pi_ps, "pi_slew_ps": 29.0}
+
+
+def _corner(corner, nets, simulated=4, cached=0):
+    return {"corner": corner, "decks_simulated": simulated, "decks_cached": cached, "nets": nets}
+
+
+def _corners():
+    return {"tt": _corner("tt", [_net("INVxp33.A.Y.none.rise.thin.100", 50.0, 48.0),
+                                 _net("BUFx4.A.Y.none.fall.thick.1000", 100.0, 103.0)]),
+            "ff": _corner("ff", [_net("INVxp33.A.Y.none.rise.thin.100", 40.0, 41.0, "ff")], 0, 2),
+            "ss": _corner("ss", [_net("INVxp33.A.Y.none.rise.thin.100", 80.0, 76.0, "ss")])}
+
+
+def _write_corners(build, corners):
+    for corner, document in corners.items():
+        folder = build / "signoff" / "urban_pi" / "spec" / "nets" / corner
+        folder.mkdir(parents=True)
+        (folder / "nets.json").write_text(json.dumps(document))
+
+
+def test_pi_errors_by_hand_with_sign():
+    errors = report.pi_errors([_net("slow", 50.0, 48.0), _net("fast", 80.0, 82.0)])
+
+    # pi faster than the net: (48 - 50) / 50 = -4 %, -2 ps
+    assert errors[0]["net"] == "slow"
+    assert errors[0]["error_pct"] == pytest.approx(100.0 * -2.0 / 50.0)
+    assert errors[0]["error_ps"] == pytest.approx(-2.0)
+    # pi slower than the net: (82 - 80) / 80 = 2.5 %, 2 ps
+    assert errors[1]["error_pct"] == pytest.approx(100.0 * 2.0 / 80.0)
+    assert errors[1]["error_ps"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("pi_delay_ps", None, "pi_delay_ps None"),
+    ("net_delay_ps", "50", "net_delay_ps '50'"),
+    ("c_far_ff", float("nan"), "c_far_ff nan"),
+    ("net_delay_ps", 0.0, "not positive"),
+    ("net_delay_ps", -1.0, "not positive"),
+])
+def test_pi_errors_refuse_a_bad_net(field, value, message):
+    row = _net("INVxp33.A.Y.none.rise.thin.100", 50.0, 48.0)
+    row[field] = value
+    with pytest.raises(report.ReportError, match=f"INVxp33.A.Y.none.rise.thin.100 .*{message}"):
+        report.pi_errors([row])
+
+
+def test_pi_errors_refuse_a_missing_field():
+    row = _net("INVxp33.A.Y.none.rise.thin.100", 50.0, 48.0)
+    del row["pi_delay_ps"]
+    with pytest.raises(report.ReportError, match="INVxp33.A.Y.none.rise.thin.100 has pi_delay_ps"):
+        report.pi_errors([row])
+
+
+def _bar(text, label):
+    found = [line for line in text.splitlines() if line.startswith(label)]
+    assert len(found) == 1, label
+    return found[0]
+
+
+def test_text_histogram_counts_both_sides_and_open_ends():
+    text = report.text_histogram([-6.0, -0.2, 0.7, 0.9, 5.2, 12.0])
+
+    # 20 bins of 0.5 % from -5 to 5, and one open bin at each end
+    assert len(text.splitlines()) == 20 + 2
+    assert _bar(text, "(-inf, -5.0)") == "(-inf, -5.0) %    1  #"
+    assert _bar(text, "[-0.5, +0.0)") == "[-0.5, +0.0) %    1  #"
+    assert _bar(text, "[+0.5, +1.0)") == "[+0.5, +1.0) %    2  ##"
+    assert _bar(text, "[+5.0, +inf)") == "[+5.0, +inf) %    2  ##"
+    assert _bar(text, "[+0.0, +0.5)") == "[+0.0, +0.5) %    0"
+
+
+def test_value_on_an_edge_counts_in_the_bin_above():
+    text = report.text_histogram([0.5, -5.0, 5.0, 0.0])
+
+    assert _bar(text, "[+0.0, +0.5)") == "[+0.0, +0.5) %    1  #"
+    assert _bar(text, "[+0.5, +1.0)") == "[+0.5, +1.0) %    1  #"
+    assert _bar(text, "[-0.5, +0.0)") == "[-0.5, +0.0) %    0"
+    assert _bar(text, "(-inf, -5.0)") == "(-inf, -5.0) %    0"
+    assert _bar(text, "[-5.0, -4.5)") == "[-5.0, -4.5) %    1  #"
+    assert _bar(text, "[+4.5, +5.0)") == "[+4.5, +5.0) %    0"
+    assert _bar(text, "[+5.0, +inf)") == "[+5.0, +inf) %    1  #"
+
+
+def test_histogram_counts_on_own_edges():
+    # below -1: none; [-1, 0): -1 and -0.5; [0, 1): 0; from 1 up: 1 and 3
+    assert report.histogram_counts([0.0, -1.0, 1.0, -0.5, 3.0], (-1.0, 0.0, 1.0)) == [0, 2, 1, 2]
+
+
+def test_histogram_refuses_falling_edges_and_nan():
+    with pytest.raises(report.ReportError, match="do not rise"):
+        report.histogram_counts([0.0], (0.0, 0.0, 1.0))
+    with pytest.raises(report.ReportError, match="cannot be binned"):
+        report.histogram_counts([float("nan")])
+
+
+def test_nets_markdown_states_the_wire_and_the_figures():
+    corners = _corners()
+    text = report.nets_markdown(corners, "Run: the test run.", "nets.png")
+
+    assert "Generated by `urban-pi report --nets` from the run below; do not edit. Run: the test run." in text
+    assert "0.8552525 x 0.1 / 0.14 = 0.610895 fF" in text
+    assert "self and mutual inductances" in text
+    assert "![Pi playback error by corner](nets.png)" in text
+
+    # tt: the 48 against 50 ps net is off by exactly the 2 ps floor and does not count, 103 against 100 ps gives 3 %
+    worst = transient.worst_error_pct([(48.0, 50.0), (103.0, 100.0)])
+    assert worst == pytest.approx(100.0 * 3.0 / 100.0)
+    # median of |-4| and 3 % is 3.5 %
+    assert f"| tt | 2 | {worst:.2f} | 3.50 | 4 | 0 |" in text
+    # ff: 1 ps is under the floor; ss: (76 - 80) / 80 = -5 %, 4 ps
+    assert "| ff | 1 | 0.00 | 2.50 | 0 | 2 |" in text
+    assert "| ss | 1 | 5.00 | 5.00 | 4 | 0 |" in text
+
+    assert "| INVxp33.A.Y.none.rise.thin.100 | tt | 3.25 | 410.0 | 16.15 | 7.50 | 50.00 | 48.00 | -4.00 | -2.00 |" in text
+    assert "| BUFx4.A.Y.none.fall.thick.1000 | tt | 3.25 | 410.0 | 16.15 | 7.50 | 100.00 | 103.00 | 3.00 | 3.00 |" in text
+    assert "| INVxp33.A.Y.none.rise.thin.100 | ff | 3.25 | 410.0 | 16.15 | 7.50 | 40.00 | 41.00 | 2.50 | 1.00 |" in text
+    assert "| INVxp33.A.Y.none.rise.thin.100 | ss | 3.25 | 410.0 | 16.15 | 7.50 | 80.00 | 76.00 | -5.00 | -4.00 |" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nets_markdown_worst_in_both_orders(order):
+    small = _net("INVxp33.A.Y.none.rise.thin.100", 100.0, 103.0)
+    large = _net("BUFx4.A.Y.none.fall.thick.1000", 100.0, 94.0)
+    corners = _corners()
+    corners["tt"]["nets"] = [small, large] if order == 0 else [large, small]
+
+    text = report.nets_markdown(corners, "Run: test.", "nets.png")
+
+    # 6 ps of 100 against 3 ps of 100; the median of 3 and 6 % is 4.5 %
+    assert "| tt | 2 | 6.00 | 4.50 | 4 | 0 |" in text
+
+
+def test_nets_markdown_refuses_a_corner_without_nets_or_marked_wrong():
+    corners = _corners()
+    corners["ff"]["nets"] = []
+    with pytest.raises(report.ReportError, match="corner ff has no net"):
+        report.nets_markdown(corners, "Run: test.", "nets.png")
+    corners = _corners()
+    corners["ss"]["corner"] = "tt"
+    with pytest.raises(report.ReportError, match="corner ss is marked 'tt'"):
+        report.nets_markdown(corners, "Run: test.", "nets.png")
+
+
+def test_write_nets_writes_report_and_figure(tmp_path):
+    _write_corners(tmp_path / "build", _corners())
+    output, png = tmp_path / "reports" / "nets.md", tmp_path / "reports" / "figures" / "nets.png"
+
+    text = report.write_nets(tmp_path / "build", output, png, "Run: test.")
+
+    assert output.read_text() == text
+    assert "(figures/nets.png)" in text
+    assert png.read_bytes().startswith(PNG_SIGNATURE)
+
+
+def test_write_nets_fails_on_a_missing_corner(tmp_path):
+    corners = _corners()
+    del corners["ss"]
+    _write_corners(tmp_path, corners)
+    with pytest.raises(report.ReportError, match=r"spec/nets/ss/nets\.json does not exist"):
+        report.write_nets(tmp_path, tmp_path / "nets.md", tmp_path / "nets.png", "Run: test.")
+    assert not (tmp_path / "nets.md").exists()
+
+
+def test_write_nets_fails_on_garbled_json(tmp_path):
+    _write_corners(tmp_path, _corners())
+    (tmp_path / "signoff" / "urban_pi" / "spec" / "nets" / "ff" / "nets.json").write_text('{"corner": "ff", "nets": [')
+    with pytest.raises(report.ReportError, match=r"spec/nets/ff/nets\.json does not parse"):
+        report.write_nets(tmp_path, tmp_path / "nets.md", tmp_path / "nets.png", "Run: test.")
+
+
+def test_write_nets_fails_on_a_result_without_nets(tmp_path):
+    corners = _corners()
+    corners["tt"] = {"corner": "tt", "decks_simulated": 4, "decks_cached": 0}
+    _write_corners(tmp_path, corners)
+    with pytest.raises(report.ReportError, match=r"spec/nets/tt/nets\.json has no list of nets"):
+        report.write_nets(tmp_path, tmp_path / "nets.md", tmp_path / "nets.png", "Run: test.")
+
+
+def test_histogram_png_is_written_at_800_by_500(tmp_path):
+    path = tmp_path / "nets.png"
+    report.write_pi_histogram_png({"tt": [-4.0, 0.3, 0.7], "ff": [1.2, -0.4], "ss": [7.5, -6.2]}, path, "Run: test.")
+
+    data = path.read_bytes()
+    assert data.startswith(PNG_SIGNATURE)
+    # width and height are the first two words of the IHDR chunk
+    assert int.from_bytes(data[16:20], "big") == 800
+    assert int.from_bytes(data[20:24], "big") == 500
+
+
+def test_histogram_png_refuses_an_empty_corner(tmp_path):
+    with pytest.raises(report.ReportError, match="corner ss has no pi playback error"):
+        report.write_pi_histogram_png({"tt": [1.0], "ff": [0.5], "ss": []}, tmp_path / "nets.png", "Run: test.")
+    with pytest.raises(report.ReportError, match="no corner"):
+        report.write_pi_histogram_png({}, tmp_path / "nets.png", "Run: test.")
+    assert not (tmp_path / "nets.png").exists()

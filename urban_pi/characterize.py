@@ -185,11 +185,17 @@ def estimate(setup, series, slew, load):
     return max(abs(delay), 1.0), max(transition, 1.0)
 
 
-def operating_point_job(setup, series, corner, card, cell_netlist):
+def models(card, corner):
+    return f".include {card}\n.temp {corner.temp:g}"
+
+
+def operating_point_job(setup, series, corner, card, cell_netlist, header=None):
+    """The starting state's operating point; a header file, where given, stands for the card and temperature."""
     level = 0.0 if series.input_edge == "rise" else corner.vdd
     text = deck.render("op.sp", cell=setup.name, related=series.related, input_level=f"{level:g}",
-                       side=logic.when(series.state) or "none", card=card, cell_netlist=cell_netlist,
-                       temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{corner.vdd:g}",
+                       side=logic.when(series.state) or "none", cell_netlist=cell_netlist,
+                       models=f".include {header}" if header else models(card, corner),
+                       options=OPTIONS, vdd=f"{corner.vdd:g}",
                        side_sources=_side_sources(series.state, corner),
                        ports=_ports(setup, series, _pin_nodes(series)))
     return Job(f"{series.label}/{corner.name}/op", text, str(Path(cell_netlist).parent),
@@ -235,7 +241,7 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
                request)
 
 
-def pincap_job(setup, pin, corner, card, cell_netlist):
+def pincap_job(setup, pin, corner, card, cell_netlist, header=None):
     state = _pincap_state(setup, pin)
     ramp = PINCAP_SLEW_PS / 0.8
     rise_at, fall_at = 10.0, 10.0 + ramp + PINCAP_HOLD_PS
@@ -245,7 +251,7 @@ def pincap_job(setup, pin, corner, card, cell_netlist):
     pin_node = {pin: "in"} | {side: f"side_{side}" for side, _ in state}
     series = Series(setup.name, "", pin, state, "", "rise")
     text = deck.render("pincap.sp", cell=setup.name, pin=pin, side=logic.when(state) or "none",
-                       card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
+                       cell_netlist=cell_netlist, models=f".include {header}" if header else models(card, corner),
                        options=OPTIONS, vdd=f"{corner.vdd:g}",
                        side_sources=_side_sources(state, corner), waveform=waveform, step="0.25p",
                        stop=f"{stop:g}p", ports=_ports(setup, series, pin_node))

@@ -9,7 +9,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import characterize, deck, kit, liberty, ngspice, pending, report
+from liberty.parser import LibertyParserError
+
+from . import characterize, deck, kit, liberty, logic, measure, nets, ngspice, pending, report, transient
 
 BUILD = Path("build")
 
@@ -146,6 +148,66 @@ def _refine(arguments, kit_access, runner):
     return status
 
 
+# NET LIST
+
+def net_list_command(arguments):
+    kit_access = kit.Kit()
+    arcs = transient.driver_arcs(kit_access, arguments.flavour, "tt")
+    receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
+    libraries = {}
+    for corner_name in kit.CORNERS:
+        path = arguments.build / "lib" / corner_name / f"urban_pi_{arguments.flavour}_{corner_name}.lib"
+        try:
+            libraries[corner_name] = liberty.read_library(path)
+        except (ValueError, LibertyParserError) as error:
+            raise nets.NetError(f"{path}: {error}; characterise the {arguments.flavour} library at every corner "
+                                f"first") from None
+    receiver_ff = max(max(liberty.pin_capacitance(library, receiver, "A").values())
+                      for library in libraries.values())
+
+    def delay(driver, output, pin, state, edge, slew, load):
+        output_edge = nets.output_edge(nets.sense(arcs[(driver, output)], pin, state), edge)
+        table = liberty.timing_table(libraries["tt"], kit.cell_name(driver, arguments.flavour), output, pin,
+                                     logic.when(state) or None, f"cell_{output_edge}")
+        return table.lookup(slew, load)
+
+    every = nets.full_set(arcs, receiver_ff)
+    sample = nets.sample_set(arcs, receiver_ff, delay, nets.INPUT_SLEW_PS)
+    net_list = nets.NetList(kit.RECEIVER, nets.RECEIVER_LOAD_FF, nets.INPUT_SLEW_PS, tuple(every), tuple(sample))
+    source = (f"from the kit's max_capacitance, the largest {receiver} pin capacitance of our {arguments.flavour} "
+              f"libraries ({receiver_ff:.4f} fF) and the slowest side state in our tt library")
+    arguments.output.write_text(nets.text(net_list, source))
+    print(f"wrote {arguments.output}: {len(every)} nets, {len(sample)} in the sample")
+    return 0
+
+
+# SIGNOFF BENCHES
+
+def nets_bench_command(arguments):
+    kit_access = kit.Kit()
+    if arguments.corner:
+        setting = transient.kit_setting(kit_access, arguments.flavour, arguments.corner, arguments.build)
+    else:
+        setting = transient.signoff_setting(arguments.flavour)
+    net_list = nets.read(arguments.nets)
+    print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
+          f"urban_pi from {Path(transient.__file__).parent}")
+    with _runner(arguments) as runner:
+        results = transient.simulate_nets(runner, kit_access, setting, net_list, arguments.build)
+    for row in results:
+        print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps on "
+              f"its pi model")
+    print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.build / "nets" / setting.corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "nets.json").write_text(json.dumps(
+        {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
+         "nets": results}, indent=1) + "\n")
+    worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in results])
+    print(f"pi_delay_worst_pct = {worst:.3f}")
+    return 0
+
+
 # PENDING
 
 def pending_command(arguments):
@@ -173,8 +235,15 @@ def _source_state():
 def report_command(arguments):
     run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
-    report.write_characterization(arguments.build, arguments.output, run)
-    print(f"wrote {arguments.output}")
+    if arguments.nets:
+        output = arguments.output or Path("reports/nets.md")
+        png = output.with_name("nets_pi_error.png")
+        report.write_nets(arguments.build, output, png, run)
+        print(f"wrote {output} and {png}")
+        return 0
+    output = arguments.output or Path("reports/characterization.md")
+    report.write_characterization(arguments.build, output, run)
+    print(f"wrote {output}")
     return 0
 
 
@@ -204,19 +273,31 @@ def main(argv=None):
     refine.add_argument("--cells", default="INVx2,NAND2xp33")
     refine.add_argument("--grids", type=Path, default=characterize.GRIDS)
 
+    listing = commands.add_parser("net-list", help="write the net list and its CI sample")
+    listing.add_argument("--flavour", default="R")
+    listing.add_argument("--output", type=Path, default=nets.NET_LIST)
+
+    bench = commands.add_parser("nets-bench", help="the nets bench: distributed nets and their pi playbacks")
+    bench.add_argument("--flavour", default="R")
+    bench.add_argument("--corner", help="run on the kit's corner; without it, on the files that signoff hands over")
+    bench.add_argument("--nets", type=Path, default=nets.NET_LIST)
+
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
     listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
 
     written = commands.add_parser("report", help="write the characterisation report from the last run")
-    written.add_argument("--output", type=Path, default=Path("reports/characterization.md"))
+    written.add_argument("--output", type=Path)
+    written.add_argument("--nets", action="store_true", help="the pi playback report of the nets bench")
 
     arguments = parser.parse_args(argv)
     handlers = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
-                "pending": pending_command, "report": report_command}
+                "pending": pending_command, "report": report_command,
+                "net-list": net_list_command, "nets-bench": nets_bench_command}
     try:
         return handlers[arguments.command](arguments)
     except (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError,
-            pending.PendingError, report.ReportError) as error:
+            pending.PendingError, report.ReportError, nets.NetError, transient.TransientError,
+            measure.MeasureError) as error:
         print(f"urban-pi: {error}", file=sys.stderr)
         return 2
 

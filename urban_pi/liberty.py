@@ -5,6 +5,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from .table import Table
+
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -147,3 +149,53 @@ def write_library(path, name, corner, thresholds, cells):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# READING
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"Liberty file {path} does not exist")
+    return parse_liberty(path.read_text())
+
+
+def _pin(library, cell, pin):
+    groups = library.get_groups("cell", cell)
+    if not groups:
+        raise ValueError(f"the Liberty has no cell {cell}")
+    if len(groups) > 1:
+        raise ValueError(f"the Liberty has {len(groups)} cells named {cell}")
+    for found in groups[0].get_groups("pin"):
+        if str(found.args[0]).strip('"') == pin:
+            return found
+    raise ValueError(f"cell {cell} has no pin {pin}")
+
+
+def pin_capacitance(library, cell, pin):
+    """Rise and fall capacitance of an input pin, in the library's unit."""
+    group = _pin(library, cell, pin)
+    values = {}
+    for edge in ("rise", "fall"):
+        value = group[f"{edge}_capacitance"]
+        if value is None:
+            raise ValueError(f"pin {pin} of {cell} has no {edge}_capacitance")
+        values[edge] = float(value)
+    return values
+
+
+def timing_table(library, cell, output, related, when, kind):
+    """The table of one arc, chosen by related pin and when condition (None for the default arc)."""
+    for timing in _pin(library, cell, output).get_groups("timing"):
+        condition = timing["when"]
+        condition = None if condition is None else str(condition).strip('"')
+        if str(timing["related_pin"]).strip('"') == related and condition == when:
+            groups = timing.get_groups(kind)
+            if len(groups) != 1:
+                raise ValueError(f"the arc of {cell} from {related} to {output} when {when} has {len(groups)} "
+                                 f"{kind} tables; it needs one")
+            group = groups[0]
+            index_1 = [float(value) for value in str(group["index_1"][0]).strip('"').split(",")]
+            index_2 = [float(value) for value in str(group["index_2"][0]).strip('"').split(",")]
+            return Table(index_1, index_2, group.get_array("values"))
+    raise ValueError(f"cell {cell} has no {kind} arc from {related} to {output} when {when}")

@@ -1,9 +1,15 @@
+import bisect
 import csv
 import json
+import math
+import os
 import re
+import textwrap
 from pathlib import Path
 
 import numpy as np
+
+from . import transient
 
 
 class ReportError(Exception):
@@ -197,4 +203,179 @@ def write_characterization(build, output, run):
     text = characterization_markdown(characterization, signoff_report, run, medians, steps)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
+    return text
+
+
+# PI PLAYBACK
+
+CORNERS = ("tt", "ff", "ss")
+PI_BOUND_PCT = 5.0
+HISTOGRAM_EDGES_PCT = tuple(step / 2.0 for step in range(-10, 11))
+NET_FIELDS = ("c_near_ff", "resistance_ohm", "c_far_ff", "elmore_ps", "net_delay_ps", "pi_delay_ps")
+
+
+def _number(row, field):
+    value = row.get(field)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"net {row.get('net', '(unnamed)')} has {field} {value!r}, not a finite number")
+    return float(value)
+
+
+def pi_errors(results):
+    """Signed error of the pi playback against the distributed net at the driver output, per net."""
+    errors = []
+    for row in results:
+        if not isinstance(row, dict) or not row.get("net"):
+            raise ReportError(f"net result {row!r} has no net name")
+        for field in NET_FIELDS:
+            _number(row, field)
+        net_ps, pi_ps = row["net_delay_ps"], row["pi_delay_ps"]
+        if net_ps <= 0.0:
+            raise ReportError(f"net {row['net']} has a driver-output delay of {net_ps} ps, which is not positive")
+        errors.append({"net": row["net"], "error_pct": 100.0 * (pi_ps - net_ps) / net_ps, "error_ps": pi_ps - net_ps})
+    return errors
+
+
+def histogram_counts(errors_pct, bins=HISTOGRAM_EDGES_PCT):
+    """Counts below the first edge, in each bin and from the last edge up; a value on an edge counts in the bin above."""
+    if len(bins) < 2 or any(high <= low for low, high in zip(bins, bins[1:])):
+        raise ReportError(f"histogram edges {list(bins)} do not rise")
+    counts = [0] * (len(bins) + 1)
+    for value in errors_pct:
+        if not math.isfinite(value):
+            raise ReportError(f"error {value} % cannot be binned")
+        counts[bisect.bisect_right(bins, value)] += 1
+    return counts
+
+
+def text_histogram(errors_pct, bins=HISTOGRAM_EDGES_PCT):
+    counts = histogram_counts(errors_pct, bins)
+    labels = ([f"(-inf, {bins[0]:+.1f})"] + [f"[{low:+.1f}, {high:+.1f})" for low, high in zip(bins, bins[1:])]
+              + [f"[{bins[-1]:+.1f}, +inf)"])
+    width = max(len(label) for label in labels)
+    return "\n".join(f"{label.ljust(width)} %  {count:3d}  {'#' * count}".rstrip()
+                     for label, count in zip(labels, counts)) + "\n"
+
+
+def write_pi_histogram_png(errors_by_corner, path, run):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    if not errors_by_corner:
+        raise ReportError("no corner has pi playback errors to plot")
+    for corner, errors in errors_by_corner.items():
+        if len(errors) == 0:
+            raise ReportError(f"corner {corner} has no pi playback error to plot")
+
+    # Extend the report's bins by whole steps so that no net falls off the plot.
+    step = HISTOGRAM_EDGES_PCT[1] - HISTOGRAM_EDGES_PCT[0]
+    every = [value for errors in errors_by_corner.values() for value in errors]
+    low = min(HISTOGRAM_EDGES_PCT[0], step * math.floor(min(every) / step))
+    high = max(HISTOGRAM_EDGES_PCT[-1], step * (math.floor(max(every) / step) + 1))
+    edges = np.linspace(low, high, int(round((high - low) / step)) + 1)
+
+    figure = Figure(figsize=(8.0, 5.0), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for corner, errors in errors_by_corner.items():
+        axes.hist(errors, bins=edges, histtype="step", linewidth=1.5, label=corner)
+    axes.axvline(-PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0)
+    axes.axvline(PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0, label=f"{PI_BOUND_PCT:g} % bound")
+    axes.set_xlabel("pi playback error of the driver-output delay (%)")
+    axes.set_ylabel("nets")
+    axes.set_title("\n".join(textwrap.wrap(f"Pi playback error by corner. {run}", 90)), fontsize=9)
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    axes.legend()
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png")
+
+
+def _check_nets_document(document, where):
+    if not isinstance(document, dict) or not isinstance(document.get("nets"), list):
+        raise ReportError(f"{where} has no list of nets")
+    if not document["nets"]:
+        raise ReportError(f"{where} has no net")
+    for field in ("decks_simulated", "decks_cached"):
+        if isinstance(document.get(field), bool) or not isinstance(document.get(field), int):
+            raise ReportError(f"{where} has no count {field}")
+
+
+def nets_markdown(results_by_corner, run, png_name):
+    if not results_by_corner:
+        raise ReportError("no corner has nets bench results")
+    lines = [
+        "# Pi playback of the nets",
+        "",
+        f"Generated by `urban-pi report --nets` from the run below; do not edit. {run}",
+        "",
+        "## Method",
+        "",
+        "We simulated each net of the CI sample of the net list `benches/nets.toml` twice in ngspice, at each corner "
+        "of signoff. The first deck drives the distributed net, a chain of 25 um pi segments into an INVx2 receiver "
+        "with a 1 fF load. The second deck has the same driver into the O'Brien and Savarino pi model of that net. "
+        "We compare the delay from the input to the driver output.",
+        "",
+        "- The thin-wire ground capacitance is printed illegibly in Table I of the dual-rail routing paper. We derive "
+        "it from the thick-wire value scaled by width, 0.8552525 x 0.1 / 0.14 = 0.610895 fF per segment.",
+        "- We leave out the paper's self and mutual inductances.",
+        "- Both outer neighbours are quiet and tied to ground, so each coupling capacitance counts once to ground.",
+        "",
+        "## Results",
+        "",
+        f"Signoff holds the worst error, the figure `pi_delay_worst_pct`, to {PI_BOUND_PCT:g} %. It is the largest relative error "
+        f"|pi - net| / net among the nets whose pi delay is off by more than {transient.FLOOR_PS:g} ps, and 0 "
+        "when no net is. The median is taken over the absolute errors of all nets.",
+        "",
+        "| Corner | Nets | Worst error (%) | Median absolute error (%) | Decks simulated | Decks from the cache |",
+        "|---|---|---|---|---|---|",
+    ]
+    errors_by_corner = {}
+    for corner, document in results_by_corner.items():
+        _check_nets_document(document, f"the nets bench result of corner {corner}")
+        if document.get("corner") != corner:
+            raise ReportError(f"the nets bench result of corner {corner} is marked {document.get('corner')!r}")
+        errors = pi_errors(document["nets"])
+        errors_by_corner[corner] = errors
+        worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in document["nets"]])
+        median = float(np.median([abs(error["error_pct"]) for error in errors]))
+        lines.append(f"| {corner} | {len(errors)} | {worst:.2f} | {median:.2f} | {document['decks_simulated']} | "
+                     f"{document['decks_cached']} |")
+
+    lines += ["", "## Error histograms", "",
+              "The error is 100 x (pi - net) / net, negative where the pi model is faster. A value on a bin edge "
+              "counts in the bin above it."]
+    for corner, errors in errors_by_corner.items():
+        lines += ["", f"Corner {corner}:", "", "```", text_histogram([error["error_pct"] for error in errors]).rstrip(),
+                  "```"]
+    lines += ["", f"![Pi playback error by corner]({png_name})", "", "## Nets", "",
+              "C1 is the near capacitor and C2 the far one, as in O'Brien and Savarino.", "",
+              "| Net | Corner | C1 near (fF) | R (ohm) | C2 far (fF) | Elmore (ps) | Net delay (ps) | Pi delay (ps) "
+              "| Error (%) | Error (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, document in results_by_corner.items():
+        for row, error in zip(document["nets"], errors_by_corner[corner]):
+            lines.append(f"| {row['net']} | {corner} | {row['c_near_ff']:.2f} | {row['resistance_ohm']:.1f} | "
+                         f"{row['c_far_ff']:.2f} | {row['elmore_ps']:.2f} | {row['net_delay_ps']:.2f} | "
+                         f"{row['pi_delay_ps']:.2f} | {error['error_pct']:.2f} | {error['error_ps']:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def nets_path(build, corner):
+    return Path(build) / "signoff" / "urban_pi" / "spec" / "nets" / corner / "nets.json"
+
+
+def write_nets(build, output, png, run):
+    results_by_corner = {}
+    for corner in CORNERS:
+        path = nets_path(build, corner)
+        document = _load(path, "nets bench result")
+        _check_nets_document(document, f"nets bench result {path}")
+        results_by_corner[corner] = document
+    output, png = Path(output), Path(png)
+    text = nets_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix())
+    write_pi_histogram_png({corner: [error["error_pct"] for error in pi_errors(document["nets"])]
+                            for corner, document in results_by_corner.items()}, png, run)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
     return text

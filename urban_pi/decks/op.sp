@@ -1,7 +1,6 @@
 * urban-pi operating point ${cell} ${related} at ${input_level} V, side ${side}
-.include ${card}
+${models}
 .include ${cell_netlist}
-.temp ${temp}
 .options ${options}
 
 * SUPPLIES AND SIDE PINS

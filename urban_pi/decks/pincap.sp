@@ -1,7 +1,6 @@
 * urban-pi pin capacitance ${cell} ${pin}, side ${side}
-.include ${card}
+${models}
 .include ${cell_netlist}
-.temp ${temp}
 .options ${options}
 
 * SUPPLIES AND SIDE PINS

@@ -1,0 +1,301 @@
+import concurrent.futures
+import dataclasses
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import linalg
+
+from urban_pi import characterize, kit, liberty, measure, nets, ngspice, reduce, transient, wire
+from urban_pi.characterize import Series
+from urban_pi.table import Table
+
+OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
+SAMPLE_LIBRARY = Path(__file__).parent.parent / "libs" / "urban_pi_R_tt.lib"
+
+
+# SETTING FROM SIGNOFF
+
+def _signoff_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include card.pm\n.temp 100\n.param vdd=0.63\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt INV VSS VDD A Y\nr1 A Y 1k\n.ends\n")
+    return {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.63", "SIGNOFF_TEMP": "100",
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_signoff_setting_takes_supply_and_temperature_from_signoff(tmp_path):
+    setting = transient.signoff_setting("R", _signoff_files(tmp_path))
+    assert (setting.corner.name, setting.corner.vdd, setting.corner.temp) == ("ss", 0.63, 100.0)
+    assert setting.corner.card == ""
+    assert setting.header == (tmp_path / "header.spice").resolve()
+    assert setting.netlist == (tmp_path / "cells.spice").resolve()
+
+
+@pytest.mark.parametrize("missing", transient.SIGNOFF_VARIABLES)
+def test_signoff_setting_needs_every_variable(tmp_path, missing):
+    environment = _signoff_files(tmp_path)
+    del environment[missing]
+    with pytest.raises(transient.TransientError, match=missing):
+        transient.signoff_setting("R", environment)
+
+
+def test_signoff_setting_refuses_garbled_supply_and_missing_files(tmp_path):
+    environment = _signoff_files(tmp_path)
+    with pytest.raises(transient.TransientError, match="not a number"):
+        transient.signoff_setting("R", environment | {"SIGNOFF_VDD": "0.63V"})
+    with pytest.raises(transient.TransientError, match="does not exist"):
+        transient.signoff_setting("R", environment | {"SIGNOFF_HEADER": str(tmp_path / "none.spice")})
+    with pytest.raises(kit.KitError, match="nokit"):
+        transient.signoff_setting("R", environment | {"SIGNOFF_CORNER": "nokit"})
+
+
+# DECKS
+
+def _inverter_setup(outputs=None):
+    delay = Table([5.0, 50.0], [1.0, 100.0], [[10.0, 60.0], [30.0, 90.0]])
+    slew = Table([5.0, 50.0], [1.0, 100.0], [[4.0, 40.0], [6.0, 44.0]])
+    tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
+    outputs = outputs or {"Y": "!A"}
+    ports = ["VSS", "VDD", "A", *outputs]
+    return characterize.CellSetup("INV", "R", ports, ["A"], outputs, {(output, "A"): tables for output in outputs},
+                                  0.0)
+
+
+def _plan(length_um=100.0, delay_ps=100.0, transition_ps=40.0, elmore_ps=30.0, output="Y"):
+    net = nets.Net("INV", "A", output, (), "rise", "thin", length_um)
+    chain = wire.chain("thin", length_um)
+    pi = reduce.pi_model(reduce.tree_of(chain, 1.0))
+    series = Series("INV", output, "A", (), "negative_unate", "rise")
+    return transient.Plan(net, series, chain, pi, elmore_ps, 1.0, delay_ps, transition_ps)
+
+
+def _deck_inputs(tmp_path):
+    setting = transient.signoff_setting("R", _signoff_files(tmp_path))
+    receiver = tmp_path / "receiver.sp"
+    receiver.write_text(".subckt INVx2_ASAP7_75t_R VSS VDD A Y\nr1 A Y 1k\n.ends\n")
+    files = {"INV": tmp_path / "inv.sp", "INVx2_ASAP7_75t_R": receiver}
+    files["INV"].write_text(".subckt INV VSS VDD A Y\nr1 A Y 1k\n.ends\n")
+    net_list = nets.NetList("INVx2_ASAP7_75t_R", 1.0, 20.0, (), ())
+    return setting, files, net_list
+
+
+def test_net_deck_takes_models_only_from_the_signoff_header(tmp_path):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    job = transient.net_job("net", _plan(), setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
+
+    includes = [line for line in job.deck.splitlines() if line.startswith(".include")]
+    assert includes[0] == f".include {setting.header}"
+    assert not any(".temp" in line or "7nm_" in line for line in job.deck.splitlines())
+    assert "vdd vdd 0 0.63" in job.deck
+    assert job.request["vdd"] == 0.63
+
+
+def test_stop_time_follows_driver_and_wire(tmp_path):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    setup = _inverter_setup()
+
+    first = transient.net_job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list)
+    doubled = transient.net_job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list, 2.0)
+
+    # 5 ps start, 25 ps ramp, then the table delay of 100 ps, twice the 40 ps slew and three Elmore delays of 30 ps
+    assert first.request["stop_ps"] == pytest.approx(5.0 + 25.0 + 100.0 + 2 * 40.0 + 3 * 30.0)
+    assert doubled.request["stop_ps"] == pytest.approx(5.0 + 25.0 + 2 * (100.0 + 2 * 40.0 + 3 * 30.0))
+    assert "tran 0.8p 300.000000p 0 0.8p" in first.deck
+
+
+def test_pi_deck_places_near_capacitance_at_the_driver(tmp_path):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    plan = _plan()
+    job = transient.net_job("pi", plan, setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
+
+    assert f"cnear out 0 {plan.pi.c_near:.9g}f" in job.deck
+    assert f"rpi out far {plan.pi.resistance:.9g}" in job.deck
+    assert f"cfar far 0 {plan.pi.c_far:.9g}f" in job.deck
+    assert "receiver" not in job.deck.split("* PI MODEL ON EACH OUTPUT")[1].split(".control")[0]
+
+
+def test_second_output_carries_a_copy_of_the_load(tmp_path):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    setup = _inverter_setup({"CON": "!A", "SN": "!A"})
+    plan = _plan(output="SN")
+    voltages = {"open_CON": 0.7, "xdut.n1": 0.3}
+
+    job = transient.net_job("net", plan, setting, setup, measure.Thresholds(), files, voltages, net_list)
+
+    assert "xdut vss vdd in out_CON out INV" in job.deck
+    assert f"rCON_0 out_CON CON_w1 {wire.WIRES['thin'].resistance_ohm:.9g}" in job.deck
+    assert "xCON_receiver vss vdd CON_far CON_receiver_out INVx2_ASAP7_75t_R" in job.deck
+    assert "xreceiver vss vdd far receiver_out INVx2_ASAP7_75t_R" in job.deck
+    assert ".nodeset v(out_CON)=0.7" in job.deck
+    assert job.request["probes"] == ["out", "far", "receiver_out"]
+
+
+def test_chain_lines_hold_every_segment():
+    chain = wire.chain("thick", 75.0)
+    lines = transient.chain_lines(chain, "out", "", "far")
+
+    assert lines[:3] == ["r0 out w1 11.224", "r1 w1 w2 11.224", "r2 w2 far 11.224"]
+    half = wire.WIRES["thick"].segment_capacitance_ff / 2.0
+    assert lines[3] == f"c0 out 0 {half:.9g}f"
+    assert lines[-1] == f"c3 far 0 {half:.9g}f"
+    assert len(lines) == 3 + 4
+
+
+def test_receiver_with_unknown_port_is_refused():
+    with pytest.raises(transient.TransientError, match="EN"):
+        transient.receiver_lines(["VSS", "VDD", "A", "EN", "Y"], "INVx2", "far", "", 1.0)
+
+
+# SETTLING AND RETRIES
+
+class _Runner:
+    def __init__(self, settled_by_call, ok=True):
+        self.settled_by_call = settled_by_call
+        self.ok = ok
+        self.scales = []
+
+    def run(self, jobs):
+        call = len(self.scales)
+        self.scales.append([job.request["scale"] for job in jobs])
+        if not self.ok:
+            return [{"name": job.name, "ok": False, "message": "Error: unknown subckt"} for job in jobs]
+        values = {"settled": self.settled_by_call[call], "delay_ps": {"out": 10.0 * (call + 1)}}
+        return [{"name": job.name, "ok": True, "values": values} for job in jobs]
+
+
+def _make(plan, scale):
+    return ngspice.Job(plan.net.name, "", "", "", {"scale": scale})
+
+
+def test_unsettled_net_runs_again_at_twice_the_stop_time():
+    runner = _Runner([False, True])
+    found = transient.run_settled(runner, _make, [_plan()])
+    assert runner.scales == [[1.0], [2.0]]
+    assert found[_plan().net.name]["values"]["delay_ps"]["out"] == 20.0
+
+
+def test_net_still_unsettled_after_two_retries_fails():
+    runner = _Runner([False, False, False])
+    with pytest.raises(transient.TransientError, match="did not settle"):
+        transient.run_settled(runner, _make, [_plan()])
+    assert runner.scales == [[1.0], [2.0], [4.0]]
+
+
+def test_failed_deck_is_not_retried():
+    runner = _Runner([True], ok=False)
+    with pytest.raises(transient.TransientError, match="unknown subckt"):
+        transient.run_settled(runner, _make, [_plan()])
+    assert runner.scales == [[1.0]]
+
+
+# NET LIMITS AGAINST THE KIT
+
+def test_net_over_its_driver_max_capacitance_is_refused(tmp_path):
+    kit_access = kit.Kit()
+    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
+    over = nets.parse("NAND2xp33.A.Y.B=1.rise.thin.250")
+    net_list = nets.NetList("INVx2", 1.0, 20.0, (over,), (over,))
+
+    # 10 segments of 4.0271 fF and a 1.17 fF pin, about 41.4 fF against 23.04 fF
+    with pytest.raises(nets.NetError, match="max_capacitance of NAND2xp33 Y, 23.04 fF"):
+        transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
+
+
+def test_state_that_does_not_sensitise_the_driver_is_refused(tmp_path):
+    kit_access = kit.Kit()
+    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
+    blocked = nets.parse("NAND2xp33.A.Y.B=0.rise.thin.100")
+    net_list = nets.NetList("INVx2", 1.0, 20.0, (blocked,), (blocked,))
+    with pytest.raises(nets.NetError, match="does not sensitise A"):
+        transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
+
+
+# A LINEAR NET AGAINST ITS EXACT SOLUTION
+
+def _state_space(resistances_ohm, capacitances_ff, driver_ohm):
+    """dv/dt = A v + b u for a chain driven through a resistor, in ps; node 0 is the driver output."""
+    nodes = len(capacitances_ff)
+    conductance = np.zeros((nodes, nodes))
+    drive = np.zeros(nodes)
+    conductance[0, 0] += 1000.0 / driver_ohm
+    drive[0] = 1000.0 / driver_ohm
+    for position, resistance in enumerate(resistances_ohm):
+        g = 1000.0 / resistance
+        conductance[position, position] += g
+        conductance[position + 1, position + 1] += g
+        conductance[position, position + 1] -= g
+        conductance[position + 1, position] -= g
+    inverse = np.diag(1.0 / np.asarray(capacitances_ff))
+    return -inverse @ conductance, inverse @ drive
+
+
+def _ramp_response_50(a, b, ramp_ps, node):
+    """Time of the node's 50 % crossing for a unit ramp of the given length, from the exact ramp response."""
+    identity = np.eye(len(b))
+    inverse = np.linalg.inv(a)
+
+    def voltage(time):
+        # response to a unit ramp of slope 1 / ramp_ps, less the same ramp delayed by ramp_ps
+        def ramp(t):
+            if t <= 0.0:
+                return np.zeros(len(b))
+            return (inverse @ inverse @ (linalg.expm(a * t) - identity) @ b - inverse @ b * t) / ramp_ps
+        return (ramp(time) - ramp(time - ramp_ps))[node]
+
+    low, high = 0.0, 50.0 * ramp_ps
+    while voltage(high) < 0.5:
+        high *= 2.0
+    for _ in range(80):
+        middle = (low + high) / 2.0
+        low, high = (middle, high) if voltage(middle) < 0.5 else (low, middle)
+    return (low + high) / 2.0
+
+
+@pytest.mark.ngspice
+def test_linear_net_deck_against_exact_ramp_response(tmp_path):
+    # A resistor of 300 ohm behind a 25 ps ramp into 100 um of thin wire, measured by the bench's own code
+    chain = wire.chain("thin", 100.0)
+    deck = "\n".join(["* linear driver into a segment chain", "vdd vdd 0 1", "rload vdd 0 1k",
+                      "vin in 0 pwl(0 0 5p 0 30p 1)", "rdriver in out 300",
+                      *transient.chain_lines(chain, "out", "", "far"),
+                      ".control", "set filetype=binary", "tran 0.05p 400p 0 0.05p",
+                      "write out.raw v(in) v(out) v(far) i(vdd)", "quit", ".endc", ".end", ""])
+    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
+    request = {"vdd": 1.0, "thresholds": dataclasses.asdict(measure.Thresholds()), "input_edge": "rise",
+               "output_edge": "rise", "probes": ["out", "far"], "stop_ps": 400.0}
+    record = runner.run([ngspice.Job("linear", deck, str(tmp_path), "urban_pi.transient:measure_net", request)])[0]
+    assert record["ok"], record.get("message")
+
+    a, b = _state_space(chain.resistances_ohm, chain.capacitances_ff, 300.0)
+    for node, probe in ((0, "out"), (chain.segments, "far")):
+        # the input crosses 50 % at 17.5 ps
+        exact = _ramp_response_50(a, b, 25.0, node) + 5.0 - 17.5
+        assert record["values"]["delay_ps"][probe] == pytest.approx(exact, abs=0.05)
+
+
+# THE SWAPPED PI MODEL ON BUFx4 INTO 1000 UM OF THIN WIRE
+
+def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
+    chain = wire.chain("thin", 1000.0)
+    library = liberty.read_library(SAMPLE_LIBRARY)
+    receiver = liberty.pin_capacitance(library, "INVx2_ASAP7_75t_R", "A")["rise"]
+    pi = reduce.pi_model(reduce.tree_of(chain, receiver))
+    assert pi.c_far > 4.0 * pi.c_near
+
+    # A linear driver from our BUFx4 rise table at 20 ps: its delay slope over ln 2, and its delay at no load
+    table = liberty.timing_table(library, "BUFx4_ASAP7_75t_R", "Y", "A", None, "cell_rise")
+    slope_ps_per_ff = (table.lookup(20.0, 40.0) - table.lookup(20.0, 20.0)) / 20.0
+    driver_ohm = 1000.0 * slope_ps_per_ff / math.log(2.0)
+    intrinsic_ps = table.lookup(20.0, 0.0)
+
+    def delay(c_near, c_far):
+        a, b = _state_space([pi.resistance], [c_near, c_far], driver_ohm)
+        return intrinsic_ps + _ramp_response_50(a, b, 25.0, 0) - 12.5
+
+    right, swapped = delay(pi.c_near, pi.c_far), delay(pi.c_far, pi.c_near)
+    assert swapped - right > transient.FLOOR_PS
+    assert 100.0 * (swapped - right) / right > 5.0
