@@ -34,7 +34,7 @@ First review
      - Under ``signoff`` a bench would load the configuration's card, not the corner's.
      - high
      - The reference takes card, temperature, supply and cells only from the ``SIGNOFF_*`` files.
-     - Not built: ``unbuilt:wires``.
+     - The ``nets`` bench: ``tests/test_transient.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The configurations of the regression bench are not built: ``unbuilt:drift``.
    * - R5
      - A model name defined twice is settled silently by include order.
      - high
@@ -49,17 +49,17 @@ First review
      - The weak cells drove nets far past their tables.
      - medium
      - Each driver drives only nets within its ``max_capacitance``.
-     - Not built: ``unbuilt:wires``.
+     - ``tests/test_nets.py`` (a limit just below and just above a net's total, the lengths each limit allows); ``tests/test_transient.py`` (a NAND2xp33 net of 250 um is refused against the kit's Liberty before any deck runs).
    * - R8
      - The transient stop time ignored the driver.
      - medium
      - Stop at the ramp plus the table delay and twice the table slew, require the output within 1 % of the rail, retry at double time at most twice.
-     - Arc decks: ``tests/test_characterize.py`` (stop time, both retries, the failure after them). Net decks are not built: ``unbuilt:wires``.
+     - Arc decks: ``tests/test_characterize.py`` (stop time, both retries, the failure after them). Net and pi decks: ``tests/test_transient.py`` (the stop time with the driver's delay and slew and three Elmore delays, both retries, the failure after them, a failed deck not retried).
    * - R9
      - Include paths in the cache key made every fault copy simulate again.
      - medium
      - Include lines are replaced by the content hash of what they reach.
-     - ``tests/test_deck.py`` and ``tests/test_ngspice.py`` (the same deck from a second folder hits the cache).
+     - ``tests/test_deck.py`` and ``tests/test_ngspice.py`` (the same deck from a second folder hits the cache). In signoff's copy for the ``pi_swap_c1_c2`` fault, the ``nets`` bench log counts the distributed nets as read from the cache and only the pi decks as simulated (``reports/nets.md`` names the run).
    * - R10
      - The planted beta fault had no passing item to break.
      - medium
@@ -86,7 +86,7 @@ These cases were found by reading the plan. We checked each against the code whe
    * - S2
      - Net names had no output pin, so the CON and SN nets of FAx1 collided and one of them was lost on both sides of a drift.
      - The net name carries the output pin as a field of its own, and a duplicate name in the net list is an error.
-     - Not built: ``unbuilt:wires:output_pin_in_name``.
+     - ``tests/test_nets.py`` (FAx1's CON and SN nets from one input have different names; a name given twice is refused).
    * - S3
      - Cached measurements outlived a change to the measurement code or to the thresholds.
      - The cache key holds the source of ``measure.py``, ``rawfile.py`` and the measuring module, and the measurement request with its thresholds.

@@ -142,9 +142,11 @@ def _corners():
             "ss": _corner("ss", [_net("INVxp33.A.Y.none.rise.thin.100", 80.0, 76.0, "ss")])}
 
 
-def _write_corners(build, corners):
+def _write_corners(build, corners, fault=None):
     for corner, document in corners.items():
         folder = build / "signoff" / "urban_pi" / "spec" / "nets" / corner
+        if fault:
+            folder = build / "signoff" / "urban_pi" / "faults" / fault / "run" / "spec" / "nets" / corner
         folder.mkdir(parents=True)
         (folder / "nets.json").write_text(json.dumps(document))
 
@@ -272,8 +274,18 @@ def test_nets_markdown_refuses_a_corner_without_nets_or_marked_wrong():
         report.nets_markdown(corners, "Run: test.", "nets.png")
 
 
+def _swapped_corners():
+    corners = _corners()
+    for document in corners.values():
+        document["decks_simulated"], document["decks_cached"] = 2, 5
+    # tt: (130 - 100) / 100 = 30 %
+    corners["tt"]["nets"] = [_net("BUFx4.A.Y.none.fall.thick.1000", 100.0, 130.0)]
+    return corners
+
+
 def test_write_nets_writes_report_and_figure(tmp_path):
     _write_corners(tmp_path / "build", _corners())
+    _write_corners(tmp_path / "build", _swapped_corners(), "pi_swap_c1_c2")
     output, png = tmp_path / "reports" / "nets.md", tmp_path / "reports" / "figures" / "nets.png"
 
     text = report.write_nets(tmp_path / "build", output, png, "Run: test.")
@@ -281,6 +293,15 @@ def test_write_nets_writes_report_and_figure(tmp_path):
     assert output.read_text() == text
     assert "(figures/nets.png)" in text
     assert png.read_bytes().startswith(PNG_SIGNATURE)
+    assert "## Fault pi_swap_c1_c2" in text
+    assert "| tt | 30.00 | 2 | 5 |" in text
+
+
+def test_write_nets_fails_on_a_missing_fault_run(tmp_path):
+    _write_corners(tmp_path, _corners())
+    with pytest.raises(report.ReportError, match=r"faults/pi_swap_c1_c2/run/spec/nets/tt/nets\.json does not exist"):
+        report.write_nets(tmp_path, tmp_path / "nets.md", tmp_path / "nets.png", "Run: test.")
+    assert not (tmp_path / "nets.md").exists()
 
 
 def test_write_nets_fails_on_a_missing_corner(tmp_path):

@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -194,23 +193,18 @@ def test_failed_deck_is_not_retried():
 
 # NET LIMITS AGAINST THE KIT
 
-def test_net_over_its_driver_max_capacitance_is_refused(tmp_path):
+# A NAND2xp33 net of 250 um thin wire is 10 segments of 4.0271 fF and a 1.17 fF pin, about 41.4 fF against
+# 23.04 fF. B low blocks A.
+@pytest.mark.parametrize("name, message", [
+    ("NAND2xp33.A.Y.B=1.rise.thin.250", "max_capacitance of NAND2xp33 Y, 23.04 fF"),
+    ("NAND2xp33.A.Y.B=0.rise.thin.100", "does not sensitise A"),
+])
+def test_net_is_refused_against_the_kit_before_any_deck(tmp_path, name, message):
     kit_access = kit.Kit()
     setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
-    over = nets.parse("NAND2xp33.A.Y.B=1.rise.thin.250")
-    net_list = nets.NetList("INVx2", 1.0, 20.0, (over,), (over,))
-
-    # 10 segments of 4.0271 fF and a 1.17 fF pin, about 41.4 fF against 23.04 fF
-    with pytest.raises(nets.NetError, match="max_capacitance of NAND2xp33 Y, 23.04 fF"):
-        transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
-
-
-def test_state_that_does_not_sensitise_the_driver_is_refused(tmp_path):
-    kit_access = kit.Kit()
-    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
-    blocked = nets.parse("NAND2xp33.A.Y.B=0.rise.thin.100")
-    net_list = nets.NetList("INVx2", 1.0, 20.0, (blocked,), (blocked,))
-    with pytest.raises(nets.NetError, match="does not sensitise A"):
+    net = nets.parse(name)
+    net_list = nets.NetList("INVx2", 1.0, 20.0, (net,), (net,))
+    with pytest.raises(nets.NetError, match=message):
         transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
 
 

@@ -301,7 +301,7 @@ def _check_nets_document(document, where):
             raise ReportError(f"{where} has no count {field}")
 
 
-def nets_markdown(results_by_corner, run, png_name):
+def nets_markdown(results_by_corner, run, png_name, faults=None):
     if not results_by_corner:
         raise ReportError("no corner has nets bench results")
     lines = [
@@ -342,6 +342,19 @@ def nets_markdown(results_by_corner, run, png_name):
         lines.append(f"| {corner} | {len(errors)} | {worst:.2f} | {median:.2f} | {document['decks_simulated']} | "
                      f"{document['decks_cached']} |")
 
+    for fault, documents in (faults or {}).items():
+        lines += ["", f"## Fault {fault}", "",
+                  f"Signoff planted `tests/faults/{fault}.patch` in a copy of the project and ran the bench there. "
+                  "The distributed nets of the copy come from the cache, since its keys hash the content of each "
+                  "included file and not its path, and only the decks that the fault changes run again.", "",
+                  "| Corner | Worst error with the fault (%) | Decks simulated | Decks from the cache |",
+                  "|---|---|---|---|"]
+        for corner, document in documents.items():
+            _check_nets_document(document, f"the nets bench result of fault {fault} at corner {corner}")
+            worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"])
+                                               for row in document["nets"]])
+            lines.append(f"| {corner} | {worst:.2f} | {document['decks_simulated']} | {document['decks_cached']} |")
+
     lines += ["", "## Error histograms", "",
               "The error is 100 x (pi - net) / net, negative where the pi model is faster. A value on a bin edge "
               "counts in the bin above it."]
@@ -361,19 +374,29 @@ def nets_markdown(results_by_corner, run, png_name):
     return "\n".join(lines) + "\n"
 
 
+NETS_FAULTS = ("pi_swap_c1_c2",)
+
+
 def nets_path(build, corner):
     return Path(build) / "signoff" / "urban_pi" / "spec" / "nets" / corner / "nets.json"
 
 
-def write_nets(build, output, png, run):
+def fault_nets_path(build, fault, corner):
+    return Path(build) / "signoff" / "urban_pi" / "faults" / fault / "run" / "spec" / "nets" / corner / "nets.json"
+
+
+def write_nets(build, output, png, run, faults=NETS_FAULTS):
     results_by_corner = {}
     for corner in CORNERS:
         path = nets_path(build, corner)
         document = _load(path, "nets bench result")
         _check_nets_document(document, f"nets bench result {path}")
         results_by_corner[corner] = document
+    planted = {fault: {corner: _load(fault_nets_path(build, fault, corner), f"nets bench result of fault {fault}")
+                       for corner in CORNERS}
+               for fault in faults}
     output, png = Path(output), Path(png)
-    text = nets_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix())
+    text = nets_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix(), planted)
     write_pi_histogram_png({corner: [error["error_pct"] for error in pi_errors(document["nets"])]
                             for corner, document in results_by_corner.items()}, png, run)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty, and will reduce RC nets to pi models and compute Ceff delays beside OpenSTA.
 
-What is built so far is the characterisation path: kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. Everything not built yet, the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`. Everything not built yet, Ceff and the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -20,8 +20,10 @@ The command line is `urban-pi` (in `.venv/bin`).
 | `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists; exit 1 on a missing name |
 | `characterize --sample benches/ci.toml` | runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib` |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
+| `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
+| `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
-| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run |
 
 ## Sign-off
 
@@ -31,11 +33,12 @@ The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff 
 
 ## Figures
 
-The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage. The budget is 0.1 CPU-s a table point.
+The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
 
 `libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
 
 ## Notes
 
 - `doc/method.md` describes how a table point is simulated and measured.
+- `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
 - `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.

@@ -1,0 +1,80 @@
+# Nets and the pi model
+
+A test net is one driver arc in one side state and input edge, driving a wire of one kind and length into an INVx2 receiver. We simulate it twice in ngspice, once as the distributed wire and once with the wire reduced to its pi model, and compare the delay at the driver output. This note describes the wire, the net list, the two decks and the `nets` bench that `signoff` runs.
+
+## Wires
+
+`urban_pi/wire.py` builds a wire as a chain of 25 um segments. Each segment is a pi section with half its capacitance at either end, so a chain of n segments has n resistors and n + 1 nodes. The per-segment values are those of Table I of the dual-rail routing paper.
+
+| Per 25 um segment | Thin | Thick | Dual-rail |
+|---|---|---|---|
+| Resistance (ohm) | 27.499 | 11.224 | 13.7495 |
+| Ground capacitance (fF) | 0.610895 | 0.8552525 | 1.22179 |
+| Coupling to each outer neighbour (fF) | 1.7081 | 1.834275 | 1.7081 |
+| Total with quiet neighbours, per 100 um (fF) | 16.11 | 18.10 | 18.55 |
+
+- The paper prints the thin-wire ground capacitance illegibly, so we derive it from the thick wire scaled by width, 0.8552525 x 0.1 / 0.14 = 0.610895 fF.
+- A dual-rail channel is two thin rails driven together. Their resistances are in parallel and their ground capacitances add. The coupling between the two rails carries no Miller charge and is left out, and each rail keeps its coupling to its own outer neighbour.
+- Both outer neighbours are quiet and tied to ground, so each coupling capacitance counts once to ground.
+- The paper's self and mutual inductances are left out.
+
+A length that is not a positive whole number of segments is refused.
+
+## The net list
+
+`benches/nets.toml` is written by `urban-pi net-list`, a generated file that we commit. It names each net as `DRIVER.INPUT.OUTPUT.STATE.EDGE.WIRE.LENGTH`, for example `FAx1.A.SN.B=1_CI=1.rise.thin.250`.
+
+| Field | Meaning |
+|---|---|
+| DRIVER | the cell without its flavour suffix |
+| INPUT, OUTPUT | the arc's pins; FAx1 drives a CON net and an SN net from one input |
+| STATE | the side pins and their levels joined by `_`, or `none` |
+| EDGE | the input edge, `rise` or `fall` |
+| WIRE | `thin`, `thick` or `dual_rail` |
+| LENGTH | um |
+
+The list holds every series of every driver on every wire at 50, 100, 250, 500 and 1000 um, where the net's total capacitance with the receiver pin stays within the driver's `max_capacitance` in the kit's Liberty. The generator takes the largest INVx2 pin capacitance of our three R libraries for that sum. The weak cells (23.04 fF) thus reach 100 um of every wire, FAx1 (46.08 fF) 250 um of thin wire and 100 um of the others, and BUFx4 (184.32 fF) 1000 um of thin and thick wire and 500 um of dual-rail wire.
+
+The CI sample takes each driver's first input, its longest thin and its longest thick net, and both edges. For each net it takes the side state whose arc in our tt Liberty has the largest delay at 20 ps and the net's total capacitance. FAx1 contributes its CON and its SN nets, which makes 28 nets. BUFx4's longest thin net is the 1000 um net that shows resistive shielding.
+
+Every net of the list is checked before the first deck is rendered. A name given twice, a name that does not parse, a side state that does not sensitise the arc, and a net over its driver's `max_capacitance` stop the run with the net named.
+
+## Reduction
+
+`urban_pi/reduce.py` computes the first three moments of the driving-point admittance of an RC tree, Y(s) = y1 s + y2 s^2 + y3 s^3, and from them the pi model of O'Brien and Savarino.
+
+| Element | Formula | Name in code | Name in reports |
+|---|---|---|---|
+| near capacitance | y1 - y2^2 / y3 | `c_near` | C1 |
+| resistance | -y3^2 / y2^3 | `resistance` | R |
+| far capacitance | y2^2 / y3 | `c_far` | C2 |
+
+The receiver's pin capacitance is a capacitor at the far node of the chain. We measure it on the receiver of the same netlist with the pin-capacitance deck and take the rise or the fall value by the edge that reaches the receiver. The module also gives the Elmore delay to each sink and the first two moments of the voltage transfer to it, which the far-end model will use.
+
+For a uniform line of total R and C with an open far end the pi model is C/6, 12R/25 and 5C/6. The chain's elements approach these as 1/n^2 in the segment count n, and the tests hold them to that rate.
+
+## Decks
+
+| Template | Circuit |
+|---|---|
+| `net.sp` | the driver, the segment chain, and INVx2 with a 1 fF load at the far end |
+| `pi.sp` | the driver into C1, R and C2 |
+
+Both decks include the models only through one header file, which sets the card, the temperature and the supply. Under `signoff` that header is `$SIGNOFF_HEADER`, and the driver and receiver are cut from `$SIGNOFF_NETLIST`, so the bench sees the same card and cells as signoff's own runs. Outside signoff, `urban-pi nets-bench --corner tt` writes a header from the kit's card of the corner.
+
+- The input is a straight ramp of 20 ps from 10 to 90 %, so its full swing lasts 25 ps.
+- The unmeasured output of FAx1 carries a copy of the measured load, the chain and its receiver in `net.sp` and the pi model in `pi.sp`, as in the kit's tables.
+- One operating-point deck per driver, side state and input edge feeds `.nodeset` lines to both decks, as in characterisation.
+- The transient stops at the ramp plus the driver's delay and twice its slew at the net's total capacitance, looked up in the kit's table of the arc with linear extrapolation, plus three Elmore delays of the wire. The driver's delay dominates on long nets from weak cells.
+- The largest time step is the smaller of the kit's slew and the input slew over 25.
+- A deck whose driver output, far end or receiver output has not settled within 1 % of the rail at the stop time runs again at twice the stop time, at most twice. A deck that still misses fails the bench, and nothing is filled in for it.
+
+## The nets bench
+
+`urban-pi nets-bench` runs the CI sample at the corner that `signoff` names and prints `pi_delay_worst_pct`. It is the worst relative error of the driver-output delay of the pi deck against the distributed net, among the nets whose two delays differ by more than 2 ps, and 0 when none does. Signoff holds it to 5 % at tt, ff and ss (row `pi_delay`).
+
+The bench prints the count of decks simulated and read from the cache. The cache key hashes the content of every file a deck includes, not its path, so when signoff plants a fault in a copy of the project the distributed nets come from the cache and only the decks that the fault changes run again.
+
+The fault `tests/faults/pi_swap_c1_c2.patch` swaps C1 and C2. On BUFx4 into 1000 um of thin wire, C2 is five times C1, and the swapped model puts the large capacitor at the driver. `tests/test_transient.py` works this case with a linear driver fitted to our BUFx4 table and shows that the swap moves the delay by more than 5 %.
+
+The figures of the last clean run are in `reports/nets.md`, which names that run.
