@@ -208,6 +208,19 @@ def test_net_is_refused_against_the_kit_before_any_deck(tmp_path, name, message)
         transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
 
 
+@pytest.mark.parametrize("rise_ff, fall_ff", [(1.0, 4.0), (4.0, 1.0)])
+def test_limit_takes_the_larger_receiver_pin(tmp_path, rise_ff, fall_ff):
+    kit_access = kit.Kit()
+    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
+    net = nets.parse("BUFx4.A.Y.none.rise.thick.1000")
+    net_list = nets.NetList("INVx2", 1.0, 20.0, (net,), (net,))
+
+    # 40 segments of 4.5238 fF are 180.95 fF; with a 4 fF pin that is 184.95 fF against 184.32 fF
+    with pytest.raises(nets.NetError, match="184.95 fF"):
+        transient.plan_nets(kit_access, setting, net_list, {"rise": rise_ff, "fall": fall_ff})
+    transient.plan_nets(kit_access, setting, net_list, {"rise": 1.0, "fall": 1.0})
+
+
 # A LINEAR NET AGAINST ITS EXACT SOLUTION
 
 def _state_space(resistances_ohm, capacitances_ff, driver_ohm):
@@ -250,17 +263,18 @@ def _ramp_response_50(a, b, ramp_ps, node):
 
 
 @pytest.mark.ngspice
-def test_linear_net_deck_against_exact_ramp_response(tmp_path):
+@pytest.mark.parametrize("edge, ramp", [("rise", "0 0 5p 0 30p 1"), ("fall", "0 1 5p 1 30p 0")])
+def test_linear_net_deck_against_exact_ramp_response(tmp_path, edge, ramp):
     # A resistor of 300 ohm behind a 25 ps ramp into 100 um of thin wire, measured by the bench's own code
     chain = wire.chain("thin", 100.0)
     deck = "\n".join(["* linear driver into a segment chain", "vdd vdd 0 1", "rload vdd 0 1k",
-                      "vin in 0 pwl(0 0 5p 0 30p 1)", "rdriver in out 300",
+                      f"vin in 0 pwl({ramp})", "rdriver in out 300",
                       *transient.chain_lines(chain, "out", "", "far"),
                       ".control", "set filetype=binary", "tran 0.05p 400p 0 0.05p",
                       "write out.raw v(in) v(out) v(far) i(vdd)", "quit", ".endc", ".end", ""])
     runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
-    request = {"vdd": 1.0, "thresholds": dataclasses.asdict(measure.Thresholds()), "input_edge": "rise",
-               "output_edge": "rise", "probes": ["out", "far"], "stop_ps": 400.0}
+    request = {"vdd": 1.0, "thresholds": dataclasses.asdict(measure.Thresholds()), "input_edge": edge,
+               "output_edge": edge, "probes": ["out", "far"], "stop_ps": 400.0}
     record = runner.run([ngspice.Job("linear", deck, str(tmp_path), "urban_pi.transient:measure_net", request)])[0]
     assert record["ok"], record.get("message")
 
