@@ -274,18 +274,18 @@ def write_pi_histogram_png(errors_by_corner, path, run):
     high = max(HISTOGRAM_EDGES_PCT[-1], step * (math.floor(max(every) / step) + 1))
     edges = np.linspace(low, high, int(round((high - low) / step)) + 1)
 
+    # One panel a corner on a shared axis, since overlaid histograms hide each other where they agree.
     figure = Figure(figsize=(8.0, 5.0), dpi=100)
     FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-    for corner, errors in errors_by_corner.items():
-        axes.hist(errors, bins=edges, histtype="step", linewidth=1.5, label=corner)
-    axes.axvline(-PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0)
-    axes.axvline(PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0, label=f"{PI_BOUND_PCT:g} % bound")
-    axes.set_xlabel("pi playback error of the driver-output delay (%)")
-    axes.set_ylabel("nets")
-    axes.set_title("\n".join(textwrap.wrap(f"Pi playback error by corner. {run}", 90)), fontsize=9)
-    axes.yaxis.get_major_locator().set_params(integer=True)
-    axes.legend()
+    panels = figure.subplots(len(errors_by_corner), 1, sharex=True, squeeze=False)[:, 0]
+    for axes, (corner, errors) in zip(panels, errors_by_corner.items()):
+        axes.hist(errors, bins=edges, linewidth=1.0, edgecolor="black")
+        axes.axvline(-PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0)
+        axes.axvline(PI_BOUND_PCT, color="grey", linestyle="--", linewidth=1.0)
+        axes.set_ylabel(f"{corner}: nets")
+        axes.yaxis.get_major_locator().set_params(integer=True)
+    panels[-1].set_xlabel(f"pi playback error of the driver-output delay (%), bound {PI_BOUND_PCT:g} % dashed")
+    panels[0].set_title("\n".join(textwrap.wrap(f"Pi playback error by corner. {run}", 90)), fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, format="png")
