@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from urban_pi import characterize, kit, liberty, measure, nets, ngspice, reduce, transient, wire
+from urban_pi import characterize, cli, kit, liberty, measure, nets, ngspice, reduce, transient, wire
 from urban_pi.characterize import Series
 from urban_pi.table import Table
 
@@ -307,3 +307,29 @@ def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
     right, swapped = delay(pi.c_near, pi.c_far), delay(pi.c_far, pi.c_near)
     assert swapped - right > transient.FLOOR_PS
     assert 100.0 * (swapped - right) / right > 5.0
+
+
+# COMMAND
+
+def test_bench_outside_signoff_without_a_corner_is_refused(tmp_path, monkeypatch, capsys):
+    for name in transient.SIGNOFF_VARIABLES:
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["--build", str(tmp_path), "nets-bench"]) == 2
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_bench_with_a_net_over_its_limit_stops_before_any_net_deck(tmp_path, capsys):
+    net_list = nets.NetList("INVx2", 1.0, 20.0, (nets.parse("XOR2xp5.A.Y.B=0.rise.dual_rail.250"),),
+                            (nets.parse("XOR2xp5.A.Y.B=0.rise.dual_rail.250"),))
+    path = tmp_path / "nets.toml"
+    path.write_text(nets.text(net_list, "for a test"))
+
+    status = cli.main(["--build", str(tmp_path / "build"), "nets-bench", "--corner", "tt", "--nets", str(path)])
+
+    assert status == 2
+    assert "XOR2xp5.A.Y.B=0.rise.dual_rail.250" in capsys.readouterr().err
+
+    # only the receiver's pin-capacitance deck, whose value the limit needs, has run
+    records = list((tmp_path / "build" / "cache").rglob("*.json"))
+    assert [ngspice.read_record(path)["name"] for path in records] == ["INVx2_ASAP7_75t_R/A/pincap/tt"]
+    assert not (tmp_path / "build" / "nets" / "tt" / "nets.json").exists()

@@ -37,7 +37,7 @@ The list holds every series of every driver on every wire at 50, 100, 250, 500 a
 
 The CI sample takes each driver's first input, its longest thin and its longest thick net, and both edges. For each net it takes the side state whose arc in our tt Liberty has the largest delay at 20 ps and the net's total capacitance. FAx1 contributes its CON and its SN nets, which makes 28 nets. BUFx4's longest thin net is the 1000 um net that shows resistive shielding.
 
-Every net of the list is checked before the first deck is rendered. A name given twice, a name that does not parse, a side state that does not sensitise the arc, and a net over its driver's `max_capacitance` stop the run with the net named.
+Every net of the list is checked before any net deck runs. Only the receiver's pin-capacitance deck runs first, since the limit check needs its value. A name given twice, a name that does not parse, a side state that does not sensitise the arc, and a net over its driver's `max_capacitance` stop the run with the net named.
 
 ## Reduction
 
