@@ -123,10 +123,10 @@ def test_exclusive_or_sense_follows_state():
 
 
 def test_output_edge():
-    assert nets.output_edge("positive_unate", "rise") == "rise"
-    assert nets.output_edge("positive_unate", "fall") == "fall"
-    assert nets.output_edge("negative_unate", "rise") == "fall"
-    assert nets.output_edge("negative_unate", "fall") == "rise"
+    assert logic.output_edge("positive_unate", "rise") == "rise"
+    assert logic.output_edge("positive_unate", "fall") == "fall"
+    assert logic.output_edge("negative_unate", "rise") == "fall"
+    assert logic.output_edge("negative_unate", "fall") == "rise"
 
 
 def test_check_limit_just_above_and_below():
@@ -454,11 +454,11 @@ def test_committed_net_list_is_what_the_generator_writes_from_the_tt_sample():
     # over its limit with the smaller pin.
     net_list = nets.read(NET_LIST_FILE)
     library = liberty.read_library(SAMPLE_LIBRARY)
-    arcs = transient.driver_arcs(kit.Kit(), "R", "tt")
+    arcs = transient.driver_arcs(transient.driver_setups(kit.Kit(), "R", "tt"))
     receiver_ff = max(liberty.pin_capacitance(library, "INVx2_ASAP7_75t_R", "A").values())
 
     def delay(driver, output, pin, state, edge, slew, load):
-        edge = nets.output_edge(nets.sense(arcs[(driver, output)], pin, state), edge)
+        edge = logic.output_edge(nets.sense(arcs[(driver, output)], pin, state), edge)
         return liberty.timing_table(library, f"{driver}_ASAP7_75t_R", output, pin, logic.when(state) or None,
                                     f"cell_{edge}").lookup(slew, load)
 

@@ -43,9 +43,7 @@ class Series:
 
     @property
     def output_edge(self):
-        if self.sense == "positive_unate":
-            return self.input_edge
-        return "fall" if self.input_edge == "rise" else "rise"
+        return logic.output_edge(self.sense, self.input_edge)
 
     @property
     def label(self):
@@ -64,11 +62,12 @@ class CellSetup:
     outputs: dict
     kit_arcs: dict
     area: float
+    max_capacitance: dict = dataclasses.field(default_factory=dict)
 
 
 def cell_setup(kit_access, flavour, corner_name, name):
     kit_cell = kit_access.liberty_cell(flavour, corner_name, name)
-    inputs, outputs, kit_arcs = [], {}, {}
+    inputs, outputs, kit_arcs, limits = [], {}, {}, {}
 
     # The kit's FAx1 has an arc from its output CON to SN; we time only arcs from inputs.
     input_names = {str(pin.args[0]).strip('"') for pin in kit_cell.get_groups("pin") if str(pin["direction"]) == "input"}
@@ -79,6 +78,8 @@ def cell_setup(kit_access, flavour, corner_name, name):
             inputs.append(pin_name)
         elif direction == "output":
             outputs[pin_name] = str(pin["function"]).strip('"')
+            if pin["max_capacitance"] is not None:
+                limits[pin_name] = float(pin["max_capacitance"])
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
                 if related not in input_names:
@@ -90,19 +91,16 @@ def cell_setup(kit_access, flavour, corner_name, name):
     for pin in inputs + list(outputs):
         if pin not in ports:
             raise CharacterizeError(f"pin {pin} of {name} in the kit Liberty is not a port of its netlist")
-    return CellSetup(name, flavour, ports, inputs, outputs, kit_arcs, kit_access.area(flavour, name))
+    return CellSetup(name, flavour, ports, inputs, outputs, kit_arcs, kit_access.area(flavour, name), limits)
 
 
 def _kit_tables(timing):
     tables = {}
     for kind in liberty.TABLES:
         for group in timing.get_groups(kind):
-            tables[kind] = Table(_index(group, "index_1"), _index(group, "index_2"), group.get_array("values"))
+            tables[kind] = liberty.table_of(group)
     return tables
 
-
-def _index(group, name):
-    return [float(value) for value in str(group[name][0]).strip('"').split(",")]
 
 
 def series_of(setup):

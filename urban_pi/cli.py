@@ -152,7 +152,7 @@ def _refine(arguments, kit_access, runner):
 
 def net_list_command(arguments):
     kit_access = kit.Kit()
-    arcs = transient.driver_arcs(kit_access, arguments.flavour, "tt")
+    arcs = transient.driver_arcs(transient.driver_setups(kit_access, arguments.flavour, "tt"))
     receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
     libraries = {}
     for corner_name in kit.CORNERS:
@@ -166,7 +166,7 @@ def net_list_command(arguments):
                       for library in libraries.values())
 
     def delay(driver, output, pin, state, edge, slew, load):
-        output_edge = nets.output_edge(nets.sense(arcs[(driver, output)], pin, state), edge)
+        output_edge = logic.output_edge(nets.sense(arcs[(driver, output)], pin, state), edge)
         table = liberty.timing_table(libraries["tt"], kit.cell_name(driver, arguments.flavour), output, pin,
                                      logic.when(state) or None, f"cell_{output_edge}")
         return table.lookup(slew, load)

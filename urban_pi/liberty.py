@@ -184,6 +184,14 @@ def pin_capacitance(library, cell, pin):
     return values
 
 
+def table_of(group):
+    """A Liberty table group as a Table, index_1 the input slew and index_2 the load."""
+    def index(name):
+        return [float(value) for value in str(group[name][0]).strip('"').split(",")]
+
+    return Table(index("index_1"), index("index_2"), group.get_array("values"))
+
+
 def timing_table(library, cell, output, related, when, kind):
     """The table of one arc, chosen by related pin and when condition (None for the default arc)."""
     for timing in _pin(library, cell, output).get_groups("timing"):
@@ -194,8 +202,5 @@ def timing_table(library, cell, output, related, when, kind):
             if len(groups) != 1:
                 raise ValueError(f"the arc of {cell} from {related} to {output} when {when} has {len(groups)} "
                                  f"{kind} tables; it needs one")
-            group = groups[0]
-            index_1 = [float(value) for value in str(group["index_1"][0]).strip('"').split(",")]
-            index_2 = [float(value) for value in str(group["index_2"][0]).strip('"').split(",")]
-            return Table(index_1, index_2, group.get_array("values"))
+            return table_of(groups[0])
     raise ValueError(f"cell {cell} has no {kind} arc from {related} to {output} when {when}")

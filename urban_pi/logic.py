@@ -124,5 +124,11 @@ def side_states(function, pin, pins):
     return states
 
 
+def output_edge(sense, input_edge):
+    if sense == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
 def when(state):
     return " & ".join(pin if value else f"!{pin}" for pin, value in state)

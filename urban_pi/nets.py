@@ -90,10 +90,12 @@ def sense(arc, pin, state):
     return states[state]
 
 
-def output_edge(timing_sense, input_edge):
-    if timing_sense == "positive_unate":
-        return input_edge
-    return "fall" if input_edge == "rise" else "rise"
+def total_capacitance(kind, length_um, receiver_ff):
+    return wire.chain(kind, length_um).total_capacitance_ff + receiver_ff
+
+
+def fits(kind, length_um, arc, receiver_ff):
+    return total_capacitance(kind, length_um, receiver_ff) <= arc.max_capacitance_ff
 
 
 def check(net, arc, receiver_ff):
@@ -102,9 +104,8 @@ def check(net, arc, receiver_ff):
         timing_sense = sense(arc, net.input, net.state)
     except NetError as error:
         raise NetError(f"net {net.name}: {error}") from None
-    chain = wire.chain(net.wire, net.length_um)
-    total = chain.total_capacitance_ff + receiver_ff
-    if not math.isfinite(arc.max_capacitance_ff) or total > arc.max_capacitance_ff:
+    if not math.isfinite(arc.max_capacitance_ff) or not fits(net.wire, net.length_um, arc, receiver_ff):
+        total = total_capacitance(net.wire, net.length_um, receiver_ff)
         raise NetError(f"net {net.name}: {total:.2f} fF with the receiver pin is over the max_capacitance of "
                        f"{net.driver} {net.output}, {arc.max_capacitance_ff:g} fF")
     return timing_sense
@@ -119,18 +120,15 @@ def full_set(arcs, receiver_ff):
                 for edge in EDGES:
                     for kind in wire.WIRES:
                         for length in LENGTHS_UM:
-                            net = Net(driver, pin, output, state, edge, kind, length)
-                            total = wire.chain(kind, length).total_capacitance_ff + receiver_ff
-                            if total <= arc.max_capacitance_ff:
-                                found.append(net)
+                            if fits(kind, length, arc, receiver_ff):
+                                found.append(Net(driver, pin, output, state, edge, kind, length))
     return found
 
 
 # CI SAMPLE
 
 def longest(kind, arc, receiver_ff):
-    allowed = [length for length in LENGTHS_UM
-               if wire.chain(kind, length).total_capacitance_ff + receiver_ff <= arc.max_capacitance_ff]
+    allowed = [length for length in LENGTHS_UM if fits(kind, length, arc, receiver_ff)]
     if not allowed:
         raise NetError(f"no {kind} wire fits under a max_capacitance of {arc.max_capacitance_ff:g} fF")
     return allowed[-1]
@@ -146,7 +144,7 @@ def sample_set(arcs, receiver_ff, delay, slew_ps):
         states = [state for state, _ in logic.side_states(arc.function, pin, list(arc.inputs))]
         for kind in ("thin", "thick"):
             length = longest(kind, arc, receiver_ff)
-            load = wire.chain(kind, length).total_capacitance_ff + receiver_ff
+            load = total_capacitance(kind, length, receiver_ff)
             for edge in EDGES:
                 state = max(states, key=lambda state: delay(driver, output, pin, state, edge, slew_ps, load))
                 found.append(Net(driver, pin, output, state, edge, kind, length))

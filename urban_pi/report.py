@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import transient
+from . import kit, transient
 
 
 class ReportError(Exception):
@@ -208,7 +208,6 @@ def write_characterization(build, output, run):
 
 # PI PLAYBACK
 
-CORNERS = ("tt", "ff", "ss")
 PI_BOUND_PCT = 5.0
 HISTOGRAM_EDGES_PCT = tuple(step / 2.0 for step in range(-10, 11))
 NET_FIELDS = ("c_near_ff", "resistance_ohm", "c_far_ff", "elmore_ps", "net_delay_ps", "pi_delay_ps")
@@ -387,13 +386,13 @@ def fault_nets_path(build, fault, corner):
 
 def write_nets(build, output, png, run, faults=NETS_FAULTS):
     results_by_corner = {}
-    for corner in CORNERS:
+    for corner in kit.CORNERS:
         path = nets_path(build, corner)
         document = _load(path, "nets bench result")
         _check_nets_document(document, f"nets bench result {path}")
         results_by_corner[corner] = document
     planted = {fault: {corner: _load(fault_nets_path(build, fault, corner), f"nets bench result of fault {fault}")
-                       for corner in CORNERS}
+                       for corner in kit.CORNERS}
                for fault in faults}
     output, png = Path(output), Path(png)
     text = nets_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix(), planted)

@@ -234,28 +234,26 @@ def receiver_capacitance(runner, kit_access, setting, receiver, files):
     return {"rise": values["rise_capacitance_ff"], "fall": values["fall_capacitance_ff"]}
 
 
-def driver_arcs(kit_access, flavour, corner_name):
-    """Inputs, function and max_capacitance of every output of every driver, from the kit's Liberty."""
+def driver_setups(kit_access, flavour, corner_name):
+    return {base: characterize.cell_setup(kit_access, flavour, corner_name, kit.cell_name(base, flavour))
+            for base in kit.DRIVERS}
+
+
+def driver_arcs(setups):
+    """Inputs, function and the kit's max_capacitance of every output of every driver."""
     arcs = {}
-    for base in kit.DRIVERS:
-        name = kit.cell_name(base, flavour)
-        cell = kit_access.liberty_cell(flavour, corner_name, name)
-        inputs = tuple(str(pin.args[0]).strip('"') for pin in cell.get_groups("pin")
-                       if str(pin["direction"]) == "input")
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]) != "output":
-                continue
-            limit = pin["max_capacitance"]
-            if limit is None:
-                raise TransientError(f"the kit's {name} pin {pin.args[0]} has no max_capacitance")
-            arcs[(base, str(pin.args[0]).strip('"'))] = nets.Arc(inputs, str(pin["function"]).strip('"'),
-                                                                  float(limit))
+    for base, setup in setups.items():
+        for output, function in setup.outputs.items():
+            if output not in setup.max_capacitance:
+                raise TransientError(f"the kit's {setup.name} pin {output} has no max_capacitance")
+            arcs[(base, output)] = nets.Arc(tuple(setup.inputs), function, setup.max_capacitance[output])
     return arcs
 
 
 def plan_nets(kit_access, setting, net_list, receiver_ff):
     """Check every net against its driver and reduce its wire, before any deck of the nets is rendered."""
-    arcs = driver_arcs(kit_access, setting.flavour, setting.corner.name)
+    drivers = driver_setups(kit_access, setting.flavour, setting.corner.name)
+    arcs = driver_arcs(drivers)
     setups, plans = {}, []
     senses = {}
     for net in net_list.nets:
@@ -265,8 +263,7 @@ def plan_nets(kit_access, setting, net_list, receiver_ff):
     for net in net_list.sample:
         sense = senses[net]
         name = kit.cell_name(net.driver, setting.flavour)
-        if name not in setups:
-            setups[name] = characterize.cell_setup(kit_access, setting.flavour, setting.corner.name, name)
+        setups[name] = drivers[net.driver]
         series = Series(name, net.output, net.input, net.state, sense, net.edge)
         chain = wire.chain(net.wire, net.length_um)
         tree = reduce.tree_of(chain, receiver_ff[series.output_edge])
@@ -289,9 +286,12 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
     deck_list = dataclasses.replace(net_list, receiver=receiver)
 
     # One operating point a driver, side state and input edge serves all its nets.
+    def start(series):
+        return series.cell, series.related, series.state, series.input_edge
+
     starts = {}
     for plan in plans:
-        starts.setdefault((plan.series.cell, plan.series.related, plan.series.state, plan.series.input_edge), plan)
+        starts.setdefault(start(plan.series), plan)
     jobs = [characterize.operating_point_job(setups[plan.series.cell], plan.series, setting.corner, None,
                                              files[plan.series.cell], header=setting.header)
             for plan in starts.values()]
@@ -303,9 +303,8 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
 
     def job_maker(kind):
         def make(plan, scale):
-            key = (plan.series.cell, plan.series.related, plan.series.state, plan.series.input_edge)
-            return net_job(kind, plan, setting, setups[plan.series.cell], thresholds, files, voltages[key],
-                           deck_list, scale)
+            return net_job(kind, plan, setting, setups[plan.series.cell], thresholds, files,
+                           voltages[start(plan.series)], deck_list, scale)
         return make
 
     distributed = run_settled(runner, job_maker("net"), plans)
