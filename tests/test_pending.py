@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import pytest
 
 from urban_pi import cli, pending
 
 
 def _write(tmp_path, text):
+    (tmp_path / "urban_pi.toml").write_text('include = "urban_pi.limits.toml"\nname = "urban_pi"\n')
+    (tmp_path / "urban_pi.limits.toml").write_text('name = "not a configuration"\n')
     path = tmp_path / "pending"
     path.write_text(text)
     return path
@@ -35,3 +39,57 @@ def test_row_without_reason_fails(tmp_path):
 
 def test_missing_list_fails(tmp_path):
     assert cli.main(["pending", str(tmp_path / "absent")]) == 2
+
+
+# KEYS
+
+def test_sentence_is_refused_with_its_line(tmp_path):
+    path = _write(tmp_path, "unbuilt:ceff  not built\nthis is a sentence about the list\n")
+    with pytest.raises(pending.PendingError, match=r":2: key 'this'"):
+        pending.read_pending(path)
+    assert cli.main(["pending", str(path)]) == 2
+
+
+@pytest.mark.parametrize("key", ["urban_pi:liberty:INVx2_ASAP7_75t_L/*/present", "urban_pi-dense:liberty",
+                                 "urban_*:liberty", "unbuilt:fault:pi_swap_c1_c2",
+                                 "miss:tests/test_inputs.py::test_cells_empty", "case:fax1_sn_with_con_open",
+                                 "cost:cpu_per_point"])
+def test_signoff_and_project_keys_pass(tmp_path, key):
+    assert pending.read_pending(_write(tmp_path, f"{key}  open\n")) == [(key, "open")]
+
+
+@pytest.mark.parametrize("key", ["nokit:liberty:INVx2", "urban_pi", "urban_pi:Liberty", "todo:later",
+                                 "not a configuration:liberty"])
+def test_key_naming_no_configuration_or_no_check_fails(tmp_path, key):
+    with pytest.raises(pending.PendingError, match=":1: key"):
+        pending.read_pending(_write(tmp_path, f"{key}  open\n"))
+
+
+def test_tool_reason_stands_on_a_signoff_key(tmp_path):
+    rows = pending.read_pending(_write(tmp_path, "urban_pi:liberty:X/*/present  tool: the check reads no X\n"))
+    assert rows[0][1].startswith("tool:")
+
+
+def test_non_utf8_list_is_a_clear_error(tmp_path, capsys):
+    path = _write(tmp_path, "")
+    path.write_bytes(b"unbuilt:ceff  caf\xe9 not built\n")
+    assert cli.main(["pending", str(path)]) == 2
+    assert "not UTF-8" in capsys.readouterr().err
+
+
+def test_list_without_configuration_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:ceff  not built\n")
+    with pytest.raises(pending.PendingError, match="no signoff configuration"):
+        pending.read_pending(path)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = _write(tmp_path, "unbuilt:ceff  not built\n")
+    (tmp_path / "urban_pi.toml").write_text("name = \n")
+    with pytest.raises(pending.PendingError, match="does not read"):
+        pending.read_pending(path)
+
+
+def test_committed_list_reads():
+    assert pending.read_pending(Path(__file__).parents[1] / "signoff" / "pending")

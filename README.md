@@ -25,6 +25,21 @@ The command line is `urban-pi` (in `.venv/bin`).
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run |
 
+## Build folder and cache
+
+Everything a run makes goes under `build/` beside the sample's project. `make clean` (or `rm -rf build`) clears it, and the next run simulates every deck again.
+
+| Folder | Holds |
+|---|---|
+| `build/cache/` | one JSON record a deck, named by its key, with the measured values and the SHA-256 of its payload |
+| `build/inputs/` | the copy of every card, cell netlist and OSDI binary that a deck includes, named by its hash |
+| `build/run/` | one run folder a worker |
+| `build/lib/` | the Liberty of each corner and `characterization.json` |
+
+A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
+
+Exit codes are 0 for success, 1 for a run that ended with failed decks, 2 for a configuration, kit or input error and 3 for anything unexpected, which `--debug` shows with its traceback.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine. It simulates our Liberty again in ngspice and judges it, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state while parts of the specification are not built.
