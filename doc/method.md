@@ -14,7 +14,7 @@ Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits betw
 - The largest time step is the kit's slew at the point over 25. The ramp is written with four equal pieces, so that ngspice takes at least four steps on it whatever the largest step. A longer step on the ramp stalled ngspice with "timestep too small" on NAND2xp33.
 - A point whose output has not settled within 1 % of the rail at its stop time runs again at twice the stop time, and once more at four times.
 - A point whose transient stalls with "timestep too small" runs again with Gear's rule at twice the steps a slew, then at 16 times, and last with backward Euler at 16 times. The stall is told from a plot that ends before its stop time. It happened on FAx1 at a few points of some series, always at a node of a side pin. At SN from CI of FAx1 at tt, 5 ps and 46.08 fF, the trapezoidal rule stalls at 25, 50 and 100 steps a slew, where Gear's rule at 50 passes. `tests/test_characterize.py` keeps that point as a case.
-- A point that still misses after its retries fails its series, and its cell is left out and listed.
+- A point that still misses after its retries fails its series. The run then writes no Liberty, and the earlier outputs stay as they were.
 
 ### Operating point
 
@@ -60,7 +60,9 @@ The header carries the corner's voltage and temperature, the kit's thresholds, a
 
 ## Grids
 
-Characterisation starts from the kit's index for each arc and runs exactly the index in `benches/grids/<flavour>/<cell>.json` once `urban-pi refine` has written one. Refinement simulates the midpoint of every grid cell at every corner and, where bilinear interpolation misses by more than both 2.5 % and 1 ps, inserts that slew and that load into the index. It repeats at most three times, and an axis stops at 12 values. A grid that still misses records its worst probe, and `characterize` leaves that cell out and lists it.
+Characterisation runs exactly the index in `benches/grids/<flavour>/<cell>.json`, which `urban-pi refine` writes. Refinement starts from the kit's index for a cell that has no grid yet. It simulates the midpoint of every grid cell at every corner and, where bilinear interpolation misses by more than both 2.5 % and 1 ps, inserts that slew and that load into the index. It repeats at most three times, and an axis stops at 12 values. A grid that still misses records its worst probe.
+
+Every grid of a run is checked before the first deck. An index must hold two to twelve numbers that increase strictly, slews above 0 and loads not below 0, and the grid must index every arc of the cell and no other. A grid that fails a check, a grid still marked with a miss, and a cell with no grid stop the run with exit 2 and name the file and the axis. The kit's index is taken in place of a missing grid only when `--kit-index` is given, and `characterization.json` then says so.
 
 ## Runner and cache
 
