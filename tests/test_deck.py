@@ -1,9 +1,12 @@
+import hashlib
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from urban_pi.deck import DeckError, DuplicateDefinition, content_hash, definitions, render
+from urban_pi.deck import (DeckError, DuplicateDefinition, check_stored, content_hash, definitions, render, store,
+                           store_file)
 
 CASES = Path(__file__).parent / "cases"
 TITLE = "* urban-pi deck test\n"
@@ -292,3 +295,115 @@ def test_hash_follows_lib_section_only(tmp_path):
 
     library.write_text(library.read_text().replace("vto=0.3", "vto=0.35"))
     assert content_hash(deck, tmp_path) != before
+
+
+# STORE
+
+def stored_includes(text):
+    return re.findall(r"(?m)^\.include (\S+)$", text)
+
+
+def test_store_digest_is_the_content_hash(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    shutil.copy(CASES / "deck_corners.lib", folder / "corners.lib")
+    deck = bench_deck(folder) + f".lib {folder / 'corners.lib'} ff\n"
+
+    text, digest = store(deck, folder, tmp_path / "inputs")
+
+    assert digest == content_hash(deck, folder)
+    assert check_stored(text, tmp_path / "inputs") == digest
+    for path in (tmp_path / "inputs").iterdir():
+        assert path.name == content_hash(path.read_text(), tmp_path / "inputs")
+
+
+def test_stored_deck_includes_only_stored_copies(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    shutil.copy(CASES / "deck_corners.lib", folder / "corners.lib")
+    deck = bench_deck(folder) + f".lib {folder / 'corners.lib'} ff\n"
+    inputs = (tmp_path / "inputs").resolve()
+
+    text, _ = store(deck, folder, inputs)
+
+    [card, cells, section] = stored_includes(text)
+    assert [Path(path).parent for path in (card, cells, section)] == [inputs] * 3
+    assert Path(section).read_text() == "\n.param corner_vdd=0.77\n.model nch nmos level=1 vto=0.25\n"
+    assert Path(cells).read_text() == (folder / "cells.sp").read_text()
+    [nested] = stored_includes(Path(card).read_text())
+    assert Path(nested).read_text() == (folder / "card.pm").read_text()
+    assert not any(str(folder) in path.read_text() for path in inputs.iterdir())
+    assert str(folder) not in text
+
+
+def test_store_from_two_folders_writes_the_same_copies(tmp_path):
+    first = project_copy(tmp_path / "first")
+    second = tmp_path / "second"
+    shutil.copytree(first, second)
+
+    first_text, first_digest = store(bench_deck(first), first, tmp_path / "inputs")
+    copies = sorted(path.name for path in (tmp_path / "inputs").iterdir())
+    second_text, second_digest = store(bench_deck(second), second, tmp_path / "inputs")
+
+    assert first_digest == second_digest
+    assert first_text == second_text
+    assert sorted(path.name for path in (tmp_path / "inputs").iterdir()) == copies
+
+
+def test_store_keeps_continuation_lines_and_bytes(tmp_path):
+    card = tmp_path / "card.pm"
+    card.write_bytes(b"* card \xb5m\r\n.model nch nmos level=1\n+ vto=0.3\n+ kp=1e-4\n")
+    deck = TITLE + includes(card)
+
+    text, digest = store(deck, tmp_path, tmp_path / "inputs")
+
+    [copy] = stored_includes(text)
+    assert Path(copy).read_bytes() == card.read_bytes()
+    assert digest == content_hash(deck, tmp_path)
+
+
+def test_stored_copy_is_written_once(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    text, _ = store(bench_deck(folder), folder, tmp_path / "inputs")
+    [_, cells] = stored_includes(text)
+    Path(cells).write_text("* not the stored bytes\n")
+
+    store(bench_deck(folder), folder, tmp_path / "inputs")
+
+    assert Path(cells).read_text() == "* not the stored bytes\n"
+
+
+def test_edited_stored_copy_fails_its_check(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    text, _ = store(bench_deck(folder), folder, tmp_path / "inputs")
+    [card] = stored_includes(Path(stored_includes(text)[0]).read_text())
+    Path(card).write_text(Path(card).read_text().replace("vto=0.3", "vto=0.35"))
+
+    with pytest.raises(DeckError, match=f"stored input {re.escape(card)} hashes to [0-9a-f]{{64}}, remove it"):
+        check_stored(text, tmp_path / "inputs")
+
+
+def test_missing_stored_copy_fails_its_check(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    text, _ = store(bench_deck(folder), folder, tmp_path / "inputs")
+    [_, cells] = stored_includes(text)
+    Path(cells).unlink()
+
+    with pytest.raises(DeckError, match=f"stored input {re.escape(cells)} is missing"):
+        check_stored(text, tmp_path / "inputs")
+
+
+def test_deck_outside_the_store_fails_its_check(tmp_path):
+    folder = project_copy(tmp_path / "project")
+
+    with pytest.raises(DeckError, match="names no stored input"):
+        check_stored(bench_deck(folder), tmp_path / "inputs")
+
+
+def test_store_file_names_copy_by_its_bytes(tmp_path):
+    library = tmp_path / "model.osdi"
+    library.write_bytes(b"\x7fELF stand-in\n")
+
+    copy, digest = store_file(library, tmp_path / "inputs")
+
+    assert digest == hashlib.sha256(library.read_bytes()).hexdigest()
+    assert copy == tmp_path / "inputs" / digest
+    assert copy.read_bytes() == library.read_bytes()

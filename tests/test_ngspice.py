@@ -3,17 +3,23 @@ import json
 import os
 import re
 import shutil
+import signal
 import string
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from urban_pi import ngspice
+from urban_pi import deck, ngspice, records
 from urban_pi.deck import DuplicateDefinition
-from urban_pi.ngspice import CacheError, Job, Runner, job_key, measurement_hash, read_record, write_record
+from urban_pi.ngspice import (CacheError, Job, Runner, RunError, job_key, measurement_hash, read_record,
+                              write_record)
 from urban_pi.rawfile import read_raw
 
+ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
 MEASURE = "tests.test_ngspice:measure_last"
@@ -26,6 +32,23 @@ def measure_last(raw_path, request):
     return {"last": float(plot[request["vector"]][-1])}
 
 
+def check_last(values, request):
+    records.fields(values, ("last",))
+    records.number(values["last"], "last")
+
+
+def measure_last_as_text(raw_path, request):
+    return {"last": str(measure_last(raw_path, request)["last"])}
+
+
+def measure_unchecked(raw_path, request):
+    return measure_last(raw_path, request)
+
+
+records.register(MEASURE, check_last)
+records.register("tests.test_ngspice:measure_last_as_text", check_last)
+
+
 def project_copy(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in CARD_FILES:
@@ -36,6 +59,12 @@ def project_copy(folder):
 def rc_job(folder, card="runner_card.pm", request=REQUEST, name="rc"):
     deck = string.Template((CASES / "runner_rc.sp").read_text()).substitute(card=folder / card)
     return Job(name=name, deck=deck, base=str(folder), measure=MEASURE, request=request)
+
+
+def case_job(folder, template, card, name):
+    shutil.copy(CASES / card, folder / card)
+    deck_text = string.Template((CASES / template).read_text()).substitute(card=folder / card)
+    return Job(name=name, deck=deck_text, base=str(folder), measure=MEASURE, request=REQUEST)
 
 
 def edit_card(folder, rload):
@@ -210,12 +239,14 @@ def test_run_leaves_no_temporary_record(tmp_path, runner):
 
 def test_failed_write_keeps_previous_record(tmp_path):
     path = tmp_path / "cache" / "ab" / "abcd.json"
-    write_record(path, {"name": "rc", "ok": True, "values": {"last": 0.6}})
+    record = {"name": "rc", "key": "abcd", "cpu_s": 0.01, "ok": True}
+    written = write_record(path, dict(record, values={"last": 0.6}))
 
     with pytest.raises(TypeError):
-        write_record(path, {"name": "rc", "ok": True, "values": {"last": object()}})
+        write_record(path, dict(record, values={"last": object()}))
 
-    assert read_record(path) == {"name": "rc", "ok": True, "values": {"last": 0.6}}
+    assert read_record(path) == written
+    assert written["values"] == {"last": 0.6}
     assert sorted(path.parent.iterdir()) == [path]
 
 
@@ -232,8 +263,12 @@ def test_run_folder_spiceinit_and_raw_file(tmp_path):
     [run_folder] = (tmp_path / "build" / "run").iterdir()
     lines = (run_folder / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in lines
-    assert f"osdi {OSDI}" in lines
+    assert f"osdi {(tmp_path / 'build' / 'inputs' / ngspice.file_hash(OSDI)).resolve()}" in lines
     assert not (run_folder / ngspice.RAW).exists()
+
+    card = deck.content_hash((folder / "runner_card.pm").read_text(), folder)
+    assert f".include {(tmp_path / 'build' / 'inputs' / card).resolve()}" in (run_folder / "deck.sp").read_text()
+    assert str(folder) not in (run_folder / "deck.sp").read_text()
 
 
 # DUPLICATE DEFINITIONS
@@ -276,3 +311,481 @@ def test_error_lines_name_the_offending_deck_line():
 def test_tolerated_stall_leaves_other_errors():
     found = ngspice.error_lines(STALLED_OUTPUT, ["timestep too small", "simulation(s) aborted"])
     assert found == ["Error on line 12 or its substitute:", "d1 out 0 nodiode"]
+
+
+# CONTENT-ADDRESSED INPUTS
+
+class EditingExecutor(concurrent.futures.ThreadPoolExecutor):
+    """One thread, and an edit of the files between keying a deck and running it."""
+
+    def __init__(self, edit):
+        super().__init__(1)
+        self.edit = edit
+
+    def submit(self, function, /, *args, **kwargs):
+        self.edit()
+        return super().submit(function, *args, **kwargs)
+
+
+def stored_card(runner, folder):
+    return runner.store_root / deck.content_hash((folder / "runner_card.pm").read_text(), folder)
+
+
+@pytest.mark.ngspice
+def test_card_edited_after_keying_runs_the_hashed_bytes(tmp_path, runner):
+    [reference] = runner.run([rc_job(project_copy(tmp_path / "reference"))])
+    folder = project_copy(tmp_path / "project")
+    job = rc_job(folder)
+    key = job_key(job, OSDI)
+    executor = EditingExecutor(lambda: edit_card(folder, "2k"))
+    edited = Runner(tmp_path / "edited", OSDI, executor=executor, progress=lambda text: None)
+
+    [record] = edited.run([job])
+    assert "rload=2k" in (folder / "runner_card.pm").read_text()
+    assert record["key"] == key != job_key(job, OSDI)
+    assert record["values"] == reference["values"]
+
+    [after] = edited.run([job])
+    executor.shutdown()
+    assert after["values"]["last"] < record["values"]["last"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), r"stored input .* is missing"),
+    (lambda path: path.write_text(".param rload=2k\n"), r"stored input .* hashes to [0-9a-f]{64}, remove it"),
+])
+def test_damaged_stored_card_is_not_cached(tmp_path, runner, damage, message):
+    folder = project_copy(tmp_path / "project")
+    executor = EditingExecutor(lambda: damage(stored_card(runner, folder)))
+    runner.executor = executor
+
+    with pytest.raises(RunError, match=f"^rc: {message}"):
+        runner.run([rc_job(folder)])
+    executor.shutdown()
+    assert cache_files(runner, "*.json") == []
+
+    stored_card(runner, folder).unlink(missing_ok=True)
+    runner.executor = concurrent.futures.ThreadPoolExecutor(1)
+    [record] = runner.run([rc_job(folder)])
+    runner.executor.shutdown()
+    assert record["ok"], record.get("message")
+    assert (runner.simulated, runner.cached) == (1, 0)
+
+
+@pytest.mark.ngspice
+def test_damaged_osdi_copy_is_not_cached(tmp_path, runner):
+    folder = project_copy(tmp_path / "project")
+    copy = runner.store_root / ngspice.file_hash(OSDI)
+    executor = EditingExecutor(lambda: copy.write_bytes(b"not an OSDI library\n"))
+    runner.executor = executor
+
+    with pytest.raises(RunError, match=r"^rc: the OSDI copy .* hashes to [0-9a-f]{64}, remove it"):
+        runner.run([rc_job(folder)])
+    executor.shutdown()
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+def test_job_under_another_key_is_refused(tmp_path, runner):
+    folder = project_copy(tmp_path / "project")
+    job = rc_job(folder)
+    text, _ = deck.store(job.deck, job.base, runner.store_root)
+    osdi, _ = deck.store_file(OSDI, runner.store_root)
+    stored = Job(job.name, text, str(runner.store_root.resolve()), job.measure, job.request)
+    other = job_key(rc_job(folder, request=dict(REQUEST, vector="v(in)")), OSDI)
+
+    with pytest.raises(RunError, match=f"rc: the stored inputs hash to another key than {other}"):
+        ngspice.simulate(stored, other, runner.build / "run", runner.cache_root, osdi)
+    assert cache_files(runner, "*.json") == []
+
+
+# FAILURES THAT ARE NOT THE DECK'S
+
+def stand_in_ngspice(folder, action):
+    """An ngspice first on PATH that answers --version from the real one and otherwise runs action."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\nif [ "$1" = "--version" ]; then exec {shutil.which("ngspice")} --version; fi\n'
+                      f"{action}\n")
+    script.chmod(0o755)
+    return folder
+
+
+def assert_second_run_simulates(runner, job, monkeypatch, path):
+    monkeypatch.setenv("PATH", path)
+    [record] = runner.run([job])
+    assert record["ok"], record.get("message")
+    assert (runner.simulated, runner.cached) == (1, 0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("number, name", [(9, "SIGKILL"), (15, "SIGTERM")])
+def test_ngspice_ended_by_signal_is_not_cached(tmp_path, runner, monkeypatch, number, name):
+    job = rc_job(project_copy(tmp_path / "project"))
+    path = os.environ["PATH"]
+    monkeypatch.setenv("PATH", f"{stand_in_ngspice(tmp_path / 'bin', f'kill -{number} $$')}:{path}")
+
+    with pytest.raises(RunError, match=f"^rc: ngspice ended by signal {name}$"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+    assert_second_run_simulates(runner, job, monkeypatch, path)
+
+
+@pytest.mark.ngspice
+def test_ngspice_that_cannot_start_is_not_cached(tmp_path, runner, monkeypatch):
+    job = rc_job(project_copy(tmp_path / "project"))
+    path = os.environ["PATH"]
+
+    # The version line is read once a process, so it is read before ngspice leaves PATH.
+    ngspice.ngspice_version()
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+
+    with pytest.raises(RunError, match="^rc: ngspice could not be started: .*No such file"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+    assert_second_run_simulates(runner, job, monkeypatch, path)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("blocked", ["run", "cache"])
+def test_io_error_is_not_cached(tmp_path, runner, monkeypatch, blocked):
+    job = rc_job(project_copy(tmp_path / "project"))
+    runner.build.mkdir(parents=True)
+    (runner.build / blocked).write_text("a file where a folder belongs\n")
+
+    with pytest.raises(RunError, match="^rc: I/O error"):
+        runner.run([job])
+    assert list(runner.build.rglob("*.json")) == []
+
+    (runner.build / blocked).unlink()
+    assert_second_run_simulates(runner, job, monkeypatch, os.environ["PATH"])
+
+
+@pytest.mark.ngspice
+def test_osdi_that_does_not_load_is_not_cached(tmp_path):
+    garbage = tmp_path / "garbage.osdi"
+    garbage.write_bytes(b"not an OSDI library\n")
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    runner = Runner(tmp_path / "build", garbage, executor=executor, progress=lambda text: None)
+    job = rc_job(project_copy(tmp_path / "project"))
+
+    for attempt in range(2):
+        with pytest.raises(RunError, match=r'^rc: ngspice did not load its inputs: Error opening osdi lib ".*": '
+                                           r".*file too short"):
+            runner.run([job])
+    executor.shutdown()
+    assert cache_files(runner, "*.json") == []
+    assert runner.simulated == 0
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("card, message", [
+    ("runner_unknown_model.pm", "Unknown model type nokit - ignored"),
+    ("runner_cut_card.pm", "Cannot compute substitute; ERROR: fatal error in ngspice, exit(1)"),
+])
+def test_model_that_does_not_load_is_not_cached(tmp_path, runner, card, message):
+    job = case_job(tmp_path, "runner_diode.sp", card, "diode")
+
+    for attempt in range(2):
+        with pytest.raises(RunError, match=f"^diode: ngspice did not load its inputs: .*{re.escape(message)}"):
+            runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+def test_good_diode_card_runs(tmp_path, runner):
+    [record] = runner.run([case_job(tmp_path, "runner_diode.sp", "runner_diode_card.pm", "diode")])
+
+    assert record["ok"], record.get("message")
+
+
+def spiceinit(folder, osdi=None):
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\n" if osdi else "* no OSDI\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def ngspice_output(folder, deck_text, environment):
+    (folder / "deck.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True, check=False)
+    return result.stdout + "\n" + result.stderr
+
+
+@pytest.mark.ngspice
+def test_load_failures_read_ngspice_messages(tmp_path):
+    garbage = tmp_path / "garbage.osdi"
+    garbage.write_bytes(b"not an OSDI library\n")
+    rc = rc_job(project_copy(tmp_path)).deck
+    found = {
+        "osdi": ngspice_output(tmp_path, rc, spiceinit(tmp_path, garbage)),
+        "model": ngspice_output(tmp_path, case_job(tmp_path, "runner_diode.sp", "runner_unknown_model.pm", "d").deck,
+                                spiceinit(tmp_path)),
+        "cut": ngspice_output(tmp_path, case_job(tmp_path, "runner_diode.sp", "runner_cut_card.pm", "d").deck,
+                              spiceinit(tmp_path)),
+        "include": ngspice_output(tmp_path, rc.replace(str(tmp_path / "runner_card.pm"), str(tmp_path / "absent.pm")),
+                                  spiceinit(tmp_path)),
+        "deck": ngspice_output(tmp_path, (CASES / "runner_missing_model.sp").read_text(), spiceinit(tmp_path)),
+    }
+    failures = {case: ngspice.load_failures(output) for case, output in found.items()}
+
+    assert failures["osdi"] == [f'Error opening osdi lib "{garbage}": {garbage}: file too short',
+                                f"Error: Library {garbage} couldn't be loaded!"]
+    assert failures["model"] == ["Unknown model type nokit - ignored"]
+    assert failures["cut"] == ["Netlist line no. 2:", "Expression err: }", "Netlist line no. 2:",
+                               "Cannot compute substitute", "ERROR: fatal error in ngspice, exit(1)"]
+    assert failures["include"] == [f"Error: Could not find include file {tmp_path / 'absent.pm'}",
+                                   "ERROR: fatal error in ngspice, exit(1)"]
+    assert failures["deck"] == []
+    assert ngspice.error_lines(found["deck"])
+
+
+# FIRST FAILURE STOPS THE RUN
+
+def complete(future, function, args, kwargs):
+    try:
+        future.set_result(function(*args, **kwargs))
+    except Exception as error:
+        future.set_exception(error)
+
+
+class HoldingExecutor(concurrent.futures.Executor):
+    """Runs the first call before submit returns, the second on a thread of its own, and holds the rest."""
+
+    def __init__(self):
+        self.futures = []
+        self.threads = []
+
+    def submit(self, function, /, *args, **kwargs):
+        future = concurrent.futures.Future()
+        self.futures.append(future)
+        if len(self.futures) <= 2:
+            future.set_running_or_notify_cancel()
+        if len(self.futures) == 1:
+            complete(future, function, args, kwargs)
+        elif len(self.futures) == 2:
+            self.threads.append(threading.Thread(target=complete, args=(future, function, args, kwargs)))
+            self.threads[-1].start()
+        return future
+
+
+@pytest.mark.ngspice
+def test_first_failure_cancels_queued_decks_and_lets_running_ones_finish(tmp_path):
+    executor = HoldingExecutor()
+    runner = Runner(tmp_path / "build", OSDI, executor=executor, progress=lambda text: None)
+    folder = project_copy(tmp_path / "project")
+    broken = case_job(folder, "runner_diode.sp", "runner_unknown_model.pm", "broken")
+    running = rc_job(folder, name="running")
+    held = rc_job(folder, request=dict(REQUEST, vector="v(in)"), name="held")
+
+    with pytest.raises(RunError, match="^broken: ngspice did not load its inputs"):
+        runner.run([broken, running, held])
+
+    assert executor.futures[2].cancelled()
+    assert read_record(runner.record_path(job_key(running, OSDI)))["ok"]
+    assert not runner.record_path(job_key(held, OSDI)).exists()
+    assert len(cache_files(runner, "*.json")) == 1
+
+
+# RECORD CHECKS OF FRESH MEASUREMENTS
+
+@pytest.mark.ngspice
+def test_measurement_failing_its_check_is_a_deck_failure(tmp_path, runner):
+    job = rc_job(project_copy(tmp_path / "project"))
+    job.measure = "tests.test_ngspice:measure_last_as_text"
+
+    [record] = runner.run([job])
+
+    assert record["ok"] is False
+    assert re.match(r"measured values fail their check: last is '0\.\d+', not a finite number$", record["message"])
+    assert read_record(runner.record_path(record["key"]), record["key"], job) == record
+    [again] = runner.run([job])
+    assert again == record
+    assert (runner.simulated, runner.cached) == (1, 1)
+
+
+def test_measurement_without_record_check_stops_run(tmp_path, runner):
+    job = rc_job(project_copy(tmp_path / "project"))
+    job.measure = "tests.test_ngspice:measure_unchecked"
+
+    with pytest.raises(RunError, match="^rc: measurement tests.test_ngspice:measure_unchecked declares no record "
+                                       "check$"):
+        runner.run([job])
+    assert runner.simulated == 0
+    assert cache_files(runner, "*.json") == []
+
+
+# PROGRESS
+
+@pytest.mark.ngspice
+def test_progress_names_stage_and_counts_over_run_calls(tmp_path):
+    lines = []
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    runner = Runner(tmp_path / "build", OSDI, executor=executor, progress=lines.append)
+    folder = project_copy(tmp_path / "project")
+    missing = Job("missing_model", (CASES / "runner_missing_model.sp").read_text(), str(folder), MEASURE, REQUEST)
+
+    runner.run([rc_job(folder)], stage="tt arcs")
+    runner.run([rc_job(folder), missing], stage="tt operating point")
+    runner.run([missing], stage="ss arcs")
+    executor.shutdown()
+
+    assert lines == ["tt arcs: 1 of 1 decks simulated, 0 failed, 0 from cache",
+                     "tt operating point: 2 of 2 decks simulated, 1 failed, 1 from cache",
+                     "ss arcs: 2 of 2 decks simulated, 2 failed, 2 from cache"]
+
+
+# STOPPING
+
+def processes_under(folder):
+    """Ids of the live processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").glob("[0-9]*"):
+        try:
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if cwd == str(folder) or cwd.startswith(f"{folder}/"):
+            found.append(int(entry.name))
+    return found
+
+
+def alive(pid):
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return False
+    return stat[stat.rindex(")") + 2] not in "ZX"
+
+
+def poll(condition, tries=250):
+    """condition() after at most tries polls 20 ms apart; ngspice runs the long deck for about 3 s."""
+    for _ in range(tries):
+        if condition():
+            return True
+        time.sleep(0.02)
+    return condition()
+
+
+def long_job(folder):
+    deck_text = string.Template((CASES / "runner_rc_long.sp").read_text()).substitute(card=folder / "runner_card.pm")
+    return Job("long", deck_text, str(folder), MEASURE, REQUEST)
+
+
+@pytest.mark.ngspice
+def test_abort_stops_workers_and_ngspice(tmp_path):
+    job = long_job(project_copy(tmp_path / "project"))
+    runner = Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
+    run_root = (tmp_path / "build" / "run").resolve()
+    outcome = []
+
+    def wait_in_run():
+        try:
+            runner.run([job])
+        except RunError as error:
+            outcome.append(str(error))
+
+    thread = threading.Thread(target=wait_in_run)
+    thread.start()
+    assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+    workers = [process.pid for process in runner._pool._processes.values()]
+
+    runner.abort()
+    thread.join(10)
+
+    assert not thread.is_alive()
+    assert outcome == ["run stopped"]
+    assert poll(lambda: not processes_under(run_root), tries=50)
+    assert not any(alive(pid) for pid in workers)
+    assert cache_files(runner, "*.json") == []
+    with pytest.raises(RunError, match="^run stopped$"):
+        runner.run([job])
+    runner.close()
+
+
+@pytest.mark.ngspice
+def test_worker_killed_from_outside_stops_the_run(tmp_path):
+    job = long_job(project_copy(tmp_path / "project"))
+    runner = Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
+    run_root = (tmp_path / "build" / "run").resolve()
+    outcome = []
+
+    def wait_in_run():
+        try:
+            runner.run([job])
+        except RunError as error:
+            outcome.append(str(error))
+
+    thread = threading.Thread(target=wait_in_run)
+    thread.start()
+    assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+    [worker] = runner._pool._processes.values()
+    os.kill(worker.pid, signal.SIGKILL)
+    thread.join(10)
+
+    # A worker killed with -9 cannot stop its ngspice, which this test then stops.
+    for pid in processes_under(run_root):
+        os.kill(pid, signal.SIGKILL)
+    assert outcome == ["long: the worker process running it died"]
+    assert cache_files(runner, "*.json") == []
+    runner.close()
+
+
+MAIN = """
+import string
+import sys
+from pathlib import Path
+
+from tests.test_ngspice import long_job
+from urban_pi.ngspice import Runner
+
+Runner(sys.argv[1], sys.argv[2], workers=1, progress=lambda text: None).run([long_job(Path(sys.argv[3]))])
+"""
+
+
+@pytest.mark.ngspice
+def test_workers_end_with_a_main_process_killed(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    run_root = (tmp_path / "build" / "run").resolve()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    main = subprocess.Popen([sys.executable, "-c", MAIN, str(tmp_path / "build"), str(OSDI), str(folder)],
+                            cwd=tmp_path, env=environment)
+    try:
+        assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+        descendants = ngspice._children({main.pid})
+        descendants += ngspice._children(set(descendants))
+    finally:
+        main.kill()
+        main.wait()
+
+    assert poll(lambda: not processes_under(run_root), tries=50)
+    assert poll(lambda: not any(alive(pid) for pid in descendants), tries=50)
+    assert list((tmp_path / "build").rglob("*.json")) == []
+
+
+@pytest.mark.ngspice
+def test_interrupt_at_the_terminal_stops_the_run(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    run_root = (tmp_path / "build" / "run").resolve()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+
+    # The main process leads a process group of its own, as a command at a terminal does.
+    main = subprocess.Popen([sys.executable, "-c", MAIN, str(tmp_path / "build"), str(OSDI), str(folder)],
+                            cwd=tmp_path, env=environment, stderr=subprocess.PIPE, text=True,
+                            start_new_session=True)
+    try:
+        assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+        descendants = ngspice._children({main.pid})
+        descendants += ngspice._children(set(descendants))
+        os.killpg(main.pid, signal.SIGINT)
+        _, error = main.communicate(timeout=10)
+    finally:
+        main.kill()
+        main.wait()
+
+    assert main.returncode != 0
+    assert "KeyboardInterrupt" in error
+    assert poll(lambda: not processes_under(run_root), tries=50)
+    assert poll(lambda: not any(alive(pid) for pid in descendants), tries=50)
+    assert list((tmp_path / "build").rglob("*.json")) == []

@@ -1,11 +1,14 @@
 import hashlib
+import os
 import re
 import string
+import threading
 from pathlib import Path
 
 TEMPLATES = Path(__file__).parent / "decks"
 
 INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)(?:\s+(\S+))?\s*$""", re.IGNORECASE)
+DIGEST = re.compile(r"[0-9a-f]{64}")
 
 
 class DeckError(Exception):
@@ -28,8 +31,21 @@ def render(template, **values):
 
 # INCLUDES
 
+def _lines(text):
+    """Yield each logical line, '+' continuations joined to the line before, with the physical text it spans."""
+    physical = text.splitlines(keepends=True)
+    start = 0
+    while start < len(physical):
+        end = start + 1
+        while end < len(physical) and physical[end].startswith("+"):
+            end += 1
+        parts = [line.rstrip("\r\n") for line in physical[start:end]]
+        yield " ".join([parts[0]] + [part[1:] for part in parts[1:]]), "".join(physical[start:end])
+        start = end
+
+
 def _logical_lines(text):
-    return re.sub(r"\n\+", " ", text).splitlines()
+    return [logical for logical, _ in _lines(text)]
 
 
 def _include(line):
@@ -51,6 +67,10 @@ def _include_target(match, base):
     return path.resolve(), match.group(3)
 
 
+def _label(path, section):
+    return f"{path}" + (f" section {section}" if section else "")
+
+
 def _section(text, section, source):
     match = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\b", text)
     if not match:
@@ -58,8 +78,17 @@ def _section(text, section, source):
     return match.group(1)
 
 
+def _decode(data):
+    # Bytes that are not UTF-8 pass through unchanged, so that a stored copy holds what the file held.
+    return data.decode("utf-8", "surrogateescape")
+
+
+def _encode(text):
+    return text.encode("utf-8", "surrogateescape")
+
+
 def _read(path, section=None):
-    text = Path(path).read_text(errors="replace")
+    text = _decode(Path(path).read_bytes())
     return _section(text, section, path) if section else text
 
 
@@ -72,7 +101,7 @@ def walk(text, base, source="deck", seen=(), visited=None):
         if not match:
             continue
         path, section = _include_target(match, base)
-        label = f"{path}" + (f" section {section}" if section else "")
+        label = _label(path, section)
         if label in seen:
             raise DeckError(f"{label} includes itself")
         if label in visited:
@@ -81,32 +110,121 @@ def walk(text, base, source="deck", seen=(), visited=None):
         yield from walk(_read(path, section), path.parent, label, (*seen, label), visited)
 
 
-def absolute_includes(text, base):
-    """The deck with every include path made absolute, so that it runs from any folder."""
-    lines = []
-    for line in text.splitlines():
-        match = _include(line)
+# CONTENT HASH
+
+def _rewrite(text, reach):
+    """The digest of a text whose include lines read '.include sha256:<digest of what they reach>', and the
+    text with each include line replaced as reach(match, physical) returns it with that digest."""
+    hashed, rewritten = [], []
+    for logical, physical in _lines(text):
+        match = _include(logical)
         if match:
-            path, section = _include_target(match, base)
-            line = f".{match.group(1)} {path}" + (f" {section}" if section else "")
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+            digest, physical = reach(match, physical)
+            logical = f".include sha256:{digest}"
+        hashed.append(logical)
+        rewritten.append(physical)
+    return hashlib.sha256(_encode("\n".join(hashed))).hexdigest(), "".join(rewritten)
+
+
+def _quoted(path):
+    return f'"{path}"' if re.search(r"\s", str(path)) else f"{path}"
+
+
+def _ending(physical):
+    return physical[len(physical.rstrip("\r\n")):]
 
 
 def content_hash(text, base, seen=()):
-    """SHA-256 of a deck or file with each include line replaced by the hash of what it reaches."""
-    lines = []
-    for line in _logical_lines(text):
-        match = _include(line)
-        if match:
+    """SHA-256 of a deck or file with each include line replaced by the hash of what it reaches.
+
+    A .lib FILE SECTION line hashes as an include of the section's text, which is how it is stored."""
+    def reach(match, physical):
+        path, section = _include_target(match, base)
+        label = _label(path, section)
+        if label in seen:
+            raise DeckError(f"{label} includes itself")
+        return content_hash(_read(path, section), path.parent, (*seen, label)), physical
+
+    return _rewrite(text, reach)[0]
+
+
+# STORE
+
+def put(store_root, digest, data):
+    """Write data to store_root/digest unless it is there; a temporary name and a rename make it whole."""
+    path = Path(store_root) / digest
+    if path.is_file():
+        return path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{digest}.{os.getpid()}.{threading.get_ident()}.tmp")
+    try:
+        temporary.write_bytes(data)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return path
+
+
+def store_file(path, store_root):
+    """Copy a file to store_root/<its SHA-256>; returns the copy and the digest of the bytes read."""
+    data = Path(path).read_bytes()
+    digest = hashlib.sha256(data).hexdigest()
+    return put(store_root, digest, data), digest
+
+
+def store(text, base, store_root):
+    """The deck with every file it reaches copied to store_root/<content hash> and included from there.
+
+    Each file is read once, and the text hashed is the text stored, with its include lines naming stored
+    copies. The digest returned equals content_hash(text, base)."""
+    store_root = Path(store_root).resolve()
+    texts, stored = {}, {}
+
+    def stored_text(text, base, seen):
+        def reach(match, physical):
             path, section = _include_target(match, base)
-            label = f"{path}:{section}"
+            label = _label(path, section)
             if label in seen:
-                raise DeckError(f"{path} includes itself")
-            digest = content_hash(_read(path, section), path.parent, (*seen, label))
-            line = f".include sha256:{digest}" + (f" section {section}" if section else "")
-        lines.append(line)
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+                raise DeckError(f"{label} includes itself")
+            if label not in stored:
+                if path not in texts:
+                    texts[path] = _read(path)
+                body = _section(texts[path], section, path) if section else texts[path]
+                digest, copy = stored_text(body, path.parent, (*seen, label))
+                put(store_root, digest, _encode(copy))
+                stored[label] = digest
+            digest = stored[label]
+            return digest, f".include {_quoted(store_root / digest)}{_ending(physical)}"
+
+        return _rewrite(text, reach)
+
+    digest, text = stored_text(text, base, ())
+    return text, digest
+
+
+def check_stored(text, store_root):
+    """The content hash of a stored deck, after checking that every file it reaches lies in store_root and
+    hashes to its name."""
+    store_root = Path(store_root).resolve()
+
+    def digest_of(text, seen):
+        def reach(match, physical):
+            path = Path(match.group(2).strip("\"'"))
+            if match.group(3) is not None or path.parent != store_root or not DIGEST.fullmatch(path.name):
+                raise DeckError(f"{match.group(0).strip()} names no stored input under {store_root}")
+            if path.name in seen:
+                raise DeckError(f"stored input {path} includes itself")
+            if not path.is_file():
+                raise DeckError(f"stored input {path} is missing")
+            found = digest_of(_read(path), (*seen, path.name))
+            if found != path.name:
+                raise DeckError(f"stored input {path} hashes to {found}, remove it so that the next run stores "
+                                f"it again")
+            return found, physical
+
+        return _rewrite(text, reach)[0]
+
+    return digest_of(text, ())
 
 
 # DEFINITIONS

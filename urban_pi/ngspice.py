@@ -1,25 +1,39 @@
 import concurrent.futures
+import ctypes
 import dataclasses
 import functools
 import hashlib
 import importlib
 import inspect
 import json
+import math
+import multiprocessing
+import multiprocessing.forkserver
 import os
 import re
-import resource
 import shutil
+import signal
 import subprocess
 import sys
 import threading
 from pathlib import Path
 
 from . import deck as deck_module
-from . import measure, rawfile
+from . import measure, rawfile, records
 
 RAW = "out.raw"
 ERROR_LINE = re.compile(r"(?im)^(?!circuit:).*(\berror\b\s*(:|on line)|fatal error|simulation\(s\) aborted"
                         r"|timestep too small|singular matrix|no convergence|stepping failed).*$")
+
+# What ngspice 45 prints when the OSDI library, a model card or an included file does not load. A fatal error
+# ends ngspice while it reads its input, so the deck never ran to its end.
+LOAD_FAILURE = re.compile(r"(?i)error opening osdi lib|couldn't be loaded|unknown model type"
+                          r"|could not find include file|fatal error in ngspice")
+LOAD_DETAIL = re.compile(r"(?i)netlist line no\.|expression err|undefined parameter|cannot compute substitute")
+
+RECORD_TYPES = {"name": str, "key": str, "cpu_s": (int, float), "ok": bool, "payload_sha256": str}
+STOP_WAIT_S = 5.0
+PR_SET_PDEATHSIG = 1
 
 
 class RunError(Exception):
@@ -69,14 +83,17 @@ def file_hash(path):
 def measurement_hash(function_name):
     module_name, _, name = function_name.partition(":")
     function = getattr(importlib.import_module(module_name), name)
-    sources = [inspect.getsource(measure), inspect.getsource(rawfile), inspect.getsource(function)]
+    sources = [inspect.getsource(measure), inspect.getsource(rawfile), inspect.getsource(function),
+               inspect.getsource(records)]
+    if function_name in records.CHECKERS:
+        sources.append(inspect.getsource(records.CHECKERS[function_name]))
     return hashlib.sha256("\n".join(sources).encode()).hexdigest()
 
 
-def job_key(job, osdi):
+def _key(deck_digest, osdi_digest, job):
     parts = {
-        "deck": deck_module.content_hash(job.deck, job.base),
-        "osdi": file_hash(osdi),
+        "deck": deck_digest,
+        "osdi": osdi_digest,
         "ngspice": ngspice_version(),
         "measure": job.measure,
         "measure_code": measurement_hash(job.measure),
@@ -85,27 +102,164 @@ def job_key(job, osdi):
     return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
 
 
-# CACHE
+def job_key(job, osdi):
+    return _key(deck_module.content_hash(job.deck, job.base), file_hash(osdi), job)
 
-def read_record(path):
+
+# RECORDS
+
+def payload_hash(record):
+    payload = {field: value for field, value in record.items() if field != "payload_sha256"}
+    return hashlib.sha256(json.dumps(payload, sort_keys=True, allow_nan=False).encode()).hexdigest()
+
+
+def _refuse_constant(name):
+    raise ValueError(f"{name} is no JSON number")
+
+
+def _field_problem(field, value):
+    expected = {**RECORD_TYPES, "values": dict, "message": str}[field]
+    if not isinstance(value, expected) or (field == "cpu_s" and (isinstance(value, bool) or not
+                                                                  math.isfinite(value) or value < 0)):
+        return f"holds {field} = {value!r}"
+    return None
+
+
+def read_record(path, key=None, job=None):
+    """A cache record, after checking its fields, its key, its payload hash and, given the job, its values."""
+    path = Path(path)
+
+    def refused(problem):
+        return CacheError(f"cache record {path} {problem}, drop it with: urban-pi cache --drop {path.stem}")
+
     try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CacheError(f"cache record {path} does not parse: {error}") from None
-    if not isinstance(record, dict) or "ok" not in record or "name" not in record:
-        raise CacheError(f"cache record {path} lacks its fields")
+        data = path.read_bytes()
+    except OSError as error:
+        raise refused(f"does not read ({error})") from None
+    try:
+        record = json.loads(data.decode("utf-8"), parse_constant=_refuse_constant)
+    except (UnicodeDecodeError, ValueError) as error:
+        raise refused(f"does not parse ({error})") from None
+    if not isinstance(record, dict):
+        raise refused("is not a JSON object")
+
+    expected = [*RECORD_TYPES, "values" if record.get("ok") is True else "message"]
+    for field in expected:
+        if field not in record:
+            raise refused(f"lacks field {field}")
+        problem = _field_problem(field, record[field])
+        if problem:
+            raise refused(problem)
+    for field in sorted(record):
+        if field not in expected:
+            raise refused(f"has unknown field {field}")
+
+    if record["key"] != path.stem:
+        raise refused(f"holds key {record['key']}, not the key of its file name")
+    if key is not None and key != path.stem:
+        raise refused(f"is not the record of key {key}")
+    if payload_hash(record) != record["payload_sha256"]:
+        raise refused("does not hash to its payload_sha256")
+    if job is not None and record["ok"]:
+        try:
+            records.check(job.measure, record["values"], job.request)
+        except records.RecordError as error:
+            raise refused(f"holds values that fail their check ({error})") from None
     return record
 
 
 def write_record(path, record):
+    """Write a record with its payload hash to a temporary name and rename it; returns the record written."""
     path = Path(path)
+    record = {field: value for field, value in record.items() if field != "payload_sha256"}
+    record["payload_sha256"] = payload_hash(record)
+    text = json.dumps(record, indent=1, sort_keys=True, allow_nan=False)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(record, indent=1, sort_keys=True))
-    os.replace(temporary, path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return record
+
+
+def check_cache(cache_root):
+    """(path, message) of every record under cache_root that does not read; values are not shape-checked."""
+    problems = []
+    for path in sorted(Path(cache_root).rglob("*.json")):
+        try:
+            read_record(path)
+        except CacheError as error:
+            problems.append((path, str(error)))
+    return problems
+
+
+def drop_records(cache_root, names):
+    """Remove the records given by key or by path; every name must be a record under cache_root."""
+    root = Path(cache_root).resolve()
+    paths = []
+    for name in names:
+        name = str(name)
+        path = Path(name) if "/" in name or name.endswith(".json") else root / name[:2] / f"{name}.json"
+        path = path.resolve()
+        if path.suffix != ".json" or root not in path.parents or not path.is_file():
+            raise RunError(f"{name} is no cache record under {cache_root}")
+        paths.append(path)
+    for path in paths:
+        path.unlink(missing_ok=True)
+    return paths
 
 
 # WORKER
+
+# ngspice processes started by threads of this process, with their run root
+_RUNNING = {}
+
+
+def _children(parents):
+    """Process ids whose parent is one of parents, read from /proc."""
+    found = []
+    for entry in Path("/proc").glob("[0-9]*"):
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+
+        # The command name in parentheses may hold spaces, so the fields are counted from its end.
+        if int(stat[stat.rfind(")") + 2:].split()[1]) in parents:
+            found.append(int(entry.name))
+    return found
+
+
+def _kill(pids):
+    for pid in pids:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def _stop_worker(signum, frame):
+    # ngspice runs in a session of its own, so the terminal's signals do not reach it; the worker kills it.
+    _kill(_children({os.getpid()}))
+    os._exit(128 + signum)
+
+
+def _start_worker():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+
+    # A worker takes SIGTERM when its parent dies, even by kill -9. The parent is the forkserver, a process
+    # of one thread that ends with the main process, and not a thread of the main process that might end first.
+    # The forkserver ends when every holder of its "alive" pipe has gone, and each worker is handed one.
+    server = multiprocessing.forkserver._forkserver
+    if getattr(server, "_forkserver_alive_fd", None) is not None:
+        os.close(server._forkserver_alive_fd)
+        server._forkserver_alive_fd = None
+    if sys.platform.startswith("linux"):
+        ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0)
+
 
 def _spiceinit(osdi):
     return f"osdi {osdi}\nset num_threads=1\n"
@@ -126,38 +280,103 @@ def error_lines(output, tolerated=()):
     return found
 
 
-def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
-    folder = Path(run_root) / f"worker{os.getpid()}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(_spiceinit(osdi))
-    raw = folder / RAW
-    raw.unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck_module.absolute_includes(job.deck, job.base))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+def load_failures(output):
+    """The lines by which ngspice says that the OSDI library, a model or an included file did not load."""
+    lines = [line.strip() for line in output.splitlines()]
+    if not any(LOAD_FAILURE.search(line) for line in lines):
+        return []
+    return [line for line in lines if LOAD_FAILURE.search(line) or LOAD_DETAIL.search(line)]
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, errors="replace", check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+def _check_inputs(job, key, osdi):
+    """Refuse a job whose stored files or OSDI copy do not hash to the key it carries."""
+    try:
+        digest = deck_module.check_stored(job.deck, job.base)
+        osdi_digest = hashlib.sha256(Path(osdi).read_bytes()).hexdigest()
+    except deck_module.DeckError as error:
+        raise RunError(f"{job.name}: {error}") from None
+    except OSError as error:
+        raise RunError(f"{job.name}: the stored inputs do not read: {error}") from None
+    if osdi_digest != Path(osdi).name:
+        raise RunError(f"{job.name}: the OSDI copy {osdi} hashes to {osdi_digest}, remove it so that the next "
+                       f"run stores it again")
+    if _key(digest, osdi_digest, job) != key:
+        raise RunError(f"{job.name}: the stored inputs hash to another key than {key}")
+
+
+def _ngspice(job, folder):
+    """Run ngspice on deck.sp in folder; returns its output, its exit code (negative for a signal) and CPU-s."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    logs = folder / "ngspice.out", folder / "ngspice.err"
+    try:
+        with open(logs[0], "wb") as stdout, open(logs[1], "wb") as stderr:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                           stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr,
+                                           start_new_session=True)
+            except OSError as error:
+                raise RunError(f"{job.name}: ngspice could not be started: {error}") from None
+            _RUNNING[process.pid] = str(folder.parent)
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                _RUNNING.pop(process.pid, None)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output = "\n".join(path.read_bytes().decode(errors="replace") for path in logs)
+    except OSError as error:
+        raise RunError(f"{job.name}: I/O error in the run folder {folder}: {error}") from None
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
+    """Run one stored job and write its record; RunError for every failure that is not the deck's own."""
+    _check_inputs(job, key, osdi)
+
+    # A worker process runs its jobs on its main thread; a thread pool gets a folder for each thread.
+    worker = f"worker{os.getpid()}"
+    if threading.current_thread() is not threading.main_thread():
+        worker += f"-{threading.get_native_id()}"
+    folder = Path(run_root) / worker
+    raw = folder / RAW
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(_spiceinit(osdi))
+        raw.unlink(missing_ok=True)
+        (folder / "deck.sp").write_bytes(job.deck.encode("utf-8", "surrogateescape"))
+    except OSError as error:
+        raise RunError(f"{job.name}: I/O error in the run folder {folder}: {error}") from None
+
+    output, code, cpu = _ngspice(job, folder)
+    if code < 0:
+        raise RunError(f"{job.name}: ngspice ended by signal {signal.Signals(-code).name}")
+    failures = load_failures(output)
+    if failures:
+        raise RunError(f"{job.name}: ngspice did not load its inputs: {'; '.join(failures[:8])}")
 
     record = {"name": job.name, "key": key, "cpu_s": round(cpu, 4), "ok": False}
-    errors = error_lines(result.stdout + "\n" + result.stderr, job.request.get("tolerate", []))
-    if result.returncode != 0 or errors or not raw.is_file():
-        record["message"] = "; ".join(errors[:8]) or f"ngspice exit {result.returncode}, no raw file"
-    else:
-        module_name, _, function_name = job.measure.partition(":")
-        function = getattr(importlib.import_module(module_name), function_name)
-        try:
-            record["values"] = function(raw, job.request)
-            record["ok"] = True
-        except (measure.MeasureError, rawfile.RawFileError) as error:
-            record["message"] = f"measurement failed: {error}"
-    if keep_raw and raw.is_file():
-        raw.rename(folder / f"{job.name}.raw")
-    raw.unlink(missing_ok=True)
-    write_record(Path(cache_root) / key[:2] / f"{key}.json", record)
-    return record
+    errors = error_lines(output, job.request.get("tolerate", []))
+    try:
+        if code != 0 or errors or not raw.is_file():
+            record["message"] = "; ".join(errors[:8]) or f"ngspice exit {code}, no raw file"
+        else:
+            module_name, _, function_name = job.measure.partition(":")
+            function = getattr(importlib.import_module(module_name), function_name)
+            try:
+                values = function(raw, job.request)
+                records.check(job.measure, values, job.request)
+            except records.RecordError as error:
+                record["message"] = f"measured values fail their check: {error}"
+            except (measure.MeasureError, rawfile.RawFileError) as error:
+                record["message"] = f"measurement failed: {error}"
+            else:
+                record["values"] = values
+                record["ok"] = True
+        if keep_raw and raw.is_file():
+            raw.rename(folder / f"{job.name.replace('/', '_')}.raw")
+        raw.unlink(missing_ok=True)
+        return write_record(Path(cache_root) / key[:2] / f"{key}.json", record)
+    except OSError as error:
+        raise RunError(f"{job.name}: I/O error after the run: {error}") from None
 
 
 # RUNNER
@@ -175,13 +394,19 @@ class Runner:
         self.simulated = 0
         self.cached = 0
         self.cpu_s = 0.0
+        self.submitted = 0
+        self.failed = 0
         self._lock = threading.Lock()
         self._pool = None
+        self._futures = set()
+        self._stop = concurrent.futures.Future()
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exception):
+    def __exit__(self, kind, error, trace):
+        if kind is not None:
+            self.abort()
         self.close()
 
     def close(self):
@@ -189,48 +414,163 @@ class Runner:
             self._pool.shutdown()
             self._pool = None
 
-    def _executor(self):
+    def _executor(self, modules):
         # One pool serves every run call, so that threads characterising cells side by side share the workers.
         with self._lock:
+            if self._stop.done():
+                raise RunError("run stopped")
             if self.executor is None and self._pool is None:
-                self._pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers)
+                # The forkserver imports the runner and the measuring modules once, before it forks a worker.
+                context = multiprocessing.get_context("forkserver")
+                context.set_forkserver_preload([__name__, *modules])
+                self._pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers, mp_context=context,
+                                                                    initializer=_start_worker)
             return self.executor or self._pool
 
     @property
     def cache_root(self):
         return self.build / "cache"
 
+    @property
+    def store_root(self):
+        return self.build / "inputs"
+
     def record_path(self, key):
         return self.cache_root / key[:2] / f"{key}.json"
 
-    def run(self, jobs):
+    def _line(self, stage):
+        return (f"{stage}: {self.simulated} of {self.submitted} decks simulated, {self.failed} failed, "
+                f"{self.cached} from cache")
+
+    def _store(self, jobs):
+        """Copy every input into the store; returns the OSDI copy and each job as stored, with its key."""
+        try:
+            osdi, osdi_digest = deck_module.store_file(self.osdi, self.store_root)
+            stored = []
+            for job in jobs:
+                text, digest = deck_module.store(job.deck, job.base, self.store_root)
+                stored.append((dataclasses.replace(job, deck=text, base=str(self.store_root.resolve())),
+                               _key(digest, osdi_digest, job)))
+        except OSError as error:
+            raise RunError(f"I/O error in the input store {self.store_root}: {error}") from None
+        return osdi, stored
+
+    def run(self, jobs, stage=None):
+        """Records of the jobs, from the cache or simulated; stops at the first failure that is not a deck's."""
+        if self._stop.done():
+            raise RunError("run stopped")
+        stage = stage or (jobs[0].name.split("/")[0] if jobs else "run")
         for job in jobs:
             deck_module.definitions(job.deck, job.base)
-        keys = [job_key(job, self.osdi) for job in jobs]
-        records = [None] * len(jobs)
-        pending = []
-        for position, key in enumerate(keys):
-            path = self.record_path(key)
-            if path.is_file():
-                records[position] = read_record(path)
-                with self._lock:
-                    self.cached += 1
-            else:
-                pending.append(position)
+        osdi, stored = self._store(jobs)
+        for job in jobs:
+            try:
+                records.checker(job.measure)
+            except records.RecordError as error:
+                raise RunError(f"{job.name}: {error}") from None
 
-        if pending:
-            executor = self._executor()
-            futures = {executor.submit(simulate, jobs[position], keys[position], self.build / "run",
-                                       self.cache_root, self.osdi, self.keep_raw): position
-                       for position in pending}
-            failures = 0
-            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                record = future.result()
-                records[futures[future]] = record
-                failures += not record["ok"]
+        found = [None] * len(jobs)
+        pending = []
+        for position, (job, key) in enumerate(stored):
+            path = self.record_path(key)
+            if not path.is_file():
+                pending.append(position)
+                continue
+            found[position] = read_record(path, key, jobs[position])
+            with self._lock:
+                self.cached += 1
+                self.failed += not found[position]["ok"]
+        if not pending:
+            if jobs:
                 with self._lock:
-                    self.cpu_s += record["cpu_s"]
-                    self.simulated += 1
-                self.progress(f"{jobs[futures[future]].name.split('/')[0]}: decks {done}/{len(pending)} done, "
-                              f"{failures} failed")
-        return records
+                    line = self._line(stage)
+                self.progress(line)
+            return found
+
+        try:
+            self._simulate(stored, pending, osdi, found, stage)
+        except KeyboardInterrupt:
+            self.abort()
+            raise
+        return found
+
+    def _simulate(self, stored, pending, osdi, found, stage):
+        executor = self._executor(sorted({stored[position][0].measure.partition(":")[0] for position in pending}))
+        futures = {}
+        with self._lock:
+            self.submitted += len(pending)
+        try:
+            for position in pending:
+                job, key = stored[position]
+                future = executor.submit(simulate, job, key, self.build / "run", self.cache_root, osdi,
+                                         self.keep_raw)
+                futures[future] = position
+                with self._lock:
+                    self._futures.add(future)
+
+            failure = None
+            waiting = set(futures)
+            while waiting:
+                done, waiting = concurrent.futures.wait(waiting | {self._stop},
+                                                        return_when=concurrent.futures.FIRST_COMPLETED)
+                waiting.discard(self._stop)
+                if self._stop.done():
+                    raise RunError("run stopped")
+                for future in done:
+                    try:
+                        record = future.result()
+                    except concurrent.futures.CancelledError:
+                        continue
+                    except Exception as error:
+                        # Decks not started yet are cancelled, and those running finish with good records.
+                        if failure is None:
+                            failure = error
+                            if isinstance(error, concurrent.futures.BrokenExecutor):
+                                name = stored[futures[future]][0].name
+                                failure = RunError(f"{name}: the worker process running it died")
+                            waiting = {other for other in waiting if not other.cancel()}
+                        continue
+                    found[futures[future]] = record
+                    with self._lock:
+                        self.simulated += 1
+                        self.failed += not record["ok"]
+                        self.cpu_s += record["cpu_s"]
+                        line = self._line(stage)
+                    self.progress(line)
+            if failure is not None:
+                raise failure
+        finally:
+            with self._lock:
+                self._futures.difference_update(futures)
+
+    def abort(self):
+        """Stop every worker and ngspice, cancel what is queued, and make waiting run calls raise RunError."""
+        with self._lock:
+            if not self._stop.done():
+                self._stop.set_result(None)
+            futures = list(self._futures)
+            pool = self._pool if self._pool is not None else self.executor
+        for future in futures:
+            future.cancel()
+        if isinstance(pool, concurrent.futures.ProcessPoolExecutor):
+            _terminate(pool)
+
+        # ngspice started by the threads of a thread pool are children of this process.
+        run_root = str(self.build / "run")
+        _kill([pid for pid, root in list(_RUNNING.items()) if root == run_root])
+
+
+def _terminate(pool):
+    # ProcessPoolExecutor keeps its worker processes in _processes and offers no public way to stop them.
+    processes = list((pool._processes or {}).values())
+    ngspice = _children({process.pid for process in processes})
+    for process in processes:
+        process.terminate()
+    for process in processes:
+        process.join(STOP_WAIT_S)
+        if process.is_alive():
+            process.kill()
+
+    # A worker started without this module's initializer leaves its ngspice behind.
+    _kill(ngspice)
+    pool.shutdown(wait=False, cancel_futures=True)
