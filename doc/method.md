@@ -66,6 +66,8 @@ Characterisation starts from the kit's index for each arc and runs exactly the i
 
 Each deck runs in its own ngspice process with one thread, in a run folder of its worker under `build/run/`, and `SPICE_USERINIT_DIR` points at that folder so that a user's `.spiceinit` cannot change a result. Before a deck runs, every `.model`, `.subckt` and top-level `.param` name over all its includes is collected, and a name defined twice stops the run with both files named.
 
+Every file a deck reaches through `.include` and `.lib FILE SECTION` is read once and copied into `build/inputs/` under its content hash, and the OSDI library under the SHA-256 of its bytes. The text that is hashed is the text that is stored, with its include lines naming the stored copies, and a `.lib` section is stored as a file of its own. ngspice runs the deck as stored and `.spiceinit` loads the stored OSDI copy, so a card edited during a run changes no deck that is already keyed. Before each deck the worker hashes every stored file it includes and the OSDI copy again, and a missing or changed copy stops the run.
+
 The cache key is the SHA-256 of these parts.
 
 | Part | Why |
@@ -73,7 +75,15 @@ The cache key is the SHA-256 of these parts.
 | the deck text, each include line replaced by the hash of what it reaches, recursively | a card edited in place, even behind a nested include, misses; the same deck from another folder hits |
 | the OSDI binary | a rebuilt model misses |
 | the ngspice version line | a new simulator misses |
-| the source of `measure.py`, `rawfile.py` and the measuring module | corrected measurement code measures again |
+| the source of `measure.py`, `rawfile.py`, `records.py`, the measuring function and its record check | corrected measurement code measures again |
 | the measurement request, thresholds included | changed thresholds measure again |
 
-A record is written to a temporary name and renamed. A failed run is a record too, with ngspice's error lines. A record that does not parse is an error that names its file.
+A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement in `urban_pi/records.py`. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --drop KEY`. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck.
+
+A deck's own failure is a cached record with its message. ngspice ran to its end and printed an error line (a singular matrix, a time step too small, a model the deck does not define), or the measurement found no crossing. Failures outside the deck are never cached. They stop the run with the deck's name when ngspice ended by a signal or could not be started, when the OSDI library did not load ("Error opening osdi lib"), when a model type is unknown ("Unknown model type"), when an include is missing ("Could not find include file"), when ngspice stopped while reading its input ("fatal error in ngspice", which a card cut short after `name=` gives), when a stored copy is missing or changed, and on an I/O error in the run folder, the store or the cache. Queued decks are then cancelled, and decks already running finish and keep their records.
+
+ngspice 45 says nothing when a card is cut between two whole parameters. The model loads with the parameters that are left and the deck runs as if the card were whole. A parameter name cut before its `=` gave a diode model undefined values and a cached "timestep too small", and made ngspice end by SIGSEGV on the BSIM-CMG card.
+
+Workers are started by a forkserver, ignore SIGINT, and on SIGTERM kill their ngspice and exit without a record. ngspice runs in a session of its own, so Ctrl-C at the terminal reaches only the main process, which then stops every worker and ngspice. A worker also takes SIGTERM when the forkserver ends, and the forkserver ends with the main process, even one killed with `kill -9`.
+
+Progress lines name the stage and count over the whole run, for example `tt arcs: 40 of 100 decks simulated, 3 failed, 12 from cache`. The failures include failed records from the cache.
