@@ -733,7 +733,6 @@ def test_worker_killed_from_outside_stops_the_run(tmp_path):
 
 
 MAIN = """
-import string
 import sys
 from pathlib import Path
 
