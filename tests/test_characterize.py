@@ -1,4 +1,3 @@
-import json
 import os
 import shutil
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_pi import characterize, cli, kit, measure, ngspice
+from urban_pi import characterize, cli, grid, kit, measure, ngspice
 from urban_pi.characterize import Series
 
 from .test_rawfile import run_deck
@@ -108,15 +107,13 @@ def test_pincap_of_ideal_capacitor_is_its_value(tmp_path):
 
 # COMMAND ERRORS
 
-@pytest.mark.ngspice
-def test_unknown_cell_is_left_out_and_listed(tmp_path, capsys):
+def test_unknown_cell_stops_the_run_before_any_deck(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path), "characterize", "--corner", "tt", "--cells", "NOCELLx1",
                        "--grids", str(tmp_path / "grids")])
-    output = capsys.readouterr().out
-    assert status == 1
-    assert "NOCELLx1_ASAP7_75t_R/tt" in output
-    report = json.loads((tmp_path / "lib" / "characterization.json").read_text())
-    assert report["failed"] and report["points"] == 0
+    error = capsys.readouterr().err
+    assert status == 2
+    assert "--cells: cell NOCELLx1_ASAP7_75t_R is not in the kit netlist" in error
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "cache").exists()
 
 
 def test_missing_model_card_is_a_clear_error(tmp_path, monkeypatch, capsys):
@@ -129,17 +126,17 @@ def test_missing_model_card_is_a_clear_error(tmp_path, monkeypatch, capsys):
         kit.Kit().card("tt")
     status = cli.main(["--build", str(tmp_path / "build"), "characterize", "--corner", "tt", "--cells", "INVx2",
                        "--grids", str(tmp_path / "grids")])
-    assert status != 0
-    assert "does not exist" in capsys.readouterr().out
+    assert status == 2
+    assert "does not exist" in capsys.readouterr().err
 
 
 def test_garbled_grid_file_is_an_error(tmp_path):
     setup = characterize.CellSetup("INVx2_ASAP7_75t_R", "R", [], ["A"], {"Y": "!A"}, {}, 0.0)
-    path = characterize.grid_path("R", setup.name, tmp_path)
+    path = grid.grid_path("R", setup.name, tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text("{ not json")
-    with pytest.raises(characterize.CharacterizeError, match=str(path)):
-        characterize.load_grid(setup, tmp_path)
+    with pytest.raises(grid.GridError, match=str(path)):
+        grid.load_grid(setup, characterize.cell_arcs(setup), tmp_path)
 
 
 # STOP TIME AND RETRIES
@@ -149,7 +146,7 @@ class _Runner:
         self.settled_by_call = settled_by_call
         self.stops = []
 
-    def run(self, jobs):
+    def run(self, jobs, stage=None):
         if jobs[0].measure.endswith("measure_operating_point"):
             return [{"name": job.name, "ok": True, "cpu_s": 0.0, "values": {"voltages": {"xdut.n1": 0.7}}}
                     for job in jobs]
@@ -202,7 +199,7 @@ def test_series_unsettled_after_two_retries_fails(tmp_path):
 # ASSEMBLY OF A NON-UNATE CELL
 
 class _AnyRunner:
-    def run(self, jobs):
+    def run(self, jobs, stage=None):
         records = []
         for job in jobs:
             if job.measure.endswith("measure_operating_point"):
@@ -219,8 +216,11 @@ class _AnyRunner:
 
 
 def test_xor_arcs_carry_both_senses(tmp_path):
-    model, figures = characterize.characterize_cell(_AnyRunner(), kit.Kit(), "R", "tt", "XOR2xp5_ASAP7_75t_R",
-                                                    tmp_path, tmp_path / "grids")
+    kit_access = kit.Kit()
+    setup = characterize.cell_setup(kit_access, "R", "tt", "XOR2xp5_ASAP7_75t_R")
+    index, _ = grid.load_grid(setup, characterize.cell_arcs(setup), tmp_path / "grids", kit_fallback=True)
+    model, figures = characterize.characterize_cell(_AnyRunner(), kit_access, "R", "tt", "XOR2xp5_ASAP7_75t_R",
+                                                    tmp_path, index)
     arcs = [(arc.related, arc.when, arc.sense) for arc in model.outputs["Y"].arcs]
 
     # Y = A ^ B: with B low the output follows A, with B high it inverts it
@@ -240,7 +240,7 @@ class _StallingRunner(_Runner):
         self.steps = []
         self.rules = []
 
-    def run(self, jobs):
+    def run(self, jobs, stage=None):
         if jobs[0].measure.endswith("measure_operating_point"):
             return super().run(jobs)
         self.steps.append([float(line.split()[1].rstrip("p")) for line in jobs[0].deck.splitlines()
@@ -289,7 +289,7 @@ def test_measure_arc_marks_a_transient_that_ended_early(tmp_path):
 
 def test_other_ngspice_failure_is_not_retried(tmp_path):
     class Failing(_Runner):
-        def run(self, jobs):
+        def run(self, jobs, stage=None):
             if jobs[0].measure.endswith("measure_operating_point"):
                 return super().run(jobs)
             self.stops.append(None)

@@ -157,7 +157,7 @@ class _Runner:
         self.ok = ok
         self.scales = []
 
-    def run(self, jobs):
+    def run(self, jobs, stage=None):
         call = len(self.scales)
         self.scales.append([job.request["scale"] for job in jobs])
         if not self.ok:

@@ -1,10 +1,10 @@
 import dataclasses
-import json
 from pathlib import Path
 
 import numpy as np
 
 from . import deck, kit, liberty, logic, measure, rawfile
+from . import grid as grids
 from .ngspice import Job
 from .table import Table
 
@@ -24,8 +24,6 @@ PINCAP_HOLD_PS = 200.0
 # nodesets in a few iterations; it draws 0.07 pA at 0.7 V. The node currents of FAx1 never settled to ngspice's
 # default tolerance of 1 pA, so we take 100 pA. KLU ran FAx1 faster than Sparse.
 OPTIONS = "itl1=500 itl4=100 rshunt=1e13 abstol=1e-10 klu"
-
-GRIDS = Path("benches/grids")
 
 
 class CharacterizeError(Exception):
@@ -102,7 +100,6 @@ def _kit_tables(timing):
     return tables
 
 
-
 def series_of(setup):
     found = []
     for output, function in setup.outputs.items():
@@ -113,34 +110,9 @@ def series_of(setup):
     return found
 
 
-# GRIDS
-
-def grid_path(flavour, cell, root=GRIDS):
-    return Path(root) / flavour / f"{cell}.json"
-
-
-def load_grid(setup, root=GRIDS):
-    path = grid_path(setup.flavour, setup.name, root)
-    if path.is_file():
-        try:
-            data = json.loads(path.read_text())
-            return {tuple(key.split("/")): (value["index_1"], value["index_2"]) for key, value in data["arcs"].items()}
-        except (json.JSONDecodeError, KeyError, AttributeError) as error:
-            raise CharacterizeError(f"grid file {path} does not parse: {error}") from None
-    grid = {}
-    for (output, related), tables in setup.kit_arcs.items():
-        grid[(output, related)] = (list(tables["cell_rise"].index_1), list(tables["cell_rise"].index_2))
-    return grid
-
-
-def save_grid(setup, grid, root=GRIDS):
-    path = grid_path(setup.flavour, setup.name, root)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"generator": "urban-pi refine; generated file, do not edit", "cell": setup.name,
-            "arcs": {f"{output}/{related}": {"index_1": [float(x) for x in index_1], "index_2": [float(x) for x in index_2]}
-                     for (output, related), (index_1, index_2) in sorted(grid.items())}}
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    return path
+def cell_arcs(setup):
+    """The (output, input) arcs that some side state sensitises, which a grid must index."""
+    return sorted({(series.output, series.related) for series in series_of(setup)})
 
 
 # DECKS
@@ -335,8 +307,8 @@ def write_cell_netlist(kit_access, flavour, name, build):
 def run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist):
     """Simulate each series on its points; a point that did not settle or stalled runs again."""
     voltages, spent = {}, {}
-    for series, record in zip(series_list, runner.run([operating_point_job(setup, series, corner, card, cell_netlist)
-                                                       for series in series_list])):
+    jobs = [operating_point_job(setup, series, corner, card, cell_netlist) for series in series_list]
+    for series, record in zip(series_list, runner.run(jobs, stage=f"{corner.name} operating point")):
         if not record["ok"]:
             raise CharacterizeError(f"{record['name']} failed: {record.get('message')}")
         voltages[series] = record["values"]["voltages"]
@@ -357,7 +329,7 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
                         [scale[series][index] for index in remaining[series]], voltages[series],
                         [LADDER[rung[series][index]] for index in remaining[series]])
                 for series in waiting]
-        for series, record in zip(waiting, runner.run(jobs)):
+        for series, record in zip(waiting, runner.run(jobs, stage=f"{corner.name} arcs")):
             names[series] = record["name"]
             spent[series] += record["cpu_s"]
             if not record["ok"]:
@@ -403,12 +375,12 @@ def slowest(tables_by_state):
     return merged, chosen
 
 
-def characterize_cell(runner, kit_access, flavour, corner_name, name, build, grid_root=GRIDS):
+def characterize_cell(runner, kit_access, flavour, corner_name, name, build, grid):
+    """One cell at one corner on a grid that grid.load_grid has checked."""
     corner = kit.corner(corner_name)
     thresholds = kit_access.thresholds(flavour, corner_name)
     setup = cell_setup(kit_access, flavour, corner_name, name)
     cell_netlist = write_cell_netlist(kit_access, flavour, name, build)
-    grid = load_grid(setup, grid_root)
     series_list = series_of(setup)
     for series in series_list:
         if (series.output, series.related) not in grid:
@@ -420,7 +392,8 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
 
     card = kit_access.card(corner_name)
     results = run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist)
-    pincaps = runner.run([pincap_job(setup, pin, corner, card, cell_netlist) for pin in setup.inputs])
+    pincaps = runner.run([pincap_job(setup, pin, corner, card, cell_netlist) for pin in setup.inputs],
+                         stage=f"{corner_name} pin capacitance")
 
     inputs = {}
     for pin, record in zip(setup.inputs, pincaps):
@@ -476,7 +449,7 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
 REFINE_PERCENT = 2.5
 REFINE_PS = 1.0
 REFINE_PASSES = 3
-REFINE_LIMIT = 12
+REFINE_LIMIT = grids.LIMIT
 
 
 def _midpoints(index):
@@ -501,10 +474,11 @@ def _insert(index, values, limit):
     return merged if len(merged) <= limit else None
 
 
-def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root=GRIDS, progress=print):
+def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root, grid, progress=print):
+    """Refine a checked grid at the corners and write it to grid_root, marked with the arcs that still miss."""
     setup = cell_setup(kit_access, flavour, corners[0], name)
     cell_netlist = write_cell_netlist(kit_access, flavour, name, build)
-    grid = load_grid(setup, grid_root)
+    grid = dict(grid)
     series_list = series_of(setup)
     misses = {}
     for attempt in range(REFINE_PASSES + 1):
@@ -560,9 +534,5 @@ def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root=GRI
 
     remaining = {f"{output}/{related}": max(found, key=lambda miss: miss["error_pct"])
                  for (output, related), found in misses.items() if found}
-    path = save_grid(setup, grid, grid_root)
-    if remaining:
-        data = json.loads(path.read_text())
-        data["misses"] = remaining
-        path.write_text(json.dumps(data, indent=1) + "\n")
+    grids.save_grid(setup, grid, grid_root, remaining)
     return grid, remaining

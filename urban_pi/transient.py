@@ -199,13 +199,13 @@ def measure_net(raw_path, request):
 
 # RUNS
 
-def run_settled(runner, make_job, plans):
+def run_settled(runner, make_job, plans, stage=None):
     """Run one deck a plan; an unsettled deck runs again at twice its stop time, at most twice."""
     scale = {plan.net.name: 1.0 for plan in plans}
     found = {}
     remaining = list(plans)
     while remaining:
-        records = runner.run([make_job(plan, scale[plan.net.name]) for plan in remaining])
+        records = runner.run([make_job(plan, scale[plan.net.name]) for plan in remaining], stage=stage)
         again = []
         for plan, record in zip(remaining, records):
             if not record["ok"]:
@@ -227,7 +227,8 @@ def receiver_capacitance(runner, kit_access, setting, receiver, files):
     setup = characterize.cell_setup(kit_access, setting.flavour, setting.corner.name, receiver)
     pin = setup.inputs[0]
     record = runner.run([characterize.pincap_job(setup, pin, setting.corner, None, files[receiver],
-                                                 header=setting.header)])[0]
+                                                 header=setting.header)],
+                        stage=f"{setting.corner.name} receiver pin capacitance")[0]
     if not record["ok"]:
         raise TransientError(f"{record['name']} failed: {record.get('message')}")
     values = record["values"]
@@ -296,7 +297,7 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
                                              files[plan.series.cell], header=setting.header)
             for plan in starts.values()]
     voltages = {}
-    for key, record in zip(starts, runner.run(jobs)):
+    for key, record in zip(starts, runner.run(jobs, stage=f"{setting.corner.name} operating point")):
         if not record["ok"]:
             raise TransientError(f"{record['name']} failed: {record.get('message')}")
         voltages[key] = record["values"]["voltages"]
@@ -307,8 +308,8 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
                            voltages[start(plan.series)], deck_list, scale)
         return make
 
-    distributed = run_settled(runner, job_maker("net"), plans)
-    playback = run_settled(runner, job_maker("pi"), plans)
+    distributed = run_settled(runner, job_maker("net"), plans, f"{setting.corner.name} nets")
+    playback = run_settled(runner, job_maker("pi"), plans, f"{setting.corner.name} pi models")
     results = []
     for plan in plans:
         net_values = distributed[plan.net.name]["values"]
