@@ -1,27 +1,69 @@
 import argparse
 import concurrent.futures
+import contextlib
 import datetime
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
-import tomllib
+import traceback
 from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import characterize, deck, kit, liberty, logic, measure, nets, ngspice, pending, report, transient
+from . import characterize, deck, grid, kit, liberty, logic, measure, nets, ngspice, pending, report, sample, table
+from . import transient
 
 BUILD = Path("build")
+DEFAULT_CELLS = "INVx2,NAND2xp33"
+
+# Errors of configuration, kit or input, exit 2
+INPUT_ERRORS = (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError, pending.PendingError,
+                report.ReportError, nets.NetError, transient.TransientError, measure.MeasureError,
+                sample.SampleError, grid.GridError, table.TableError)
 
 
-def _runner(arguments):
-    return ngspice.Runner(arguments.build, kit.Kit().osdi, workers=arguments.workers, keep_raw=arguments.keep_raw)
+class Terminated(BaseException):
+    pass
 
 
-def _names(text, flavour):
-    return [kit.cell_name(base, flavour) for base in text.split(",") if base]
+# FOLDERS AND RUNNER
+
+def _near(path):
+    """A path under the current folder relative to it, so that printed paths read as before."""
+    try:
+        return path.relative_to(Path.cwd())
+    except ValueError:
+        return path
+
+
+def _folders(arguments, sample_path=None, grids_needed=True):
+    """The grid folder and build folder: from the command line, else from the project of the sample or of
+    the current folder."""
+    start = Path(sample_path).resolve().parent if sample_path else Path.cwd()
+    project = grid.find_project(start)
+    grid_root = getattr(arguments, "grids", None) or (_near(project / grid.GRIDS) if project else None)
+    build = arguments.build or (_near(project / "build") if project else None)
+    missing = [option for option, value in (("--grids", grid_root or not grids_needed), ("--build", build))
+               if not value]
+    if missing:
+        where = f"the sample {sample_path}" if sample_path else "the current folder"
+        raise grid.GridError(f"no project folder (one that holds {grid.GRIDS}) at or above {where} ({start}); "
+                             f"give {' and '.join(missing)}")
+    return grid_root, build
+
+
+@contextlib.contextmanager
+def _running(arguments, build):
+    """A runner whose workers and ngspice processes are stopped on any way out but the normal one."""
+    with ngspice.Runner(build, kit.Kit().osdi, workers=arguments.workers, keep_raw=arguments.keep_raw) as runner:
+        try:
+            yield runner
+        except BaseException:
+            runner.abort()
+            raise
 
 
 # CHECK-NAMES
@@ -43,17 +85,34 @@ def sweep_source(kit_access, flavour):
 
 def check_names(arguments):
     kit_access = kit.Kit(arguments.kit)
+    flavours = [part.strip() for part in arguments.flavours.split(",")]
+    for flavour in flavours:
+        if flavour not in kit.FLAVOURS:
+            raise sample.SampleError(f"--flavours: unknown flavour '{flavour}'; the flavours are "
+                                     f"{', '.join(kit.FLAVOURS)}")
+
+    if arguments.cells is None:
+        chosen = {flavour: [kit.cell_name(base, flavour) for base in (*kit.DRIVERS, kit.RECEIVER)]
+                  for flavour in flavours}
+    else:
+        # A full name is looked up in its own flavour only.
+        chosen = {flavour: [] for flavour in flavours}
+        for name in sample.split(arguments.cells):
+            own = sample.suffix(name)
+            for flavour in [own] if own in flavours else flavours:
+                chosen[flavour].append(sample.cell_name(name, flavour, "--cells"))
+
     missing = []
-    for flavour in arguments.flavours.split(","):
-        for base in (*kit.DRIVERS, kit.RECEIVER):
-            name = kit.cell_name(base, flavour)
+    for flavour in flavours:
+        for name in chosen[flavour]:
             found = kit_access.has_cell(flavour, name)
-            print(f"{flavour:3} {name:28} {'found' if found else 'MISSING'}")
+            print(f"{flavour:3} {name:28} {'found' if found else 'MISSING'}", flush=True)
             if not found:
                 missing.append(name)
-        source, fins, count = sweep_source(kit_access, flavour)
-        print(f"{flavour:3} sweep source {source} ({fins['n']} n and {fins['p']} p fins on Y, "
-              f"largest of {count} cells of function !A)")
+        if arguments.cells is None:
+            source, fins, count = sweep_source(kit_access, flavour)
+            print(f"{flavour:3} sweep source {source} ({fins['n']} n and {fins['p']} p fins on Y, "
+                  f"largest of {count} cells of function !A)", flush=True)
     if missing:
         print(f"missing: {' '.join(missing)}")
         return 1
@@ -62,101 +121,170 @@ def check_names(arguments):
 
 # CHARACTERIZE
 
-def _sample(path):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-        return [(entry["flavour"], entry["corners"], entry["cells"]) for entry in data["library"]]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SystemExit(f"sample {path} does not read: {error}")
-
-
-def _libraries(arguments):
+def _selection(arguments):
     if arguments.sample:
-        return _sample(arguments.sample)
-    corners = list(kit.CORNERS) if arguments.corner == "all" else arguments.corner.split(",")
-    return [(arguments.flavour, corners, arguments.cells.split(","))]
+        given = [option for option, value in (("--flavour", arguments.flavour), ("--corner", arguments.corner),
+                                              ("--cells", arguments.cells)) if value is not None]
+        if given:
+            raise sample.SampleError(f"{given[0]} and --sample are given together; the sample names the flavours, "
+                                     f"corners and cells")
+        return sample.read_sample(arguments.sample)
+    return sample.from_command_line(arguments.flavour or "R", arguments.corner or "tt",
+                                    arguments.cells or DEFAULT_CELLS)
+
+
+def _write_outputs(outputs):
+    """Write each (path, writer) under a temporary name in its folder, then rename them all."""
+    written = []
+    try:
+        for path, write in outputs:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            written.append((temporary, path))
+            write(temporary)
+    except BaseException:
+        for temporary, _ in written:
+            temporary.unlink(missing_ok=True)
+        raise
+    for temporary, path in written:
+        os.replace(temporary, path)
 
 
 def characterize_command(arguments):
+    libraries = _selection(arguments)
+    grid_root, build = _folders(arguments, arguments.sample, grids_needed=not arguments.kit_index)
     kit_access = kit.Kit()
-    tasks = [(flavour, corner_name, kit.cell_name(base, flavour))
-             for flavour, corners, bases in _libraries(arguments) for corner_name in corners for base in bases]
+    sample.check_kit(kit_access, libraries)
+
+    # Every grid is checked before the runner starts.
+    tasks = [task for library in libraries for task in library.tasks()]
+    grids, kit_indexed = {}, []
+    for task in tasks:
+        flavour, corner_name, name = task
+        setup = characterize.cell_setup(kit_access, flavour, corner_name, name)
+        grids[task], source = grid.load_grid(setup, characterize.cell_arcs(setup), grid_root,
+                                             kit_fallback=arguments.kit_index)
+        if source == grid.KIT_INDEX:
+            kit_indexed.append(f"{name}/{corner_name}")
+            print(f"{name}/{corner_name}: no grid file under {grid_root or 'any project'}, so the kit's index is "
+                  f"taken (--kit-index)")
 
     def characterize_one(task):
         flavour, corner_name, name = task
-        grid_file = characterize.grid_path(flavour, name, arguments.grids)
-        if grid_file.is_file() and "misses" in json.loads(grid_file.read_text()):
-            return None, f"{name}/{corner_name}: its refined grid still misses interpolation"
         try:
-            return characterize.characterize_cell(runner, kit_access, flavour, corner_name, name, arguments.build,
-                                                  arguments.grids), None
-        except (characterize.CharacterizeError, ngspice.RunError, deck.DeckError, kit.KitError) as error:
-            return None, f"{name}/{corner_name}: {error}"
+            return characterize.characterize_cell(runner, kit_access, flavour, corner_name, name, build,
+                                                  grids[task]), None
+        except characterize.CharacterizeError as error:
+            return None, (1, f"{name}/{corner_name}: {error}")
+        except (ngspice.RunError, deck.DeckError, kit.KitError) as error:
+            return None, (2, f"{name}/{corner_name}: {error}")
 
-    # Cells and corners run side by side on one pool of ngspice workers.
-    with _runner(arguments) as runner, concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks) or 1) as threads:
-        outcomes = list(threads.map(characterize_one, tasks))
+    # Cells and corners run side by side on one pool of ngspice workers. An interrupt reaches the main thread
+    # while it waits, and the runner then stops the decks that the other threads wait for.
+    with _running(arguments, build) as runner:
+        threads = concurrent.futures.ThreadPoolExecutor(max_workers=len(tasks))
+        try:
+            futures = [threads.submit(characterize_one, task) for task in tasks]
+            concurrent.futures.wait(futures)
+            outcomes = [future.result() for future in futures]
+        finally:
+            threads.shutdown(wait=False, cancel_futures=True)
 
-    summary, failed, models = [], [], {}
-    for (flavour, corner_name, _), (result, failure) in zip(tasks, outcomes):
-        models.setdefault((flavour, corner_name), [])
-        if failure:
-            failed.append(failure)
-            continue
+    failures = [failure for _, failure in outcomes if failure]
+    summary_path = build / "lib" / "characterization.json"
+    if failures:
+        for _, line in failures:
+            print(f"failed: {line}", file=sys.stderr)
+        print(f"urban-pi: {len(failures)} of {len(tasks)} cells and corners failed, so no Liberty and no "
+              f"{summary_path.name} were written; the earlier outputs under {build / 'lib'} are kept", file=sys.stderr)
+        return max(code for code, _ in failures)
+
+    summary, models = [], {}
+    for (flavour, corner_name, _), (result, _) in zip(tasks, outcomes):
         model, figures = result
-        models[(flavour, corner_name)].append(model)
+        models.setdefault((flavour, corner_name), []).append(model)
         summary.append(figures)
-    for (flavour, corner_name), cells in models.items():
-        path = arguments.build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
-        liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", kit.corner(corner_name),
-                              kit_access.thresholds(flavour, corner_name), cells)
-        print(f"wrote {path} with {len(cells)} cells")
-
     points = sum(figures["points"] for figures in summary)
     cpu = sum(figures["cpu_s"] for figures in summary)
-    report = {"points": points, "cpu_s": round(cpu, 2), "cpu_s_per_point": round(cpu / points, 4) if points else None,
-              "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary, "failed": failed}
-    (arguments.build / "lib").mkdir(parents=True, exist_ok=True)
-    (arguments.build / "lib" / "characterization.json").write_text(json.dumps(report, indent=1) + "\n")
-    print(f"table points {points}, CPU {cpu:.1f} s, {report['cpu_s_per_point']} CPU-s a point; "
+    totals = {"points": points, "cpu_s": round(cpu, 2),
+               "cpu_s_per_point": round(cpu / points, 4) if points else None,
+               "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary, "failed": [],
+               "grids": str(grid_root) if grid_root else None, "kit_index": kit_indexed}
+
+    def library_writer(flavour, corner_name, cells):
+        return lambda path: liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", kit.corner(corner_name),
+                                                  kit_access.thresholds(flavour, corner_name), cells)
+
+    outputs = [(build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib",
+                library_writer(flavour, corner_name, cells)) for (flavour, corner_name), cells in models.items()]
+    outputs.append((summary_path, lambda path: path.write_text(json.dumps(totals, indent=1) + "\n")))
+    _write_outputs(outputs)
+    for (path, _), cells in zip(outputs, models.values()):
+        print(f"wrote {path} with {len(cells)} cells")
+    print(f"table points {points}, CPU {cpu:.1f} s, {totals['cpu_s_per_point']} CPU-s a point; "
           f"decks simulated {runner.simulated}, from cache {runner.cached}")
-    for line in failed:
-        print(f"left out: {line}")
-    return 1 if failed else 0
+    return 0
 
 
 def refine_command(arguments):
+    (library,) = sample.from_command_line(arguments.flavour, arguments.corner, arguments.cells)
+    grid_root, build = _folders(arguments)
     kit_access = kit.Kit()
-    with _runner(arguments) as runner:
-        return _refine(arguments, kit_access, runner)
+    sample.check_kit(kit_access, [library])
 
+    # Refinement may start from the kit's index, since making grids is its job.
+    grids = {}
+    for name in library.cells:
+        setup = characterize.cell_setup(kit_access, library.flavour, library.corners[0], name)
+        grids[name], source = grid.load_grid(setup, characterize.cell_arcs(setup), grid_root, kit_fallback=True,
+                                             misses_allowed=True)
+        if source == grid.KIT_INDEX:
+            print(f"{name}: no grid file under {grid_root} yet, so refinement starts from the kit's index")
 
-def _refine(arguments, kit_access, runner):
-    corners = list(kit.CORNERS) if arguments.corner == "all" else arguments.corner.split(",")
     status = 0
-    for name in _names(arguments.cells, arguments.flavour):
-        grid, remaining = characterize.refine_cell(runner, kit_access, arguments.flavour, name, corners,
-                                                   arguments.build, arguments.grids)
-        sizes = ", ".join(f"{output}/{related} {len(index_1)}x{len(index_2)}"
-                          for (output, related), (index_1, index_2) in sorted(grid.items()))
-        print(f"{name}: {sizes}")
-        for arc, miss in remaining.items():
-            print(f"{name} {arc} still misses: {miss['kind']} {miss['error_pct']:.1f} % at slew {miss['slew']:g} ps, "
-                  f"load {miss['load']:g} fF ({miss['series']} {miss['corner']})")
-            status = 1
+    with _running(arguments, build) as runner:
+        for name in library.cells:
+            refined, remaining = characterize.refine_cell(runner, kit_access, library.flavour, name,
+                                                          list(library.corners), build, grid_root, grids[name])
+            sizes = ", ".join(f"{output}/{related} {len(index_1)}x{len(index_2)}"
+                              for (output, related), (index_1, index_2) in sorted(refined.items()))
+            print(f"{name}: {sizes}")
+            for arc, miss in remaining.items():
+                print(f"{name} {arc} still misses: {miss['kind']} {miss['error_pct']:.1f} % at slew "
+                      f"{miss['slew']:g} ps, load {miss['load']:g} fF ({miss['series']} {miss['corner']})")
+                status = 1
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}, CPU {runner.cpu_s:.1f} s")
     return status
+
+
+# CACHE
+
+def cache_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    root = build / "cache"
+    if arguments.drop:
+        for path in ngspice.drop_records(root, arguments.drop):
+            print(f"removed {path}")
+        return 0
+    if not root.is_dir():
+        raise ngspice.RunError(f"there is no cache folder {root}")
+    bad = ngspice.check_cache(root)
+    for path, message in bad:
+        print(f"{path}: {message}")
+    print(f"{root}: {len(bad)} records do not read" + ("; drop them with urban-pi cache --drop" if bad else ""))
+    return 2 if bad else 0
 
 
 # NET LIST
 
 def net_list_command(arguments):
+    build = arguments.build or BUILD
     kit_access = kit.Kit()
     arcs = transient.driver_arcs(transient.driver_setups(kit_access, arguments.flavour, "tt"))
     receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
     libraries = {}
     for corner_name in kit.CORNERS:
-        path = arguments.build / "lib" / corner_name / f"urban_pi_{arguments.flavour}_{corner_name}.lib"
+        path = build / "lib" / corner_name / f"urban_pi_{arguments.flavour}_{corner_name}.lib"
         try:
             libraries[corner_name] = liberty.read_library(path)
         except (ValueError, LibertyParserError) as error:
@@ -184,21 +312,22 @@ def net_list_command(arguments):
 # SIGNOFF BENCHES
 
 def nets_bench_command(arguments):
+    build = arguments.build or BUILD
     kit_access = kit.Kit()
     if arguments.corner:
-        setting = transient.kit_setting(kit_access, arguments.flavour, arguments.corner, arguments.build)
+        setting = transient.kit_setting(kit_access, arguments.flavour, arguments.corner, build)
     else:
         setting = transient.signoff_setting(arguments.flavour)
     net_list = nets.read(arguments.nets)
     print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
           f"urban_pi from {Path(transient.__file__).parent}")
-    with _runner(arguments) as runner:
-        results = transient.simulate_nets(runner, kit_access, setting, net_list, arguments.build)
+    with _running(arguments, build) as runner:
+        results = transient.simulate_nets(runner, kit_access, setting, net_list, build)
     for row in results:
         print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps on "
               f"its pi model")
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.build / "nets" / setting.corner.name)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or build / "nets" / setting.corner.name)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "nets.json").write_text(json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
@@ -233,73 +362,175 @@ def _source_state():
 
 
 def report_command(arguments):
+    build = arguments.build or BUILD
     run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
     if arguments.nets:
         output = arguments.output or Path("reports/nets.md")
         png = output.with_name("nets_pi_error.png")
-        report.write_nets(arguments.build, output, png, run)
+        report.write_nets(build, output, png, run)
         print(f"wrote {output} and {png}")
         return 0
     output = arguments.output or Path("reports/characterization.md")
-    report.write_characterization(arguments.build, output, run)
+    report.write_characterization(build, output, run)
     print(f"wrote {output}")
     return 0
 
 
 # ENTRY
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="urban-pi")
-    parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--keep-raw", action="store_true")
-    commands = parser.add_subparsers(dest="command", required=True)
+def _workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} workers; at least 1 is needed")
+    return value
+
+
+PROJECT_BUILD = "build in the project, the nearest folder at or above the sample or the current folder that holds " \
+                f"{grid.GRIDS}"
+
+
+def _common(parser, build_default, top=False):
+    """Options that may stand before or after the subcommand; after it they win."""
+    unset = None if top else argparse.SUPPRESS
+    parser.add_argument("--build", type=Path, default=unset, metavar="FOLDER",
+                        help=f"build folder for the cache, run folders and outputs (default: {build_default})")
+    parser.add_argument("--workers", type=_workers, default=unset, metavar="COUNT",
+                        help="worker processes, one ngspice each (default: all cores)")
+    parser.add_argument("--keep-raw", action="store_true", default=False if top else argparse.SUPPRESS,
+                        help="keep each binary raw file in its run folder (default: off, deleted once measured)")
+    parser.add_argument("--debug", action="store_true", default=False if top else argparse.SUPPRESS,
+                        help="print the traceback of an unexpected error (default: off)")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="urban-pi")
+    _common(top, f"{PROJECT_BUILD} for characterize, refine and cache; {BUILD} otherwise", top=True)
+    commands = top.add_subparsers(dest="command", required=True)
 
     names = commands.add_parser("check-names", help="look up the bench cells in the kit netlists")
-    names.add_argument("--kit", default="asap7")
-    names.add_argument("--flavours", default="R,L,SL")
+    _common(names, BUILD)
+    names.add_argument("--kit", default="asap7", help="kit name (default: asap7)")
+    names.add_argument("--flavours", default="R,L,SL", help="flavours, comma-separated (default: R,L,SL)")
+    names.add_argument("--cells", help="cells to look up, comma-separated, base names (INVx2) or full names "
+                                       "(INVx2_ASAP7_75t_R) (default: the bench cells and the sweep source)")
 
     run = commands.add_parser("characterize", help="characterise cells into Liberty")
-    run.add_argument("--flavour", default="R")
-    run.add_argument("--corner", default="tt")
-    run.add_argument("--cells", default="INVx2,NAND2xp33")
-    run.add_argument("--sample", type=Path)
-    run.add_argument("--grids", type=Path, default=characterize.GRIDS)
+    _common(run, PROJECT_BUILD)
+    run.add_argument("--flavour", help="flavour, R, L or SL (default: R)")
+    run.add_argument("--corner", help="corners, comma-separated, or all (default: tt)")
+    run.add_argument("--cells", help=f"cells, comma-separated, base names or full names of the flavour "
+                                     f"(default: {DEFAULT_CELLS})")
+    run.add_argument("--sample", type=Path, metavar="FILE",
+                     help="TOML file of [[library]] tables with flavour, corners and cells, instead of --flavour, "
+                          "--corner and --cells (default: none)")
+    run.add_argument("--grids", type=Path, metavar="FOLDER",
+                     help=f"folder of grid files (default: {grid.GRIDS} in the project of the sample or of the "
+                          f"current folder)")
+    run.add_argument("--kit-index", action="store_true",
+                     help="take the kit's 7 x 7 index for a cell that has no grid file, and record that in "
+                          "characterization.json (default: off, a missing grid file is an error)")
 
     refine = commands.add_parser("refine", help="add index points where interpolation misses")
-    refine.add_argument("--flavour", default="R")
-    refine.add_argument("--corner", default="all")
-    refine.add_argument("--cells", default="INVx2,NAND2xp33")
-    refine.add_argument("--grids", type=Path, default=characterize.GRIDS)
+    _common(refine, PROJECT_BUILD)
+    refine.add_argument("--flavour", default="R", help="flavour, R, L or SL (default: R)")
+    refine.add_argument("--corner", default="all", help="corners, comma-separated, or all (default: all)")
+    refine.add_argument("--cells", default=DEFAULT_CELLS,
+                        help=f"cells, comma-separated, base names or full names (default: {DEFAULT_CELLS})")
+    refine.add_argument("--grids", type=Path, metavar="FOLDER",
+                        help=f"folder of grid files that refinement reads and writes (default: {grid.GRIDS} in "
+                             f"the project of the current folder)")
 
     listing = commands.add_parser("net-list", help="write the net list and its CI sample")
-    listing.add_argument("--flavour", default="R")
-    listing.add_argument("--output", type=Path, default=nets.NET_LIST)
+    _common(listing, BUILD)
+    listing.add_argument("--flavour", default="R", help="flavour of the libraries read (default: R)")
+    listing.add_argument("--output", type=Path, default=nets.NET_LIST, metavar="FILE",
+                         help=f"net list written (default: {nets.NET_LIST})")
 
     bench = commands.add_parser("nets-bench", help="the nets bench: distributed nets and their pi playbacks")
-    bench.add_argument("--flavour", default="R")
-    bench.add_argument("--corner", help="run on the kit's corner; without it, on the files that signoff hands over")
-    bench.add_argument("--nets", type=Path, default=nets.NET_LIST)
+    _common(bench, BUILD)
+    bench.add_argument("--flavour", default="R", help="flavour of the drivers (default: R)")
+    bench.add_argument("--corner", help="run on the kit's corner (default: none, the files that signoff hands over)")
+    bench.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
+                       help=f"net list (default: {nets.NET_LIST})")
 
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
-    listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+    _common(listed, BUILD)
+    listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"),
+                        help="pending list (default: signoff/pending)")
 
     written = commands.add_parser("report", help="write the characterisation report from the last run")
-    written.add_argument("--output", type=Path)
-    written.add_argument("--nets", action="store_true", help="the pi playback report of the nets bench")
+    _common(written, BUILD)
+    written.add_argument("--output", type=Path, metavar="FILE",
+                         help="report written (default: reports/characterization.md, with --nets reports/nets.md)")
+    written.add_argument("--nets", action="store_true",
+                         help="the pi playback report of the nets bench (default: off)")
 
-    arguments = parser.parse_args(argv)
-    handlers = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
-                "pending": pending_command, "report": report_command,
-                "net-list": net_list_command, "nets-bench": nets_bench_command}
+    cache = commands.add_parser("cache", help="check or drop records of the cache, <build>/cache",
+                                description="The cache of ngspice result records is <build>/cache.")
+    _common(cache, PROJECT_BUILD)
+    action = cache.add_mutually_exclusive_group(required=True)
+    action.add_argument("--check", action="store_true",
+                        help="print every record of <build>/cache that does not read and exit 2 if there is one "
+                             "(default: off; give --check or --drop)")
+    action.add_argument("--drop", nargs="+", metavar="KEY_OR_PATH",
+                        help="remove the records of <build>/cache given by key or path (default: none)")
+    return top
+
+
+HANDLERS = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
+            "pending": pending_command, "report": report_command, "net-list": net_list_command,
+            "nets-bench": nets_bench_command, "cache": cache_command}
+
+
+@contextlib.contextmanager
+def _signals():
+    """Ctrl-C and SIGTERM to the main process raise in its main thread, so that the runner stops its workers."""
+    main_process = os.getpid()
+
+    def stop(number, frame):
+        # A worker forked from this process dies by the signal's own action and prints nothing.
+        if os.getpid() != main_process:
+            signal.signal(number, signal.SIG_DFL)
+            os.kill(os.getpid(), number)
+            return
+
+        # A second signal is ignored, so that stopping the workers runs to its end.
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        raise KeyboardInterrupt if number == signal.SIGINT else Terminated
+
+    previous = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
-        return handlers[arguments.command](arguments)
-    except (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError,
-            pending.PendingError, report.ReportError, nets.NetError, transient.TransientError,
-            measure.MeasureError) as error:
-        print(f"urban-pi: {error}", file=sys.stderr)
-        return 2
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    with _signals():
+        try:
+            return HANDLERS[arguments.command](arguments)
+        except INPUT_ERRORS as error:
+            print(f"urban-pi: {error}", file=sys.stderr)
+            return 2
+        except KeyboardInterrupt:
+            print("urban-pi: interrupted; the workers and their ngspice runs are stopped", file=sys.stderr)
+            return 130
+        except Terminated:
+            print("urban-pi: terminated; the workers and their ngspice runs are stopped", file=sys.stderr)
+            return 143
+        except Exception as error:
+            if arguments.debug:
+                traceback.print_exc()
+            hint = "" if arguments.debug else "; rerun with --debug for the traceback"
+            print(f"urban-pi: unexpected {type(error).__name__}: {error}{hint}", file=sys.stderr)
+            return 3
 
 
 if __name__ == "__main__":
