@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -521,14 +522,17 @@ def test_bad_cache_record_is_an_input_error_and_drops(project, damage):
     assert (project / "build" / "lib" / "characterization.json").read_bytes() == summary
 
     cache = [sys.executable, "-m", "urban_pi.cli", "cache", "--build", str(project / "build")]
-    checked = subprocess.run([*cache, "--check"], env=_environment(), capture_output=True, text=True, check=False)
+    checked = subprocess.run([*cache, "--check"], cwd=project, env=_environment(), capture_output=True, text=True,
+                             check=False)
     assert checked.returncode == 2
     assert target.name in checked.stdout
-    dropped = subprocess.run([*cache, "--drop", target.stem], env=_environment(), capture_output=True, text=True,
-                             check=False)
+    named = re.search(r"urban-pi cache --drop (\S+)", again.stderr).group(1).rstrip(".,;)")
+    dropped = subprocess.run([*cache, "--drop", named], cwd=project, env=_environment(), capture_output=True,
+                             text=True, check=False)
     assert dropped.returncode == 0, dropped.stderr
     assert not target.exists()
-    assert subprocess.run([*cache, "--check"], env=_environment(), capture_output=True, check=False).returncode == 0
+    assert subprocess.run([*cache, "--check"], cwd=project, env=_environment(), capture_output=True,
+                          check=False).returncode == 0
     assert subprocess.run(_command(project), cwd=project, env=_environment(), capture_output=True,
                           check=False).returncode == 0
 
@@ -555,6 +559,18 @@ def test_ngspice_killed_mid_run_keeps_the_outputs_and_caches_nothing(project, tm
     # The killed decks left no record, so the real ngspice runs them now.
     assert subprocess.run(_command(project), cwd=project, env=_environment(), capture_output=True,
                           check=False).returncode == 0
+
+
+@pytest.mark.ngspice
+def test_failed_decks_exit_1_and_keep_the_outputs(project, tmp_path):
+    failing = _stand_in(tmp_path / "failing", 'echo "Error: no such device in this stand-in"')
+    result = subprocess.run(_command(project), cwd=project, env=_environment(failing), capture_output=True,
+                            text=True, check=False)
+
+    assert result.returncode == 1
+    assert f"failed: {INVERTER}/tt" in result.stderr and "no such device in this stand-in" in result.stderr
+    assert "1 of 1 cells and corners failed" in result.stderr and "Traceback" not in result.stderr
+    assert_kept(project)
 
 
 def _processes_under(folder):
