@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urban_pi import characterize, kit, ngspice
+from urban_pi import characterize, grid, kit, ngspice
 
 
 def main():
@@ -30,7 +30,7 @@ def main():
         setup = characterize.cell_setup(kit_access, "R", arguments.corner, name)
         netlist = characterize.write_cell_netlist(kit_access, "R", name, arguments.build)
         series = characterize.series_of(setup)[0]
-        index_1, index_2 = characterize.load_grid(setup)[(series.output, series.related)]
+        index_1, index_2 = grid.kit_index(setup)[(series.output, series.related)]
         points = [(slew, load) for slew in index_1 for load in index_2]
         operating = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two reviews read the plan before it was built. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+Three reviews read the plan, two before it was built and one after the first landing. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -103,3 +103,37 @@ These cases were found by reading the plan. We checked each against the code whe
      - The budget was scaled from an inverter, and its fallback dropped cells that the locked list requires. It held: a series of FAx1 cost 16.9 CPU-s a point, 570 times an INVx2 series.
      - We budget from measured series of every cell and never drop a cell to save time. The cost came down by cheaper points: one operating point a series with nodesets, pieces on the input ramp in place of a step cap, KLU, and 25 steps a slew.
      - ``reports/cost.md`` (each cell's first series before and after); ``reports/characterization.md`` (the whole R sample against the budget).
+
+Third review
+------------
+
+The third review read the plan after the first landing. Its cases whose part is not built yet stand in ``signoff/pending`` in the form of the second review's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Case
+     - Rule or fix
+     - Covered by
+   * - T1
+     - FAx1's net decks load the other output, while its tables are measured with that output open.
+     - The unmeasured output carries a copy of the measured net, its pi model or its Ceff, and the arc decks load every output.
+     - Not built: ``unbuilt:fax1_loading:tables_load_other_output``.
+   * - T2
+     - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
+     - A set is named by a hash over the sorted cache keys of its decks.
+     - Not built: ``unbuilt:drift:set_name_covers_inputs``.
+   * - T3
+     - The bench and fault budgets left out FAx1's operating-point cost.
+     - Every deck with a kit cell starts from a cached operating point, and the budget is taken from a measured FAx1 ``net.sp`` deck.
+     - The operating-point stage of the net and pi decks is built (``doc/nets.md``). The budget is not: ``unbuilt:fax1_loading:budget_from_net_deck``.
+   * - T4
+     - ngspice could read other bytes than the cache key hashed, and environment failures were cached as deck failures.
+     - Every file a deck reaches and the OSDI binary are copied once into ``build/inputs/`` under their hash, and the deck includes the copies. The worker checks the hashes before it runs. A run ended by a signal or never started, an OSDI, card or include that does not load and an I/O error are never cached. A record holds its key and the hash of its payload, and its values are checked when read.
+     - ``tests/test_ngspice.py`` (a card edited after keying still runs the hashed bytes; a damaged stored card or OSDI copy; ngspice ended by SIGKILL or SIGTERM, ngspice not started and an I/O error each leave no record, and a second run simulates; an OSDI and a model card that do not load fail again on a second run and leave no record; ngspice's messages for a missing include are read as a load failure). ``tests/test_deck.py`` (the store's digest is the content hash, the same copies from two folders, an edited or missing copy fails its check). ``tests/test_cache.py`` (a value edited by a plausible amount, a record copied over another, bad fields and values, ``check_cache`` and ``drop_records``). ``tests/test_inputs.py`` (a damaged record stops ``characterize`` with exit 2, keeps the earlier Liberty and is dropped by the command its message names; a killed ngspice leaves no record).
+   * - T5
+     - The SDF writer counted the driver delay twice.
+     - An INTERCONNECT is the far-end delay less the driver delay, and the SDF-timed path is held to the same bound.
+     - Not built: ``unbuilt:paths:sdf_interconnect_less_driver``.

@@ -17,7 +17,7 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SMALL_GRIDS = CASES / "inputs_grids"
 GOOD_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
-GOOD_SUMMARY = b'{\n "points": 2, "cells": [], "failed": []\n}\n'
+GOOD_SUMMARY = b'{\n "points": 2, "cells": []\n}\n'
 INVERTER = "INVx2_ASAP7_75t_R"
 
 
@@ -500,10 +500,22 @@ def _edit_value(path):
     path.write_text(json.dumps(record, indent=1, sort_keys=True))
 
 
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """The build folder of one good run, copied into each test that damages its cache."""
+    folder = tmp_path_factory.mktemp("simulated") / "project"
+    shutil.copytree(SMALL_GRIDS, folder / "benches" / "grids")
+    _good_run(folder)
+    return folder / "build"
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("damage", ["truncated", "empty", "edited value"])
-def test_bad_cache_record_is_an_input_error_and_drops(project, damage):
-    library, summary = _good_run(project)
+def test_bad_cache_record_is_an_input_error_and_drops(project, simulated, damage, capsys):
+    shutil.rmtree(project / "build")
+    shutil.copytree(simulated, project / "build", ignore=shutil.ignore_patterns("run", "inputs"))
+    library = (project / "build" / "lib" / "tt" / "urban_pi_R_tt.lib").read_bytes()
+    summary = (project / "build" / "lib" / "characterization.json").read_bytes()
     arcs = [path for path in _records(project) if "delay_ps" in path.read_text()]
     target = arcs[0]
     if damage == "truncated":
@@ -521,20 +533,16 @@ def test_bad_cache_record_is_an_input_error_and_drops(project, damage):
     assert (project / "build" / "lib" / "tt" / "urban_pi_R_tt.lib").read_bytes() == library
     assert (project / "build" / "lib" / "characterization.json").read_bytes() == summary
 
-    cache = [sys.executable, "-m", "urban_pi.cli", "cache", "--build", str(project / "build")]
-    checked = subprocess.run([*cache, "--check"], cwd=project, env=_environment(), capture_output=True, text=True,
-                             check=False)
-    assert checked.returncode == 2
-    assert target.name in checked.stdout
+    cache = ["cache", "--build", str(project / "build")]
+    status, output, _ = run([*cache, "--check"], capsys)
+    assert status == 2
+    assert target.name in output
     named = re.search(r"urban-pi cache --drop (\S+)", again.stderr).group(1).rstrip(".,;)")
-    dropped = subprocess.run([*cache, "--drop", named], cwd=project, env=_environment(), capture_output=True,
-                             text=True, check=False)
-    assert dropped.returncode == 0, dropped.stderr
+    status, _, error = run([*cache, "--drop", named], capsys)
+    assert status == 0, error
     assert not target.exists()
-    assert subprocess.run([*cache, "--check"], cwd=project, env=_environment(), capture_output=True,
-                          check=False).returncode == 0
-    assert subprocess.run(_command(project), cwd=project, env=_environment(), capture_output=True,
-                          check=False).returncode == 0
+    assert run([*cache, "--check"], capsys)[0] == 0
+    assert run(in_project(project, "--cells", "INVx2", "--corner", "tt"), capsys)[0] == 0
 
 
 def test_cache_drop_of_a_name_that_is_no_record_is_refused(project, capsys):
@@ -550,7 +558,7 @@ def test_ngspice_killed_mid_run_keeps_the_outputs_and_caches_nothing(project, tm
     result = subprocess.run(_command(project), cwd=project, env=_environment(killer), capture_output=True, text=True,
                             check=False)
 
-    assert result.returncode == 2
+    assert result.returncode == 1
     assert f"{INVERTER}/tt" in result.stderr and "Traceback" not in result.stderr
     assert "earlier outputs" in result.stderr
     assert_kept(project)

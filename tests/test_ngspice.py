@@ -108,6 +108,19 @@ def test_same_deck_from_second_folder_hits_cache(tmp_path, runner):
 
 
 @pytest.mark.ngspice
+def test_relative_build_folder_runs_from_the_run_folder(tmp_path, monkeypatch):
+    folder = project_copy(tmp_path / "project")
+    monkeypatch.chdir(tmp_path)
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    relative = Runner(Path("build"), OSDI, executor=executor, progress=lambda text: None)
+
+    [record] = relative.run([rc_job(folder)])
+    executor.shutdown()
+    assert record["ok"], record.get("message")
+    assert (tmp_path / "build" / "run").is_dir()
+
+
+@pytest.mark.ngspice
 @pytest.mark.parametrize("card", ["runner_card.pm", "runner_my_card.sp"])
 def test_card_edited_in_place_misses(tmp_path, runner, card):
     folder = project_copy(tmp_path / "project")
@@ -426,7 +439,7 @@ def test_ngspice_ended_by_signal_is_not_cached(tmp_path, runner, monkeypatch, nu
     path = os.environ["PATH"]
     monkeypatch.setenv("PATH", f"{stand_in_ngspice(tmp_path / 'bin', f'kill -{number} $$')}:{path}")
 
-    with pytest.raises(RunError, match=f"^rc: ngspice ended by signal {name}$"):
+    with pytest.raises(ngspice.Killed, match=f"^rc: ngspice ended by signal {name}$"):
         runner.run([job])
     assert cache_files(runner, "*.json") == []
     assert_second_run_simulates(runner, job, monkeypatch, path)

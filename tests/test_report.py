@@ -65,7 +65,7 @@ def test_garbled_summary_fails(tmp_path):
 
 
 def test_markdown_names_the_run_and_cost(tmp_path):
-    summary = {"points": 98, "cpu_s": 4.9, "cpu_s_per_point": 0.05, "failed": [],
+    summary = {"points": 98, "cpu_s": 4.9, "cpu_s_per_point": 0.05,
                "cells": [{"cell": "INVx2_ASAP7_75t_R", "corner": "tt", "series": 2, "points": 98, "cpu_s": 4.9}]}
     text = report.characterization_markdown(summary, _signoff([_item("INVx2_ASAP7_75t_R/tt/delay/A-Y/rise", 10.5, 10.0)]),
                                             "Run: the test run.")
@@ -102,7 +102,7 @@ def test_ci_times_read_and_garbled(tmp_path):
 
 
 def test_two_core_estimate_is_half_the_cpu_or_the_wall():
-    summary = {"points": 98, "cpu_s": 4.9, "cpu_s_per_point": 0.05, "failed": [],
+    summary = {"points": 98, "cpu_s": 4.9, "cpu_s_per_point": 0.05,
                "cells": [{"cell": "INVx2_ASAP7_75t_R", "corner": "tt", "series": 2, "points": 98, "cpu_s": 4.9}]}
     steps = [{"step": "tests", "wall_s": 120.0, "cpu_s": 60.0}, {"step": "characterize", "wall_s": 60.0, "cpu_s": 480.0}]
     text = report.characterization_markdown(summary, _signoff([_item("INVx2_ASAP7_75t_R/tt/delay/A-Y/rise", 10, 10)]),

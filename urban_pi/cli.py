@@ -174,7 +174,7 @@ def characterize_command(arguments):
         try:
             return characterize.characterize_cell(runner, kit_access, flavour, corner_name, name, build,
                                                   grids[task]), None
-        except characterize.CharacterizeError as error:
+        except (characterize.CharacterizeError, ngspice.Killed) as error:
             return None, (1, f"{name}/{corner_name}: {error}")
         except (ngspice.RunError, deck.DeckError, kit.KitError) as error:
             return None, (2, f"{name}/{corner_name}: {error}")
@@ -208,7 +208,7 @@ def characterize_command(arguments):
     cpu = sum(figures["cpu_s"] for figures in summary)
     totals = {"points": points, "cpu_s": round(cpu, 2),
                "cpu_s_per_point": round(cpu / points, 4) if points else None,
-               "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary, "failed": [],
+               "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary,
                "grids": str(grid_root) if grid_root else None, "kit_index": kit_indexed}
 
     def library_writer(flavour, corner_name, cells):

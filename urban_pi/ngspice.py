@@ -44,6 +44,10 @@ class CacheError(RunError):
     pass
 
 
+class Killed(RunError):
+    """A deck whose ngspice or worker ended by a signal; the run failed, though neither the deck nor its inputs."""
+
+
 @dataclasses.dataclass
 class Job:
     name: str
@@ -348,7 +352,7 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
 
     output, code, cpu = _ngspice(job, folder)
     if code < 0:
-        raise RunError(f"{job.name}: ngspice ended by signal {signal.Signals(-code).name}")
+        raise Killed(f"{job.name}: ngspice ended by signal {signal.Signals(-code).name}")
     failures = load_failures(output)
     if failures:
         raise RunError(f"{job.name}: ngspice did not load its inputs: {'; '.join(failures[:8])}")
@@ -383,7 +387,8 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
 
 class Runner:
     def __init__(self, build, osdi, workers=None, keep_raw=False, executor=None, progress=None):
-        self.build = Path(build)
+        # ngspice runs in a worker's run folder, so every path handed to it must be absolute.
+        self.build = Path(build).absolute()
         self.osdi = Path(osdi)
         if not self.osdi.is_file():
             raise RunError(f"OSDI model {self.osdi} does not exist")
@@ -527,7 +532,7 @@ class Runner:
                             failure = error
                             if isinstance(error, concurrent.futures.BrokenExecutor):
                                 name = stored[futures[future]][0].name
-                                failure = RunError(f"{name}: the worker process running it died")
+                                failure = Killed(f"{name}: the worker process running it died")
                             waiting = {other for other in waiting if not other.cancel()}
                         continue
                     found[futures[future]] = record

@@ -187,8 +187,6 @@ def characterization_markdown(characterization, signoff_report, run, medians_by_
                   "the points at which each state was the slowest, for the rising and the falling output.", "",
                   "| Cell | Corner | Arc | Side state | Rise points | Fall points |", "|---|---|---|---|---|---|"]
         lines += slowest_rows
-    if characterization.get("failed"):
-        lines += ["", "## Left out", ""] + [f"- {line}" for line in characterization["failed"]]
     return "\n".join(lines) + "\n"
 
 

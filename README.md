@@ -13,21 +13,22 @@ On a fresh machine with the kit and the flow in `$PDK_ROOT` and `$FLOW_HOME`, th
 | `make` | installs the package into `.venv`, characterises the CI sample (`benches/ci.toml`) into `build/lib/<corner>/`, prints the pending list and runs `signoff run signoff/urban_pi.toml` |
 | `make test` | installs the package into `.venv` and runs the tests |
 
-The command line is `urban-pi` (in `.venv/bin`).
+The command line is `urban-pi` (in `.venv/bin`). Options may stand before or after the subcommand, and `urban-pi SUBCOMMAND --help` gives each option with its default.
 
 | Subcommand | Does |
 |---|---|
 | `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists; exit 1 on a missing name |
-| `characterize --sample benches/ci.toml` | runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib` |
+| `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib`; `--kit-index` takes the kit's index for a cell that has no grid |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
+| `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
 | `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run |
 
 ## Build folder and cache
 
-Everything a run makes goes under `build/` beside the sample's project. `make clean` (or `rm -rf build`) clears it, and the next run simulates every deck again.
+Everything a run makes goes under `build/` in the project folder, the one that holds `benches/grids`. `make clean` (or `rm -rf build`) clears it, and the next run simulates every deck again.
 
 | Folder | Holds |
 |---|---|
@@ -38,7 +39,7 @@ Everything a run makes goes under `build/` beside the sample's project. `make cl
 
 A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
 
-Exit codes are 0 for success, 1 for a run that ended with failed decks, 2 for a configuration, kit or input error and 3 for anything unexpected, which `--debug` shows with its traceback.
+Exit codes are 0 for success, 1 for a run that ended with failed decks, 2 for a configuration, kit or input error and 3 for anything unexpected, which `--debug` shows with its traceback. Ctrl-C ends a run with 130 and SIGTERM with 143, and both stop every worker and its ngspice first.
 
 ## Sign-off
 
