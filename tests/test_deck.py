@@ -348,6 +348,19 @@ def test_store_from_two_folders_writes_the_same_copies(tmp_path):
     assert sorted(path.name for path in (tmp_path / "inputs").iterdir()) == copies
 
 
+def test_store_copied_to_another_build_folder_names_its_own_copies(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    _, digest = store(bench_deck(folder), folder, tmp_path / "main" / "inputs")
+    shutil.copytree(tmp_path / "main", tmp_path / "copy")
+
+    text, copied_digest = store(bench_deck(folder), folder, tmp_path / "copy" / "inputs")
+
+    assert copied_digest == digest
+    assert check_stored(text, tmp_path / "copy" / "inputs") == digest
+    for path in (tmp_path / "copy" / "inputs").iterdir():
+        assert str(tmp_path / "main") not in path.read_text(errors="replace")
+
+
 def test_store_keeps_continuation_lines_and_bytes(tmp_path):
     card = tmp_path / "card.pm"
     card.write_bytes(b"* card \xb5m\r\n.model nch nmos level=1\n+ vto=0.3\n+ kp=1e-4\n")

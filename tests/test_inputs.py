@@ -13,6 +13,8 @@ import pytest
 
 from urban_pi import characterize, cli, grid, kit, sample
 
+from .processes import processes_under
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SMALL_GRIDS = CASES / "inputs_grids"
@@ -581,20 +583,6 @@ def test_failed_decks_exit_1_and_keep_the_outputs(project, tmp_path):
     assert_kept(project)
 
 
-def _processes_under(folder):
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            cwd = os.readlink(entry / "cwd")
-        except OSError:
-            continue
-        if cwd == str(folder) or cwd.startswith(f"{folder}{os.sep}"):
-            found.append(int(entry.name))
-    return found
-
-
 @pytest.mark.ngspice
 @pytest.mark.parametrize("number, status, word", [(signal.SIGINT, 130, "interrupted"),
                                                   (signal.SIGTERM, 143, "terminated")])
@@ -605,7 +593,7 @@ def test_signal_stops_every_worker_and_ngspice(project, tmp_path, number, status
                                stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
         deadline = time.monotonic() + 30.0
-        while not _processes_under(build):
+        while not processes_under(build):
             assert process.poll() is None and time.monotonic() < deadline, "no ngspice started"
             time.sleep(0.1)
         process.send_signal(number)
@@ -614,12 +602,12 @@ def test_signal_stops_every_worker_and_ngspice(project, tmp_path, number, status
         assert process.returncode == status
         assert len(error.splitlines()) == 1 and word in error and "Traceback" not in error
         time.sleep(1.0)
-        assert _processes_under(build) == []
+        assert processes_under(build) == []
         assert_kept(project)
     finally:
         if process.poll() is None:
             os.killpg(process.pid, signal.SIGKILL)
-        for pid in _processes_under(build):
+        for pid in processes_under(build):
             os.kill(pid, signal.SIGKILL)
 
 

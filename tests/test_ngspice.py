@@ -19,6 +19,8 @@ from urban_pi.ngspice import (CacheError, Job, Runner, RunError, job_key, measur
                               write_record)
 from urban_pi.rawfile import read_raw
 
+from .processes import processes_under
+
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
@@ -118,6 +120,24 @@ def test_relative_build_folder_runs_from_the_run_folder(tmp_path, monkeypatch):
     executor.shutdown()
     assert record["ok"], record.get("message")
     assert (tmp_path / "build" / "run").is_dir()
+
+
+@pytest.mark.ngspice
+def test_new_deck_runs_in_a_copy_of_the_build_folder(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    first = Runner(tmp_path / "main" / "build", OSDI, executor=executor, progress=lambda text: None)
+    [record] = first.run([rc_job(folder, card="runner_my_card.sp")])
+    assert record["ok"], record.get("message")
+    shutil.copytree(tmp_path / "main", tmp_path / "copy")
+
+    # The nested card's stored copy came over from the first folder; a new deck that reaches it runs.
+    copy = Runner(tmp_path / "copy" / "build", OSDI, executor=executor, progress=lambda text: None)
+    request = dict(REQUEST, thresholds={"input": 40.0, "output": 50.0})
+    [record] = copy.run([rc_job(folder, card="runner_my_card.sp", request=request)])
+    executor.shutdown()
+    assert record["ok"], record.get("message")
+    assert (copy.simulated, copy.cached) == (1, 0)
 
 
 @pytest.mark.ngspice
@@ -651,19 +671,6 @@ def test_progress_names_stage_and_counts_over_run_calls(tmp_path):
 
 # STOPPING
 
-def processes_under(folder):
-    """Ids of the live processes whose working folder lies under folder."""
-    found = []
-    for entry in Path("/proc").glob("[0-9]*"):
-        try:
-            cwd = os.readlink(entry / "cwd")
-        except OSError:
-            continue
-        if cwd == str(folder) or cwd.startswith(f"{folder}/"):
-            found.append(int(entry.name))
-    return found
-
-
 def alive(pid):
     try:
         stat = Path(f"/proc/{pid}/stat").read_text()
@@ -686,8 +693,8 @@ def long_job(folder):
     return Job("long", deck_text, str(folder), MEASURE, REQUEST)
 
 
-@pytest.mark.ngspice
-def test_abort_stops_workers_and_ngspice(tmp_path):
+def start_long_run(tmp_path):
+    """A runner of one worker, a thread waiting in its run of the long deck, and the errors that run raised."""
     job = long_job(project_copy(tmp_path / "project"))
     runner = Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
     run_root = (tmp_path / "build" / "run").resolve()
@@ -702,6 +709,12 @@ def test_abort_stops_workers_and_ngspice(tmp_path):
     thread = threading.Thread(target=wait_in_run)
     thread.start()
     assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+    return job, runner, run_root, thread, outcome
+
+
+@pytest.mark.ngspice
+def test_abort_stops_workers_and_ngspice(tmp_path):
+    job, runner, run_root, thread, outcome = start_long_run(tmp_path)
     workers = [process.pid for process in runner._pool._processes.values()]
 
     runner.abort()
@@ -719,20 +732,7 @@ def test_abort_stops_workers_and_ngspice(tmp_path):
 
 @pytest.mark.ngspice
 def test_worker_killed_from_outside_stops_the_run(tmp_path):
-    job = long_job(project_copy(tmp_path / "project"))
-    runner = Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
-    run_root = (tmp_path / "build" / "run").resolve()
-    outcome = []
-
-    def wait_in_run():
-        try:
-            runner.run([job])
-        except RunError as error:
-            outcome.append(str(error))
-
-    thread = threading.Thread(target=wait_in_run)
-    thread.start()
-    assert poll(lambda: processes_under(run_root)), "ngspice did not start"
+    _, runner, run_root, thread, outcome = start_long_run(tmp_path)
     [worker] = runner._pool._processes.values()
     os.kill(worker.pid, signal.SIGKILL)
     thread.join(10)

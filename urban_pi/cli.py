@@ -13,8 +13,8 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import characterize, deck, grid, kit, liberty, logic, measure, nets, ngspice, pending, report, sample, table
-from . import transient
+from . import characterize, deck, files, grid, kit, liberty, logic, measure, nets, ngspice, pending, report, sample
+from . import table, transient
 
 BUILD = Path("build")
 DEFAULT_CELLS = "INVx2,NAND2xp33"
@@ -139,7 +139,7 @@ def _write_outputs(outputs):
     try:
         for path, write in outputs:
             path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            temporary = files.temporary_name(path)
             written.append((temporary, path))
             write(temporary)
     except BaseException:

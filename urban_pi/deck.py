@@ -1,9 +1,9 @@
 import hashlib
-import os
 import re
 import string
-import threading
 from pathlib import Path
+
+from . import files
 
 TEMPLATES = Path(__file__).parent / "decks"
 
@@ -151,18 +151,15 @@ def content_hash(text, base, seen=()):
 # STORE
 
 def put(store_root, digest, data):
-    """Write data to store_root/digest unless it is there; a temporary name and a rename make it whole."""
+    """Write data to store_root/digest unless those bytes are there."""
     path = Path(store_root) / digest
-    if path.is_file():
+    if path.is_file() and path.read_bytes() == data:
         return path
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{digest}.{os.getpid()}.{threading.get_ident()}.tmp")
-    try:
-        temporary.write_bytes(data)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
+
+    # A stored file names the stored copies it includes by absolute path. In a copy of the build folder,
+    # as signoff makes for each fault, the file under the same digest still names the first folder, so it
+    # is written again.
+    return files.replace(path, data)
 
 
 def store_file(path, store_root):

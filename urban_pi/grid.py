@@ -1,7 +1,7 @@
 import json
-import os
 from pathlib import Path
 
+from . import files
 from .table import TableError, check_index
 
 GRIDS = Path("benches/grids")
@@ -136,7 +136,4 @@ def save_grid(setup, grid, root=GRIDS, misses=None):
                      for (output, related), (index_1, index_2) in sorted(grid.items())}}
     if misses:
         data["misses"] = misses
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(temporary, path)
-    return path
+    return files.replace(path, json.dumps(data, indent=1) + "\n")

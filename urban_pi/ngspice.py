@@ -19,7 +19,7 @@ import threading
 from pathlib import Path
 
 from . import deck as deck_module
-from . import measure, rawfile, records
+from . import files, measure, rawfile, records
 
 RAW = "out.raw"
 ERROR_LINE = re.compile(r"(?im)^(?!circuit:).*(\berror\b\s*(:|on line)|fatal error|simulation\(s\) aborted"
@@ -177,14 +177,7 @@ def write_record(path, record):
     path = Path(path)
     record = {field: value for field, value in record.items() if field != "payload_sha256"}
     record["payload_sha256"] = payload_hash(record)
-    text = json.dumps(record, indent=1, sort_keys=True, allow_nan=False)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
+    files.replace(path, json.dumps(record, indent=1, sort_keys=True, allow_nan=False))
     return record
 
 
