@@ -373,15 +373,19 @@ def test_store_keeps_continuation_lines_and_bytes(tmp_path):
     assert digest == content_hash(deck, tmp_path)
 
 
-def test_stored_copy_is_written_once(tmp_path):
+def test_stored_copy_is_written_once_and_again_when_its_bytes_differ(tmp_path):
     folder = project_copy(tmp_path / "project")
     text, _ = store(bench_deck(folder), folder, tmp_path / "inputs")
     [_, cells] = stored_includes(text)
-    Path(cells).write_text("* not the stored bytes\n")
+    written = Path(cells).stat().st_mtime_ns, Path(cells).stat().st_ino
+    expected = Path(cells).read_bytes()
 
     store(bench_deck(folder), folder, tmp_path / "inputs")
+    assert (Path(cells).stat().st_mtime_ns, Path(cells).stat().st_ino) == written
 
-    assert Path(cells).read_text() == "* not the stored bytes\n"
+    Path(cells).write_text("* not the stored bytes\n")
+    store(bench_deck(folder), folder, tmp_path / "inputs")
+    assert Path(cells).read_bytes() == expected
 
 
 def test_edited_stored_copy_fails_its_check(tmp_path):
