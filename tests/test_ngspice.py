@@ -756,20 +756,27 @@ Runner(sys.argv[1], sys.argv[2], workers=1, progress=lambda text: None).run([lon
 """
 
 
-@pytest.mark.ngspice
-def test_workers_end_with_a_main_process_killed(tmp_path):
+def start_main(tmp_path, **options):
+    """A main process running the long deck on one worker, its run folder, and its descendants once ngspice runs."""
     folder = project_copy(tmp_path / "project")
     run_root = (tmp_path / "build" / "run").resolve()
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     main = subprocess.Popen([sys.executable, "-c", MAIN, str(tmp_path / "build"), str(OSDI), str(folder)],
-                            cwd=tmp_path, env=environment)
-    try:
-        assert poll(lambda: processes_under(run_root)), "ngspice did not start"
-        descendants = ngspice._children({main.pid})
-        descendants += ngspice._children(set(descendants))
-    finally:
+                            cwd=tmp_path, env=environment, **options)
+    if not poll(lambda: processes_under(run_root)):
         main.kill()
         main.wait()
+        pytest.fail("ngspice did not start")
+    descendants = ngspice._children({main.pid})
+    descendants += ngspice._children(set(descendants))
+    return main, run_root, descendants
+
+
+@pytest.mark.ngspice
+def test_workers_end_with_a_main_process_killed(tmp_path):
+    main, run_root, descendants = start_main(tmp_path)
+    main.kill()
+    main.wait()
 
     assert poll(lambda: not processes_under(run_root), tries=50)
     assert poll(lambda: not any(alive(pid) for pid in descendants), tries=50)
@@ -778,18 +785,9 @@ def test_workers_end_with_a_main_process_killed(tmp_path):
 
 @pytest.mark.ngspice
 def test_interrupt_at_the_terminal_stops_the_run(tmp_path):
-    folder = project_copy(tmp_path / "project")
-    run_root = (tmp_path / "build" / "run").resolve()
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-
     # The main process leads a process group of its own, as a command at a terminal does.
-    main = subprocess.Popen([sys.executable, "-c", MAIN, str(tmp_path / "build"), str(OSDI), str(folder)],
-                            cwd=tmp_path, env=environment, stderr=subprocess.PIPE, text=True,
-                            start_new_session=True)
+    main, run_root, descendants = start_main(tmp_path, stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
-        assert poll(lambda: processes_under(run_root)), "ngspice did not start"
-        descendants = ngspice._children({main.pid})
-        descendants += ngspice._children(set(descendants))
         os.killpg(main.pid, signal.SIGINT)
         _, error = main.communicate(timeout=10)
     finally:

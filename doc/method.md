@@ -68,7 +68,7 @@ Every grid of a run is checked before the first deck. An index must hold two to 
 
 Each deck runs in its own ngspice process with one thread, in a run folder of its worker under `build/run/`, and `SPICE_USERINIT_DIR` points at that folder so that a user's `.spiceinit` cannot change a result. Before a deck runs, every `.model`, `.subckt` and top-level `.param` name over all its includes is collected, and a name defined twice stops the run with both files named.
 
-Every file a deck reaches through `.include` and `.lib FILE SECTION` is read once and copied into `build/inputs/` under its content hash, and the OSDI library under the SHA-256 of its bytes. The text that is hashed is the text that is stored, with its include lines naming the stored copies, and a `.lib` section is stored as a file of its own. ngspice runs the deck as stored and `.spiceinit` loads the stored OSDI copy, so a card edited during a run changes no deck that is already keyed. Before each deck the worker hashes every stored file it includes and the OSDI copy again, and a missing or changed copy stops the run.
+Every file a deck reaches through `.include` and `.lib FILE SECTION` is read once and copied into `build/inputs/` under its content hash, and the OSDI library under the SHA-256 of its bytes. The text that is hashed is the text that is stored, with its include lines naming the stored copies, and a `.lib` section is stored as a file of its own. ngspice runs the deck as stored and `.spiceinit` loads the stored OSDI copy, so a card edited during a run changes no deck that is already keyed. Before each deck the worker hashes every stored file it includes and the OSDI copy again, and a missing or changed copy stops the run. A stored file names the copies it includes by absolute path, so in a copy of the build folder, as signoff makes for each fault, a stored file whose bytes differ from those to store is written again.
 
 The cache key is the SHA-256 of these parts.
 
