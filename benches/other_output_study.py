@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 from pathlib import Path
 
@@ -37,9 +38,12 @@ def main():
                                        [(arguments.slew, arguments.load)], netlist,
                                        voltages=voltages["values"]["voltages"])
 
-            # The other output is open in the product's decks; here it gets a capacitor of its own.
-            if load:
-                job.deck = job.deck.replace("cload out 0 1f", f"cload out 0 1f\ncother open_{other} 0 {load}f")
+            # The arc deck loads the other output with the point's load. Here it takes each load of the list
+            # instead, and a load of 0 leaves it open.
+            lines = [line for line in job.deck.splitlines() if not (load == 0.0 and f"cload_{other}" in line)]
+            lines = [f"alter cload_{other} {load:g}e-15" if line.startswith(f"alter cload_{other} ") else line
+                     for line in lines]
+            job = dataclasses.replace(job, deck="\n".join(lines) + "\n")
             record = runner.run([job])[0]
             if not record["ok"] or record["values"]["stalled"][0]:
                 raise SystemExit(f"{record['name']} failed: {record.get('message', 'stalled')}")

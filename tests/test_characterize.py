@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 from pathlib import Path
@@ -310,20 +311,80 @@ def test_fax1_point_that_stalls_under_the_trapezoidal_rule(tmp_path):
     setup = characterize.cell_setup(kit_access, "R", "tt", name)
     netlist = characterize.write_cell_netlist(kit_access, "R", name, tmp_path)
     series = [chosen for chosen in characterize.series_of(setup)
-              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "CI", "rise",
-                                                                                     (("A", 0), ("B", 1)))][0]
+              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "B", "rise",
+                                                                                     (("A", 1), ("CI", 1)))][0]
     corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
     runner = ngspice.Runner(tmp_path / "build", OSDI)
     voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
-    points = [(5.0, 46.08)] * 4
+    points = [(40.0, 11.52)] * 2
 
-    rungs = [("trapezoidal", 2, 1.0), ("trapezoidal", 2, 2.0), ("trapezoidal", 2, 4.0), ("gear", 2, 2.0)]
+    # The trapezoidal rule stalls at this point with CON loaded, and Gear's rule at the next rung passes
     job = characterize.arc_job(setup, series, corner, card, thresholds, points, netlist, voltages=voltages,
-                               rungs=rungs)
+                               rungs=characterize.LADDER[:2])
     record = runner.run([job])[0]
 
     assert record["ok"], record.get("message")
-    assert record["values"]["stalled"] == [True, True, True, False]
-    results = characterize.run_series(runner, setup, [series], corner, card, thresholds, lambda _: [(5.0, 46.08)],
+    assert record["values"]["stalled"] == [True, False]
+    results = characterize.run_series(runner, setup, [series], corner, card, thresholds, lambda _: [(40.0, 11.52)],
                                       netlist)
-    assert results[series]["values"]["delay_ps"][0] == pytest.approx(record["values"]["delay_ps"][3])
+    assert results[series]["values"]["delay_ps"][0] == pytest.approx(record["values"]["delay_ps"][1])
+
+
+# LOADS ON EVERY OUTPUT
+
+def _fax1_sn_series(kit_access):
+    setup = characterize.cell_setup(kit_access, "R", "tt", "FAx1_ASAP7_75t_R")
+    series = [chosen for chosen in characterize.series_of(setup)
+              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "A", "rise",
+                                                                                     (("B", 1), ("CI", 0)))][0]
+    return setup, series
+
+
+def test_fax1_arc_deck_loads_both_outputs_with_the_point_load(tmp_path):
+    kit_access = kit.Kit()
+    setup, series = _fax1_sn_series(kit_access)
+    job = characterize.arc_job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
+                               [(20.0, 2.88), (80.0, 23.04)], tmp_path / "FAx1.sp",
+                               voltages={"open_CON": 0.7, "xdut.n1": 0.3})
+
+    assert "cload out 0 1f" in job.deck
+    assert "cload_CON other_CON 0 1f" in job.deck
+    assert "xdut vss vdd in side_B side_CI other_CON out FAx1_ASAP7_75t_R" in job.deck
+    assert ".nodeset v(other_CON)=0.7" in job.deck
+    for load in ("2.88", "23.04"):
+        assert f"alter cload {load}e-15" in job.deck
+        assert f"alter cload_CON {load}e-15" in job.deck
+
+
+def test_inverter_arc_deck_holds_one_load(tmp_path):
+    kit_access = kit.Kit()
+    setup = characterize.cell_setup(kit_access, "R", "tt", "INVx2_ASAP7_75t_R")
+    series = characterize.series_of(setup)[0]
+    job = characterize.arc_job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
+                               [(20.0, 2.88)], tmp_path / "INVx2.sp")
+
+    assert [line for line in job.deck.splitlines() if line.startswith("cload")] == ["cload out 0 1f"]
+    assert [line for line in job.deck.splitlines() if line.startswith("alter cload")] == ["alter cload 2.88e-15"]
+
+
+@pytest.mark.ngspice
+def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
+    kit_access = kit.Kit()
+    setup, series = _fax1_sn_series(kit_access)
+    netlist = characterize.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
+    corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
+    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=2)
+    voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
+    loaded = characterize.arc_job(setup, series, corner, card, thresholds, [(60.0, 10.0)], netlist, voltages=voltages)
+
+    # CON open: the same deck with CON's capacitor and its alter line taken out
+    kept = [line for line in loaded.deck.splitlines() if "cload_CON" not in line]
+    assert len(kept) == len(loaded.deck.splitlines()) - 2
+    opened = dataclasses.replace(loaded, name=loaded.name + "/con_open", deck="\n".join(kept) + "\n")
+
+    records = runner.run([loaded, opened])
+    assert all(record["ok"] for record in records), [record.get("message") for record in records]
+    with_con, without_con = (record["values"]["delay_ps"][0] for record in records)
+
+    # CON switches with SN here, so its load slows the SN edge; a probe measured about 216 ps against 112 ps
+    assert with_con > 1.5 * without_con

@@ -22,6 +22,7 @@ ARC_VALUES = {
     "temp": "25",
     "options": "itl1=100 itl4=10",
     "nodesets": ".nodeset v(xdut.n1)=0.7",
+    "loads": "cload out 0 1f",
     "vdd": "0.7",
     "side_sources": "",
     "input_start": "0",

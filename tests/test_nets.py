@@ -319,6 +319,7 @@ GOOD = {
     "receiver": '"INVx2"',
     "receiver_load_ff": "1",
     "input_slew_ps": "20",
+    "other_output": '"copy"',
     "nets": f'["{NAND_A}", "{NAND_B}", "{BUFFER_LONG}"]',
     "sample": f'["{NAND_A}", "{BUFFER_LONG}"]',
 }
@@ -337,6 +338,7 @@ def test_read_good_list(tmp_path):
     assert net_list.receiver == "INVx2"
     assert net_list.receiver_load_ff == 1.0
     assert net_list.input_slew_ps == 20.0
+    assert net_list.other_output == "copy"
     assert [net.name for net in net_list.nets] == [NAND_A, NAND_B, BUFFER_LONG]
     assert [net.name for net in net_list.sample] == [NAND_A, BUFFER_LONG]
 
@@ -346,6 +348,9 @@ def test_read_good_list(tmp_path):
     ({"sample": None}, "lacks sample"),
     ({"input_slew_ps": None}, "lacks input_slew_ps"),
     ({"receiver": '"BUFx4"'}, "not BUFx4"),
+    ({"other_output": None}, "lacks other_output"),
+    ({"other_output": '"open"'}, "other_output = 'open'"),
+    ({"other_output": "1"}, "other_output = 1"),
     ({"input_slew_ps": "0"}, "input_slew_ps = 0 must be a positive number"),
     ({"input_slew_ps": "-20"}, "input_slew_ps = -20 must be a positive number"),
     ({"input_slew_ps": '"20"'}, "input_slew_ps = '20' must be a positive number"),

@@ -113,6 +113,107 @@ def test_two_core_estimate_is_half_the_cpu_or_the_wall():
     assert "| total | 180 | 540 | 6.0 |" in text
 
 
+# CELLS WITH TWO OUTPUTS
+
+ADDER = {"CON": "(!((A * B) + (CI * (A + B))))", "SN": "(!(A ^ B ^ CI))"}
+
+
+@pytest.mark.parametrize("state, group", [
+    ({"B": 1, "CI": 0}, "SN arcs, CON switches"),
+    ({"B": 0, "CI": 1}, "SN arcs, CON switches"),
+    ({"B": 1, "CI": 1}, "SN arcs, CON holds"),
+    ({"B": 0, "CI": 0}, "SN arcs, CON holds"),
+])
+def test_sn_arc_groups_by_carry(state, group):
+    assert report.arc_group(ADDER, "A", "SN", state) == group
+
+
+def test_carry_arcs_switch_the_sum():
+    assert report.arc_group(ADDER, "B", "CON", {"A": 0, "CI": 1}) == "CON arcs, SN switches"
+
+
+def test_arc_group_refuses_unknown_output_and_short_state():
+    with pytest.raises(report.ReportError, match="Y is not an output"):
+        report.arc_group(ADDER, "A", "Y", {"B": 1, "CI": 0})
+    with pytest.raises(report.ReportError, match="does not set 'CI'"):
+        report.arc_group(ADDER, "A", "SN", {"B": 1})
+
+
+def _row(arc, own, reference, cell="FAx1"):
+    return {"cell": cell, "arc": arc, "own_ps": str(own), "kit_ps": str(reference)}
+
+
+def test_group_median_by_hand():
+    rows = [_row("A-SN@B&!CI", 80, 100), _row("A-SN@!B&CI", 95, 100), _row("CI-SN@A&!B", 60, 100),
+            _row("A-SN@B&CI", 101, 100), _row("A-SN@!B&!CI", 97, 100),
+            _row("A-SN", 10, 100), _row("A-SN@B&!CI", 1, 100, cell="INVx2")]
+    medians = report.group_medians(rows, "FAx1", ADDER)
+
+    # CON switches: 20, 5 and 40 % give 20; CON holds: 1 and 3 % give 2; the default arc and INVx2 stay out
+    assert medians == {"SN arcs, CON holds": {"median_pct": pytest.approx(2.0), "rows": 2},
+                       "SN arcs, CON switches": {"median_pct": pytest.approx(20.0), "rows": 3}}
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([_row("A-SN", 10, 100)], "no when arc of FAx1"),
+    ([_row("A-SN@B&!CI", "x", 100)], "no own_ps"),
+    ([_row("ASN@B&!CI", 90, 100)], "does not read as INPUT-OUTPUT"),
+    ([_row("A-SN@B&&CI", 90, 100)], "empty term"),
+])
+def test_group_median_refuses(rows, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.group_medians(rows, "FAx1", ADDER)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_grid_slew_per_output_in_both_orders(order):
+    small = _item("FAx1/ff/slew/A-CON@B&!CI/fall", 35.7, 35.0)
+    large = _item("FAx1/ff/slew/B-CON~neg/rise", 33.0, 30.0)
+    between = _item("FAx1/ff/slew/A-CON@B&!CI/fall/between", 50.0, 25.0)
+    delay = _item("FAx1/ff/delay/A-CON@B&!CI/fall", 50.0, 25.0)
+    other_corner = _item("FAx1/tt/slew/A-CON@B&!CI/fall", 50.0, 25.0)
+    sum_item = _item("FAx1/ff/slew/A-SN@B&CI/rise", 20.2, 20.0)
+    items = [small, large] if order == 0 else [large, small]
+
+    worst = report.worst_grid_slews(_signoff(items + [between, delay, other_corner, sum_item]), "FAx1", "ff")
+
+    # |33 - 30| / 30 = 10 % against 2 %; off-grid, delay and other-corner items stay out
+    assert worst["CON"] == {"error_pct": pytest.approx(10.0), "error_ps": pytest.approx(3.0),
+                            "item": "FAx1/ff/slew/B-CON~neg/rise"}
+    assert worst["SN"]["error_pct"] == pytest.approx(1.0)
+
+
+def test_worst_grid_slew_needs_an_item():
+    with pytest.raises(report.ReportError, match="no slew item of FAx1 at ss"):
+        report.worst_grid_slews(_signoff([_item("FAx1/ff/slew/A-CON/fall", 1.0, 1.0)]), "FAx1", "ss")
+
+
+def _figures(run, median, slew):
+    return {"run": run, "cells": {"FAx1": {"tt": {
+        "groups": {"SN arcs, CON switches": {"median_pct": median, "rows": 64}},
+        "slews": {"CON": {"error_pct": slew, "error_ps": 1.0, "item": "FAx1/tt/slew/A-CON/rise"}}}}}}
+
+
+def test_two_output_table_before_and_after():
+    lines = report.two_output_markdown(_figures("Run: open.", 15.91, 5.32), _figures("Run: loaded.", 2.5, 1.1))
+
+    assert "- Other output open: Run: open." in lines
+    assert "- Other output loaded: Run: loaded." in lines
+    assert "| FAx1 | tt | kit median, SN arcs, CON switches (%) | 15.91 | 2.50 |" in lines
+    assert "| FAx1 | tt | worst grid slew error, CON arcs (%) | 5.32 | 1.10 |" in lines
+
+
+def test_two_output_table_needs_the_earlier_corner():
+    with pytest.raises(report.ReportError, match="no figures of FAx1 at tt"):
+        report.two_output_markdown({"run": "Run: open.", "cells": {}}, _figures("Run: loaded.", 2.5, 1.1))
+
+
+def test_cells_with_two_outputs_from_the_grid():
+    summary = {"cells": [{"cell": "FAx1", "grid": {"CON/A": "7x7", "SN/A": "8x8"}},
+                         {"cell": "INVx2", "grid": {"Y/A": "9x12"}}]}
+    assert report.two_output_cells(summary) == ["FAx1"]
+
+
 def test_error_is_the_distance_outside_the_span():
     assert report.arc_error(80.0, [79.37, 80.96]) == (0.0, 80.0)
     assert report.arc_error(82.0, [80.96, 79.37]) == (pytest.approx(1.04), pytest.approx(80.96))
@@ -345,3 +446,65 @@ def test_histogram_png_refuses_an_empty_corner(tmp_path):
     with pytest.raises(report.ReportError, match="no corner"):
         report.write_pi_histogram_png({}, tmp_path / "nets.png", "Run: test.")
     assert not (tmp_path / "nets.png").exists()
+
+
+def test_report_of_a_two_output_cell_needs_the_earlier_figures(tmp_path):
+    summary = {"points": 1, "cpu_s": 1.0, "cpu_s_per_point": 1.0,
+               "cells": [{"cell": "FAx1", "corner": "tt", "series": 36, "points": 1, "cpu_s": 1.0,
+                          "grid": {"CON/A": "7x7", "SN/A": "8x8"}}]}
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "characterization.json").write_text(json.dumps(summary))
+    models = tmp_path / "signoff" / "urban_pi" / "models"
+    models.mkdir(parents=True)
+    (models.parent / "report.json").write_text(json.dumps(_signoff([_item("FAx1/tt/slew/A-CON/rise", 1.0, 1.0)])))
+    (models / "reference.tt.csv").write_text("cell,arc,own_ps,kit_ps\nFAx1,A-SN@B&!CI,90,100\n")
+
+    with pytest.raises(report.ReportError, match="other output open .*absent.json does not exist"):
+        report.write_characterization(tmp_path, tmp_path / "out.md", "Run: test.", tmp_path / "absent.json")
+
+
+# BENCH BUDGET
+
+def _cost_row(net, operating, with_stage, without_stage):
+    return {"net": net, "operating_point_cpu_s": operating, "net_with_nodesets_cpu_s": with_stage,
+            "net_without_nodesets_cpu_s": without_stage, "delay_with_nodesets_ps": 1.0,
+            "delay_without_nodesets_ps": 1.0}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dearest_net_deck_in_both_orders(order):
+    cheap = _cost_row("FAx1.A.CON.B=0_CI=1.rise.thin.250", 0.1, 1.3, 1.6)
+    dear = _cost_row("FAx1.A.SN.B=1_CI=0.rise.thin.250", 0.2, 2.0, 1.4)
+    rows = [cheap, dear] if order == 0 else [dear, cheap]
+
+    # 0.2 + 2.0 against 0.1 + 1.3, the operating point counted with the deck that it serves
+    assert report.dearest_net_deck({"nets": rows}) == (pytest.approx(2.2), 1.4, dear["net"])
+
+
+@pytest.mark.parametrize("cost, message", [
+    ({}, "no nets"),
+    ({"nets": []}, "no nets"),
+    ({"nets": [_cost_row("n", 0.1, None, 1.0)]}, "no positive net_with_nodesets_cpu_s"),
+    ({"nets": [_cost_row("n", 0.1, 1.0, "1.0")]}, "no positive net_without_nodesets_cpu_s"),
+    ({"nets": [_cost_row("n", 0.0, 1.0, 1.0)]}, "no positive operating_point_cpu_s"),
+])
+def test_dearest_net_deck_refuses(cost, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.dearest_net_deck(cost)
+
+
+def test_budget_by_hand():
+    from urban_pi import nets
+
+    sample = tuple(nets.parse(name) for name in ("FAx1.A.CON.B=0_CI=1.rise.thin.250", "FAx1.A.SN.B=1_CI=0.rise.thin.250",
+                                                 "NAND2xp33.A.Y.B=1.rise.thin.100"))
+    net_list = nets.NetList("INVx2", 1.0, 20.0, sample, sample)
+    cost = {"run": "Run: cost.", "nets": [_cost_row(sample[0].name, 0.5, 1.5, 3.0)]}
+
+    lines = report.budget_markdown(cost, net_list, ["ff", "ss", "tt"])
+
+    # FAx1: 2 nets x 3 decks x 3 corners = 18 decks at 2 CPU-s, 36 CPU-s, 0.3 min on 2 cores; all: 27, 54, 0.45
+    assert "| FAx1 | 2 | 18 | 36 | 0.3 |" in lines
+    assert "| every driver | 3 | 27 | 54 | 0.5 |" in lines
+    assert any("2.000 CPU-s with its operating point, against 3.000 CPU-s without it" in line for line in lines)
+    assert any("(Run: cost.)" in line for line in lines)

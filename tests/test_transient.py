@@ -133,6 +133,22 @@ def test_second_output_carries_a_copy_of_the_load(tmp_path):
     assert job.request["probes"] == ["out", "far", "receiver_out"]
 
 
+def test_second_output_carries_a_copy_of_the_pi(tmp_path):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    setup = _inverter_setup({"CON": "!A", "SN": "!A"})
+    plan = _plan(output="SN")
+
+    job = transient.net_job("pi", plan, setting, setup, measure.Thresholds(), files, {"open_CON": 0.7}, net_list)
+
+    assert "xdut vss vdd in out_CON out INV" in job.deck
+    for near, prefix in (("out", ""), ("out_CON", "CON_")):
+        assert f"c{prefix}near {near} 0 {plan.pi.c_near:.9g}f" in job.deck
+        assert f"r{prefix}pi {near} {prefix}far {plan.pi.resistance:.9g}" in job.deck
+        assert f"c{prefix}far {prefix}far 0 {plan.pi.c_far:.9g}f" in job.deck
+    assert "receiver" not in job.deck
+    assert job.request["probes"] == ["out", "far"]
+
+
 def test_chain_lines_hold_every_segment():
     chain = wire.chain("thick", 75.0)
     lines = transient.chain_lines(chain, "out", "", "far")

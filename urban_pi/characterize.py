@@ -145,6 +145,20 @@ def _pin_nodes(series):
     return {series.related: "in", series.output: "out"} | {pin: f"side_{pin}" for pin, _ in series.state}
 
 
+def other_outputs(setup, series):
+    return [output for output in setup.outputs if output != series.output]
+
+
+def _arc_nodes(setup, series):
+    """The arc deck's nodes, where every output carries a load and not only the measured one."""
+    return _pin_nodes(series) | {output: f"other_{output}" for output in other_outputs(setup, series)}
+
+
+def _arc_nodesets(voltages):
+    return {(f"other_{node[len('open_'):]}" if node.startswith("open_") else node): value
+            for node, value in voltages.items()}
+
+
 def estimate(setup, series, slew, load):
     tables = setup.kit_arcs[(series.output, series.related)]
     for kind in (f"cell_{series.output_edge}", f"{series.output_edge}_transition"):
@@ -181,6 +195,11 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
     start, end = (0.0, corner.vdd) if series.input_edge == "rise" else (corner.vdd, 0.0)
     scales = scales or [1.0] * len(points)
     rungs = rungs or [LADDER[0]] * len(points)
+
+    # Every output carries the point's load while one is measured, as the kit's tables have it. FAx1's SN arcs in
+    # which CON switches too came out up to 45 % faster with CON open.
+    others = other_outputs(setup, series)
+    loads = ["cload out 0 1f"] + [f"cload_{output} other_{output} 0 1f" for output in others]
     lines, stops = [], []
     for (slew, load), scale, (method, order, density) in zip(points, scales, rungs):
         ramp = slew / share
@@ -193,7 +212,9 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
         step = transition / (STEPS_PER_SLEW * density)
         corners = " ".join(f"{START_PS + ramp * fraction:.6g}e-12 {start + (end - start) * fraction:.6g}"
                            for fraction in np.linspace(0.0, 1.0, RAMP_STEPS + 1))
-        lines += [f"alter cload {load:.6g}e-15",
+        lines += [f"alter cload {load:.6g}e-15"]
+        lines += [f"alter cload_{output} {load:.6g}e-15" for output in others]
+        lines += [
                   f"alter @vin[pwl] = [ 0 {start} {corners} ]",
                   f"option method={method} maxord={order}",
                   f"tran {step:.4g}p {stop:.6f}p 0 {step:.4g}p",
@@ -202,9 +223,9 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
                        input_edge=series.input_edge, side=logic.when(series.state) or "none",
                        card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
                        options=OPTIONS, vdd=f"{corner.vdd:g}",
-                       nodesets=nodesets(voltages or {}),
+                       nodesets=nodesets(_arc_nodesets(voltages or {})), loads="\n".join(loads),
                        side_sources=_side_sources(series.state, corner), input_start=start, input_end=end,
-                       ports=_ports(setup, series, _pin_nodes(series)), points="\n".join(lines))
+                       ports=_ports(setup, series, _arc_nodes(setup, series)), points="\n".join(lines))
     request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds), "input_edge": series.input_edge,
                "output_edge": series.output_edge, "points": len(points), "stops_ps": stops, "tolerate": STALLS}
     return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent), "urban_pi.characterize:measure_arc",

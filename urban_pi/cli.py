@@ -371,6 +371,11 @@ def report_command(arguments):
         report.write_nets(build, output, png, run)
         print(f"wrote {output} and {png}")
         return 0
+    if arguments.groups:
+        figures = report.two_output_figures(build, run)
+        files.replace(arguments.groups, json.dumps(figures, indent=1) + "\n")
+        print(f"wrote {arguments.groups}")
+        return 0
     output = arguments.output or Path("reports/characterization.md")
     report.write_characterization(build, output, run)
     print(f"wrote {output}")
@@ -468,6 +473,10 @@ def parser():
                          help="report written (default: reports/characterization.md, with --nets reports/nets.md)")
     written.add_argument("--nets", action="store_true",
                          help="the pi playback report of the nets bench (default: off)")
+    written.add_argument("--groups", type=Path, metavar="FILE",
+                         help="write the arc-group figures of the cells with two outputs to FILE as JSON, as "
+                              f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "
+                              "(default: off)")
 
     cache = commands.add_parser("cache", help="check or drop records of the cache, <build>/cache",
                                 description="The cache of ngspice result records is <build>/cache.")

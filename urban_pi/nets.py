@@ -10,6 +10,10 @@ NET_LIST = Path("benches/nets.toml")
 LENGTHS_UM = (50.0, 100.0, 250.0, 500.0, 1000.0)
 INPUT_SLEW_PS = 20.0
 RECEIVER_LOAD_FF = 1.0
+
+# The unmeasured output of a driver with two outputs carries a copy of the measured net in the net deck, of its pi
+# model in the pi deck and of its Ceff in the lumped deck, as the arc decks load every output with the point's load.
+OTHER_OUTPUT = "copy"
 EDGES = ("rise", "fall")
 STATE = re.compile(r"^(none|[A-Za-z][A-Za-z0-9]*=[01](_[A-Za-z][A-Za-z0-9]*=[01])*)$")
 
@@ -160,6 +164,7 @@ class NetList:
     input_slew_ps: float
     nets: tuple
     sample: tuple
+    other_output: str = OTHER_OUTPUT
 
 
 def text(net_list, source):
@@ -168,6 +173,9 @@ def text(net_list, source):
              f'receiver = "{net_list.receiver}"',
              f"receiver_load_ff = {net_list.receiver_load_ff:g}",
              f"input_slew_ps = {net_list.input_slew_ps:g}",
+             "",
+             "# Load on the unmeasured output of FAx1: a copy of the measured net, of its pi model or of its Ceff",
+             f'other_output = "{net_list.other_output}"',
              "",
              "# Every series of every driver on every wire and length within its max_capacitance",
              "nets = ["]
@@ -199,7 +207,7 @@ def read(path=NET_LIST):
         data = tomllib.loads(path.read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise NetError(f"net list {path} does not read: {error}") from None
-    expected = {"receiver", "receiver_load_ff", "input_slew_ps", "nets", "sample"}
+    expected = {"receiver", "receiver_load_ff", "input_slew_ps", "other_output", "nets", "sample"}
     if unknown := set(data) - expected:
         raise NetError(f"net list {path} has unknown keys {', '.join(sorted(unknown))}")
     if missing := expected - set(data):
@@ -210,7 +218,11 @@ def read(path=NET_LIST):
         value = data[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.0 < value < math.inf:
             raise NetError(f"net list {path}: {key} = {value!r} must be a positive number")
+    if data["other_output"] != OTHER_OUTPUT:
+        raise NetError(f"net list {path}: other_output = {data['other_output']!r}, but the unmeasured output "
+                       f"carries a copy of the measured load ({OTHER_OUTPUT!r}), as in the arc decks")
     every, sample = _names(path, data, "nets"), _names(path, data, "sample")
     if outside := [net.name for net in sample if net not in every]:
         raise NetError(f"net list {path}: the sample holds nets that are not in the net list: {', '.join(outside)}")
-    return NetList(data["receiver"], float(data["receiver_load_ff"]), float(data["input_slew_ps"]), every, sample)
+    return NetList(data["receiver"], float(data["receiver_load_ff"]), float(data["input_slew_ps"]), every, sample,
+                   data["other_output"])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, transient
+from . import characterize, kit, logic, nets, transient
 
 
 class ReportError(Exception):
@@ -117,9 +117,205 @@ def ci_times(path):
     return steps
 
 
+# CELLS WITH TWO OUTPUTS
+
+OTHER_OUTPUT_OPEN = Path("reports/other_output_open.json")
+
+
+def _arc(name):
+    """A reference row's arc, 'A-SN@B&!CI', as its input, output and side state; the state is None for a default arc.
+
+    Signoff names the default arcs of a non-unate pair by their sense, as in 'A-SN~neg'."""
+    head, _, when = name.partition("@")
+    related, _, output = head.partition("-")
+    output = output.split("~")[0]
+    if not related or not output:
+        raise ReportError(f"reference arc {name!r} does not read as INPUT-OUTPUT or INPUT-OUTPUT@WHEN")
+    if not when:
+        return related, output, None
+    state = {}
+    for term in when.split("&"):
+        pin = term.strip().lstrip("!")
+        if not pin:
+            raise ReportError(f"reference arc {name!r} has an empty term in its side state")
+        state[pin] = 0 if term.strip().startswith("!") else 1
+    return related, output, state
+
+
+def arc_group(functions, related, output, state):
+    """The output of an arc and whether each other output switches with it in that side state."""
+    if output not in functions:
+        raise ReportError(f"arc {related}-{output}: {output} is not an output; the outputs are {', '.join(functions)}")
+    others = []
+    for other, function in sorted(functions.items()):
+        if other == output:
+            continue
+        _, evaluate = logic.parse(function)
+        try:
+            low, high = bool(evaluate({**state, related: 0})), bool(evaluate({**state, related: 1}))
+        except KeyError as error:
+            raise ReportError(f"arc {related}-{output}: the side state does not set {error}") from None
+        others.append(f"{other} {'switches' if low != high else 'holds'}")
+    return f"{output} arcs, " + ", ".join(others)
+
+
+def group_medians(rows, cell, functions):
+    """Median error against the kit's tables of a cell's when arcs, per group of arc_group, with the row count."""
+    errors = {}
+    for row in rows:
+        if row.get("cell") != cell:
+            continue
+        related, output, state = _arc(row.get("arc", ""))
+        if state is None:
+            continue
+        try:
+            own, reference = float(row["own_ps"]), float(row["kit_ps"])
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"reference row {row} has no own_ps and kit_ps") from None
+        if reference == 0.0:
+            continue
+        errors.setdefault(arc_group(functions, related, output, state), []).append(
+            100.0 * abs(own - reference) / abs(reference))
+    if not errors:
+        raise ReportError(f"signoff's reference rows hold no when arc of {cell}")
+    return {group: {"median_pct": float(np.median(values)), "rows": len(values)}
+            for group, values in sorted(errors.items())}
+
+
+def worst_grid_slews(signoff_report, cell, corner):
+    """Per output, the worst error of a table slew on the grid against signoff's ngspice."""
+    try:
+        items = signoff_report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ReportError("the sign-off report has no arcs check with items") from None
+    worst = {}
+    for item in items:
+        fields = item.get("name", "").split("/")
+        if fields[:3] != [cell, corner, "slew"] or len(fields) != 5:
+            continue
+        if "table_ps" not in item or not item.get("ngspice_ps"):
+            raise ReportError(f"arc item {item['name']} has no table_ps or ngspice_ps")
+        _, output, _ = _arc(fields[3])
+        error_ps, reference = arc_error(float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]])
+        error_pct = 100.0 * error_ps / reference
+        if output not in worst or error_pct > worst[output]["error_pct"]:
+            worst[output] = {"error_pct": error_pct, "error_ps": error_ps, "item": item["name"]}
+    if not worst:
+        raise ReportError(f"the sign-off report has no slew item of {cell} at {corner} on the grid")
+    return worst
+
+
+def two_output_cells(characterization):
+    """Cells whose grid names more than one output."""
+    outputs = {}
+    for figures in characterization["cells"]:
+        for arc in figures.get("grid", {}):
+            outputs.setdefault(figures["cell"], set()).add(arc.split("/")[0])
+    return sorted(cell for cell, found in outputs.items() if len(found) > 1)
+
+
+def two_output_figures(build, run):
+    """Group medians and worst grid slews of every cell with two outputs, at every corner of the build's run."""
+    build = Path(build)
+    characterization = _load(build / "lib" / "characterization.json", "characterisation summary")
+    signoff_report = _load(build / "signoff" / "urban_pi" / "report.json", "sign-off report")
+    kit_access = kit.Kit()
+    found = {}
+    for cell in two_output_cells(characterization):
+        corners = sorted({figures["corner"] for figures in characterization["cells"] if figures["cell"] == cell})
+        flavour = cell.rsplit("_", 1)[-1]
+        functions = characterize.cell_setup(kit_access, flavour, corners[0], cell).outputs
+        found[cell] = {corner: {"groups": group_medians(_reference_rows(build, corner), cell, functions),
+                                "slews": worst_grid_slews(signoff_report, cell, corner)}
+                       for corner in corners}
+    return {"generator": "urban-pi report --groups; generated file, do not edit", "run": run, "cells": found}
+
+
+def _percent(figures, key):
+    return "" if figures is None else f"{figures[key]:.2f}"
+
+
+def two_output_markdown(before, after):
+    """Both outputs loaded against the run with the other output open, for each cell with two outputs."""
+    lines = ["## Cells with two outputs", "",
+             "The arc decks load every output with the point's load. The kit median is taken over the `when` arcs "
+             "of each group, delays and slews together. The slew error is the worst on-grid slew of the output "
+             "against signoff's ngspice.", "",
+             f"- Other output open: {before['run']}",
+             f"- Other output loaded: {after['run']}", "",
+             "| Cell | Corner | Figure | Other output open | Other output loaded |", "|---|---|---|---|---|"]
+    for cell, corners in sorted(after["cells"].items()):
+        for corner, figures in sorted(corners.items()):
+            try:
+                earlier = before["cells"][cell][corner]
+            except KeyError:
+                raise ReportError(f"the run with the other output open has no figures of {cell} at {corner}") from None
+            for group, value in figures["groups"].items():
+                old = earlier["groups"].get(group)
+                lines.append(f"| {cell} | {corner} | kit median, {group} (%) | {_percent(old, 'median_pct')} | "
+                             f"{value['median_pct']:.2f} |")
+            for output, value in sorted(figures["slews"].items()):
+                old = earlier["slews"].get(output)
+                lines.append(f"| {cell} | {corner} | worst grid slew error, {output} arcs (%) | "
+                             f"{_percent(old, 'error_pct')} | {value['error_pct']:.2f} |")
+    return lines
+
+
+# BENCH BUDGET
+
+NET_COST = Path("reports/net_cost.json")
+
+# The net, pi and lumped decks of each net and corner, the lumped one with the Ceff bench
+DECKS_PER_NET = 3
+
+
+def _seconds(row, key):
+    value = row.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise ReportError(f"net cost row {row.get('net')!r} has no positive {key}")
+    return float(value)
+
+
+def dearest_net_deck(cost):
+    """The FAx1 net deck with the largest CPU time, its operating point included, from benches/net_cost.py."""
+    rows = cost.get("nets")
+    if not isinstance(rows, list) or not rows:
+        raise ReportError("the net cost file has no nets")
+    found = []
+    for row in rows:
+        total = _seconds(row, "operating_point_cpu_s") + _seconds(row, "net_with_nodesets_cpu_s")
+        found.append((total, _seconds(row, "net_without_nodesets_cpu_s"), row["net"]))
+    return max(found)
+
+
+def budget_markdown(cost, net_list, corners):
+    """What the benches' decks of the CI sample cost at the price of the dearest FAx1 net deck."""
+    with_stage, without_stage, name = dearest_net_deck(cost)
+    lines = ["## Bench budget", "",
+             f"The benches are budgeted at the cost of the dearest deck they run, a FAx1 `net.sp` deck. The cost "
+             f"comes from `benches/net_cost.py` ({cost.get('run', 'run not named')}).", "",
+             "| Net | Operating point (CPU-s) | Net deck with nodesets (CPU-s) | Net deck without (CPU-s) |",
+             "|---|---|---|---|"]
+    for row in cost["nets"]:
+        lines.append(f"| {row['net']} | {row['operating_point_cpu_s']:.3f} | {row['net_with_nodesets_cpu_s']:.3f} | "
+                     f"{row['net_without_nodesets_cpu_s']:.3f} |")
+    fax1 = [net for net in net_list.sample if net.driver == "FAx1"]
+    lines += ["", "| Decks of the CI sample | Nets a corner | Decks | CPU-s at the dearest cost | 2 cores (min) |",
+              "|---|---|---|---|---|"]
+    for label, count in (("FAx1", len(fax1)), ("every driver", len(net_list.sample))):
+        decks = count * DECKS_PER_NET * len(corners)
+        lines.append(f"| {label} | {count} | {decks} | {decks * with_stage:.0f} | "
+                     f"{decks * with_stage / 2.0 / 60.0:.1f} |")
+    lines += ["", f"The dearest deck is {name} at {with_stage:.3f} CPU-s with its operating point, against "
+                  f"{without_stage:.3f} CPU-s without it. Each net runs {DECKS_PER_NET} decks at each of "
+                  f"{len(corners)} corners (net, pi and lumped), and the estimate for two cores is half the CPU time. "
+                  f"Every other driver's deck is cheaper than FAx1's, so the last row bounds one pass of the sample."]
+    return lines
+
+
 # MARKDOWN
 
-def characterization_markdown(characterization, signoff_report, run, medians_by_cell=None, steps=()):
+def characterization_markdown(characterization, signoff_report, run, medians_by_cell=None, steps=(), sections=()):
     worst = arc_errors(signoff_report)
     medians = kit_medians(signoff_report)
     medians_by_cell = medians_by_cell or {}
@@ -172,6 +368,8 @@ def characterization_markdown(characterization, signoff_report, run, medians_by_
                   "is the distance outside their span.", "", "## Kit median", "",
               "| Corner | Median error against the kit's tables (%) |", "|---|---|"]
     lines += [f"| {corner} | {value:.2f} |" for corner, value in sorted(medians.items())]
+    for section in sections:
+        lines += ["", *section]
 
     slowest_rows = []
     for figures in characterization["cells"]:
@@ -190,7 +388,8 @@ def characterization_markdown(characterization, signoff_report, run, medians_by_
     return "\n".join(lines) + "\n"
 
 
-def write_characterization(build, output, run):
+def write_characterization(build, output, run, before_path=OTHER_OUTPUT_OPEN, cost_path=NET_COST,
+                           net_list_path=nets.NET_LIST):
     characterization = _load(Path(build) / "lib" / "characterization.json", "characterisation summary")
     signoff_report = _load(Path(build) / "signoff" / "urban_pi" / "report.json", "sign-off report")
     medians = {}
@@ -198,7 +397,13 @@ def write_characterization(build, output, run):
         for cell, value in cell_medians(_reference_rows(build, corner)).items():
             medians[(cell, corner)] = value
     steps = ci_times(Path(build) / "ci_times.txt")
-    text = characterization_markdown(characterization, signoff_report, run, medians, steps)
+    sections = []
+    if two_output_cells(characterization):
+        before = _load(before_path, "figures of the run with the other output open")
+        sections.append(two_output_markdown(before, two_output_figures(build, run)))
+    sections.append(budget_markdown(_load(cost_path, "net deck cost"), nets.read(net_list_path),
+                                    sorted({figures["corner"] for figures in characterization["cells"]})))
+    text = characterization_markdown(characterization, signoff_report, run, medians, steps, sections)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return text

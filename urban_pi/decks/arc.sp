@@ -12,7 +12,7 @@ ${side_sources}
 * STIMULUS AND LOAD
 vin in 0 pwl(0 ${input_start} 1p ${input_start} 2p ${input_end})
 xdut ${ports} ${cell}
-cload out 0 1f
+${loads}
 
 * OPERATING POINT OF THE STARTING STATE
 ${nodesets}
