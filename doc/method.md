@@ -6,14 +6,14 @@ We characterise each cell from the kit's own `.sp` netlist with its layout paras
 
 A series is one input pin of one output, in one side state, with one input edge. The side states come from the Liberty function of the output: every assignment of the other inputs under which the output follows the pin. The sense is positive unate when the output rises with the input.
 
-Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits between a straight input ramp on `in` and a capacitor `cload` on `out`, with the side pins tied to their rail and any other output left open. Every table point is one transient in that session.
+Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits between a straight input ramp on `in` and a capacitor `cload` on `out`, with the side pins tied to their rail. Every other output carries a capacitor `cload_<pin>` of the same value, so both outputs of FAx1 hold the point's load while either is timed. Every table point is one transient in that session.
 
-- The load and the ramp change by `alter` between transients. This needs no re-parse, so the model card is read once a series.
+- The loads and the ramp change by `alter` between transients. This needs no re-parse, so the model card is read once a series.
 - The ramp's full swing lasts slew divided by the share of the swing between the slew thresholds, so its 10 to 90 % time is the index slew. It starts at 5 ps.
 - The stop time is the ramp plus the kit's table delay and twice its slew at the point, looked up with linear extrapolation outside the kit's index.
 - The largest time step is the kit's slew at the point over 25. The ramp is written with four equal pieces, so that ngspice takes at least four steps on it whatever the largest step. A longer step on the ramp stalled ngspice with "timestep too small" on NAND2xp33.
 - A point whose output has not settled within 1 % of the rail at its stop time runs again at twice the stop time, and once more at four times.
-- A point whose transient stalls with "timestep too small" runs again with Gear's rule at twice the steps a slew, then at 16 times, and last with backward Euler at 16 times. The stall is told from a plot that ends before its stop time. It happened on FAx1 at a few points of some series, always at a node of a side pin. At SN from CI of FAx1 at tt, 5 ps and 46.08 fF, the trapezoidal rule stalls at 25, 50 and 100 steps a slew, where Gear's rule at 50 passes. `tests/test_characterize.py` keeps that point as a case.
+- A point whose transient stalls with "timestep too small" runs again with Gear's rule at twice the steps a slew, then at 16 times, and last with backward Euler at 16 times. The stall is told from a plot that ends before its stop time. We ran every FAx1 grid point at the three corners under the trapezoidal rule alone, on the decks of commit 87a5966, with a probe script that was not kept. Five points stalled, all of SN from B rising with A and CI high, three at tt and two at ff. At tt, 40 ps and 11.52 fF, Gear's rule at 50 steps a slew passes, and `tests/test_characterize.py` keeps that point as a case.
 - A point that still misses after its retries fails its series. The run then writes no Liberty, and the earlier outputs stay as they were.
 
 ### Operating point
@@ -37,14 +37,14 @@ We set the step from `benches/step_study.py`, which runs the first series of INV
 
 ### The other output of FAx1
 
-While one output of FAx1 is timed, the other is left open. Where both outputs switch, this matters, and `benches/other_output_study.py` shows how much at one point each. The figures are from its run on the commit that added it.
+Both outputs of FAx1 carry the point's load while either is timed, as the kit's tables and signoff's decks have them. In the mirror adder SN waits for CON, so where CON switches with SN, the load on CON slows SN a great deal. `benches/other_output_study.py` times one point with the other output at each load of a list, and 0 leaves it open. The figures below are from its run on commit 87a5966.
 
-| Point at ff | Other output open | Other output loaded |
+| Point at ff | Other output open | Other output at the point's load |
 |---|---|---|
-| CON from A rising, B high, CI low, 80 ps, 1.44 fF: slew | 35.06 ps | 33.21 ps with SN at 1.44 fF |
-| SN from CI falling, A high, B low, 10 ps, 46.08 fF: delay | 210.16 ps | 603.86 ps with CON at 46.08 fF |
+| CON from A rising, B high, CI low, 80 ps, 1.44 fF: slew | 35.06 ps | 33.21 ps |
+| SN from CI falling, A high, B low, 10 ps, 46.08 fF: delay | 210.16 ps | 603.86 ps |
 
-Signoff simulates both cases and spans them. SN waits for CON in the mirror adder, so our SN delays where CON switches too lie about 45 % below the kit's, whose tables load CON. `signoff/pending` lists this as `case:fax1_sn_with_con_open`.
+With the other output open, the SN arcs in which CON switches lay 15.3 to 16.5 % below the kit's tables at the median. The open SN output also explains the worst on-grid CON slew error of that run, 5.3 % at the first point above, where signoff's ngspice with SN loaded gives 33.28 ps. `reports/characterization.md` gives the median of each arc group and the worst on-grid slew error for the run with the other output open and for the latest run.
 
 ## Measurement
 
