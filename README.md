@@ -24,7 +24,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
-| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
 
 ## Build folder and cache
 
@@ -49,7 +49,7 @@ The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff 
 
 ## Figures
 
-The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
+The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage and the cost of a FAx1 net deck. The characterisation report compares FAx1's arc groups with the run in which the other output was open (`reports/other_output_open.json`, from `urban-pi report --groups`) and takes the bench budget from `reports/net_cost.json`, which `benches/net_cost.py` writes. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
 
 `libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
 

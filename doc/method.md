@@ -37,7 +37,7 @@ We set the step from `benches/step_study.py`, which runs the first series of INV
 
 ### The other output of FAx1
 
-Both outputs of FAx1 carry the point's load while either is timed, as the kit's tables and signoff's decks have them. In the mirror adder SN waits for CON, so where CON switches with SN, the load on CON slows SN a great deal. `benches/other_output_study.py` times one point with the other output at each load of a list, and 0 leaves it open. The figures below are from its run on commit 87a5966.
+Both outputs of FAx1 carry the point's load while either is timed, as the kit's tables and signoff's decks have them. In the mirror adder SN waits for CON, so where CON switches with SN, the load on CON slows SN a great deal. `benches/other_output_study.py` times one point with the other output at each load of a list, and 0 leaves it open. The figures below are from its run on commit d43b633.
 
 | Point at ff | Other output open | Other output at the point's load |
 |---|---|---|

@@ -63,7 +63,7 @@ For a uniform line of total R and C with an open far end the pi model is C/6, 12
 Both decks include the models only through one header file, which sets the card, the temperature and the supply. Under `signoff` that header is `$SIGNOFF_HEADER`, and the driver and receiver are cut from `$SIGNOFF_NETLIST`, so the bench sees the same card and cells as signoff's own runs. Outside signoff, `urban-pi nets-bench --corner tt` writes a header from the kit's card of the corner.
 
 - The input is a straight ramp of 20 ps from 10 to 90 %, so its full swing lasts 25 ps.
-- The unmeasured output of FAx1 carries a copy of the measured load, the chain and its receiver in `net.sp` and the pi model in `pi.sp`, as in the kit's tables.
+- The unmeasured output of FAx1 carries a copy of the measured load, the chain and its receiver in `net.sp` and the pi model in `pi.sp`, as the arc decks load both outputs with the point's load. The net list records this as `other_output = "copy"`, and a list with any other value is refused.
 - One operating-point deck per driver, side state and input edge feeds `.nodeset` lines to both decks, as in characterisation.
 - The transient stops at the ramp plus the driver's delay and twice its slew at the net's total capacitance, looked up in the kit's table of the arc with linear extrapolation, plus three Elmore delays of the wire. The driver's delay dominates on long nets from weak cells.
 - The largest time step is the smaller of the kit's slew and the input slew over 25.

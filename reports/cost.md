@@ -35,3 +35,16 @@ Run: `benches/step_study.py` at commit 16fcd0d, the first series of INVx2 and of
 | FAx1 | backward Euler | 400 | 0.651 | 0.217 | 0.902 | 0.335 |
 
 We run the trapezoidal rule at 25 steps a slew. A point that stalls climbs to Gear's rule at 50 and 400 steps a slew and last to backward Euler at 400. Gear's rule at 50 stays within 0.26 ps and backward Euler at 400 within 0.91 ps of the reference here. Gear's rule at 400 was not in this study.
+
+## FAx1 net deck with and without the operating-point stage
+
+Run: `benches/net_cost.py` at commit d43b633, on one worker, every FAx1 net of the CI sample on thin wire at tt, with the other output carrying a copy of the net. Each net ran once with the nodesets of its operating-point deck and once with none. `reports/net_cost.json` holds the figures.
+
+| Net | Operating point (CPU-s) | With nodesets (CPU-s) | Without (CPU-s) | Delay (ps) |
+|---|---|---|---|---|
+| FAx1.A.CON.B=0_CI=1.rise.thin.250 | 0.082 | 0.842 | 0.982 | 262.881 |
+| FAx1.A.CON.B=1_CI=0.fall.thin.250 | 0.088 | 0.986 | 1.202 | 347.444 |
+| FAx1.A.SN.B=0_CI=1.rise.thin.250 | 0.100 | 1.463 | 1.285 | 786.899 |
+| FAx1.A.SN.B=1_CI=0.fall.thin.250 | 0.082 | 1.252 | 1.254 | 839.917 |
+
+Both runs of each net give the same delay to the picosecond. With `rshunt`, `abstol` and KLU in the options, a FAx1 net deck no longer spends anything like the 16.9 CPU-s a point of the arc decks before the stage. The nodesets shorten the transient by 0.14 and 0.22 CPU-s on the CON nets, leave the SN net falling as it was, and lengthen the SN net rising by 0.18 CPU-s. We keep the stage, as characterisation does, since its deck costs at most 0.1 CPU-s and serves every net of its driver, side state and edge. The dearest deck with its operating point counted is 1.563 CPU-s, and the bench budget in `reports/characterization.md` is taken from it.
