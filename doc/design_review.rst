@@ -120,7 +120,7 @@ The third review read the plan after the first landing. Its cases whose part is 
    * - T1
      - FAx1's net decks load the other output, while its tables are measured with that output open.
      - The unmeasured output carries a copy of the measured net, its pi model or its Ceff, and the arc decks load every output.
-     - Not built: ``unbuilt:fax1_loading:tables_load_other_output``.
+     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_transient.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit 2b876c8, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
    * - T2
      - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
      - A set is named by a hash over the sorted cache keys of its decks.
@@ -128,7 +128,7 @@ The third review read the plan after the first landing. Its cases whose part is 
    * - T3
      - The bench and fault budgets left out FAx1's operating-point cost.
      - Every deck with a kit cell starts from a cached operating point, and the budget is taken from a measured FAx1 ``net.sp`` deck.
-     - The operating-point stage of the net and pi decks is built (``doc/nets.md``). The budget is not: ``unbuilt:fax1_loading:budget_from_net_deck``.
+     - The operating-point stage of the net and pi decks is built (``doc/nets.md``). ``benches/net_cost.py`` at commit d43b633 timed every FAx1 net of the CI sample on thin wire with and without it (``reports/cost.md``), and ``reports/characterization.md`` takes the bench budget from the dearest of those decks. ``tests/test_report.py`` (the dearest deck in both orders, a missing or garbled cost, the budget worked by hand).
    * - T4
      - ngspice could read other bytes than the cache key hashed, and environment failures were cached as deck failures.
      - Every file a deck reaches and the OSDI binary are copied once into ``build/inputs/`` under their hash, and the deck includes the copies. The worker checks the hashes before it runs. A run ended by a signal or never started, an OSDI, card or include that does not load and an I/O error are never cached. A record holds its key and the hash of its payload, and its values are checked when read.

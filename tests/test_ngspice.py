@@ -621,6 +621,24 @@ def test_first_failure_cancels_queued_decks_and_lets_running_ones_finish(tmp_pat
     assert len(cache_files(runner, "*.json")) == 1
 
 
+# CPU TIME OF THE WORKERS
+
+@pytest.mark.ngspice
+def test_worker_cpu_counts_among_the_children_once_closed(tmp_path):
+    import resource
+
+    job = rc_job(project_copy(tmp_path / "project"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None) as runner:
+        [record] = runner.run([job])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # ngspice runs under a worker that the forkserver forks, so its time reaches this process only through them
+    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    assert record["cpu_s"] > 0.0
+    assert spent >= record["cpu_s"]
+
+
 # RECORD CHECKS OF FRESH MEASUREMENTS
 
 @pytest.mark.ngspice

@@ -212,10 +212,8 @@ def arc_job(setup, series, corner, card, thresholds, points, cell_netlist, scale
         step = transition / (STEPS_PER_SLEW * density)
         corners = " ".join(f"{START_PS + ramp * fraction:.6g}e-12 {start + (end - start) * fraction:.6g}"
                            for fraction in np.linspace(0.0, 1.0, RAMP_STEPS + 1))
-        lines += [f"alter cload {load:.6g}e-15"]
-        lines += [f"alter cload_{output} {load:.6g}e-15" for output in others]
-        lines += [
-                  f"alter @vin[pwl] = [ 0 {start} {corners} ]",
+        lines += [f"alter cload {load:.6g}e-15"] + [f"alter cload_{output} {load:.6g}e-15" for output in others]
+        lines += [f"alter @vin[pwl] = [ 0 {start} {corners} ]",
                   f"option method={method} maxord={order}",
                   f"tran {step:.4g}p {stop:.6f}p 0 {step:.4g}p",
                   "write out.raw v(in) v(out)"]

@@ -10,12 +10,12 @@ NET_LIST = Path("benches/nets.toml")
 LENGTHS_UM = (50.0, 100.0, 250.0, 500.0, 1000.0)
 INPUT_SLEW_PS = 20.0
 RECEIVER_LOAD_FF = 1.0
+EDGES = ("rise", "fall")
+STATE = re.compile(r"^(none|[A-Za-z][A-Za-z0-9]*=[01](_[A-Za-z][A-Za-z0-9]*=[01])*)$")
 
 # The unmeasured output of a driver with two outputs carries a copy of the measured net in the net deck, of its pi
 # model in the pi deck and of its Ceff in the lumped deck, as the arc decks load every output with the point's load.
 OTHER_OUTPUT = "copy"
-EDGES = ("rise", "fall")
-STATE = re.compile(r"^(none|[A-Za-z][A-Za-z0-9]*=[01](_[A-Za-z][A-Za-z0-9]*=[01])*)$")
 
 
 class NetError(ValueError):

@@ -412,6 +412,10 @@ class Runner:
             self._pool.shutdown()
             self._pool = None
 
+            # Stop the forkserver and wait for it. It reaps the workers, so only then does their CPU time, ngspice's
+            # included, count among this process's children, where `time` in CI finds it.
+            multiprocessing.forkserver._forkserver._stop()
+
     def _executor(self, modules):
         # One pool serves every run call, so that threads characterising cells side by side share the workers.
         with self._lock:

@@ -43,21 +43,29 @@ def arc_error(table, simulated):
     return abs(table - nearest), abs(nearest)
 
 
-def arc_errors(signoff_report):
-    """Worst relative and absolute error of the table against signoff's ngspice, per cell and corner."""
+def _arc_items(signoff_report):
     try:
-        items = signoff_report["checks"]["arcs"]["items"]
+        return signoff_report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
         raise ReportError("the sign-off report has no arcs check with items") from None
+
+
+def item_error(item):
+    """The error of one arc item in percent and in ps."""
+    if "table_ps" not in item or not item.get("ngspice_ps"):
+        raise ReportError(f"arc item {item['name']} has no table_ps or ngspice_ps")
+    error_ps, reference = arc_error(float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]])
+    return 100.0 * error_ps / reference, error_ps
+
+
+def arc_errors(signoff_report):
+    """Worst relative and absolute error of the table against signoff's ngspice, per cell and corner."""
     worst = {}
-    for item in items:
+    for item in _arc_items(signoff_report):
         match = ARC_ITEM.match(item.get("name", ""))
         if not match:
             continue
-        if "table_ps" not in item or not item.get("ngspice_ps"):
-            raise ReportError(f"arc item {item['name']} has no table_ps or ngspice_ps")
-        error_ps, reference = arc_error(float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]])
-        error_pct = 100.0 * error_ps / reference
+        error_pct, error_ps = item_error(item)
         key = (match.group("cell"), match.group("corner"))
         best = worst.get(key)
         if best is None or error_pct > best["error_pct"]:
@@ -80,17 +88,24 @@ def kit_medians(signoff_report):
     return found
 
 
+def row_error(row):
+    """The relative error in percent of our table entry against the kit's, or None where the kit's entry is 0."""
+    try:
+        own, reference = float(row["own_ps"]), float(row["kit_ps"])
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"reference row {row} has no own_ps and kit_ps") from None
+    if reference == 0.0:
+        return None
+    return 100.0 * abs(own - reference) / abs(reference)
+
+
 def cell_medians(rows):
     """Median relative error of our table entries against the kit's, per cell, from signoff's reference rows."""
     errors = {}
     for row in rows:
-        try:
-            own, kit = float(row["own_ps"]), float(row["kit_ps"])
-        except (KeyError, TypeError, ValueError):
-            raise ReportError(f"reference row {row} has no own_ps and kit_ps") from None
-        if kit == 0.0:
-            continue
-        errors.setdefault(row["cell"], []).append(100.0 * abs(own - kit) / abs(kit))
+        error = row_error(row)
+        if error is not None:
+            errors.setdefault(row["cell"], []).append(error)
     return {cell: float(np.median(values)) for cell, values in errors.items()}
 
 
@@ -166,16 +181,10 @@ def group_medians(rows, cell, functions):
         if row.get("cell") != cell:
             continue
         related, output, state = _arc(row.get("arc", ""))
-        if state is None:
+        error = row_error(row)
+        if state is None or error is None:
             continue
-        try:
-            own, reference = float(row["own_ps"]), float(row["kit_ps"])
-        except (KeyError, TypeError, ValueError):
-            raise ReportError(f"reference row {row} has no own_ps and kit_ps") from None
-        if reference == 0.0:
-            continue
-        errors.setdefault(arc_group(functions, related, output, state), []).append(
-            100.0 * abs(own - reference) / abs(reference))
+        errors.setdefault(arc_group(functions, related, output, state), []).append(error)
     if not errors:
         raise ReportError(f"signoff's reference rows hold no when arc of {cell}")
     return {group: {"median_pct": float(np.median(values)), "rows": len(values)}
@@ -184,20 +193,13 @@ def group_medians(rows, cell, functions):
 
 def worst_grid_slews(signoff_report, cell, corner):
     """Per output, the worst error of a table slew on the grid against signoff's ngspice."""
-    try:
-        items = signoff_report["checks"]["arcs"]["items"]
-    except (KeyError, TypeError):
-        raise ReportError("the sign-off report has no arcs check with items") from None
     worst = {}
-    for item in items:
+    for item in _arc_items(signoff_report):
         fields = item.get("name", "").split("/")
         if fields[:3] != [cell, corner, "slew"] or len(fields) != 5:
             continue
-        if "table_ps" not in item or not item.get("ngspice_ps"):
-            raise ReportError(f"arc item {item['name']} has no table_ps or ngspice_ps")
         _, output, _ = _arc(fields[3])
-        error_ps, reference = arc_error(float(item["table_ps"]), [float(value) for value in item["ngspice_ps"]])
-        error_pct = 100.0 * error_ps / reference
+        error_pct, error_ps = item_error(item)
         if output not in worst or error_pct > worst[output]["error_pct"]:
             worst[output] = {"error_pct": error_pct, "error_ps": error_ps, "item": item["name"]}
     if not worst:
