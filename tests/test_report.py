@@ -3,6 +3,7 @@ import json
 import pytest
 
 from urban_pi import report, transient
+from urban_pi.nets import NetList, parse
 
 
 def _item(name, table, simulated):
@@ -494,11 +495,9 @@ def test_dearest_net_deck_refuses(cost, message):
 
 
 def test_budget_by_hand():
-    from urban_pi import nets
-
-    sample = tuple(nets.parse(name) for name in ("FAx1.A.CON.B=0_CI=1.rise.thin.250", "FAx1.A.SN.B=1_CI=0.rise.thin.250",
+    sample = tuple(parse(name) for name in ("FAx1.A.CON.B=0_CI=1.rise.thin.250", "FAx1.A.SN.B=1_CI=0.rise.thin.250",
                                                  "NAND2xp33.A.Y.B=1.rise.thin.100"))
-    net_list = nets.NetList("INVx2", 1.0, 20.0, sample, sample)
+    net_list = NetList("INVx2", 1.0, 20.0, sample, sample)
     cost = {"run": "Run: cost.", "nets": [_cost_row(sample[0].name, 0.5, 1.5, 3.0)]}
 
     lines = report.budget_markdown(cost, net_list, ["ff", "ss", "tt"])
