@@ -466,8 +466,8 @@ def test_report_of_a_two_output_cell_needs_the_earlier_figures(tmp_path):
 
 # BENCH BUDGET
 
-def _cost_row(net, operating, with_stage, without_stage):
-    return {"net": net, "operating_point_cpu_s": operating, "net_with_nodesets_cpu_s": with_stage,
+def _cost_row(net, operating, with_stage, without_stage, corner="tt"):
+    return {"net": net, "corner": corner, "operating_point_cpu_s": operating, "net_with_nodesets_cpu_s": with_stage,
             "net_without_nodesets_cpu_s": without_stage, "delay_with_nodesets_ps": 1.0,
             "delay_without_nodesets_ps": 1.0}
 
@@ -475,11 +475,11 @@ def _cost_row(net, operating, with_stage, without_stage):
 @pytest.mark.parametrize("order", [0, 1])
 def test_dearest_net_deck_in_both_orders(order):
     cheap = _cost_row("FAx1.A.CON.B=0_CI=1.rise.thin.250", 0.1, 1.3, 1.6)
-    dear = _cost_row("FAx1.A.SN.B=1_CI=0.rise.thin.250", 0.2, 2.0, 1.4)
+    dear = _cost_row("FAx1.A.SN.B=1_CI=0.rise.thin.250", 0.2, 2.0, 1.4, corner="ss")
     rows = [cheap, dear] if order == 0 else [dear, cheap]
 
     # 0.2 + 2.0 against 0.1 + 1.3, the operating point counted with the deck that it serves
-    assert report.dearest_net_deck({"nets": rows}) == (pytest.approx(2.2), 1.4, dear["net"])
+    assert report.dearest_net_deck({"nets": rows}) == (pytest.approx(2.2), 1.4, f"{dear['net']} at ss")
 
 
 @pytest.mark.parametrize("cost, message", [
@@ -494,16 +494,54 @@ def test_dearest_net_deck_refuses(cost, message):
         report.dearest_net_deck(cost)
 
 
-def test_budget_by_hand():
-    sample = tuple(parse(name) for name in ("FAx1.A.CON.B=0_CI=1.rise.thin.250", "FAx1.A.SN.B=1_CI=0.rise.thin.250",
-                                                 "NAND2xp33.A.Y.B=1.rise.thin.100"))
-    net_list = NetList("INVx2", 1.0, 20.0, sample, sample)
-    cost = {"run": "Run: cost.", "nets": [_cost_row(sample[0].name, 0.5, 1.5, 3.0)]}
+def _bench(corner, *rows):
+    return {"corner": corner, "nets": [{"net": net, "net_cpu_s": net_cpu, "pi_cpu_s": pi_cpu}
+                                       for net, net_cpu, pi_cpu in rows]}
 
-    lines = report.budget_markdown(cost, net_list, ["ff", "ss", "tt"])
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_dearest_bench_deck_in_both_orders(order):
+    documents = [_bench("tt", ("FAx1.a", 1.5, 0.4)), _bench("ss", ("FAx1.a", 1.2, 3.0), ("NAND2xp33.b", 0.3, 0.2))]
+    documents = documents if order == 0 else documents[::-1]
+
+    assert report.dearest_bench_deck(documents) == (3.0, "FAx1.a/ss/pi")
+
+
+def test_dearest_bench_deck_refuses_a_missing_time():
+    with pytest.raises(report.ReportError, match="no positive net_cpu_s"):
+        report.dearest_bench_deck([{"corner": "tt", "nets": [{"net": "FAx1.a", "pi_cpu_s": 1.0}]}])
+    with pytest.raises(report.ReportError, match="hold no net"):
+        report.dearest_bench_deck([{"corner": "tt", "nets": []}])
+
+
+SAMPLE_NETS = ("FAx1.A.CON.B=0_CI=1.rise.thin.250", "FAx1.A.SN.B=1_CI=0.rise.thin.250", "NAND2xp33.A.Y.B=1.rise.thin.100")
+
+
+def _budget(quiet, busy, run="Run: cost."):
+    sample = tuple(parse(name) for name in SAMPLE_NETS)
+    cost = {"run": run, "nets": [_cost_row(SAMPLE_NETS[0], 0.5, quiet - 0.5, 3.0)]}
+    return report.budget_markdown(cost, NetList("INVx2", 1.0, 20.0, sample, sample), ["ff", "ss", "tt"],
+                                  [_bench("tt", (SAMPLE_NETS[0], busy, 0.1))])
+
+
+def test_budget_by_hand_at_the_quiet_price():
+    lines = _budget(2.0, 1.0)
 
     # FAx1: 2 nets x 3 decks x 3 corners = 18 decks at 2 CPU-s, 36 CPU-s, 0.3 min on 2 cores; all: 27, 54, 0.45
     assert "| FAx1 | 2 | 18 | 36 | 0.3 |" in lines
     assert "| every driver | 3 | 27 | 54 | 0.5 |" in lines
     assert any("2.000 CPU-s with its operating point, against 3.000 CPU-s without it" in line for line in lines)
     assert any("(Run: cost.)" in line for line in lines)
+
+
+def test_budget_takes_the_busy_price_when_dearer():
+    lines = _budget(2.0, 4.0)
+
+    # 18 FAx1 decks at 4 CPU-s
+    assert "| FAx1 | 2 | 18 | 72 | 0.6 |" in lines
+    assert any("The budget takes the larger, 4.000 CPU-s a deck." in line for line in lines)
+
+
+def test_budget_needs_a_named_run():
+    with pytest.raises(report.ReportError, match="does not name its run"):
+        _budget(2.0, 1.0, run="")

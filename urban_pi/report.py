@@ -286,32 +286,50 @@ def dearest_net_deck(cost):
     found = []
     for row in rows:
         total = _seconds(row, "operating_point_cpu_s") + _seconds(row, "net_with_nodesets_cpu_s")
-        found.append((total, _seconds(row, "net_without_nodesets_cpu_s"), row["net"]))
+        found.append((total, _seconds(row, "net_without_nodesets_cpu_s"), f"{row.get('net')} at {row.get('corner')}"))
     return max(found)
 
 
-def budget_markdown(cost, net_list, corners):
+def dearest_bench_deck(documents):
+    """The net or pi deck of the nets bench with the largest CPU time, over the bench results of every corner."""
+    found = []
+    for document in documents:
+        for row in document.get("nets", []):
+            for kind in ("net", "pi"):
+                found.append((_seconds(row, f"{kind}_cpu_s"), f"{row.get('net')}/{document.get('corner')}/{kind}"))
+    if not found:
+        raise ReportError("the nets bench results hold no net")
+    return max(found)
+
+
+def budget_markdown(cost, net_list, corners, bench_documents):
     """What the benches' decks of the CI sample cost at the price of the dearest FAx1 net deck."""
-    with_stage, without_stage, name = dearest_net_deck(cost)
+    if not cost.get("run"):
+        raise ReportError("the net cost file does not name its run")
+    quiet, without_stage, name = dearest_net_deck(cost)
+    busy, busy_name = dearest_bench_deck(bench_documents)
+    price = max(quiet, busy)
     lines = ["## Bench budget", "",
-             f"The benches are budgeted at the cost of the dearest deck they run, a FAx1 `net.sp` deck. The cost "
-             f"comes from `benches/net_cost.py` ({cost.get('run', 'run not named')}).", "",
-             "| Net | Operating point (CPU-s) | Net deck with nodesets (CPU-s) | Net deck without (CPU-s) |",
-             "|---|---|---|---|"]
+             f"The benches are budgeted at the cost of the dearest deck they run, a FAx1 `net.sp` deck. "
+             f"`benches/net_cost.py` times those decks one at a time ({cost['run']}).", "",
+             "| Net | Corner | Operating point (CPU-s) | Net deck with nodesets (CPU-s) | Net deck without (CPU-s) |",
+             "|---|---|---|---|---|"]
     for row in cost["nets"]:
-        lines.append(f"| {row['net']} | {row['operating_point_cpu_s']:.3f} | {row['net_with_nodesets_cpu_s']:.3f} | "
-                     f"{row['net_without_nodesets_cpu_s']:.3f} |")
-    fax1 = [net for net in net_list.sample if net.driver == "FAx1"]
-    lines += ["", "| Decks of the CI sample | Nets a corner | Decks | CPU-s at the dearest cost | 2 cores (min) |",
+        lines.append(f"| {row['net']} | {row['corner']} | {row['operating_point_cpu_s']:.3f} | "
+                     f"{row['net_with_nodesets_cpu_s']:.3f} | {row['net_without_nodesets_cpu_s']:.3f} |")
+    lines += ["", f"The dearest of them is {name} at {quiet:.3f} CPU-s with its operating point, against "
+                  f"{without_stage:.3f} CPU-s without it. In this run, with every core busy, the dearest deck of "
+                  f"the nets bench was {busy_name} at {busy:.3f} CPU-s. The budget takes the larger, {price:.3f} "
+                  f"CPU-s a deck.", "",
+              "| Decks of the CI sample | Nets a corner | Decks | CPU-s at the dearest cost | 2 cores (min) |",
               "|---|---|---|---|---|"]
+    fax1 = [net for net in net_list.sample if net.driver == "FAx1"]
     for label, count in (("FAx1", len(fax1)), ("every driver", len(net_list.sample))):
         decks = count * DECKS_PER_NET * len(corners)
-        lines.append(f"| {label} | {count} | {decks} | {decks * with_stage:.0f} | "
-                     f"{decks * with_stage / 2.0 / 60.0:.1f} |")
-    lines += ["", f"The dearest deck is {name} at {with_stage:.3f} CPU-s with its operating point, against "
-                  f"{without_stage:.3f} CPU-s without it. Each net runs {DECKS_PER_NET} decks at each of "
-                  f"{len(corners)} corners (net, pi and lumped), and the estimate for two cores is half the CPU time. "
-                  f"Every other driver's deck is cheaper than FAx1's, so the last row bounds one pass of the sample."]
+        lines.append(f"| {label} | {count} | {decks} | {decks * price:.0f} | {decks * price / 2.0 / 60.0:.1f} |")
+    lines += ["", f"Each net runs {DECKS_PER_NET} decks at each of {len(corners)} corners (net, pi and lumped), and "
+                  f"the estimate for two cores is half the CPU time. The last row is one pass of the sample with "
+                  f"every deck at the price of the dearest."]
     return lines
 
 
@@ -403,8 +421,9 @@ def write_characterization(build, output, run, before_path=OTHER_OUTPUT_OPEN, co
     if two_output_cells(characterization):
         before = _load(before_path, "figures of the run with the other output open")
         sections.append(two_output_markdown(before, two_output_figures(build, run)))
-    sections.append(budget_markdown(_load(cost_path, "net deck cost"), nets.read(net_list_path),
-                                    sorted({figures["corner"] for figures in characterization["cells"]})))
+    corners = sorted({figures["corner"] for figures in characterization["cells"]})
+    bench = [_load(nets_path(build, corner), f"nets bench result of corner {corner}") for corner in corners]
+    sections.append(budget_markdown(_load(cost_path, "net deck cost"), nets.read(net_list_path), corners, bench))
     text = characterization_markdown(characterization, signoff_report, run, medians, steps, sections)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)

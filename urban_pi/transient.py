@@ -323,6 +323,7 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
             "far_delay_ps": net_values["delay_ps"]["far"], "far_slew_ps": net_values["slew_ps"]["far"],
             "peak_supply_ma": net_values["peak_supply_ma"],
             "pi_delay_ps": pi_values["delay_ps"]["out"], "pi_slew_ps": pi_values["slew_ps"]["out"],
+            "net_cpu_s": distributed[plan.net.name]["cpu_s"], "pi_cpu_s": playback[plan.net.name]["cpu_s"],
         })
     return results
 
