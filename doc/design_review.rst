@@ -128,7 +128,7 @@ The third review read the plan after the first landing. Its cases whose part is 
    * - T3
      - The bench and fault budgets left out FAx1's operating-point cost.
      - Every deck with a kit cell starts from a cached operating point, and the budget is taken from a measured FAx1 ``net.sp`` deck.
-     - The operating-point stage of the net and pi decks is built (``doc/nets.md``). ``benches/net_cost.py`` at commit d43b633 timed every FAx1 net of the CI sample on thin wire with and without it (``reports/cost.md``), and ``reports/characterization.md`` takes the bench budget from the dearest of those decks. ``tests/test_report.py`` (the dearest deck in both orders, a missing or garbled cost, the budget worked by hand).
+     - The operating-point stage of the net and pi decks is built (``doc/nets.md``). ``benches/net_cost.py`` at commit 550a0e4 timed every FAx1 net of the CI sample on thin wire at tt, ff and ss with and without it (``reports/cost.md``), and ``reports/characterization.md`` takes the bench budget from the dearest of those decks or of the CI run's nets bench. ``tests/test_report.py`` (the dearest deck of each source in both orders, a missing or garbled cost, an unnamed run, the budget worked by hand at either price).
    * - T4
      - ngspice could read other bytes than the cache key hashed, and environment failures were cached as deck failures.
      - Every file a deck reaches and the OSDI binary are copied once into ``build/inputs/`` under their hash, and the deck includes the copies. The worker checks the hashes before it runs. A run ended by a signal or never started, an OSDI, card or include that does not load and an I/O error are never cached. A record holds its key and the hash of its payload, and its values are checked when read.

@@ -38,13 +38,23 @@ We run the trapezoidal rule at 25 steps a slew. A point that stalls climbs to Ge
 
 ## FAx1 net deck with and without the operating-point stage
 
-Run: `benches/net_cost.py` at commit d43b633, on one worker, every FAx1 net of the CI sample on thin wire at tt, with the other output carrying a copy of the net. Each net ran once with the nodesets of its operating-point deck and once with none. `reports/net_cost.json` holds the figures.
+Run: `benches/net_cost.py` at commit 550a0e4, on one worker, every FAx1 net of the CI sample on thin wire at tt, ff and ss, with the other output carrying a copy of the net. Each net ran once with the nodesets of its operating-point deck and once with none. `reports/net_cost.json` holds the figures.
 
-| Net | Operating point (CPU-s) | With nodesets (CPU-s) | Without (CPU-s) | Delay (ps) |
-|---|---|---|---|---|
-| FAx1.A.CON.B=0_CI=1.rise.thin.250 | 0.082 | 0.842 | 0.982 | 262.881 |
-| FAx1.A.CON.B=1_CI=0.fall.thin.250 | 0.088 | 0.986 | 1.202 | 347.444 |
-| FAx1.A.SN.B=0_CI=1.rise.thin.250 | 0.100 | 1.463 | 1.285 | 786.899 |
-| FAx1.A.SN.B=1_CI=0.fall.thin.250 | 0.082 | 1.252 | 1.254 | 839.917 |
+| Net | Corner | Operating point (CPU-s) | With nodesets (CPU-s) | Without (CPU-s) | Delay with (ps) | Delay without (ps) |
+|---|---|---|---|---|---|---|
+| FAx1.A.CON.B=0_CI=1.rise.thin.250 | tt | 0.128 | 1.016 | 1.720 | 262.881 | 262.881 |
+| FAx1.A.CON.B=1_CI=0.fall.thin.250 | tt | 0.167 | 2.062 | 2.123 | 347.444 | 347.444 |
+| FAx1.A.SN.B=0_CI=1.rise.thin.250 | tt | 0.088 | 1.977 | 1.927 | 786.899 | 786.899 |
+| FAx1.A.SN.B=1_CI=0.fall.thin.250 | tt | 0.086 | 1.244 | 1.799 | 839.917 | 839.917 |
+| FAx1.A.CON.B=0_CI=1.rise.thin.250 | ff | 0.166 | 1.293 | 1.119 | 182.522 | 182.521 |
+| FAx1.A.CON.B=1_CI=0.fall.thin.250 | ff | 0.196 | 1.434 | 1.310 | 228.282 | 228.282 |
+| FAx1.A.SN.B=0_CI=1.rise.thin.250 | ff | 0.185 | 1.424 | 1.362 | 530.918 | 530.916 |
+| FAx1.A.SN.B=1_CI=0.fall.thin.250 | ff | 0.194 | 1.618 | 1.738 | 550.716 | 550.716 |
+| FAx1.A.CON.B=0_CI=1.rise.thin.250 | ss | 0.102 | 1.489 | 1.797 | 411.820 | 411.820 |
+| FAx1.A.CON.B=1_CI=0.fall.thin.250 | ss | 0.165 | 2.400 | 2.485 | 569.350 | 569.350 |
+| FAx1.A.SN.B=0_CI=1.rise.thin.250 | ss | 0.115 | 2.429 | 3.784 | 1241.508 | 1241.508 |
+| FAx1.A.SN.B=1_CI=0.fall.thin.250 | ss | 0.163 | 3.341 | 2.780 | 1381.605 | 1381.605 |
 
-Both runs of each net give the same delay to the picosecond. With `rshunt`, `abstol` and KLU in the options, a FAx1 net deck no longer spends anything like the 16.9 CPU-s a point of the arc decks before the stage. The nodesets shorten the transient by 0.14 and 0.22 CPU-s on the CON nets, leave the SN net falling as it was, and lengthen the SN net rising by 0.18 CPU-s. We keep the stage, as characterisation does, since its deck costs at most 0.1 CPU-s and serves every net of its driver, side state and edge. The dearest deck with its operating point counted is 1.563 CPU-s, and the bench budget in `reports/characterization.md` is taken from it.
+Both runs of each net give the same delay within 0.002 ps. With `rshunt`, `abstol` and KLU in the options, a FAx1 net deck no longer spends anything like the 16.9 CPU-s a point of the arc decks before the stage, and the nodesets change its CPU time less than the spread between repeated runs. Two earlier runs of the script at the same commit, one of them beside a CI run, gave the same deck up to 50 % more or less CPU time. We keep the stage, as characterisation does, since its deck costs at most 0.2 CPU-s and serves every net of its driver, side state and edge.
+
+`reports/characterization.md` takes the bench budget from the dearest of these decks, or from the dearest net or pi deck of the CI run's nets bench where that is dearer, since a deck costs more with every core busy.
