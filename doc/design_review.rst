@@ -120,7 +120,7 @@ The third review read the plan after the first landing. Its cases whose part is 
    * - T1
      - FAx1's net decks load the other output, while its tables are measured with that output open.
      - The unmeasured output carries a copy of the measured net, its pi model or its Ceff, and the arc decks load every output.
-     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_transient.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit 0e7c7b8, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
+     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_transient.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit db9a7cc, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
    * - T2
      - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
      - A set is named by a hash over the sorted cache keys of its decks.

@@ -77,4 +77,4 @@ The bench prints the count of decks simulated and read from the cache. The cache
 
 The fault `tests/faults/pi_swap_c1_c2.patch` swaps C1 and C2. On BUFx4 into 1000 um of thin wire, C2 is five times C1, and the swapped model puts the large capacitor at the driver. `tests/test_transient.py` works this case with a linear driver fitted to our BUFx4 table and shows that the swap moves the delay by more than 5 %.
 
-The figures of the last clean run are in `reports/nets.md`, which names that run. In the clean CI run of commit 0e7c7b8, the worst errors were 1.39 % at tt, 0 at ff (no net off by more than 2 ps) and 1.30 % at ss, and the swapped pi model gave 42.9, 68.4 and 24.4 %. On the 100 um nets of the weak cells, where the wire's own resistance hardly matters, the pi deck reads 0.9 to 1.4 % slower than the distributed net. There the two decks differ mainly in the receiver, a linear capacitor of the pin's full-swing capacitance in one and INVx2's gate in the other. We have not run a deck that separates the two.
+The figures of the last clean run are in `reports/nets.md`, which names that run. In the clean CI run of commit db9a7cc, the worst errors were 1.39 % at tt, 0 at ff (no net off by more than 2 ps) and 1.30 % at ss, and the swapped pi model gave 42.9, 68.4 and 24.4 %. On the 100 um nets of the weak cells, where the wire's own resistance hardly matters, the pi deck reads 0.9 to 1.4 % slower than the distributed net. There the two decks differ mainly in the receiver, a linear capacitor of the pin's full-swing capacitance in one and INVx2's gate in the other. We have not run a deck that separates the two.
