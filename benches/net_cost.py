@@ -5,7 +5,8 @@ import json
 import subprocess
 from pathlib import Path
 
-from urban_pi import characterize, files, kit, nets, ngspice, transient
+from urban_pi import files, kit, nets, netbench, ngspice
+from urban_pi.testbench import net, operating_point
 
 
 def _commit():
@@ -35,11 +36,11 @@ def main():
     # One worker, so that the CPU time of each deck is its own
     with ngspice.Runner(arguments.build, kit_access.osdi, workers=1) as runner:
         for corner in arguments.corners.split(","):
-            setting = transient.kit_setting(kit_access, "R", corner, arguments.build)
-            cells = {receiver: transient.cell_file(setting, receiver, arguments.build)}
+            setting = netbench.kit_setting(kit_access, "R", corner, arguments.build)
+            cells = {receiver: netbench.cell_file(setting, receiver, arguments.build)}
             thresholds = kit_access.thresholds("R", corner)
-            receiver_ff = transient.receiver_capacitance(runner, kit_access, setting, receiver, cells)
-            setups, plans = transient.plan_nets(kit_access, setting, net_list, receiver_ff)
+            receiver_ff = netbench.receiver_capacitance(runner, kit_access, setting, receiver, cells)
+            setups, plans = netbench.plan_nets(kit_access, setting, net_list, receiver_ff)
             chosen = [plan for plan in plans if (plan.net.name == arguments.net if arguments.net
                                                  else (plan.net.driver, plan.net.wire) == ("FAx1", "thin"))]
             if not chosen:
@@ -47,15 +48,14 @@ def main():
                                  f"{nets.NET_LIST}")
             for plan in chosen:
                 setup = setups[plan.series.cell]
-                cells[setup.name] = transient.cell_file(setting, setup.name, arguments.build)
-                operating = runner.run([characterize.operating_point_job(setup, plan.series, setting.corner, None,
-                                                                         cells[setup.name],
-                                                                         header=setting.header)])[0]
+                cells[setup.name] = netbench.cell_file(setting, setup.name, arguments.build)
+                operating = runner.run([operating_point.job(setup, plan.series, setting.corner, None,
+                                                            cells[setup.name], header=setting.header)])[0]
                 if not operating["ok"]:
                     raise SystemExit(f"{operating['name']} failed: {operating.get('message')}")
                 voltages = operating["values"]["voltages"]
-                with_stage = transient.net_job("net", plan, setting, setup, thresholds, cells, voltages, deck_list)
-                without_stage = transient.net_job("net", plan, setting, setup, thresholds, cells, {}, deck_list)
+                with_stage = net.job("net", plan, setting, setup, thresholds, cells, voltages, deck_list)
+                without_stage = net.job("net", plan, setting, setup, thresholds, cells, {}, deck_list)
                 without_stage = dataclasses.replace(without_stage, name=without_stage.name + "/no_nodesets")
                 records = runner.run([with_stage, without_stage])
                 for record in records:

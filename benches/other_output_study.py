@@ -3,7 +3,8 @@ import dataclasses
 import json
 from pathlib import Path
 
-from urban_pi import characterize, kit, logic, ngspice
+from urban_pi import cell, kit, logic, ngspice
+from urban_pi.testbench import arc, operating_point
 
 
 def main():
@@ -23,20 +24,19 @@ def main():
     corner = kit.corner(arguments.corner)
     card = kit_access.card(arguments.corner)
     name = kit.cell_name("FAx1", "R")
-    setup = characterize.cell_setup(kit_access, "R", arguments.corner, name)
-    netlist = characterize.write_cell_netlist(kit_access, "R", name, arguments.build)
-    series = [chosen for chosen in characterize.series_of(setup)
+    setup = cell.cell_setup(kit_access, "R", arguments.corner, name)
+    netlist = cell.write_cell_netlist(kit_access, "R", name, arguments.build)
+    series = [chosen for chosen in cell.series_of(setup)
               if (chosen.output, chosen.related, chosen.input_edge, logic.when(chosen.state))
               == (arguments.output, arguments.related, arguments.edge, arguments.side)][0]
     other = next(pin for pin in setup.outputs if pin != arguments.output)
 
     rows = []
     with ngspice.Runner(arguments.build, kit_access.osdi) as runner:
-        voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]
+        voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]
         for load in [float(value) for value in arguments.other_loads.split(",")]:
-            job = characterize.arc_job(setup, series, corner, card, kit_access.thresholds("R", arguments.corner),
-                                       [(arguments.slew, arguments.load)], netlist,
-                                       voltages=voltages["values"]["voltages"])
+            job = arc.job(setup, series, corner, card, kit_access.thresholds("R", arguments.corner),
+                          [(arguments.slew, arguments.load)], netlist, voltages=voltages["values"]["voltages"])
 
             # The arc deck loads the other output with the point's load. Here it takes each load of the list
             # instead, and a load of 0 leaves it open.

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from urban_pi import characterize, grid, kit, ngspice
+from urban_pi import cell, grid, kit, ngspice
+from urban_pi.testbench import arc, common, operating_point
 
 
 def main():
@@ -27,16 +28,16 @@ def main():
     rows = []
     for base in arguments.cells.split(","):
         name = kit.cell_name(base, "R")
-        setup = characterize.cell_setup(kit_access, "R", arguments.corner, name)
-        netlist = characterize.write_cell_netlist(kit_access, "R", name, arguments.build)
-        series = characterize.series_of(setup)[0]
+        setup = cell.cell_setup(kit_access, "R", arguments.corner, name)
+        netlist = cell.write_cell_netlist(kit_access, "R", name, arguments.build)
+        series = cell.series_of(setup)[0]
         index_1, index_2 = grid.kit_index(setup)[(series.output, series.related)]
         points = [(slew, load) for slew in index_1 for load in index_2]
-        operating = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]
+        operating = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]
 
-        jobs = [characterize.arc_job(setup, series, corner, card, thresholds, points, netlist,
-                                     voltages=operating["values"]["voltages"],
-                                     rungs=[(rule, order, steps / characterize.STEPS_PER_SLEW)] * len(points))
+        jobs = [arc.job(setup, series, corner, card, thresholds, points, netlist,
+                        voltages=operating["values"]["voltages"],
+                        rungs=[(rule, order, steps / common.STEPS_PER_SLEW)] * len(points))
                 for rule, order, steps in runs]
         records = runner.run(jobs)
         reference = records[-1]["values"]

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Three reviews read the plan, two before it was built and one after the first landing. This page keeps each finding that held, the fix we chose, and the test, run or pending row that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The design reviews worked concrete cases through the design and found where it would fail. Each case that held has a rule or fix in the design and a test, run or pending row that covers it. A case whose part is not built yet names its row in ``signoff/pending``. Two reviews read the design before it was built, a third after the first landing, and a fourth read the layout of the modules.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - Under ``signoff`` a bench would load the configuration's card, not the corner's.
      - high
      - The reference takes card, temperature, supply and cells only from the ``SIGNOFF_*`` files.
-     - The ``nets`` bench: ``tests/test_transient.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The configurations of the regression bench are not built: ``unbuilt:drift``.
+     - The ``nets`` bench: ``tests/test_netbench.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The configurations of the regression bench are not built: ``unbuilt:drift``.
    * - R5
      - A model name defined twice is settled silently by include order.
      - high
@@ -49,12 +49,12 @@ First review
      - The weak cells drove nets far past their tables.
      - medium
      - Each driver drives only nets within its ``max_capacitance``.
-     - ``tests/test_nets.py`` (a limit just below and just above a net's total, the lengths each limit allows); ``tests/test_transient.py`` (a NAND2xp33 net of 250 um is refused against the kit's Liberty before any deck runs).
+     - ``tests/test_nets.py`` (a limit just below and just above a net's total, the lengths each limit allows); ``tests/test_netbench.py`` (a NAND2xp33 net of 250 um is refused against the kit's Liberty before any deck runs).
    * - R8
      - The transient stop time ignored the driver.
      - medium
      - Stop at the ramp plus the table delay and twice the table slew, require the output within 1 % of the rail, retry at double time at most twice.
-     - Arc decks: ``tests/test_characterize.py`` (stop time, both retries, the failure after them). Net and pi decks: ``tests/test_transient.py`` (the stop time with the driver's delay and slew and three Elmore delays, both retries, the failure after them, a failed deck not retried).
+     - Arc decks: ``tests/test_characterize.py`` (stop time, both retries, the failure after them). Net and pi decks: ``tests/test_netbench.py`` (the stop time with the driver's delay and slew and three Elmore delays, both retries, the failure after them, a failed deck not retried).
    * - R9
      - Include paths in the cache key made every fault copy simulate again.
      - medium
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. We checked each against the code where the part exists, and by reasoning where it does not.
+These cases were found by reading the design. We checked each against the code where the part exists, and by reasoning where it does not.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ These cases were found by reading the plan. We checked each against the code whe
      - ``tests/test_nets.py`` (FAx1's CON and SN nets from one input have different names; a name given twice is refused).
    * - S3
      - Cached measurements outlived a change to the measurement code or to the thresholds.
-     - The cache key holds the source of ``measure.py``, ``rawfile.py`` and the measuring module, and the measurement request with its thresholds.
+     - The cache key holds the source of the shared measurement code (``measure.py``, ``rawfile.py`` and the record-check helpers of ``urban_pi/cache.py``), of the job's own measuring function and of its own record check, and the measurement request with its thresholds.
      - ``tests/test_ngspice.py`` (a changed request misses, changed measurement code changes the key).
    * - S4
      - The Thevenin fit had three unknowns and two equations, so its answer depended on the starting guess.
@@ -107,7 +107,7 @@ These cases were found by reading the plan. We checked each against the code whe
 Third review
 ------------
 
-The third review read the plan after the first landing. Its cases whose part is not built yet stand in ``signoff/pending`` in the form of the second review's rows.
+The third review read the design after the first landing. Its cases whose part is not built yet stand in ``signoff/pending`` in the form of the second review's rows.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The third review read the plan after the first landing. Its cases whose part is 
    * - T1
      - FAx1's net decks load the other output, while its tables are measured with that output open.
      - The unmeasured output carries a copy of the measured net, its pi model or its Ceff, and the arc decks load every output.
-     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_transient.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit db9a7cc, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
+     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_netbench.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit db9a7cc, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
    * - T2
      - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
      - A set is named by a hash over the sorted cache keys of its decks.
@@ -137,3 +137,33 @@ The third review read the plan after the first landing. Its cases whose part is 
      - The SDF writer counted the driver delay twice.
      - An INTERCONNECT is the far-end delay less the driver delay, and the SDF-timed path is held to the same bound.
      - Not built: ``unbuilt:paths:sdf_interconnect_less_driver``.
+
+Layout review
+-------------
+
+The layout review read the modules after the wire half had grown into characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Case
+     - Rule or fix
+     - Covered by
+   * - U1
+     - The nets bench called private helpers of the characterisation module, and no order of the stages let a module import only the stages below it, since the kit builds the thresholds of measurement and the runner calls every measuring function and record check.
+     - A module uses only the public names of another, and the imports of ``urban_pi/`` form no circle.
+     - ``tests/test_imports.py`` (the walk of the imports of ``urban_pi/``, and the same walk on the planted package in ``tests/cases/imports_package/``, which holds one private name used from another module and one circle of imports).
+   * - U2
+     - A failed net deck ended ``nets-bench`` with 2, the code of a bad input. Had 1 meant failed decks for every command, a candidate whose net deck stalled would exit 1 from ``drift``, which a script reads as delays that moved.
+     - One exit-code rule for every command, stated once in the README under "Exit codes". Failed decks give 1 from ``characterize``, ``refine`` and ``nets-bench``, and a bench run by ``signoff`` exits 0 whenever it has printed its figures.
+     - ``tests/test_inputs.py`` (for each of ``characterize``, ``refine`` and ``nets-bench``, a failed deck and a killed ngspice exit 1 and a bad input exits 2). The codes of ``drift`` are not built: ``unbuilt:drift``.
+   * - U3
+     - With every template's measurement in one module, the cache key hashed all of them, so a fix to the net measurement would have keyed every arc point of the CI sample again.
+     - Each template's circuit, measurement and record check sit in one module under ``urban_pi/testbench/``, and the key takes only the shared measurement code and the job's own function and check (row S3).
+     - ``tests/test_ngspice.py::test_net_measurement_change_rekeys_net_decks_only`` (the net measurement changed in a copy of the package changes every net and pi key and no arc, operating-point or pin-capacitance key).
+   * - U4
+     - The ``pi_delay`` row moving into the locked specification could stand in both files, which signoff refuses, or in neither, so that the nets bench never runs and the planted C1/C2 swap has nothing to fail.
+     - The new lock is copied and our own row dropped in one commit, checked first with ``signoff validate signoff/urban_pi.toml``.
+     - The row stands in the locked specification alone, and ``signoff validate`` reads the configuration that includes it.

@@ -4,13 +4,15 @@ import shutil
 
 import pytest
 
-from urban_pi import records
-from urban_pi.ngspice import CacheError, Job, RunError, check_cache, drop_records, read_record, write_record
+from urban_pi import cache
+from urban_pi.cache import CacheError, check_cache, drop_records, read_record, write_record
+from urban_pi.ngspice import Job
+from urban_pi.testbench import arc, net, operating_point, pincap
 
-ARC = "urban_pi.characterize:measure_arc"
-OPERATING_POINT = "urban_pi.characterize:measure_operating_point"
-PINCAP = "urban_pi.characterize:measure_pincap"
-NET = "urban_pi.transient:measure_net"
+ARC = cache.measurement_name(arc.measure_raw)
+OPERATING_POINT = cache.measurement_name(operating_point.measure_raw)
+PINCAP = cache.measurement_name(pincap.measure_raw)
+NET = cache.measurement_name(net.measure_raw)
 
 FIRST_KEY = "ab" + "1" * 62
 SECOND_KEY = "cd" + "2" * 62
@@ -42,7 +44,7 @@ def record_file(root, key, values=None, message=None, name="INVx2_ASAP7_75t_R/A/
 def refused(path, problem):
     """A CacheError that names the file, the problem and, last, the command that drops the record."""
     return pytest.raises(CacheError, match=rf"^cache record {re.escape(str(path))} {problem}.*, drop it with: "
-                                           rf"urban-pi cache --drop {path.stem}$")
+                                           rf"urban-pi cache --drop {re.escape(str(path))}$")
 
 
 def edited(path, change):
@@ -206,28 +208,28 @@ BAD_VALUES = [
 
 @pytest.mark.parametrize("measure_name, values", GOOD.items())
 def test_measured_values_pass_their_check(measure_name, values):
-    records.check(measure_name, *values)
+    cache.check(measure_name, *values)
 
 
 def test_unsettled_net_passes_without_delays():
-    records.check(NET, {"settled": False, "peak_supply_ma": 0.38}, NET_REQUEST)
+    cache.check(NET, {"settled": False, "peak_supply_ma": 0.38}, NET_REQUEST)
 
 
 def test_net_without_receiver_keys_only_its_probes():
     values = {"settled": True, "peak_supply_ma": 0.38, "delay_ps": {"out": 15.0, "far": 16.5},
               "slew_ps": {"out": 20.0, "far": 22.0}}
 
-    records.check(NET, values, {"probes": ["out", "far"]})
-    with pytest.raises(records.RecordError, match="delay_ps lacks field receiver_out"):
-        records.check(NET, values, NET_REQUEST)
+    cache.check(NET, values, {"probes": ["out", "far"]})
+    with pytest.raises(cache.RecordError, match="delay_ps lacks field receiver_out"):
+        cache.check(NET, values, NET_REQUEST)
 
 
 @pytest.mark.parametrize("measure_name, change, problem", BAD_VALUES)
 def test_bad_values_fail_their_check(measure_name, change, problem):
     values = values_with(measure_name, change)
 
-    with pytest.raises(records.RecordError, match=problem):
-        records.check(measure_name, values, GOOD[measure_name][1])
+    with pytest.raises(cache.RecordError, match=problem):
+        cache.check(measure_name, values, GOOD[measure_name][1])
 
 
 @pytest.mark.parametrize("measure_name, change, problem", [case for case in BAD_VALUES if "nan" not in case[2]
@@ -241,8 +243,8 @@ def test_record_with_bad_values_is_refused_for_its_job(tmp_path, measure_name, c
 
 
 def test_measurement_without_a_check_is_refused(tmp_path):
-    with pytest.raises(records.RecordError, match="^measurement nokit:measure declares no record check$"):
-        records.check("nokit:measure", {"last": 0.6}, {})
+    with pytest.raises(cache.RecordError, match="^measurement nokit:measure declares no record check$"):
+        cache.check("nokit:measure", {"last": 0.6}, {})
 
     path, _ = record_file(tmp_path, FIRST_KEY, {"last": 0.6})
     with refused(path, r"holds values that fail their check \(measurement nokit:measure declares no record check"):
@@ -251,9 +253,9 @@ def test_measurement_without_a_check_is_refused(tmp_path):
 
 def test_registered_check_is_used(monkeypatch):
     seen = []
-    monkeypatch.setitem(records.CHECKERS, "nokit:measure", lambda values, request: seen.append((values, request)))
+    monkeypatch.setitem(cache.CHECKERS, "nokit:measure", lambda values, request: seen.append((values, request)))
 
-    records.check("nokit:measure", {"last": 0.6}, {"vector": "v(out)"})
+    cache.check("nokit:measure", {"last": 0.6}, {"vector": "v(out)"})
 
     assert seen == [({"last": 0.6}, {"vector": "v(out)"})]
 
@@ -280,7 +282,7 @@ def test_check_cache_lists_every_record_that_does_not_read(tmp_path):
     problems = check_cache(tmp_path)
 
     assert [path for path, _ in problems] == [copied, truncated]
-    assert "holds key" in problems[0][1] and problems[0][1].endswith(f"urban-pi cache --drop {copied.stem}")
+    assert "holds key" in problems[0][1] and problems[0][1].endswith(f"urban-pi cache --drop {copied}")
     assert "does not parse" in problems[1][1]
     assert odd_values.is_file()
 
@@ -310,7 +312,7 @@ def test_drop_of_no_record_removes_nothing(tmp_path, name):
     if name == "outside.json":
         name = str(tmp_path / name)
 
-    with pytest.raises(RunError, match=f"^{re.escape(name)} is no cache record under {re.escape(str(cache))}$"):
+    with pytest.raises(CacheError, match=f"^{re.escape(name)} is no cache record under {re.escape(str(cache))}$"):
         drop_records(cache, [FIRST_KEY, name])
 
     assert first.is_file()

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_pi import characterize, cli, grid, kit, measure, ngspice
-from urban_pi.characterize import Series
+from urban_pi import cell, characterize, cli, grid, kit, measure, ngspice, refine
+from urban_pi.testbench import arc, operating_point, pincap
+from urban_pi.cell import Series
 
 from .test_rawfile import run_deck
 
@@ -52,7 +53,7 @@ def test_default_arc_takes_slowest_state_at_each_point(order):
 
 def _center_miss(simulated):
     tables = {"cell_rise": np.array([[10.0, 30.0], [50.0, 110.0]])}
-    return characterize.interpolation_misses([10.0, 20.0], [1.0, 3.0], tables, [(15.0, 2.0)],
+    return refine.interpolation_misses([10.0, 20.0], [1.0, 3.0], tables, [(15.0, 2.0)],
                                              {"cell_rise": [simulated]})
 
 
@@ -66,7 +67,7 @@ def test_interpolation_miss_needs_both_bounds():
 
 def test_interpolation_miss_percent_bound_alone_does_not_add_points():
     tables = {"cell_rise": np.array([[10.0, 10.0], [10.0, 10.0]])}
-    found = characterize.interpolation_misses([10.0, 20.0], [1.0, 3.0], tables, [(15.0, 2.0)],
+    found = refine.interpolation_misses([10.0, 20.0], [1.0, 3.0], tables, [(15.0, 2.0)],
                                               {"cell_rise": [10.9]})
     assert found == []
 
@@ -84,22 +85,22 @@ def test_measure_arc_rejects_wrong_plot_count(tmp_path):
     raw = run_deck("rc_append.sp", tmp_path)
     request = {"points": 3, "vdd": 1.0, "thresholds": {}, "input_edge": "rise", "output_edge": "rise"}
     with pytest.raises(measure.MeasureError, match="2 plots for 3 points"):
-        characterize.measure_arc(raw, request)
+        arc.measure_raw(raw, request)
 
 
 # PIN CAPACITANCE AGAINST AN IDEAL CAPACITOR
 
 @pytest.mark.ngspice
 def test_pincap_of_ideal_capacitor_is_its_value(tmp_path):
-    cell = tmp_path / "cap.sp"
-    cell.write_text(".subckt CAP0P5 VSS VDD A Y\nc1 A VSS 0.5f\nr1 Y VSS 1k\n.ends\n")
-    setup = characterize.CellSetup("CAP0P5", "R", ["VSS", "VDD", "A", "Y"], ["A"], {"Y": "!A"}, {}, 0.0)
+    netlist = tmp_path / "cap.sp"
+    netlist.write_text(".subckt CAP0P5 VSS VDD A Y\nc1 A VSS 0.5f\nr1 Y VSS 1k\n.ends\n")
+    setup = cell.CellSetup("CAP0P5", "R", ["VSS", "VDD", "A", "Y"], ["A"], {"Y": "!A"}, {}, 0.0)
     card = tmp_path / "card.pm"
     card.write_text("* no devices\n")
     corner = kit.CORNERS["tt"]
     runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1)
 
-    record = runner.run([characterize.pincap_job(setup, "A", corner, card, cell.resolve())])[0]
+    record = runner.run([pincap.job(setup, "A", corner, card, netlist.resolve())])[0]
 
     assert record["ok"], record.get("message")
     assert record["values"]["rise_capacitance_ff"] == pytest.approx(0.5, rel=0.005)
@@ -132,12 +133,12 @@ def test_missing_model_card_is_a_clear_error(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_grid_file_is_an_error(tmp_path):
-    setup = characterize.CellSetup("INVx2_ASAP7_75t_R", "R", [], ["A"], {"Y": "!A"}, {}, 0.0)
+    setup = cell.CellSetup("INVx2_ASAP7_75t_R", "R", [], ["A"], {"Y": "!A"}, {}, 0.0)
     path = grid.grid_path("R", setup.name, tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text("{ not json")
     with pytest.raises(grid.GridError, match=str(path)):
-        grid.load_grid(setup, characterize.cell_arcs(setup), tmp_path)
+        grid.load_grid(setup, cell.cell_arcs(setup), tmp_path)
 
 
 # STOP TIME AND RETRIES
@@ -148,7 +149,7 @@ class _Runner:
         self.stops = []
 
     def run(self, jobs, stage=None):
-        if jobs[0].measure.endswith("measure_operating_point"):
+        if jobs[0].measure.endswith("operating_point:measure_raw"):
             return [{"name": job.name, "ok": True, "cpu_s": 0.0, "values": {"voltages": {"xdut.n1": 0.7}}}
                     for job in jobs]
         assert ".nodeset v(xdut.n1)=0.7" in jobs[0].deck
@@ -166,7 +167,7 @@ def _inverter():
     delay = Table([5.0, 10.0], [1.0, 2.0], [[10.0, 20.0], [30.0, 40.0]])
     slew = Table([5.0, 10.0], [1.0, 2.0], [[4.0, 8.0], [6.0, 10.0]])
     kit_arcs = {("Y", "A"): {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}}
-    return characterize.CellSetup("INV", "R", ["VSS", "VDD", "A", "Y"], ["A"], {"Y": "!A"}, kit_arcs, 0.0)
+    return cell.CellSetup("INV", "R", ["VSS", "VDD", "A", "Y"], ["A"], {"Y": "!A"}, kit_arcs, 0.0)
 
 
 def _run(runner, tmp_path):
@@ -191,7 +192,7 @@ def test_unsettled_series_runs_again_at_twice_the_stop(tmp_path):
 
 def test_series_unsettled_after_two_retries_fails(tmp_path):
     runner = _Runner([False, False, False])
-    with pytest.raises(characterize.CharacterizeError, match="did not settle"):
+    with pytest.raises(ngspice.DeckFailed, match="did not settle"):
         _run(runner, tmp_path)
     assert len(runner.stops) == 3
     assert runner.stops[2][0] == pytest.approx(5.0 + 6.25 + 4 * (10.0 + 8.0))
@@ -203,9 +204,9 @@ class _AnyRunner:
     def run(self, jobs, stage=None):
         records = []
         for job in jobs:
-            if job.measure.endswith("measure_operating_point"):
+            if job.measure.endswith("operating_point:measure_raw"):
                 values = {"voltages": {}}
-            elif job.measure.endswith("measure_pincap"):
+            elif job.measure.endswith("pincap:measure_raw"):
                 values = {"rise_capacitance_ff": 0.5, "fall_capacitance_ff": 0.7}
             else:
                 count = job.request["points"]
@@ -218,8 +219,8 @@ class _AnyRunner:
 
 def test_xor_arcs_carry_both_senses(tmp_path):
     kit_access = kit.Kit()
-    setup = characterize.cell_setup(kit_access, "R", "tt", "XOR2xp5_ASAP7_75t_R")
-    index, _ = grid.load_grid(setup, characterize.cell_arcs(setup), tmp_path / "grids", kit_fallback=True)
+    setup = cell.cell_setup(kit_access, "R", "tt", "XOR2xp5_ASAP7_75t_R")
+    index, _ = grid.load_grid(setup, cell.cell_arcs(setup), tmp_path / "grids", kit_fallback=True)
     model, figures = characterize.characterize_cell(_AnyRunner(), kit_access, "R", "tt", "XOR2xp5_ASAP7_75t_R",
                                                     tmp_path, index)
     arcs = [(arc.related, arc.when, arc.sense) for arc in model.outputs["Y"].arcs]
@@ -242,7 +243,7 @@ class _StallingRunner(_Runner):
         self.rules = []
 
     def run(self, jobs, stage=None):
-        if jobs[0].measure.endswith("measure_operating_point"):
+        if jobs[0].measure.endswith("operating_point:measure_raw"):
             return super().run(jobs)
         self.steps.append([float(line.split()[1].rstrip("p")) for line in jobs[0].deck.splitlines()
                            if line.startswith("tran ")][0])
@@ -271,7 +272,7 @@ def test_stalled_point_climbs_the_ladder(tmp_path):
 
 
 def test_point_stalled_under_every_rule_fails(tmp_path):
-    with pytest.raises(characterize.CharacterizeError, match="under every integration rule"):
+    with pytest.raises(ngspice.DeckFailed, match="under every integration rule"):
         _run(_StallingRunner(4), tmp_path)
 
 
@@ -280,7 +281,7 @@ def test_measure_arc_marks_a_transient_that_ended_early(tmp_path):
     raw = run_deck("characterize_two_transients.sp", tmp_path)
     request = {"points": 2, "vdd": 1.0, "thresholds": {}, "input_edge": "rise", "output_edge": "rise",
                "stops_ps": [200.0, 200.0]}
-    values = characterize.measure_arc(raw, request)
+    values = arc.measure_raw(raw, request)
     assert values["stalled"] == [False, True]
     assert values["delay_ps"][1] is None
 
@@ -291,13 +292,13 @@ def test_measure_arc_marks_a_transient_that_ended_early(tmp_path):
 def test_other_ngspice_failure_is_not_retried(tmp_path):
     class Failing(_Runner):
         def run(self, jobs, stage=None):
-            if jobs[0].measure.endswith("measure_operating_point"):
+            if jobs[0].measure.endswith("operating_point:measure_raw"):
                 return super().run(jobs)
             self.stops.append(None)
             return [{"name": job.name, "ok": False, "cpu_s": 0.0, "message": "Error: unknown subckt"} for job in jobs]
 
     runner = Failing([True])
-    with pytest.raises(characterize.CharacterizeError, match="unknown subckt"):
+    with pytest.raises(ngspice.DeckFailed, match="unknown subckt"):
         _run(runner, tmp_path)
     assert len(runner.stops) == 1
 
@@ -308,19 +309,19 @@ def test_other_ngspice_failure_is_not_retried(tmp_path):
 def test_fax1_point_that_stalls_under_the_trapezoidal_rule(tmp_path):
     kit_access = kit.Kit()
     name = "FAx1_ASAP7_75t_R"
-    setup = characterize.cell_setup(kit_access, "R", "tt", name)
-    netlist = characterize.write_cell_netlist(kit_access, "R", name, tmp_path)
-    series = [chosen for chosen in characterize.series_of(setup)
+    setup = cell.cell_setup(kit_access, "R", "tt", name)
+    netlist = cell.write_cell_netlist(kit_access, "R", name, tmp_path)
+    series = [chosen for chosen in cell.series_of(setup)
               if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "B", "rise",
                                                                                      (("A", 1), ("CI", 1)))][0]
     corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
     runner = ngspice.Runner(tmp_path / "build", OSDI)
-    voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
+    voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
     points = [(40.0, 11.52)] * 2
 
     # The trapezoidal rule stalls at this point with CON loaded, and Gear's rule at the next rung passes
-    job = characterize.arc_job(setup, series, corner, card, thresholds, points, netlist, voltages=voltages,
-                               rungs=characterize.LADDER[:2])
+    job = arc.job(setup, series, corner, card, thresholds, points, netlist, voltages=voltages,
+                               rungs=arc.LADDER[:2])
     record = runner.run([job])[0]
 
     assert record["ok"], record.get("message")
@@ -333,8 +334,8 @@ def test_fax1_point_that_stalls_under_the_trapezoidal_rule(tmp_path):
 # LOADS ON EVERY OUTPUT
 
 def _fax1_sn_series(kit_access):
-    setup = characterize.cell_setup(kit_access, "R", "tt", "FAx1_ASAP7_75t_R")
-    series = [chosen for chosen in characterize.series_of(setup)
+    setup = cell.cell_setup(kit_access, "R", "tt", "FAx1_ASAP7_75t_R")
+    series = [chosen for chosen in cell.series_of(setup)
               if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "A", "rise",
                                                                                      (("B", 1), ("CI", 0)))][0]
     return setup, series
@@ -343,7 +344,7 @@ def _fax1_sn_series(kit_access):
 def test_fax1_arc_deck_loads_both_outputs_with_the_point_load(tmp_path):
     kit_access = kit.Kit()
     setup, series = _fax1_sn_series(kit_access)
-    job = characterize.arc_job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
+    job = arc.job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
                                [(20.0, 2.88), (80.0, 23.04)], tmp_path / "FAx1.sp",
                                voltages={"open_CON": 0.7, "xdut.n1": 0.3})
 
@@ -358,9 +359,9 @@ def test_fax1_arc_deck_loads_both_outputs_with_the_point_load(tmp_path):
 
 def test_inverter_arc_deck_holds_one_load(tmp_path):
     kit_access = kit.Kit()
-    setup = characterize.cell_setup(kit_access, "R", "tt", "INVx2_ASAP7_75t_R")
-    series = characterize.series_of(setup)[0]
-    job = characterize.arc_job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
+    setup = cell.cell_setup(kit_access, "R", "tt", "INVx2_ASAP7_75t_R")
+    series = cell.series_of(setup)[0]
+    job = arc.job(setup, series, kit.CORNERS["tt"], "card.pm", kit_access.thresholds("R", "tt"),
                                [(20.0, 2.88)], tmp_path / "INVx2.sp")
 
     assert [line for line in job.deck.splitlines() if line.startswith("cload")] == ["cload out 0 1f"]
@@ -371,11 +372,11 @@ def test_inverter_arc_deck_holds_one_load(tmp_path):
 def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
     kit_access = kit.Kit()
     setup, series = _fax1_sn_series(kit_access)
-    netlist = characterize.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
+    netlist = cell.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
     corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
     runner = ngspice.Runner(tmp_path / "build", OSDI, workers=2)
-    voltages = runner.run([characterize.operating_point_job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
-    loaded = characterize.arc_job(setup, series, corner, card, thresholds, [(60.0, 10.0)], netlist, voltages=voltages)
+    voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
+    loaded = arc.job(setup, series, corner, card, thresholds, [(60.0, 10.0)], netlist, voltages=voltages)
 
     # CON open: the same deck with CON's capacitor and its alter line taken out
     kept = [line for line in loaded.deck.splitlines() if "cload_CON" not in line]

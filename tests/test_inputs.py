@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import characterize, cli, grid, kit, sample
+from urban_pi import cell, cli, grid, kit, refine, sample
 
 from .processes import processes_under
 
@@ -317,7 +317,7 @@ class _LinearRunner:
     def run(self, jobs, stage=None):
         records = []
         for job in jobs:
-            if job.measure.endswith("measure_operating_point"):
+            if job.measure.endswith("operating_point:measure_raw"):
                 values = {"voltages": {}}
             else:
                 points = [line.split() for line in job.deck.splitlines() if line.startswith(("alter cload", "tran "))]
@@ -330,13 +330,13 @@ class _LinearRunner:
 
 def test_refine_starts_from_the_kit_index_of_a_cell_without_a_grid_file(tmp_path):
     kit_access = kit.Kit()
-    setup = characterize.cell_setup(kit_access, "R", "tt", INVERTER)
-    start, source = grid.load_grid(setup, characterize.cell_arcs(setup), tmp_path / "grids", kit_fallback=True,
+    setup = cell.cell_setup(kit_access, "R", "tt", INVERTER)
+    start, source = grid.load_grid(setup, cell.cell_arcs(setup), tmp_path / "grids", kit_fallback=True,
                                    misses_allowed=True)
     assert source == grid.KIT_INDEX
     assert start == grid.kit_index(setup)
 
-    refined, remaining = characterize.refine_cell(_LinearRunner(), kit_access, "R", INVERTER, ["tt"], tmp_path,
+    refined, remaining = refine.refine_cell(_LinearRunner(), kit_access, "R", INVERTER, ["tt"], tmp_path,
                                                   tmp_path / "grids", start, progress=lambda text: None)
 
     assert remaining == {}
@@ -345,7 +345,7 @@ def test_refine_starts_from_the_kit_index_of_a_cell_without_a_grid_file(tmp_path
 
 
 def test_grid_file_round_trip_keeps_the_misses_mark(tmp_path):
-    setup = characterize.CellSetup(INVERTER, "R", [], ["A"], {"Y": "!A"}, {}, 0.0)
+    setup = cell.CellSetup(INVERTER, "R", [], ["A"], {"Y": "!A"}, {}, 0.0)
     misses = {"Y/A": {"kind": "cell_rise", "error_pct": 3.1}}
     path = grid.save_grid(setup, {("Y", "A"): ([10.0, 40.0], [1.44, 5.76])}, tmp_path, misses)
     assert json.loads(path.read_text())["misses"] == misses

@@ -166,12 +166,6 @@ def test_lookup_off_grid_last_load_interval(library, related, when, kind, expect
     assert table.extrapolated == 0
 
 
-def test_hand_sums_of_last_interval():
-    assert 0.75 * 0.25 * 13.0 + 0.25 * 0.25 * 23.0 + 0.75 * 0.75 * 19.0 + 0.25 * 0.75 * 41.0 == pytest.approx(22.25)
-    assert 0.75 * 0.25 * 15.0 + 0.25 * 0.25 * 29.0 + 0.75 * 0.75 * 24.0 + 0.25 * 0.75 * 52.0 == pytest.approx(27.875)
-    assert 0.75 * 0.25 * 18.0 + 0.25 * 0.25 * 36.0 + 0.75 * 0.75 * 30.0 + 0.25 * 0.75 * 66.0 == pytest.approx(34.875)
-
-
 @pytest.mark.parametrize("related, when", [
     ("B", "A"),
     ("B", None),

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import kit, liberty, logic, nets, transient
+from urban_pi import cell, kit, liberty, logic, nets, netbench
 from urban_pi.nets import Arc, Net, NetError, NetList
-from urban_pi.transient import TransientError, worst_error_pct
+from urban_pi.netbench import NetBenchError, worst_error_pct
 
 
 NAND2 = Arc(("A", "B"), "!(A & B)", 23.04)
@@ -447,7 +447,7 @@ def test_worst_error_counts_negative_by_magnitude(order):
     (5.0, -10.0),
 ])
 def test_worst_error_refuses_bad_pair(pair):
-    with pytest.raises(TransientError, match="cannot be compared"):
+    with pytest.raises(NetBenchError, match="cannot be compared"):
         worst_error_pct([(100.0, 100.0), pair])
 
 
@@ -459,7 +459,7 @@ def test_committed_net_list_is_what_the_generator_writes_from_the_tt_sample():
     # over its limit with the smaller pin.
     net_list = nets.read(NET_LIST_FILE)
     library = liberty.read_library(SAMPLE_LIBRARY)
-    arcs = transient.driver_arcs(transient.driver_setups(kit.Kit(), "R", "tt"))
+    arcs = netbench.driver_arcs(cell.driver_setups(kit.Kit(), "R", "tt"))
     receiver_ff = max(liberty.pin_capacitance(library, "INVx2_ASAP7_75t_R", "A").values())
 
     def delay(driver, output, pin, state, edge, slew, load):

@@ -13,10 +13,10 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import deck, ngspice, records
+from urban_pi import cache, deck, ngspice
 from urban_pi.deck import DuplicateDefinition
-from urban_pi.ngspice import (CacheError, Job, Runner, RunError, job_key, measurement_hash, read_record,
-                              write_record)
+from urban_pi.cache import CacheError, read_record, write_record
+from urban_pi.ngspice import Job, Runner, RunError, job_key, measurement_hash
 from urban_pi.rawfile import read_raw
 
 from .processes import processes_under
@@ -35,8 +35,8 @@ def measure_last(raw_path, request):
 
 
 def check_last(values, request):
-    records.fields(values, ("last",))
-    records.number(values["last"], "last")
+    cache.fields(values, ("last",))
+    cache.number(values["last"], "last")
 
 
 def measure_last_as_text(raw_path, request):
@@ -47,8 +47,8 @@ def measure_unchecked(raw_path, request):
     return measure_last(raw_path, request)
 
 
-records.register(MEASURE, check_last)
-records.register("tests.test_ngspice:measure_last_as_text", check_last)
+cache.register(measure_last, check_last)
+cache.register(measure_last_as_text, check_last)
 
 
 def project_copy(folder):
@@ -188,11 +188,12 @@ def test_key_follows_measurement_module_source(tmp_path, stand_in_osdi, monkeypa
     job.measure = f"{module_name}:measure"
 
     # The module changes size as well, since the source cache compares size and mtime.
-    module.write_text("def measure(raw_path, request):\n    return {'last': 1.0}\n")
+    registration = "\nfrom urban_pi import cache\ncache.register(measure, lambda values, request: None)\n"
+    module.write_text("def measure(raw_path, request):\n    return {'last': 1.0}\n" + registration)
     measurement_hash.cache_clear()
     before = job_key(job, stand_in_osdi)
 
-    module.write_text("def measure(raw_path, request):\n    return {'last': 10.0}\n")
+    module.write_text("def measure(raw_path, request):\n    return {'last': 10.0}\n" + registration)
     sys.modules.pop(module_name, None)
     measurement_hash.cache_clear()
     after = job_key(job, stand_in_osdi)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from urban_pi import report, transient
+from urban_pi import report, netbench
 from urban_pi.nets import NetList, parse
 
 
@@ -338,7 +338,7 @@ def test_nets_markdown_states_the_wire_and_the_figures():
     assert "![Pi playback error by corner](nets.png)" in text
 
     # tt: the 48 against 50 ps net is off by exactly the 2 ps floor and does not count, 103 against 100 ps gives 3 %
-    worst = transient.worst_error_pct([(48.0, 50.0), (103.0, 100.0)])
+    worst = netbench.worst_error_pct([(48.0, 50.0), (103.0, 100.0)])
     assert worst == pytest.approx(100.0 * 3.0 / 100.0)
     # median of |-4| and 3 % is 3.5 %
     assert f"| tt | 2 | {worst:.2f} | 3.50 | 4 | 0 |" in text

@@ -13,20 +13,29 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import characterize, deck, files, grid, kit, liberty, logic, measure, nets, ngspice, pending, report, sample
-from . import table, transient
+from . import cache, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench, ngspice
+from . import pending, refine, report, sample, table
+from .testbench import common
 
-BUILD = Path("build")
 DEFAULT_CELLS = "INVx2,NAND2xp33"
 
-# Errors of configuration, kit or input, exit 2
-INPUT_ERRORS = (kit.KitError, ngspice.RunError, deck.DeckError, characterize.CharacterizeError, pending.PendingError,
-                report.ReportError, nets.NetError, transient.TransientError, measure.MeasureError,
-                sample.SampleError, grid.GridError, table.TableError)
+
+class CommandError(Exception):
+    pass
 
 
 class Terminated(BaseException):
     pass
+
+
+# A run that finished and found failed decks or a killed ngspice, exit 1
+FAILED_RUNS = (ngspice.DeckFailed, ngspice.Killed)
+
+# Errors of configuration, kit or input, exit 2
+INPUT_ERRORS = (kit.KitError, ngspice.RunError, cache.CacheError, deck.DeckError, cell.CellError,
+                common.TestbenchError, pending.PendingError, report.ReportError, nets.NetError,
+                netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError, table.TableError,
+                CommandError)
 
 
 # FOLDERS AND RUNNER
@@ -52,7 +61,16 @@ def _folders(arguments, sample_path=None, grids_needed=True):
         where = f"the sample {sample_path}" if sample_path else "the current folder"
         raise grid.GridError(f"no project folder (one that holds {grid.GRIDS}) at or above {where} ({start}); "
                              f"give {' and '.join(missing)}")
+    _check_build(build)
     return grid_root, build
+
+
+def _check_build(build):
+    for folder in (build.absolute(), *build.absolute().parents):
+        if folder.exists():
+            if not folder.is_dir():
+                raise CommandError(f"build folder {build} cannot be made, since {folder} is a file and not a folder")
+            return
 
 
 @contextlib.contextmanager
@@ -67,21 +85,6 @@ def _running(arguments, build):
 
 
 # CHECK-NAMES
-
-def sweep_source(kit_access, flavour):
-    candidates = []
-    for name in kit_access.liberty_cells(flavour, "tt"):
-        text = kit_access.liberty_cell_text(flavour, "tt", name)
-        inputs = re.findall(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{[^{}]*?direction\s*:\s*input", text)
-        functions = re.findall(r"\bfunction\s*:\s*\"([^\"]*)\"", text)
-        if inputs == ["A"] and len(functions) == 1 and re.sub(r"[\s()]", "", functions[0]) == "!A":
-            candidates.append(name)
-    if not candidates:
-        raise kit.KitError(f"no cell of function !A in the {flavour} kit Liberty")
-    fins = {name: kit.output_fins(kit_access.cell_netlist(flavour, name), name, "Y") for name in candidates}
-    best = max(candidates, key=lambda name: (fins[name]["n"] + fins[name]["p"], name))
-    return best, fins[best], len(candidates)
-
 
 def check_names(arguments):
     kit_access = kit.Kit(arguments.kit)
@@ -110,7 +113,7 @@ def check_names(arguments):
             if not found:
                 missing.append(name)
         if arguments.cells is None:
-            source, fins, count = sweep_source(kit_access, flavour)
+            source, fins, count = kit.sweep_source(kit_access, flavour)
             print(f"{flavour:3} sweep source {source} ({fins['n']} n and {fins['p']} p fins on Y, "
                   f"largest of {count} cells of function !A)", flush=True)
     if missing:
@@ -161,9 +164,8 @@ def characterize_command(arguments):
     grids, kit_indexed = {}, []
     for task in tasks:
         flavour, corner_name, name = task
-        setup = characterize.cell_setup(kit_access, flavour, corner_name, name)
-        grids[task], source = grid.load_grid(setup, characterize.cell_arcs(setup), grid_root,
-                                             kit_fallback=arguments.kit_index)
+        setup = cell.cell_setup(kit_access, flavour, corner_name, name)
+        grids[task], source = grid.load_grid(setup, cell.cell_arcs(setup), grid_root, kit_fallback=arguments.kit_index)
         if source == grid.KIT_INDEX:
             kit_indexed.append(f"{name}/{corner_name}")
             print(f"{name}/{corner_name}: no grid file under {grid_root or 'any project'}, so the kit's index is "
@@ -174,9 +176,9 @@ def characterize_command(arguments):
         try:
             return characterize.characterize_cell(runner, kit_access, flavour, corner_name, name, build,
                                                   grids[task]), None
-        except (characterize.CharacterizeError, ngspice.Killed) as error:
+        except FAILED_RUNS as error:
             return None, (1, f"{name}/{corner_name}: {error}")
-        except (ngspice.RunError, deck.DeckError, kit.KitError) as error:
+        except INPUT_ERRORS as error:
             return None, (2, f"{name}/{corner_name}: {error}")
 
     # Cells and corners run side by side on one pool of ngspice workers. An interrupt reaches the main thread
@@ -235,8 +237,8 @@ def refine_command(arguments):
     # Refinement may start from the kit's index, since making grids is its job.
     grids = {}
     for name in library.cells:
-        setup = characterize.cell_setup(kit_access, library.flavour, library.corners[0], name)
-        grids[name], source = grid.load_grid(setup, characterize.cell_arcs(setup), grid_root, kit_fallback=True,
+        setup = cell.cell_setup(kit_access, library.flavour, library.corners[0], name)
+        grids[name], source = grid.load_grid(setup, cell.cell_arcs(setup), grid_root, kit_fallback=True,
                                              misses_allowed=True)
         if source == grid.KIT_INDEX:
             print(f"{name}: no grid file under {grid_root} yet, so refinement starts from the kit's index")
@@ -244,8 +246,8 @@ def refine_command(arguments):
     status = 0
     with _running(arguments, build) as runner:
         for name in library.cells:
-            refined, remaining = characterize.refine_cell(runner, kit_access, library.flavour, name,
-                                                          list(library.corners), build, grid_root, grids[name])
+            refined, remaining = refine.refine_cell(runner, kit_access, library.flavour, name, list(library.corners),
+                                                    build, grid_root, grids[name])
             sizes = ", ".join(f"{output}/{related} {len(index_1)}x{len(index_2)}"
                               for (output, related), (index_1, index_2) in sorted(refined.items()))
             print(f"{name}: {sizes}")
@@ -263,12 +265,12 @@ def cache_command(arguments):
     _, build = _folders(arguments, grids_needed=False)
     root = build / "cache"
     if arguments.drop:
-        for path in ngspice.drop_records(root, arguments.drop):
+        for path in cache.drop_records(root, arguments.drop):
             print(f"removed {path}")
         return 0
     if not root.is_dir():
-        raise ngspice.RunError(f"there is no cache folder {root}")
-    bad = ngspice.check_cache(root)
+        raise cache.CacheError(f"there is no cache folder {root}")
+    bad = cache.check_cache(root)
     for path, message in bad:
         print(f"{path}: {message}")
     print(f"{root}: {len(bad)} records do not read" + ("; drop them with urban-pi cache --drop" if bad else ""))
@@ -278,9 +280,9 @@ def cache_command(arguments):
 # NET LIST
 
 def net_list_command(arguments):
-    build = arguments.build or BUILD
+    _, build = _folders(arguments, grids_needed=False)
     kit_access = kit.Kit()
-    arcs = transient.driver_arcs(transient.driver_setups(kit_access, arguments.flavour, "tt"))
+    arcs = netbench.driver_arcs(cell.driver_setups(kit_access, arguments.flavour, "tt"))
     receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
     libraries = {}
     for corner_name in kit.CORNERS:
@@ -312,17 +314,17 @@ def net_list_command(arguments):
 # SIGNOFF BENCHES
 
 def nets_bench_command(arguments):
-    build = arguments.build or BUILD
+    _, build = _folders(arguments, grids_needed=False)
     kit_access = kit.Kit()
     if arguments.corner:
-        setting = transient.kit_setting(kit_access, arguments.flavour, arguments.corner, build)
+        setting = netbench.kit_setting(kit_access, arguments.flavour, arguments.corner, build)
     else:
-        setting = transient.signoff_setting(arguments.flavour)
+        setting = netbench.signoff_setting(arguments.flavour)
     net_list = nets.read(arguments.nets)
     print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
-          f"urban_pi from {Path(transient.__file__).parent}")
+          f"urban_pi from {Path(netbench.__file__).parent}")
     with _running(arguments, build) as runner:
-        results = transient.simulate_nets(runner, kit_access, setting, net_list, build)
+        results = netbench.simulate_nets(runner, kit_access, setting, net_list, build)
     for row in results:
         print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps on "
               f"its pi model")
@@ -332,7 +334,7 @@ def nets_bench_command(arguments):
     (folder / "nets.json").write_text(json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
          "nets": results}, indent=1) + "\n")
-    worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in results])
+    worst = netbench.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in results])
     print(f"pi_delay_worst_pct = {worst:.3f}")
     return 0
 
@@ -362,7 +364,7 @@ def _source_state():
 
 
 def report_command(arguments):
-    build = arguments.build or BUILD
+    _, build = _folders(arguments, grids_needed=False)
     run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
     if arguments.nets:
@@ -413,11 +415,11 @@ def _common(parser, build_default, top=False):
 
 def parser():
     top = argparse.ArgumentParser(prog="urban-pi")
-    _common(top, f"{PROJECT_BUILD} for characterize, refine and cache; {BUILD} otherwise", top=True)
+    _common(top, PROJECT_BUILD, top=True)
     commands = top.add_subparsers(dest="command", required=True)
 
     names = commands.add_parser("check-names", help="look up the bench cells in the kit netlists")
-    _common(names, BUILD)
+    _common(names, PROJECT_BUILD)
     names.add_argument("--kit", default="asap7", help="kit name (default: asap7)")
     names.add_argument("--flavours", default="R,L,SL", help="flavours, comma-separated (default: R,L,SL)")
     names.add_argument("--cells", help="cells to look up, comma-separated, base names (INVx2) or full names "
@@ -439,36 +441,36 @@ def parser():
                      help="take the kit's 7 x 7 index for a cell that has no grid file, and record that in "
                           "characterization.json (default: off, a missing grid file is an error)")
 
-    refine = commands.add_parser("refine", help="add index points where interpolation misses")
-    _common(refine, PROJECT_BUILD)
-    refine.add_argument("--flavour", default="R", help="flavour, R, L or SL (default: R)")
-    refine.add_argument("--corner", default="all", help="corners, comma-separated, or all (default: all)")
-    refine.add_argument("--cells", default=DEFAULT_CELLS,
-                        help=f"cells, comma-separated, base names or full names (default: {DEFAULT_CELLS})")
-    refine.add_argument("--grids", type=Path, metavar="FOLDER",
-                        help=f"folder of grid files that refinement reads and writes (default: {grid.GRIDS} in "
-                             f"the project of the current folder)")
+    refining = commands.add_parser("refine", help="add index points where interpolation misses")
+    _common(refining, PROJECT_BUILD)
+    refining.add_argument("--flavour", default="R", help="flavour, R, L or SL (default: R)")
+    refining.add_argument("--corner", default="all", help="corners, comma-separated, or all (default: all)")
+    refining.add_argument("--cells", default=DEFAULT_CELLS,
+                          help=f"cells, comma-separated, base names or full names (default: {DEFAULT_CELLS})")
+    refining.add_argument("--grids", type=Path, metavar="FOLDER",
+                          help=f"folder of grid files that refinement reads and writes (default: {grid.GRIDS} in "
+                               f"the project of the current folder)")
 
     listing = commands.add_parser("net-list", help="write the net list and its CI sample")
-    _common(listing, BUILD)
+    _common(listing, PROJECT_BUILD)
     listing.add_argument("--flavour", default="R", help="flavour of the libraries read (default: R)")
     listing.add_argument("--output", type=Path, default=nets.NET_LIST, metavar="FILE",
                          help=f"net list written (default: {nets.NET_LIST})")
 
     bench = commands.add_parser("nets-bench", help="the nets bench: distributed nets and their pi playbacks")
-    _common(bench, BUILD)
+    _common(bench, PROJECT_BUILD)
     bench.add_argument("--flavour", default="R", help="flavour of the drivers (default: R)")
     bench.add_argument("--corner", help="run on the kit's corner (default: none, the files that signoff hands over)")
     bench.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
                        help=f"net list (default: {nets.NET_LIST})")
 
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
-    _common(listed, BUILD)
+    _common(listed, PROJECT_BUILD)
     listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"),
                         help="pending list (default: signoff/pending)")
 
     written = commands.add_parser("report", help="write the characterisation report from the last run")
-    _common(written, BUILD)
+    _common(written, PROJECT_BUILD)
     written.add_argument("--output", type=Path, metavar="FILE",
                          help="report written (default: reports/characterization.md, with --nets reports/nets.md)")
     written.add_argument("--nets", action="store_true",
@@ -478,10 +480,10 @@ def parser():
                               f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "
                               "(default: off)")
 
-    cache = commands.add_parser("cache", help="check or drop records of the cache, <build>/cache",
-                                description="The cache of ngspice result records is <build>/cache.")
-    _common(cache, PROJECT_BUILD)
-    action = cache.add_mutually_exclusive_group(required=True)
+    caching = commands.add_parser("cache", help="check or drop records of the cache, <build>/cache",
+                                  description="The cache of ngspice result records is <build>/cache.")
+    _common(caching, PROJECT_BUILD)
+    action = caching.add_mutually_exclusive_group(required=True)
     action.add_argument("--check", action="store_true",
                         help="print every record of <build>/cache that does not read and exit 2 if there is one "
                              "(default: off; give --check or --drop)")
@@ -525,6 +527,9 @@ def main(argv=None):
     with _signals():
         try:
             return HANDLERS[arguments.command](arguments)
+        except FAILED_RUNS as error:
+            print(f"urban-pi: {error}", file=sys.stderr)
+            return 1
         except INPUT_ERRORS as error:
             print(f"urban-pi: {error}", file=sys.stderr)
             return 2

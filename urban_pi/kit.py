@@ -172,6 +172,24 @@ def subckt_blocks(path):
     return _subckt_blocks_cached(str(path), (stat.st_mtime_ns, stat.st_size))
 
 
+# SWEEP SOURCE
+
+def sweep_source(kit_access, flavour):
+    """The inverter of the flavour with the most fins on its output: its name, its fins and the count of inverters."""
+    candidates = []
+    for name in kit_access.liberty_cells(flavour, "tt"):
+        text = kit_access.liberty_cell_text(flavour, "tt", name)
+        inputs = re.findall(r"\bpin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{[^{}]*?direction\s*:\s*input", text)
+        functions = re.findall(r"\bfunction\s*:\s*\"([^\"]*)\"", text)
+        if inputs == ["A"] and len(functions) == 1 and re.sub(r"[\s()]", "", functions[0]) == "!A":
+            candidates.append(name)
+    if not candidates:
+        raise KitError(f"no cell of function !A in the {flavour} kit Liberty")
+    fins = {name: output_fins(kit_access.cell_netlist(flavour, name), name, "Y") for name in candidates}
+    best = max(candidates, key=lambda name: (fins[name]["n"] + fins[name]["p"], name))
+    return best, fins[best], len(candidates)
+
+
 # NETLIST EXTRACTION
 
 def extract_cell(blocks, cell, source="netlist"):

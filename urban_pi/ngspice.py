@@ -6,7 +6,6 @@ import hashlib
 import importlib
 import inspect
 import json
-import math
 import multiprocessing
 import multiprocessing.forkserver
 import os
@@ -19,7 +18,7 @@ import threading
 from pathlib import Path
 
 from . import deck as deck_module
-from . import files, measure, rawfile, records
+from . import cache, measure, rawfile
 
 RAW = "out.raw"
 ERROR_LINE = re.compile(r"(?im)^(?!circuit:).*(\berror\b\s*(:|on line)|fatal error|simulation\(s\) aborted"
@@ -31,7 +30,6 @@ LOAD_FAILURE = re.compile(r"(?i)error opening osdi lib|couldn't be loaded|unknow
                           r"|could not find include file|fatal error in ngspice")
 LOAD_DETAIL = re.compile(r"(?i)netlist line no\.|expression err|undefined parameter|cannot compute substitute")
 
-RECORD_TYPES = {"name": str, "key": str, "cpu_s": (int, float), "ok": bool, "payload_sha256": str}
 STOP_WAIT_S = 5.0
 PR_SET_PDEATHSIG = 1
 
@@ -40,12 +38,12 @@ class RunError(Exception):
     pass
 
 
-class CacheError(RunError):
-    pass
-
-
 class Killed(RunError):
     """A deck whose ngspice or worker ended by a signal; the run failed, though neither the deck nor its inputs."""
+
+
+class DeckFailed(Exception):
+    """A deck that ran to its end and failed, or whose output never settled; the run finished and reports it."""
 
 
 @dataclasses.dataclass
@@ -87,10 +85,8 @@ def file_hash(path):
 def measurement_hash(function_name):
     module_name, _, name = function_name.partition(":")
     function = getattr(importlib.import_module(module_name), name)
-    sources = [inspect.getsource(measure), inspect.getsource(rawfile), inspect.getsource(function),
-               inspect.getsource(records)]
-    if function_name in records.CHECKERS:
-        sources.append(inspect.getsource(records.CHECKERS[function_name]))
+    sources = [inspect.getsource(measure), inspect.getsource(rawfile), cache.helper_source(),
+               inspect.getsource(function), inspect.getsource(cache.checker(function_name))]
     return hashlib.sha256("\n".join(sources).encode()).hexdigest()
 
 
@@ -110,105 +106,16 @@ def job_key(job, osdi):
     return _key(deck_module.content_hash(job.deck, job.base), file_hash(osdi), job)
 
 
-# RECORDS
-
-def payload_hash(record):
-    payload = {field: value for field, value in record.items() if field != "payload_sha256"}
-    return hashlib.sha256(json.dumps(payload, sort_keys=True, allow_nan=False).encode()).hexdigest()
-
-
-def _refuse_constant(name):
-    raise ValueError(f"{name} is no JSON number")
-
-
-def _field_problem(field, value):
-    expected = {**RECORD_TYPES, "values": dict, "message": str}[field]
-    if not isinstance(value, expected) or (field == "cpu_s" and (isinstance(value, bool) or not
-                                                                  math.isfinite(value) or value < 0)):
-        return f"holds {field} = {value!r}"
-    return None
-
-
-def read_record(path, key=None, job=None):
-    """A cache record, after checking its fields, its key, its payload hash and, given the job, its values."""
-    path = Path(path)
-
-    def refused(problem):
-        return CacheError(f"cache record {path} {problem}, drop it with: urban-pi cache --drop {path.stem}")
-
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise refused(f"does not read ({error})") from None
-    try:
-        record = json.loads(data.decode("utf-8"), parse_constant=_refuse_constant)
-    except (UnicodeDecodeError, ValueError) as error:
-        raise refused(f"does not parse ({error})") from None
-    if not isinstance(record, dict):
-        raise refused("is not a JSON object")
-
-    expected = [*RECORD_TYPES, "values" if record.get("ok") is True else "message"]
-    for field in expected:
-        if field not in record:
-            raise refused(f"lacks field {field}")
-        problem = _field_problem(field, record[field])
-        if problem:
-            raise refused(problem)
-    for field in sorted(record):
-        if field not in expected:
-            raise refused(f"has unknown field {field}")
-
-    if record["key"] != path.stem:
-        raise refused(f"holds key {record['key']}, not the key of its file name")
-    if key is not None and key != path.stem:
-        raise refused(f"is not the record of key {key}")
-    if payload_hash(record) != record["payload_sha256"]:
-        raise refused("does not hash to its payload_sha256")
-    if job is not None and record["ok"]:
-        try:
-            records.check(job.measure, record["values"], job.request)
-        except records.RecordError as error:
-            raise refused(f"holds values that fail their check ({error})") from None
-    return record
-
-
-def write_record(path, record):
-    """Write a record with its payload hash to a temporary name and rename it; returns the record written."""
-    path = Path(path)
-    record = {field: value for field, value in record.items() if field != "payload_sha256"}
-    record["payload_sha256"] = payload_hash(record)
-    files.replace(path, json.dumps(record, indent=1, sort_keys=True, allow_nan=False))
-    return record
-
-
-def check_cache(cache_root):
-    """(path, message) of every record under cache_root that does not read; values are not shape-checked."""
-    problems = []
-    for path in sorted(Path(cache_root).rglob("*.json")):
-        try:
-            read_record(path)
-        except CacheError as error:
-            problems.append((path, str(error)))
-    return problems
-
-
-def drop_records(cache_root, names):
-    """Remove the records given by key or by path; every name must be a record under cache_root."""
-    root = Path(cache_root).resolve()
-    paths = []
-    for name in names:
-        name = str(name)
-        path = Path(name) if "/" in name or name.endswith(".json") else root / name[:2] / f"{name}.json"
-        path = path.resolve()
-        if path.suffix != ".json" or root not in path.parents or not path.is_file():
-            raise RunError(f"{name} is no cache record under {cache_root}")
-        paths.append(path)
-    for path in paths:
-        path.unlink(missing_ok=True)
-    return paths
-
-
 # WORKER
+
+def _internal(owner, name, *value):
+    # Written for CPython 3.11. multiprocessing offers no public way to close a worker's end of the forkserver's
+    # "alive" pipe, to stop the forkserver or to list a process pool's workers, so every private attribute we use
+    # is read, or set when a value is given, here and nowhere else.
+    if value:
+        setattr(owner, name, value[0])
+    return getattr(owner, name, None)
+
 
 # ngspice processes started by threads of this process, with their run root
 _RUNNING = {}
@@ -250,10 +157,11 @@ def _start_worker():
     # A worker takes SIGTERM when its parent dies, even by kill -9. The parent is the forkserver, a process
     # of one thread that ends with the main process, and not a thread of the main process that might end first.
     # The forkserver ends when every holder of its "alive" pipe has gone, and each worker is handed one.
-    server = multiprocessing.forkserver._forkserver
-    if getattr(server, "_forkserver_alive_fd", None) is not None:
-        os.close(server._forkserver_alive_fd)
-        server._forkserver_alive_fd = None
+    server = _internal(multiprocessing.forkserver, "_forkserver")
+    alive = _internal(server, "_forkserver_alive_fd")
+    if alive is not None:
+        os.close(alive)
+        _internal(server, "_forkserver_alive_fd", None)
     if sys.platform.startswith("linux"):
         ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0)
 
@@ -360,8 +268,8 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
             function = getattr(importlib.import_module(module_name), function_name)
             try:
                 values = function(raw, job.request)
-                records.check(job.measure, values, job.request)
-            except records.RecordError as error:
+                cache.check(job.measure, values, job.request)
+            except cache.RecordError as error:
                 record["message"] = f"measured values fail their check: {error}"
             except (measure.MeasureError, rawfile.RawFileError) as error:
                 record["message"] = f"measurement failed: {error}"
@@ -371,7 +279,7 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
         if keep_raw and raw.is_file():
             raw.rename(folder / f"{job.name.replace('/', '_')}.raw")
         raw.unlink(missing_ok=True)
-        return write_record(Path(cache_root) / key[:2] / f"{key}.json", record)
+        return cache.write_record(Path(cache_root) / key[:2] / f"{key}.json", record)
     except OSError as error:
         raise RunError(f"{job.name}: I/O error after the run: {error}") from None
 
@@ -414,7 +322,7 @@ class Runner:
 
             # Stop the forkserver and wait for it. It reaps the workers, so only then does their CPU time, ngspice's
             # included, count among this process's children, where `time` in CI finds it.
-            multiprocessing.forkserver._forkserver._stop()
+            _internal(_internal(multiprocessing.forkserver, "_forkserver"), "_stop")()
 
     def _executor(self, modules):
         # One pool serves every run call, so that threads characterising cells side by side share the workers.
@@ -464,12 +372,11 @@ class Runner:
         stage = stage or (jobs[0].name.split("/")[0] if jobs else "run")
         for job in jobs:
             deck_module.definitions(job.deck, job.base)
-        osdi, stored = self._store(jobs)
-        for job in jobs:
             try:
-                records.checker(job.measure)
-            except records.RecordError as error:
+                cache.checker(job.measure)
+            except cache.RecordError as error:
                 raise RunError(f"{job.name}: {error}") from None
+        osdi, stored = self._store(jobs)
 
         found = [None] * len(jobs)
         pending = []
@@ -478,7 +385,7 @@ class Runner:
             if not path.is_file():
                 pending.append(position)
                 continue
-            found[position] = read_record(path, key, jobs[position])
+            found[position] = cache.read_record(path, key, jobs[position])
             with self._lock:
                 self.cached += 1
                 self.failed += not found[position]["ok"]
@@ -563,8 +470,7 @@ class Runner:
 
 
 def _terminate(pool):
-    # ProcessPoolExecutor keeps its worker processes in _processes and offers no public way to stop them.
-    processes = list((pool._processes or {}).values())
+    processes = list((_internal(pool, "_processes") or {}).values())
     ngspice = _children({process.pid for process in processes})
     for process in processes:
         process.terminate()

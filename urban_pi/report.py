@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize, kit, logic, nets, transient
+from . import cell, kit, logic, nets, netbench
 
 
 class ReportError(Exception):
@@ -226,7 +226,7 @@ def two_output_figures(build, run):
     for cell in two_output_cells(characterization):
         corners = sorted({figures["corner"] for figures in characterization["cells"] if figures["cell"] == cell})
         flavour = cell.rsplit("_", 1)[-1]
-        functions = characterize.cell_setup(kit_access, flavour, corners[0], cell).outputs
+        functions = cell.cell_setup(kit_access, flavour, corners[0], cell).outputs
         found[cell] = {corner: {"groups": group_medians(_reference_rows(build, corner), cell, functions),
                                 "slews": worst_grid_slews(signoff_report, cell, corner)}
                        for corner in corners}
@@ -547,7 +547,7 @@ def nets_markdown(results_by_corner, run, png_name, faults=None):
         "## Results",
         "",
         f"Signoff holds the worst error, the figure `pi_delay_worst_pct`, to {PI_BOUND_PCT:g} %. It is the largest relative error "
-        f"|pi - net| / net among the nets whose pi delay is off by more than {transient.FLOOR_PS:g} ps, and 0 "
+        f"|pi - net| / net among the nets whose pi delay is off by more than {netbench.FLOOR_PS:g} ps, and 0 "
         "when no net is. The median is taken over the absolute errors of all nets.",
         "",
         "| Corner | Nets | Worst error (%) | Median absolute error (%) | Decks simulated | Decks from the cache |",
@@ -560,7 +560,7 @@ def nets_markdown(results_by_corner, run, png_name, faults=None):
             raise ReportError(f"the nets bench result of corner {corner} is marked {document.get('corner')!r}")
         errors = pi_errors(document["nets"])
         errors_by_corner[corner] = errors
-        worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in document["nets"]])
+        worst = netbench.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in document["nets"]])
         median = float(np.median([abs(error["error_pct"]) for error in errors]))
         lines.append(f"| {corner} | {len(errors)} | {worst:.2f} | {median:.2f} | {document['decks_simulated']} | "
                      f"{document['decks_cached']} |")
@@ -574,7 +574,7 @@ def nets_markdown(results_by_corner, run, png_name, faults=None):
                   "|---|---|---|---|"]
         for corner, document in documents.items():
             _check_nets_document(document, f"the nets bench result of fault {fault} at corner {corner}")
-            worst = transient.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"])
+            worst = netbench.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"])
                                                for row in document["nets"]])
             lines.append(f"| {corner} | {worst:.2f} | {document['decks_simulated']} | {document['decks_cached']} |")
 

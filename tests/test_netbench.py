@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from urban_pi import characterize, cli, kit, liberty, measure, nets, ngspice, reduce, transient, wire
-from urban_pi.characterize import Series
+from urban_pi import cache, cell, cli, kit, liberty, measure, nets, netbench, ngspice, reduce, wire
+from urban_pi.testbench import common, operating_point, pincap
+from urban_pi.testbench import net as net_deck
+from urban_pi.cell import Series
 from urban_pi.table import Table
 
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
@@ -27,29 +29,29 @@ def _signoff_files(tmp_path):
 
 
 def test_signoff_setting_takes_supply_and_temperature_from_signoff(tmp_path):
-    setting = transient.signoff_setting("R", _signoff_files(tmp_path))
+    setting = netbench.signoff_setting("R", _signoff_files(tmp_path))
     assert (setting.corner.name, setting.corner.vdd, setting.corner.temp) == ("ss", 0.63, 100.0)
     assert setting.corner.card == ""
     assert setting.header == (tmp_path / "header.spice").resolve()
     assert setting.netlist == (tmp_path / "cells.spice").resolve()
 
 
-@pytest.mark.parametrize("missing", transient.SIGNOFF_VARIABLES)
+@pytest.mark.parametrize("missing", netbench.SIGNOFF_VARIABLES)
 def test_signoff_setting_needs_every_variable(tmp_path, missing):
     environment = _signoff_files(tmp_path)
     del environment[missing]
-    with pytest.raises(transient.TransientError, match=missing):
-        transient.signoff_setting("R", environment)
+    with pytest.raises(netbench.NetBenchError, match=missing):
+        netbench.signoff_setting("R", environment)
 
 
 def test_signoff_setting_refuses_garbled_supply_and_missing_files(tmp_path):
     environment = _signoff_files(tmp_path)
-    with pytest.raises(transient.TransientError, match="not a number"):
-        transient.signoff_setting("R", environment | {"SIGNOFF_VDD": "0.63V"})
-    with pytest.raises(transient.TransientError, match="does not exist"):
-        transient.signoff_setting("R", environment | {"SIGNOFF_HEADER": str(tmp_path / "none.spice")})
+    with pytest.raises(netbench.NetBenchError, match="not a number"):
+        netbench.signoff_setting("R", environment | {"SIGNOFF_VDD": "0.63V"})
+    with pytest.raises(netbench.NetBenchError, match="does not exist"):
+        netbench.signoff_setting("R", environment | {"SIGNOFF_HEADER": str(tmp_path / "none.spice")})
     with pytest.raises(kit.KitError, match="nokit"):
-        transient.signoff_setting("R", environment | {"SIGNOFF_CORNER": "nokit"})
+        netbench.signoff_setting("R", environment | {"SIGNOFF_CORNER": "nokit"})
 
 
 # DECKS
@@ -60,7 +62,7 @@ def _inverter_setup(outputs=None):
     tables = {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew}
     outputs = outputs or {"Y": "!A"}
     ports = ["VSS", "VDD", "A", *outputs]
-    return characterize.CellSetup("INV", "R", ports, ["A"], outputs, {(output, "A"): tables for output in outputs},
+    return cell.CellSetup("INV", "R", ports, ["A"], outputs, {(output, "A"): tables for output in outputs},
                                   0.0)
 
 
@@ -69,11 +71,11 @@ def _plan(length_um=100.0, delay_ps=100.0, transition_ps=40.0, elmore_ps=30.0, o
     chain = wire.chain("thin", length_um)
     pi = reduce.pi_model(reduce.tree_of(chain, 1.0))
     series = Series("INV", output, "A", (), "negative_unate", "rise")
-    return transient.Plan(net, series, chain, pi, elmore_ps, 1.0, delay_ps, transition_ps)
+    return net_deck.Plan(net, series, chain, pi, elmore_ps, 1.0, delay_ps, transition_ps)
 
 
 def _deck_inputs(tmp_path):
-    setting = transient.signoff_setting("R", _signoff_files(tmp_path))
+    setting = netbench.signoff_setting("R", _signoff_files(tmp_path))
     receiver = tmp_path / "receiver.sp"
     receiver.write_text(".subckt INVx2_ASAP7_75t_R VSS VDD A Y\nr1 A Y 1k\n.ends\n")
     files = {"INV": tmp_path / "inv.sp", "INVx2_ASAP7_75t_R": receiver}
@@ -84,7 +86,7 @@ def _deck_inputs(tmp_path):
 
 def test_net_deck_takes_models_only_from_the_signoff_header(tmp_path):
     setting, files, net_list = _deck_inputs(tmp_path)
-    job = transient.net_job("net", _plan(), setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
+    job = net_deck.job("net", _plan(), setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
 
     includes = [line for line in job.deck.splitlines() if line.startswith(".include")]
     assert includes[0] == f".include {setting.header}"
@@ -97,8 +99,8 @@ def test_stop_time_follows_driver_and_wire(tmp_path):
     setting, files, net_list = _deck_inputs(tmp_path)
     setup = _inverter_setup()
 
-    first = transient.net_job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list)
-    doubled = transient.net_job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list, 2.0)
+    first = net_deck.job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list)
+    doubled = net_deck.job("net", _plan(), setting, setup, measure.Thresholds(), files, {}, net_list, 2.0)
 
     # 5 ps start, 25 ps ramp, then the table delay of 100 ps, twice the 40 ps slew and three Elmore delays of 30 ps
     assert first.request["stop_ps"] == pytest.approx(5.0 + 25.0 + 100.0 + 2 * 40.0 + 3 * 30.0)
@@ -109,7 +111,7 @@ def test_stop_time_follows_driver_and_wire(tmp_path):
 def test_pi_deck_places_near_capacitance_at_the_driver(tmp_path):
     setting, files, net_list = _deck_inputs(tmp_path)
     plan = _plan()
-    job = transient.net_job("pi", plan, setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
+    job = net_deck.job("pi", plan, setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
 
     assert f"cnear out 0 {plan.pi.c_near:.9g}f" in job.deck
     assert f"rpi out far {plan.pi.resistance:.9g}" in job.deck
@@ -123,7 +125,7 @@ def test_second_output_carries_a_copy_of_the_load(tmp_path):
     plan = _plan(output="SN")
     voltages = {"open_CON": 0.7, "xdut.n1": 0.3}
 
-    job = transient.net_job("net", plan, setting, setup, measure.Thresholds(), files, voltages, net_list)
+    job = net_deck.job("net", plan, setting, setup, measure.Thresholds(), files, voltages, net_list)
 
     assert "xdut vss vdd in out_CON out INV" in job.deck
     assert f"rCON_0 out_CON CON_w1 {wire.WIRES['thin'].resistance_ohm:.9g}" in job.deck
@@ -138,7 +140,7 @@ def test_second_output_carries_a_copy_of_the_pi(tmp_path):
     setup = _inverter_setup({"CON": "!A", "SN": "!A"})
     plan = _plan(output="SN")
 
-    job = transient.net_job("pi", plan, setting, setup, measure.Thresholds(), files, {"open_CON": 0.7}, net_list)
+    job = net_deck.job("pi", plan, setting, setup, measure.Thresholds(), files, {"open_CON": 0.7}, net_list)
 
     assert "xdut vss vdd in out_CON out INV" in job.deck
     for near, prefix in (("out", ""), ("out_CON", "CON_")):
@@ -151,7 +153,7 @@ def test_second_output_carries_a_copy_of_the_pi(tmp_path):
 
 def test_chain_lines_hold_every_segment():
     chain = wire.chain("thick", 75.0)
-    lines = transient.chain_lines(chain, "out", "", "far")
+    lines = net_deck.chain_lines(chain, "out", "", "far")
 
     assert lines[:3] == ["r0 out w1 11.224", "r1 w1 w2 11.224", "r2 w2 far 11.224"]
     half = wire.WIRES["thick"].segment_capacitance_ff / 2.0
@@ -161,8 +163,8 @@ def test_chain_lines_hold_every_segment():
 
 
 def test_receiver_with_unknown_port_is_refused():
-    with pytest.raises(transient.TransientError, match="EN"):
-        transient.receiver_lines(["VSS", "VDD", "A", "EN", "Y"], "INVx2", "far", "", 1.0)
+    with pytest.raises(common.TestbenchError, match="EN"):
+        net_deck.receiver_lines(["VSS", "VDD", "A", "EN", "Y"], "INVx2", "far", "", 1.0)
 
 
 # SETTLING AND RETRIES
@@ -188,22 +190,22 @@ def _make(plan, scale):
 
 def test_unsettled_net_runs_again_at_twice_the_stop_time():
     runner = _Runner([False, True])
-    found = transient.run_settled(runner, _make, [_plan()])
+    found = netbench.run_settled(runner, _make, [_plan()])
     assert runner.scales == [[1.0], [2.0]]
     assert found[_plan().net.name]["values"]["delay_ps"]["out"] == 20.0
 
 
 def test_net_still_unsettled_after_two_retries_fails():
     runner = _Runner([False, False, False])
-    with pytest.raises(transient.TransientError, match="did not settle"):
-        transient.run_settled(runner, _make, [_plan()])
+    with pytest.raises(ngspice.DeckFailed, match="did not settle"):
+        netbench.run_settled(runner, _make, [_plan()])
     assert runner.scales == [[1.0], [2.0], [4.0]]
 
 
 def test_failed_deck_is_not_retried():
     runner = _Runner([True], ok=False)
-    with pytest.raises(transient.TransientError, match="unknown subckt"):
-        transient.run_settled(runner, _make, [_plan()])
+    with pytest.raises(ngspice.DeckFailed, match="unknown subckt"):
+        netbench.run_settled(runner, _make, [_plan()])
     assert runner.scales == [[1.0]]
 
 
@@ -217,24 +219,24 @@ def test_failed_deck_is_not_retried():
 ])
 def test_net_is_refused_against_the_kit_before_any_deck(tmp_path, name, message):
     kit_access = kit.Kit()
-    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
+    setting = netbench.kit_setting(kit_access, "R", "tt", tmp_path)
     net = nets.parse(name)
     net_list = nets.NetList("INVx2", 1.0, 20.0, (net,), (net,))
     with pytest.raises(nets.NetError, match=message):
-        transient.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
+        netbench.plan_nets(kit_access, setting, net_list, {"rise": 1.17, "fall": 1.17})
 
 
 @pytest.mark.parametrize("rise_ff, fall_ff", [(1.0, 4.0), (4.0, 1.0)])
 def test_limit_takes_the_larger_receiver_pin(tmp_path, rise_ff, fall_ff):
     kit_access = kit.Kit()
-    setting = transient.kit_setting(kit_access, "R", "tt", tmp_path)
+    setting = netbench.kit_setting(kit_access, "R", "tt", tmp_path)
     net = nets.parse("BUFx4.A.Y.none.rise.thick.1000")
     net_list = nets.NetList("INVx2", 1.0, 20.0, (net,), (net,))
 
     # 40 segments of 4.5238 fF are 180.95 fF; with a 4 fF pin that is 184.95 fF against 184.32 fF
     with pytest.raises(nets.NetError, match="184.95 fF"):
-        transient.plan_nets(kit_access, setting, net_list, {"rise": rise_ff, "fall": fall_ff})
-    transient.plan_nets(kit_access, setting, net_list, {"rise": 1.0, "fall": 1.0})
+        netbench.plan_nets(kit_access, setting, net_list, {"rise": rise_ff, "fall": fall_ff})
+    netbench.plan_nets(kit_access, setting, net_list, {"rise": 1.0, "fall": 1.0})
 
 
 # A LINEAR NET AGAINST ITS EXACT SOLUTION
@@ -285,13 +287,14 @@ def test_linear_net_deck_against_exact_ramp_response(tmp_path, edge, ramp):
     chain = wire.chain("thin", 100.0)
     deck = "\n".join(["* linear driver into a segment chain", "vdd vdd 0 1", "rload vdd 0 1k",
                       f"vin in 0 pwl({ramp})", "rdriver in out 300",
-                      *transient.chain_lines(chain, "out", "", "far"),
+                      *net_deck.chain_lines(chain, "out", "", "far"),
                       ".control", "set filetype=binary", "tran 0.05p 400p 0 0.05p",
                       "write out.raw v(in) v(out) v(far) i(vdd)", "quit", ".endc", ".end", ""])
     runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1, progress=lambda text: None)
     request = {"vdd": 1.0, "thresholds": dataclasses.asdict(measure.Thresholds()), "input_edge": edge,
                "output_edge": edge, "probes": ["out", "far"], "stop_ps": 400.0}
-    record = runner.run([ngspice.Job("linear", deck, str(tmp_path), "urban_pi.transient:measure_net", request)])[0]
+    job = ngspice.Job("linear", deck, str(tmp_path), cache.measurement_name(net_deck.measure_raw), request)
+    record = runner.run([job])[0]
     assert record["ok"], record.get("message")
 
     a, b = _state_space(chain.resistances_ohm, chain.capacitances_ff, 300.0)
@@ -321,14 +324,14 @@ def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
         return intrinsic_ps + _ramp_response_50(a, b, 25.0, 0) - 12.5
 
     right, swapped = delay(pi.c_near, pi.c_far), delay(pi.c_far, pi.c_near)
-    assert swapped - right > transient.FLOOR_PS
+    assert swapped - right > netbench.FLOOR_PS
     assert 100.0 * (swapped - right) / right > 5.0
 
 
 # COMMAND
 
 def test_bench_outside_signoff_without_a_corner_is_refused(tmp_path, monkeypatch, capsys):
-    for name in transient.SIGNOFF_VARIABLES:
+    for name in netbench.SIGNOFF_VARIABLES:
         monkeypatch.delenv(name, raising=False)
     assert cli.main(["--build", str(tmp_path), "nets-bench"]) == 2
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
@@ -347,5 +350,5 @@ def test_bench_with_a_net_over_its_limit_stops_before_any_net_deck(tmp_path, cap
 
     # only the receiver's pin-capacitance deck, whose value the limit needs, has run
     records = list((tmp_path / "build" / "cache").rglob("*.json"))
-    assert [ngspice.read_record(path)["name"] for path in records] == ["INVx2_ASAP7_75t_R/A/pincap/tt"]
+    assert [cache.read_record(path)["name"] for path in records] == ["INVx2_ASAP7_75t_R/A/pincap/tt"]
     assert not (tmp_path / "build" / "nets" / "tt" / "nets.json").exists()

@@ -1,0 +1,2 @@
+# Planted case for the import test.
+__version__ = "0.1"

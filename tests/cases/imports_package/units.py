@@ -1,0 +1,5 @@
+_PICOSECOND = 1e-12
+
+
+def seconds(picoseconds):
+    return picoseconds * _PICOSECOND

@@ -1,0 +1,217 @@
+import dataclasses
+import hashlib
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import cell, kit, nets, reduce, wire
+from .cell import Series
+from .ngspice import DeckFailed
+from .testbench import common, operating_point, pincap
+from .testbench import net as net_deck
+
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+class NetBenchError(Exception):
+    pass
+
+
+# MODELS AND CELLS
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    """Where a run takes its card, temperature, supply and cell netlists from."""
+    corner: kit.Corner
+    flavour: str
+    header: Path
+    netlist: Path
+
+
+def signoff_setting(flavour="R", environment=None):
+    """Card, temperature, supply and cells only from the files and values that signoff hands a bench."""
+    environment = os.environ if environment is None else environment
+    missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
+    if missing:
+        raise NetBenchError(f"a signoff bench needs {', '.join(missing)} in its environment")
+    name = environment["SIGNOFF_CORNER"]
+    try:
+        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise NetBenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']!r} or SIGNOFF_TEMP "
+                            f"{environment['SIGNOFF_TEMP']!r} is not a number") from None
+    corner = dataclasses.replace(kit.corner(name), card="", vdd=vdd, temp=temp)
+    header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise NetBenchError(f"signoff's file {path} does not exist")
+    return Setting(corner, flavour, header.resolve(), netlist.resolve())
+
+
+def kit_setting(kit_access, flavour, corner_name, build):
+    """The kit's card and netlist at one of its corners, for runs outside signoff."""
+    corner = kit.corner(corner_name)
+    header = Path(build) / "nets" / corner_name / "header.sp"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    _write_if_changed(header, f"* kit corner {corner_name}\n.include {kit_access.card(corner_name)}\n"
+                              f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    return Setting(corner, flavour, header.resolve(), kit_access.netlist(flavour))
+
+
+def _write_if_changed(path, text):
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+
+
+def cell_file(setting, name, build):
+    """One cell out of the setting's netlist, devices renamed for OSDI, in a file named by its content."""
+    text = kit.extract_cell(kit.subckt_blocks(setting.netlist), name, setting.netlist)
+    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+    path = Path(build) / "nets" / "cells" / f"{name}-{digest}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    _write_if_changed(path, f"* {name} from {setting.netlist.name}, devices renamed for OSDI\n{text}")
+    return path.resolve()
+
+
+# RUNS
+
+def run_settled(runner, make_job, plans, stage=None):
+    """Run one deck a plan; an unsettled deck runs again at twice its stop time, at most twice."""
+    scale = {plan.net.name: 1.0 for plan in plans}
+    found = {}
+    remaining = list(plans)
+    while remaining:
+        records = runner.run([make_job(plan, scale[plan.net.name]) for plan in remaining], stage=stage)
+        again = []
+        for plan, record in zip(remaining, records):
+            if not record["ok"]:
+                raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
+            if record["values"]["settled"]:
+                found[plan.net.name] = record
+                continue
+            scale[plan.net.name] *= 2.0
+            if scale[plan.net.name] > 2.0 ** common.RETRIES:
+                raise DeckFailed(f"{record['name']} did not settle within 1 % of the rail after {common.RETRIES} "
+                                 f"retries at twice the stop time")
+            again.append(plan)
+        remaining = again
+    return found
+
+
+def receiver_capacitance(runner, kit_access, setting, receiver, files):
+    """Rise and fall pin capacitance of the receiver, measured on the setting's own netlist."""
+    setup = cell.cell_setup(kit_access, setting.flavour, setting.corner.name, receiver)
+    pin = setup.inputs[0]
+    record = runner.run([pincap.job(setup, pin, setting.corner, None, files[receiver], header=setting.header)],
+                        stage=f"{setting.corner.name} receiver pin capacitance")[0]
+    if not record["ok"]:
+        raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
+    values = record["values"]
+    return {"rise": values["rise_capacitance_ff"], "fall": values["fall_capacitance_ff"]}
+
+
+def driver_arcs(setups):
+    """Inputs, function and the kit's max_capacitance of every output of every driver."""
+    arcs = {}
+    for base, setup in setups.items():
+        for output, function in setup.outputs.items():
+            if output not in setup.max_capacitance:
+                raise NetBenchError(f"the kit's {setup.name} pin {output} has no max_capacitance")
+            arcs[(base, output)] = nets.Arc(tuple(setup.inputs), function, setup.max_capacitance[output])
+    return arcs
+
+
+def plan_nets(kit_access, setting, net_list, receiver_ff):
+    """Check every net against its driver and reduce its wire, before any deck of the nets is rendered."""
+    drivers = cell.driver_setups(kit_access, setting.flavour, setting.corner.name)
+    arcs = driver_arcs(drivers)
+    setups, plans = {}, []
+    senses = {}
+    for net in net_list.nets:
+        if (net.driver, net.output) not in arcs:
+            raise nets.NetError(f"net {net.name}: {net.driver} with output {net.output} is not a driver of the bench")
+        senses[net] = nets.check(net, arcs[(net.driver, net.output)], max(receiver_ff.values()))
+    for net in net_list.sample:
+        sense = senses[net]
+        name = kit.cell_name(net.driver, setting.flavour)
+        setups[name] = drivers[net.driver]
+        series = Series(name, net.output, net.input, net.state, sense, net.edge)
+        chain = wire.chain(net.wire, net.length_um)
+        tree = reduce.tree_of(chain, receiver_ff[series.output_edge])
+        total = chain.total_capacitance_ff + receiver_ff[series.output_edge]
+        delay, transition = cell.estimate(setups[name], series, net_list.input_slew_ps, total)
+        plans.append(net_deck.Plan(net, series, chain, reduce.pi_model(tree), reduce.elmore(tree)["far"],
+                                   receiver_ff[series.output_edge], delay, transition))
+    return setups, plans
+
+
+def simulate_nets(runner, kit_access, setting, net_list, build):
+    """The distributed net and its pi playback for every net of the list, measured at the driver output."""
+    thresholds = kit_access.thresholds(setting.flavour, setting.corner.name)
+    receiver = kit.cell_name(net_list.receiver, setting.flavour)
+    files = {receiver: cell_file(setting, receiver, build)}
+    receiver_ff = receiver_capacitance(runner, kit_access, setting, receiver, files)
+    setups, plans = plan_nets(kit_access, setting, net_list, receiver_ff)
+    for name in setups:
+        files[name] = cell_file(setting, name, build)
+    deck_list = dataclasses.replace(net_list, receiver=receiver)
+
+    # One operating point a driver, side state and input edge serves all its nets.
+    def start(series):
+        return series.cell, series.related, series.state, series.input_edge
+
+    starts = {}
+    for plan in plans:
+        starts.setdefault(start(plan.series), plan)
+    jobs = [operating_point.job(setups[plan.series.cell], plan.series, setting.corner, None, files[plan.series.cell],
+                                header=setting.header)
+            for plan in starts.values()]
+    voltages = {}
+    for key, record in zip(starts, runner.run(jobs, stage=f"{setting.corner.name} operating point")):
+        if not record["ok"]:
+            raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
+        voltages[key] = record["values"]["voltages"]
+
+    def job_maker(kind):
+        def make(plan, scale):
+            return net_deck.job(kind, plan, setting, setups[plan.series.cell], thresholds, files,
+                                voltages[start(plan.series)], deck_list, scale)
+        return make
+
+    distributed = run_settled(runner, job_maker("net"), plans, f"{setting.corner.name} nets")
+    playback = run_settled(runner, job_maker("pi"), plans, f"{setting.corner.name} pi models")
+    results = []
+    for plan in plans:
+        net_values = distributed[plan.net.name]["values"]
+        pi_values = playback[plan.net.name]["values"]
+        results.append({
+            "net": plan.net.name, "corner": setting.corner.name, "output_edge": plan.series.output_edge,
+            "total_capacitance_ff": plan.chain.total_capacitance_ff + plan.receiver_ff,
+            "receiver_ff": plan.receiver_ff, "c_near_ff": plan.pi.c_near, "resistance_ohm": plan.pi.resistance,
+            "c_far_ff": plan.pi.c_far, "elmore_ps": plan.elmore_ps,
+            "net_delay_ps": net_values["delay_ps"]["out"], "net_slew_ps": net_values["slew_ps"]["out"],
+            "far_delay_ps": net_values["delay_ps"]["far"], "far_slew_ps": net_values["slew_ps"]["far"],
+            "peak_supply_ma": net_values["peak_supply_ma"],
+            "pi_delay_ps": pi_values["delay_ps"]["out"], "pi_slew_ps": pi_values["slew_ps"]["out"],
+            "net_cpu_s": distributed[plan.net.name]["cpu_s"], "pi_cpu_s": playback[plan.net.name]["cpu_s"],
+        })
+    return results
+
+
+# FIGURES
+
+FLOOR_PS = 2.0
+
+
+def worst_error_pct(pairs, floor_ps=FLOOR_PS):
+    """The worst relative error of model against reference over the pairs off by more than the floor, else 0."""
+    if not pairs:
+        raise NetBenchError("no delay pair to compare")
+    worst = 0.0
+    for model, reference in pairs:
+        if not (np.isfinite(model) and np.isfinite(reference)) or reference <= 0.0:
+            raise NetBenchError(f"a delay pair ({model}, {reference}) ps cannot be compared")
+        if abs(model - reference) > floor_ps:
+            worst = max(worst, 100.0 * abs(model - reference) / reference)
+    return worst

@@ -1,6 +1,6 @@
 # urban-pi
 
-urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty, and will reduce RC nets to pi models and compute Ceff delays beside OpenSTA.
+urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Ceff delays beside OpenSTA are to follow.
 
 What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`. Everything not built yet, Ceff and the L and SL flavours among it, stands in `signoff/pending`.
 
@@ -17,7 +17,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 
 | Subcommand | Does |
 |---|---|
-| `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists; exit 1 on a missing name |
+| `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists and prints each missing name |
 | `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib`; `--kit-index` takes the kit's index for a cell that has no grid |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
@@ -39,7 +39,17 @@ Everything a run makes goes under `build/` in the project folder, the one that h
 
 A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
 
-Exit codes are 0 for success, 1 for a run that ended with failed decks, 2 for a configuration, kit or input error and 3 for anything unexpected, which `--debug` shows with its traceback. Ctrl-C ends a run with 130 and SIGTERM with 143, and both stop every worker and its ngspice first.
+## Exit codes
+
+Every command follows one rule. A run that finished with nothing to flag exits 0. A configuration, kit or input error exits 2, and anything unexpected exits 3, which `--debug` shows with its traceback. Exit 1 means that the run finished and reports what it was asked to find.
+
+| Command | Exit 1 reports |
+|---|---|
+| `characterize`, `refine`, `nets-bench` | decks that failed or an ngspice that was killed |
+| `check-names` | a missing name |
+| `pending` | an accuracy row on the pending list |
+
+Ctrl-C ends a run with 130 and SIGTERM with 143, and both stop every worker and its ngspice first. A bench command run by `signoff` exits 0 whenever it has printed its figures.
 
 ## Sign-off
 

@@ -4,9 +4,9 @@ We characterise each cell from the kit's own `.sp` netlist with its layout paras
 
 ## One series
 
-A series is one input pin of one output, in one side state, with one input edge. The side states come from the Liberty function of the output: every assignment of the other inputs under which the output follows the pin. The sense is positive unate when the output rises with the input.
+A series is one input pin of one output, in one side state, with one input edge. The side states come from the Liberty function of the output: every assignment of the other inputs under which the output follows the pin. The sense is positive unate when the output rises with the input. `urban_pi/cell.py` finds each cell's arcs, series and side states and the kit-table estimates of its points.
 
-Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits between a straight input ramp on `in` and a capacitor `cload` on `out`, with the side pins tied to their rail. Every other output carries a capacitor `cload_<pin>` of the same value, so both outputs of FAx1 hold the point's load while either is timed. Every table point is one transient in that session.
+Each series is one ngspice session (`urban_pi/decks/arc.sp`, built and measured by `urban_pi/testbench/arc.py`). The cell sits between a straight input ramp on `in` and a capacitor `cload` on `out`, with the side pins tied to their rail. Every other output carries a capacitor `cload_<pin>` of the same value, so both outputs of FAx1 hold the point's load while either is timed. Every table point is one transient in that session.
 
 - The loads and the ramp change by `alter` between transients. This needs no re-parse, so the model card is read once a series.
 - The ramp's full swing lasts slew divided by the share of the swing between the slew thresholds, so its 10 to 90 % time is the index slew. It starts at 5 ps.
@@ -18,9 +18,9 @@ Each series is one ngspice session (`urban_pi/decks/arc.sp`). The cell sits betw
 
 ### Operating point
 
-Before a series runs, a separate deck (`urban_pi/decks/op.sp`) solves the operating point of its starting state once, and the arc deck carries every node voltage of it as a `.nodeset`. Without this, each transient solved its own operating point from a poor guess. On FAx1 the direct solve failed on every point, and gmin or source stepping took 16.9 CPU-s a point on average over the first series at tt (`benches/cost_probe.py` at commit 671b8f9, before this stage).
+Before a series runs, a separate deck (`urban_pi/decks/op.sp`, built by `urban_pi/testbench/operating_point.py`) solves the operating point of its starting state once, and the arc deck carries every node voltage of it as a `.nodeset`. Without this, each transient solved its own operating point from a poor guess. On FAx1 the direct solve failed on every point, and gmin or source stepping took 16.9 CPU-s a point on average over the first series at tt (`benches/cost_probe.py` at commit 671b8f9, before this stage).
 
-The decks set these ngspice options.
+The decks set these ngspice options, which `urban_pi/testbench/common.py` writes.
 
 | Option | Value | Why |
 |---|---|---|
@@ -50,7 +50,7 @@ With the other output open, the SN arcs in which CON switches lay 15.3 to 16.5 %
 
 `urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction after it. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.
 
-Pin capacitance is the charge that an ideal source delivers into the pin over a 20 ps rise and then a fall, divided by the supply (`urban_pi/decks/pincap.sp`). The other inputs sit in the first side state that lets the output switch, and the outputs are unloaded. The same deck with an ideal 0.5 fF capacitor in place of the cell measures 0.5 fF within 0.5 % in both edges (`tests/test_characterize.py`).
+Pin capacitance is the charge that an ideal source delivers into the pin over a 20 ps rise and then a fall, divided by the supply (`urban_pi/decks/pincap.sp`, built and measured by `urban_pi/testbench/pincap.py`). The other inputs sit in the first side state that lets the output switch, and the outputs are unloaded. The same deck with an ideal 0.5 fF capacitor in place of the cell measures 0.5 fF within 0.5 % in both edges (`tests/test_characterize.py`).
 
 ## Liberty
 
@@ -60,7 +60,7 @@ The header carries the corner's voltage and temperature, the kit's thresholds, a
 
 ## Grids
 
-Characterisation runs exactly the index in `benches/grids/<flavour>/<cell>.json`, which `urban-pi refine` writes. Refinement starts from the kit's index for a cell that has no grid yet. It simulates the midpoint of every grid cell at every corner and, where bilinear interpolation misses by more than both 2.5 % and 1 ps, inserts that slew and that load into the index. It repeats at most three times, and an axis stops at 12 values. A grid that still misses records its worst probe.
+Characterisation runs exactly the index in `benches/grids/<flavour>/<cell>.json`, which `urban-pi refine` (`urban_pi/refine.py`) writes. Refinement starts from the kit's index for a cell that has no grid yet. It simulates the midpoint of every grid cell at every corner and, where bilinear interpolation misses by more than both 2.5 % and 1 ps, inserts that slew and that load into the index. It repeats at most three times, and an axis stops at 12 values. A grid that still misses records its worst probe.
 
 Every grid of a run is checked before the first deck. An index must hold two to twelve numbers that increase strictly, slews above 0 and loads not below 0, and the grid must index every arc of the cell and no other. A grid that fails a check, a grid still marked with a miss, and a cell with no grid stop the run with exit 2 and name the file and the axis. The kit's index is taken in place of a missing grid only when `--kit-index` is given, and `characterization.json` then says so.
 
@@ -77,10 +77,10 @@ The cache key is the SHA-256 of these parts.
 | the deck text, each include line replaced by the hash of what it reaches, recursively | a card edited in place, even behind a nested include, misses; the same deck from another folder hits |
 | the OSDI binary | a rebuilt model misses |
 | the ngspice version line | a new simulator misses |
-| the source of `measure.py`, `rawfile.py`, `records.py`, the measuring function and its record check | corrected measurement code measures again |
+| the source of `measure.py`, `rawfile.py` and the record-check helpers of `urban_pi/cache.py`, and of the job's own measuring function and record check | corrected measurement code measures again, and a change to one template's measurement leaves the records of the other templates in the cache |
 | the measurement request, thresholds included | changed thresholds measure again |
 
-A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement in `urban_pi/records.py`. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --drop KEY`. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck.
+A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --drop KEY`. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck. Each testbench module registers its record check beside its measurement, and `urban_pi/cache.py` holds the record format and the helpers that the checks share.
 
 A deck's own failure is a cached record with its message. ngspice ran to its end and printed an error line (a singular matrix, a time step too small, a model the deck does not define), or the measurement found no crossing. Failures outside the deck are never cached. They stop the run with the deck's name when ngspice ended by a signal or could not be started, when the OSDI library did not load ("Error opening osdi lib"), when a model type is unknown ("Unknown model type"), when an include is missing ("Could not find include file"), when ngspice stopped while reading its input ("fatal error in ngspice", which a card cut short after `name=` gives), when a stored copy is missing or changed, and on an I/O error in the run folder, the store or the cache. Queued decks are then cancelled, and decks already running finish and keep their records.
 

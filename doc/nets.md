@@ -1,6 +1,6 @@
 # Nets and the pi model
 
-A test net is one driver arc in one side state and input edge, driving a wire of one kind and length into an INVx2 receiver. We simulate it twice in ngspice, once as the distributed wire and once with the wire reduced to its pi model, and compare the delay at the driver output. This note describes the wire, the net list, the two decks and the `nets` bench that `signoff` runs.
+A test net is one driver arc in one side state and input edge, driving a wire of one kind and length into an INVx2 receiver. We simulate it twice in ngspice, once as the distributed wire and once with the wire reduced to its pi model, and compare the delay at the driver output. `urban_pi/testbench/net.py` builds both decks, measures them and checks their records, and `urban_pi/netbench.py` plans the nets and runs them as the `nets` bench under `signoff`.
 
 ## Wires
 
@@ -60,6 +60,8 @@ For a uniform line of total R and C with an open far end the pi model is C/6, 12
 | `net.sp` | the driver, the segment chain, and INVx2 with a 1 fF load at the far end |
 | `pi.sp` | the driver into C1, R and C2 |
 
+The ports, side sources, input ramp, the load on the other output and the nodesets come from `urban_pi/testbench/common.py`, as they do for the arc decks.
+
 Both decks include the models only through one header file, which sets the card, the temperature and the supply. Under `signoff` that header is `$SIGNOFF_HEADER`, and the driver and receiver are cut from `$SIGNOFF_NETLIST`, so the bench sees the same card and cells as signoff's own runs. Outside signoff, `urban-pi nets-bench --corner tt` writes a header from the kit's card of the corner.
 
 - The input is a straight ramp of 20 ps from 10 to 90 %, so its full swing lasts 25 ps.
@@ -75,6 +77,6 @@ Both decks include the models only through one header file, which sets the card,
 
 The bench prints the count of decks simulated and read from the cache. The cache key hashes the content of every file a deck includes, not its path, so when signoff plants a fault in a copy of the project the distributed nets come from the cache and only the decks that the fault changes run again.
 
-The fault `tests/faults/pi_swap_c1_c2.patch` swaps C1 and C2. On BUFx4 into 1000 um of thin wire, C2 is five times C1, and the swapped model puts the large capacitor at the driver. `tests/test_transient.py` works this case with a linear driver fitted to our BUFx4 table and shows that the swap moves the delay by more than 5 %.
+The fault `tests/faults/pi_swap_c1_c2.patch` swaps C1 and C2. On BUFx4 into 1000 um of thin wire, C2 is five times C1, and the swapped model puts the large capacitor at the driver. `tests/test_netbench.py` works this case with a linear driver fitted to our BUFx4 table and shows that the swap moves the delay by more than 5 %.
 
 The figures of the last clean run are in `reports/nets.md`, which names that run. In the clean CI run of commit db9a7cc, the worst errors were 1.39 % at tt, 0 at ff (no net off by more than 2 ps) and 1.30 % at ss, and the swapped pi model gave 42.9, 68.4 and 24.4 %. On the 100 um nets of the weak cells, where the wire's own resistance hardly matters, the pi deck reads 0.9 to 1.4 % slower than the distributed net. There the two decks differ mainly in the receiver, a linear capacitor of the pin's full-swing capacitance in one and INVx2's gate in the other. We have not run a deck that separates the two.

@@ -1,6 +1,6 @@
 # Cost of a table point
 
-We budget 0.1 CPU-s of ngspice a table point. This note gives the runs that set the method, and `reports/characterization.md` gives the cost of the whole CI sample with the time of each CI step.
+We budget 0.1 CPU-s of ngspice a table point. The cost of a point comes from solving its operating point and from the time steps of its transient, and on FAx1 the operating point took most of it before the operating-point stage. The runs below set that stage, the integration rule and the steps a slew, and time a FAx1 net deck with and without the stage. `reports/characterization.md` gives the cost of the whole CI sample with the time of each CI step.
 
 ## Before the operating-point stage
 
