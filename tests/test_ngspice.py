@@ -201,6 +201,49 @@ def test_key_follows_measurement_module_source(tmp_path, stand_in_osdi, monkeypa
     assert after != before
 
 
+
+# Keys of one deck of each template, computed in a fresh interpreter on the package found in the folder given
+KEYS_OF_EACH_TEMPLATE = """
+import json, sys
+import urban_pi
+from urban_pi import cache, ngspice
+from urban_pi.testbench import arc, net, operating_point, pincap
+
+base, osdi = sys.argv[1], sys.argv[2]
+templates = {"arc": arc, "op": operating_point, "pincap": pincap, "net": net, "pi": net}
+keys = {kind: ngspice.job_key(ngspice.Job(kind, f"* {kind}\\n.end\\n", base,
+                                          cache.measurement_name(module.measure_raw), {}), osdi)
+        for kind, module in templates.items()}
+print(json.dumps({"package": urban_pi.__path__[0], "keys": keys}))
+"""
+
+
+def _template_keys(package_root, base, osdi):
+    # The interpreter runs in the package's folder, which -c puts first on the path, ahead of the editable install.
+    result = subprocess.run([sys.executable, "-c", KEYS_OF_EACH_TEMPLATE, str(base), str(osdi)], cwd=package_root,
+                            capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(result.stdout)
+    assert Path(found["package"]) == package_root / "urban_pi"
+    return found["keys"]
+
+
+@pytest.mark.ngspice
+def test_net_measurement_change_rekeys_net_decks_only(tmp_path, stand_in_osdi):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "urban_pi", copy / "urban_pi", ignore=shutil.ignore_patterns("__pycache__"))
+    measurement = copy / "urban_pi" / "testbench" / "net.py"
+    text = measurement.read_text()
+    peak = 'values = {"settled": settled, "peak_supply_ma": float(1e3 * np.max(np.abs(plot["i(vdd)"])))}'
+    assert text.count(peak) == 1
+    measurement.write_text(text.replace(peak, peak.replace("np.max(np.abs(", "np.max(-(")))
+
+    before = _template_keys(ROOT, tmp_path, stand_in_osdi)
+    after = _template_keys(copy, tmp_path, stand_in_osdi)
+
+    assert len(set(before.values())) == len(before)
+    assert {kind for kind in before if before[kind] != after[kind]} == {"net", "pi"}
+
 # FAILED RUNS
 
 @pytest.mark.ngspice
@@ -765,12 +808,16 @@ def test_worker_killed_from_outside_stops_the_run(tmp_path):
 
 
 MAIN = """
+import signal
 import sys
 from pathlib import Path
 
 from tests.test_ngspice import long_job
 from urban_pi.ngspice import Runner
 
+# A shell starts a background job with SIGINT ignored, and Python keeps it ignored. A command at a terminal has
+# Python's own handler, so the main process takes it whatever started the tests.
+signal.signal(signal.SIGINT, signal.default_int_handler)
 Runner(sys.argv[1], sys.argv[2], workers=1, progress=lambda text: None).run([long_job(Path(sys.argv[3]))])
 """
 
