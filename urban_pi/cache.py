@@ -116,6 +116,7 @@ def read_record(path, key=None, job=None):
     def refused(problem):
         return CacheError(f"cache record {path} {problem}, drop it with: urban-pi cache --drop {path}")
 
+    # Bytes and JSON
     try:
         data = path.read_bytes()
     except OSError as error:
@@ -127,6 +128,7 @@ def read_record(path, key=None, job=None):
     if not isinstance(record, dict):
         raise refused("is not a JSON object")
 
+    # Fields and their types
     expected = [*RECORD_TYPES, "values" if record.get("ok") is True else "message"]
     for field in expected:
         if field not in record:
@@ -138,14 +140,17 @@ def read_record(path, key=None, job=None):
         if field not in expected:
             raise refused(f"has unknown field {field}")
 
+    # Key, folder and payload hash
     if record["key"] != path.stem:
         raise refused(f"holds key {record['key']}, not the key of its file name")
     if path.parent.name != record["key"][:2]:
-        raise refused(f"lies in folder {path.parent.name}, not in {record['key'][:2]}, the first two digits of its key")
+        raise refused(f"lies in folder {path.parent.name}, not in {record['key'][:2]}, the first two digits of its "
+                      f"key")
     if key is not None and key != path.stem:
         raise refused(f"is not the record of key {key}")
     if payload_hash(record) != record["payload_sha256"]:
         raise refused("does not hash to its payload_sha256")
+    # Values against their check
     if job is not None and record["ok"]:
         try:
             check(job.measure, record["values"], job.request)

@@ -46,7 +46,8 @@ def cell_setup(kit_access, flavour, corner_name, name):
     inputs, outputs, kit_arcs, limits = [], {}, {}, {}
 
     # The kit's FAx1 has an arc from its output CON to SN; we time only arcs from inputs.
-    input_names = {str(pin.args[0]).strip('"') for pin in kit_cell.get_groups("pin") if str(pin["direction"]) == "input"}
+    input_names = {str(pin.args[0]).strip('"') for pin in kit_cell.get_groups("pin")
+                   if str(pin["direction"]) == "input"}
     for pin in kit_cell.get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
         direction = str(pin["direction"])
@@ -85,7 +86,8 @@ def driver_setups(kit_access, flavour, corner_name):
 def write_cell_netlist(kit_access, flavour, name, build):
     path = Path(build) / "cells" / flavour / f"{name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = f"* {name} from the kit's {flavour} netlist, devices renamed for OSDI\n" + kit_access.cell_netlist(flavour, name)
+    text = (f"* {name} from the kit's {flavour} netlist, devices renamed for OSDI\n"
+            + kit_access.cell_netlist(flavour, name))
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)
     return path.resolve()

@@ -10,6 +10,7 @@ from .testbench import arc, common, operating_point, pincap
 
 def run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist):
     """Simulate each series on its points; a point that did not settle or stalled runs again."""
+    # Starting states
     voltages, spent = {}, {}
     jobs = [operating_point.job(setup, series, corner, card, cell_netlist) for series in series_list]
     for series, record in zip(series_list, runner.run(jobs, stage=f"{corner.name} operating point")):
@@ -39,6 +40,8 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
             if not record["ok"]:
                 raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
             values = record["values"]
+
+            # Points to run again
             again = []
             for position, index in enumerate(remaining[series]):
                 point = points[series][index]
@@ -58,6 +61,7 @@ def run_series(runner, setup, series_list, corner, card, thresholds, points_of, 
                     found[series][index] = (values["delay_ps"][position], values["slew_ps"][position])
             remaining[series] = again
 
+    # One record a series
     results = {}
     for series in series_list:
         results[series] = {"name": names[series], "ok": True, "cpu_s": spent[series],
@@ -94,11 +98,13 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
         index_1, index_2 = grid[(series.output, series.related)]
         return [(slew, load) for slew in index_1 for load in index_2]
 
+    # Arcs and pin capacitance
     card = kit_access.card(corner_name)
     results = run_series(runner, setup, series_list, corner, card, thresholds, points_of, cell_netlist)
     pincaps = runner.run([pincap.job(setup, pin, corner, card, cell_netlist) for pin in setup.inputs],
                          stage=f"{corner_name} pin capacitance")
 
+    # Input pins
     inputs = {}
     for pin, record in zip(setup.inputs, pincaps):
         if not record["ok"]:
@@ -106,6 +112,7 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
         rise, fall = record["values"]["rise_capacitance_ff"], record["values"]["fall_capacitance_ff"]
         inputs[pin] = ((rise + fall) / 2.0, rise, fall)
 
+    # Conditional and default arcs
     outputs, slowest_states = {}, {}
     for output, function in setup.outputs.items():
         arcs = []
@@ -135,6 +142,7 @@ def characterize_cell(runner, kit_access, flavour, corner_name, name, build, gri
         load_limit = max(index_2[-1] for (out, _), (_, index_2) in grid.items() if out == output)
         outputs[output] = liberty.OutputModel(function, float(load_limit), arcs)
 
+    # Cost and grid figures
     cpu = sum(record["cpu_s"] for record in results.values()) + sum(record["cpu_s"] for record in pincaps)
     points = sum(len(points_of(series)) for series in series_list)
     model = liberty.CellModel(name, setup.area, inputs, outputs)

@@ -60,7 +60,7 @@ def _read_line(path, content: bytes, position: int) -> tuple[str, int]:
 
 
 def _read_plot(path, content: bytes, position: int) -> tuple[Plot, int]:
-    # HEADER
+    # Header lines
     header = {}
     while True:
         line, position = _read_line(path, content, position)
@@ -83,13 +83,13 @@ def _read_plot(path, content: bytes, position: int) -> tuple[Plot, int]:
         raise RawFileError(f"{path}: counts {counts} of plot {name!r} are not whole numbers")
     variable_count, points = map(int, counts)
 
-    # FLAGS
+    # Real or complex data
     flag_words = set(header["Flags"].split()) - {"padded"}
     if flag_words not in ({"real"}, {"complex"}):
         raise RawFileError(f"{path}: flags {header['Flags']!r} of plot {name!r} are not read")
     complex_data = flag_words == {"complex"}
 
-    # VARIABLES
+    # Variable names
     variables = []
     while True:
         line, position = _read_line(path, content, position)
@@ -108,7 +108,7 @@ def _read_plot(path, content: bytes, position: int) -> tuple[Plot, int]:
     if len({variable.lower() for variable in variables}) != len(variables):
         raise RawFileError(f"{path}: plot {name!r} lists a variable name twice")
 
-    # BINARY BLOCK
+    # Binary values
     item = np.dtype("<c16" if complex_data else "<f8")
     size = points * variable_count * item.itemsize
     if position + size > len(content):

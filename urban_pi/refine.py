@@ -56,8 +56,11 @@ def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root, gr
                 index_1, index_2 = grid[(series.output, series.related)]
                 return [(slew, load) for slew in _midpoints(index_1) for load in _midpoints(index_2)]
 
+            # Grid points and midpoints
             on_grid = run_series(runner, corner_setup, series_list, corner, card, thresholds, grid_points, cell_netlist)
             probed = run_series(runner, corner_setup, series_list, corner, card, thresholds, probe_points, cell_netlist)
+
+            # Interpolation misses
             for series in series_list:
                 index_1, index_2 = grid[(series.output, series.related)]
                 shape = (len(index_1), len(index_2))
@@ -76,6 +79,8 @@ def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root, gr
                  f"{len(missed)} arcs")
         if not missed or attempt == REFINE_PASSES:
             break
+
+        # Index values at the worst probes
         grown = False
         for arc, found in missed.items():
             index_1, index_2 = grid[arc]
@@ -91,6 +96,7 @@ def refine_cell(runner, kit_access, flavour, name, corners, build, grid_root, gr
         if not grown:
             break
 
+    # Grid file marked with the misses left
     remaining = {f"{output}/{related}": max(found, key=lambda miss: miss["error_pct"])
                  for (output, related), found in misses.items() if found}
     grids.save_grid(setup, grid, grid_root, remaining)

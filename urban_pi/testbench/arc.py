@@ -16,6 +16,7 @@ LADDER = [("trapezoidal", 2, 1.0), ("gear", 2, 2.0), ("gear", 2, 16.0), ("gear",
 
 def job(setup, series, corner, card, thresholds, points, cell_netlist, scales=None, voltages=None, rungs=None):
     """One series on its points in one ngspice session, the loads and the ramp altered between transients."""
+    # Ramp and loads
     share = thresholds.ramp_share(series.input_edge)
     start, end = common.ramp_levels(series.input_edge, corner.vdd)
     scales = scales or [1.0] * len(points)
@@ -26,6 +27,8 @@ def job(setup, series, corner, card, thresholds, points, cell_netlist, scales=No
     others = cell.other_outputs(setup, series)
     nodes = common.output_nodes(setup, series, "other_")
     loads = ["cload out 0 1f"] + [f"cload_{output} {nodes[output]} 0 1f" for output in others]
+
+    # One transient a point
     lines, stops = [], []
     for (slew, load), scale, (method, order, density) in zip(points, scales, rungs):
         ramp = slew / share
@@ -39,6 +42,8 @@ def job(setup, series, corner, card, thresholds, points, cell_netlist, scales=No
                   f"option method={method} maxord={order}",
                   f"tran {step:.4g}p {stop:.6f}p 0 {step:.4g}p",
                   "write out.raw v(in) v(out)"]
+
+    # Deck and request
     text = deck.render("arc.sp", cell=setup.name, related=series.related, output=series.output,
                        input_edge=series.input_edge, side=logic.when(series.state) or "none",
                        card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
@@ -48,8 +53,8 @@ def job(setup, series, corner, card, thresholds, points, cell_netlist, scales=No
                        ports=common.ports(setup, common.pin_nodes(series) | nodes), points="\n".join(lines))
     request = {"vdd": corner.vdd, "thresholds": dataclasses.asdict(thresholds), "input_edge": series.input_edge,
                "output_edge": series.output_edge, "points": len(points), "stops_ps": stops, "tolerate": STALLS}
-    return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent), cache.measurement_name(measure_raw),
-               request)
+    return Job(f"{series.label}/{corner.name}", text, str(Path(cell_netlist).parent),
+               cache.measurement_name(measure_raw), request)
 
 
 # MEASUREMENT

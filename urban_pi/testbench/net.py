@@ -60,6 +60,7 @@ def stop_ps(plan, ramp_ps, scale):
 
 def job(kind, plan, setting, setup, thresholds, files, voltages, net_list, scale=1.0):
     """The driver into the segment chain and receiver (kind 'net') or into the pi model (kind 'pi')."""
+    # Ramp, stop time and step
     series, corner = plan.series, setting.corner
     start, end = common.ramp_levels(series.input_edge, corner.vdd)
     ramp_ps = net_list.input_slew_ps / thresholds.ramp_share(series.input_edge)
@@ -67,7 +68,7 @@ def job(kind, plan, setting, setup, thresholds, files, voltages, net_list, scale
     stop = stop_ps(plan, ramp_ps, scale)
     step = min(plan.transition_ps, net_list.input_slew_ps) / common.STEPS_PER_SLEW
 
-    # The unmeasured output of a cell with two carries a copy of the measured load.
+    # A copy of the load on every output
     receiver_ports = kit.subckt_ports(files[net_list.receiver].read_text(), net_list.receiver)
     nodes = common.output_nodes(setup, series, "out_")
     loads = []
@@ -80,6 +81,7 @@ def job(kind, plan, setting, setup, thresholds, files, voltages, net_list, scale
         else:
             loads += pi_lines(plan.pi, near, prefix, far)
 
+    # Deck and request
     probes = ["out", "far"] + (["receiver_out"] if kind == "net" else [])
     cells = [setup.name] + ([net_list.receiver] if kind == "net" else [])
     text = deck.render(f"{kind}.sp", net=plan.net.name, header=setting.header,
