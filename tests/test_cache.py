@@ -1,10 +1,11 @@
 import json
 import re
+import shlex
 import shutil
 
 import pytest
 
-from urban_pi import cache
+from urban_pi import cache, cli
 from urban_pi.cache import CacheError, check_cache, drop_records, read_record, write_record
 from urban_pi.ngspice import Job
 from urban_pi.testbench import arc, net, operating_point, pincap
@@ -44,7 +45,8 @@ def record_file(root, key, values=None, message=None, name="INVx2_ASAP7_75t_R/A/
 def refused(path, problem):
     """A CacheError that names the file, the problem and, last, the command that drops the record."""
     return pytest.raises(CacheError, match=rf"^cache record {re.escape(str(path))} {problem}.*, drop it with: "
-                                           rf"urban-pi cache --drop {re.escape(str(path))}$")
+                                           rf"urban-pi cache --build {re.escape(str(path.parents[2]))} "
+                                           rf"--drop {re.escape(str(path))}$")
 
 
 def edited(path, change):
@@ -282,9 +284,49 @@ def test_check_cache_lists_every_record_that_does_not_read(tmp_path):
     problems = check_cache(tmp_path)
 
     assert [path for path, _ in problems] == [copied, truncated]
-    assert "holds key" in problems[0][1] and problems[0][1].endswith(f"urban-pi cache --drop {copied}")
+    assert "holds key" in problems[0][1] and problems[0][1].endswith(
+        f"urban-pi cache --build {tmp_path.parent} --drop {copied}")
     assert "does not parse" in problems[1][1]
     assert odd_values.is_file()
+
+
+def test_record_in_another_folder_is_reported(tmp_path, capsys):
+    path, _ = record_file(tmp_path / "cache", FIRST_KEY, GOOD[PINCAP][0])
+    moved = tmp_path / "cache" / SECOND_KEY[:2] / path.name
+    moved.parent.mkdir()
+    path.rename(moved)
+
+    with refused(moved, f"lies in folder {SECOND_KEY[:2]}, not in {FIRST_KEY[:2]}"):
+        read_record(moved)
+    problems = check_cache(tmp_path / "cache")
+    assert [found for found, _ in problems] == [moved]
+    assert "lies in folder" in problems[0][1]
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 2
+    assert f"{moved}: cache record {moved} lies in folder" in capsys.readouterr().out
+
+
+def test_stray_file_is_listed_and_dropped_by_the_command_its_message_gives(tmp_path, monkeypatch, capsys):
+    (tmp_path / "benches" / "grids").mkdir(parents=True)
+    good, _ = record_file(tmp_path / "build" / "cache", FIRST_KEY, GOOD[PINCAP][0])
+    stray = tmp_path / "build" / "cache" / "notarecord.json"
+    stray.write_text('{"comment": "left here by hand"}\n')
+    monkeypatch.chdir(tmp_path)
+
+    assert cli.main(["cache", "--check"]) == 2
+    [line] = [line for line in capsys.readouterr().out.splitlines() if "drop it with: " in line]
+    assert "notarecord.json" in line
+    command = shlex.split(line.rpartition("drop it with: ")[2])
+    assert command[:3] == ["urban-pi", "cache", "--build"]
+
+    # The command names its build folder, so it works from any folder.
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    assert cli.main(command[1:]) == 0
+    monkeypatch.chdir(tmp_path)
+    assert not stray.exists() and good.is_file()
+    assert cli.main(["cache", "--check"]) == 0
 
 
 def test_check_cache_of_a_clean_cache_is_empty(tmp_path):

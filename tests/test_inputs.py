@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import shlex
 import shutil
 import signal
 import subprocess
@@ -14,6 +15,7 @@ import pytest
 from urban_pi import cell, cli, grid, kit, refine, sample
 
 from .processes import processes_under
+from .test_netbench import disk_full
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -531,7 +533,7 @@ def test_bad_cache_record_is_an_input_error_and_drops(project, simulated, damage
                            check=False)
     assert again.returncode == 2
     assert str(target.resolve()) in again.stderr or str(target) in again.stderr
-    assert "urban-pi cache --drop" in again.stderr and "Traceback" not in again.stderr
+    assert "urban-pi cache --build" in again.stderr and "Traceback" not in again.stderr
     assert (project / "build" / "lib" / "tt" / "urban_pi_R_tt.lib").read_bytes() == library
     assert (project / "build" / "lib" / "characterization.json").read_bytes() == summary
 
@@ -539,8 +541,9 @@ def test_bad_cache_record_is_an_input_error_and_drops(project, simulated, damage
     status, output, _ = run([*cache, "--check"], capsys)
     assert status == 2
     assert target.name in output
-    named = re.search(r"urban-pi cache --drop (\S+)", again.stderr).group(1).rstrip(".,;)")
-    status, _, error = run([*cache, "--drop", named], capsys)
+    command = shlex.split(again.stderr.partition("drop it with: ")[2].splitlines()[0])
+    assert command[:2] == ["urban-pi", "cache"] and "--drop" in command
+    status, _, error = run(command[1:], capsys)
     assert status == 0, error
     assert not target.exists()
     assert run([*cache, "--check"], capsys)[0] == 0
@@ -638,3 +641,91 @@ def test_kit_index_is_taken_only_on_request(project, capsys):
     summary = json.loads((project / "build" / "lib" / "characterization.json").read_text())
     assert summary["kit_index"] == [f"{INVERTER}/tt"]
     assert summary["cells"][0]["grid"] == {"Y/A": "7x7"}
+
+
+# KILLS OF A RUN OF SEVERAL CELLS
+# Two workers for the six operating-point decks of INVx2 and NAND2xp33 leave decks queued in the pool when the
+# signal comes. The stop races the pool's management thread, so each signal is sent to several runs.
+
+KILLS = 3
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("number, status, word", [(signal.SIGINT, 130, "interrupted"),
+                                                  (signal.SIGTERM, 143, "terminated")])
+def test_kill_of_several_cells_prints_one_line(project, tmp_path, number, status, word):
+    sleeper = _stand_in(tmp_path / "sleeper", "exec sleep 60")
+    build = (project / "build").resolve()
+    command = _command(project, "--cells", "INVx2,NAND2xp33", "--workers", "2")
+    for _ in range(KILLS):
+        process = subprocess.Popen(command, cwd=tmp_path, env=_environment(sleeper), stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, start_new_session=True)
+        try:
+            deadline = time.monotonic() + 30.0
+            while not processes_under(build):
+                assert process.poll() is None and time.monotonic() < deadline, "no ngspice started"
+                time.sleep(0.1)
+
+            # Ctrl-C at the terminal reaches the whole process group, a SIGTERM only the main process.
+            if number == signal.SIGINT:
+                os.killpg(process.pid, number)
+            else:
+                process.send_signal(number)
+            _, error = process.communicate(timeout=30.0)
+
+            assert process.returncode == status
+            assert error == f"urban-pi: {word}; the workers and their ngspice runs are stopped\n"
+            assert_kept(project)
+        finally:
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+            for pid in processes_under(build):
+                os.kill(pid, signal.SIGKILL)
+
+
+# NET LIST COMMAND
+
+def _without_cell(text, name):
+    start = text.index(f"\n  cell ({name}) {{\n")
+    end = text.index("\n  }\n", start) + len("\n  }")
+    return text[:start] + text[end:]
+
+
+def _libraries_project(folder, corner=None, base=None):
+    """A project with the sample library at every corner, less the cell base at corner."""
+    (folder / "benches" / "grids").mkdir(parents=True)
+    text = GOOD_LIBRARY.read_text()
+    for name in kit.CORNERS:
+        path = folder / "build" / "lib" / name / f"urban_pi_R_{name}.lib"
+        path.parent.mkdir(parents=True)
+        path.write_text(_without_cell(text, kit.cell_name(base, "R")) if name == corner else text)
+    return folder
+
+
+@pytest.mark.parametrize("corner, base", [("tt", "NAND2xp33"), ("ss", "INVx2")])
+def test_net_list_names_the_library_and_the_cells_to_characterise(tmp_path, monkeypatch, capsys, corner, base):
+    folder = _libraries_project(tmp_path / "project", corner, base)
+    monkeypatch.chdir(folder)
+    output = folder / "benches" / "nets.toml"
+
+    status, _, error = run(["net-list", "--output", str(output)], capsys)
+
+    assert status == 2
+    lacking = Path("build") / "lib" / corner / f"urban_pi_R_{corner}.lib"
+    assert f"{lacking} has no cell {kit.cell_name(base, 'R')}" in error
+    assert f"--cells {','.join((*kit.DRIVERS, kit.RECEIVER))}" in error
+    assert not output.exists()
+
+
+def test_failed_write_keeps_the_old_net_list(tmp_path, monkeypatch, capsys):
+    folder = _libraries_project(tmp_path / "project")
+    output = folder / "benches" / "nets.toml"
+    output.write_text("# an earlier net list\n")
+    disk_full(monkeypatch)
+
+    status, _, error = run(["--build", str(folder / "build"), "net-list", "--output", str(output)], capsys)
+
+    assert status == 3
+    assert "No space left on device" in error
+    assert output.read_text() == "# an earlier net list\n"
+    assert sorted(path.name for path in output.parent.iterdir()) == ["grids", "nets.toml"]

@@ -1,4 +1,5 @@
 import dataclasses
+import errno
 import math
 import os
 from pathlib import Path
@@ -42,6 +43,14 @@ def test_signoff_setting_needs_every_variable(tmp_path, missing):
     del environment[missing]
     with pytest.raises(netbench.NetBenchError, match=missing):
         netbench.signoff_setting("R", environment)
+
+
+def test_signoff_setting_outside_signoff_names_the_corner_option():
+    with pytest.raises(netbench.NetBenchError) as refused:
+        netbench.signoff_setting("R", {})
+    message = str(refused.value)
+    assert all(name in message for name in netbench.SIGNOFF_VARIABLES)
+    assert "give --corner to run on the kit's corner" in message
 
 
 def test_signoff_setting_refuses_garbled_supply_and_missing_files(tmp_path):
@@ -337,6 +346,7 @@ def test_bench_outside_signoff_without_a_corner_is_refused(tmp_path, monkeypatch
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
 
 
+@pytest.mark.ngspice
 def test_bench_with_a_net_over_its_limit_stops_before_any_net_deck(tmp_path, capsys):
     net_list = nets.NetList("INVx2", 1.0, 20.0, (nets.parse("XOR2xp5.A.Y.B=0.rise.dual_rail.250"),),
                             (nets.parse("XOR2xp5.A.Y.B=0.rise.dual_rail.250"),))
@@ -352,3 +362,58 @@ def test_bench_with_a_net_over_its_limit_stops_before_any_net_deck(tmp_path, cap
     records = list((tmp_path / "build" / "cache").rglob("*.json"))
     assert [cache.read_record(path)["name"] for path in records] == ["INVx2_ASAP7_75t_R/A/pincap/tt"]
     assert not (tmp_path / "build" / "nets" / "tt" / "nets.json").exists()
+
+
+# WRITES THAT FAIL
+
+def disk_full(monkeypatch):
+    """From now on every write stops after half its bytes with ENOSPC, as on a full disk."""
+    def write_bytes(path, data):
+        with open(path, "wb") as stream:
+            stream.write(data[:len(data) // 2])
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path))
+
+    def write_text(path, data, encoding=None, errors=None, newline=None):
+        write_bytes(path, data.encode(encoding or "utf-8"))
+
+    monkeypatch.setattr(Path, "write_bytes", write_bytes)
+    monkeypatch.setattr(Path, "write_text", write_text)
+
+
+def test_failed_write_keeps_the_old_bench_results(tmp_path, monkeypatch, capsys):
+    net = nets.parse("INVx2.A.Y.none.rise.thin.100")
+    net_list = tmp_path / "nets.toml"
+    net_list.write_text(nets.text(nets.NetList("INVx2", 1.0, 20.0, (net,), (net,)), "for a test"))
+    build = tmp_path / "build"
+    netbench.kit_setting(kit.Kit(), "R", "tt", build)
+    results = build / "nets" / "tt" / "nets.json"
+    results.write_text('{"corner": "tt", "nets": []}\n')
+    rows = [{"net": net.name, "net_delay_ps": 10.0, "pi_delay_ps": 10.5}]
+    monkeypatch.setattr(netbench, "simulate_nets", lambda *arguments: rows)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    disk_full(monkeypatch)
+
+    status = cli.main(["--build", str(build), "nets-bench", "--corner", "tt", "--nets", str(net_list)])
+
+    assert status == 3
+    assert "No space left on device" in capsys.readouterr().err
+    assert results.read_text() == '{"corner": "tt", "nets": []}\n'
+    assert sorted(path.name for path in results.parent.iterdir()) == ["header.sp", "nets.json"]
+
+
+@pytest.mark.parametrize("written", ["header", "cell"])
+def test_failed_write_keeps_the_old_header_and_cell_file(tmp_path, monkeypatch, written):
+    kit_access = kit.Kit()
+    setting = netbench.kit_setting(kit_access, "R", "tt", tmp_path)
+    path = setting.header if written == "header" else netbench.cell_file(setting, "INVx2_ASAP7_75t_R", tmp_path)
+    path.write_text("* an earlier file\n")
+    disk_full(monkeypatch)
+
+    with pytest.raises(OSError, match="No space left on device"):
+        if written == "header":
+            netbench.kit_setting(kit_access, "R", "tt", tmp_path)
+        else:
+            netbench.cell_file(setting, "INVx2_ASAP7_75t_R", tmp_path)
+
+    assert path.read_text() == "* an earlier file\n"
+    assert [entry.name for entry in path.parent.iterdir()] == [path.name]

@@ -41,6 +41,19 @@ def test_missing_list_fails(tmp_path):
     assert cli.main(["pending", str(tmp_path / "absent")]) == 2
 
 
+def test_folder_is_named_as_a_folder(tmp_path, capsys):
+    _write(tmp_path, "unbuilt:ceff  not built\n")
+    assert cli.main(["pending", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert f"pending list {tmp_path} is a folder" in error and "does not exist" not in error
+    assert f"give {tmp_path / 'pending'}" in error
+
+
+def test_folder_without_a_list_is_named_as_a_folder(tmp_path, capsys):
+    assert cli.main(["pending", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == f"urban-pi: pending list {tmp_path} is a folder, not a file\n"
+
+
 # KEYS
 
 def test_sentence_is_refused_with_its_line(tmp_path):

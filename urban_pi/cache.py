@@ -109,12 +109,15 @@ def _field_problem(field, value):
     return None
 
 
-def read_record(path, key=None, job=None):
+def read_record(path, key=None, job=None, cache_root=None):
     """A cache record, after checking its fields, its key, its payload hash and, given the job, its values."""
     path = Path(path)
+    build = Path(cache_root).parent if cache_root is not None else path.parent.parent.parent
 
     def refused(problem):
-        return CacheError(f"cache record {path} {problem}, drop it with: urban-pi cache --drop {path}")
+        # Absolute paths, so that the command works from any folder
+        return CacheError(f"cache record {path} {problem}, drop it with: urban-pi cache --build {build.absolute()} "
+                          f"--drop {path.absolute()}")
 
     # Bytes and JSON
     try:
@@ -173,7 +176,7 @@ def check_cache(cache_root):
     problems = []
     for path in sorted(Path(cache_root).rglob("*.json")):
         try:
-            read_record(path)
+            read_record(path, cache_root=cache_root)
         except CacheError as error:
             problems.append((path, str(error)))
     return problems

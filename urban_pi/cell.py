@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from . import kit, liberty, logic
+from . import files, kit, liberty, logic
 
 
 class CellError(Exception):
@@ -85,11 +85,10 @@ def driver_setups(kit_access, flavour, corner_name):
 
 def write_cell_netlist(kit_access, flavour, name, build):
     path = Path(build) / "cells" / flavour / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
     text = (f"* {name} from the kit's {flavour} netlist, devices renamed for OSDI\n"
             + kit_access.cell_netlist(flavour, name))
     if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
+        files.replace(path, text)
     return path.resolve()
 
 

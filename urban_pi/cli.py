@@ -284,6 +284,7 @@ def net_list_command(arguments):
     kit_access = kit.Kit()
     arcs = netbench.driver_arcs(cell.driver_setups(kit_access, arguments.flavour, "tt"))
     receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
+    bench_cells = (*kit.DRIVERS, kit.RECEIVER)
     libraries = {}
     for corner_name in kit.CORNERS:
         path = build / "lib" / corner_name / f"urban_pi_{arguments.flavour}_{corner_name}.lib"
@@ -292,6 +293,13 @@ def net_list_command(arguments):
         except (ValueError, LibertyParserError) as error:
             raise nets.NetError(f"{path}: {error}; characterise the {arguments.flavour} library at every corner "
                                 f"first") from None
+        missing = [kit.cell_name(base, arguments.flavour) for base in bench_cells
+                   if not libraries[corner_name].get_groups("cell", kit.cell_name(base, arguments.flavour))]
+        if missing:
+            raise nets.NetError(f"the Liberty file {path} has no cell {', '.join(missing)}; the net list needs the "
+                                f"bench's drivers and receiver at every corner, so characterise them first with "
+                                f"urban-pi characterize --flavour {arguments.flavour} --corner all "
+                                f"--cells {','.join(bench_cells)}")
     receiver_ff = max(max(liberty.pin_capacitance(library, receiver, "A").values())
                       for library in libraries.values())
 
@@ -306,7 +314,7 @@ def net_list_command(arguments):
     net_list = nets.NetList(kit.RECEIVER, nets.RECEIVER_LOAD_FF, nets.INPUT_SLEW_PS, tuple(every), tuple(sample))
     source = (f"from the kit's max_capacitance, the largest {receiver} pin capacitance of our {arguments.flavour} "
               f"libraries ({receiver_ff:.4f} fF) and the slowest side state in our tt library")
-    arguments.output.write_text(nets.text(net_list, source))
+    files.replace(arguments.output, nets.text(net_list, source))
     print(f"wrote {arguments.output}: {len(every)} nets, {len(sample)} in the sample")
     return 0
 
@@ -330,8 +338,7 @@ def nets_bench_command(arguments):
               f"its pi model")
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or build / "nets" / setting.corner.name)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "nets.json").write_text(json.dumps(
+    files.replace(folder / "nets.json", json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
          "nets": results}, indent=1) + "\n")
     worst = netbench.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in results])

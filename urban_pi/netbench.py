@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cell, kit, nets, reduce, wire
+from . import cell, files, kit, nets, reduce, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import common, operating_point, pincap
@@ -34,7 +34,8 @@ def signoff_setting(flavour="R", environment=None):
     environment = os.environ if environment is None else environment
     missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
     if missing:
-        raise NetBenchError(f"a signoff bench needs {', '.join(missing)} in its environment")
+        raise NetBenchError(f"a signoff bench needs {', '.join(missing)} in its environment, which signoff sets; "
+                            f"outside signoff, give --corner to run on the kit's corner")
     name = environment["SIGNOFF_CORNER"]
     try:
         vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
@@ -53,7 +54,6 @@ def kit_setting(kit_access, flavour, corner_name, build):
     """The kit's card and netlist at one of its corners, for runs outside signoff."""
     corner = kit.corner(corner_name)
     header = Path(build) / "nets" / corner_name / "header.sp"
-    header.parent.mkdir(parents=True, exist_ok=True)
     _write_if_changed(header, f"* kit corner {corner_name}\n.include {kit_access.card(corner_name)}\n"
                               f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
     return Setting(corner, flavour, header.resolve(), kit_access.netlist(flavour))
@@ -61,7 +61,7 @@ def kit_setting(kit_access, flavour, corner_name, build):
 
 def _write_if_changed(path, text):
     if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
+        files.replace(path, text)
 
 
 def cell_file(setting, name, build):
@@ -69,7 +69,6 @@ def cell_file(setting, name, build):
     text = kit.extract_cell(kit.subckt_blocks(setting.netlist), name, setting.netlist)
     digest = hashlib.sha256(text.encode()).hexdigest()[:12]
     path = Path(build) / "nets" / "cells" / f"{name}-{digest}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
     _write_if_changed(path, f"* {name} from {setting.netlist.name}, devices renamed for OSDI\n{text}")
     return path.resolve()
 

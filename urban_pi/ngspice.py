@@ -385,7 +385,7 @@ class Runner:
             if not path.is_file():
                 pending.append(position)
                 continue
-            found[position] = cache.read_record(path, key, jobs[position])
+            found[position] = cache.read_record(path, key, jobs[position], self.cache_root)
             with self._lock:
                 self.cached += 1
                 self.failed += not found[position]["ok"]
@@ -459,10 +459,11 @@ class Runner:
                 self._stop.set_result(None)
             futures = list(self._futures)
             pool = self._pool if self._pool is not None else self.executor
-        for future in futures:
-            future.cancel()
         if isinstance(pool, concurrent.futures.ProcessPoolExecutor):
             _terminate(pool)
+        else:
+            for future in futures:
+                future.cancel()
 
         # ngspice started by the threads of a thread pool are children of this process.
         run_root = str(self.build / "run")
@@ -472,6 +473,11 @@ class Runner:
 def _terminate(pool):
     processes = list((_internal(pool, "_processes") or {}).values())
     ngspice = _children({process.pid for process in processes})
+
+    # The pool cancels its queued decks itself before its workers die. CPython 3.11 keeps a future cancelled from
+    # another thread among the pool's work items and, once a worker dies, sets an exception on it, which fails in
+    # the pool's management thread with a traceback on stderr.
+    pool.shutdown(wait=False, cancel_futures=True)
     for process in processes:
         process.terminate()
     for process in processes:
@@ -481,4 +487,3 @@ def _terminate(pool):
 
     # A worker started without this module's initializer leaves its ngspice behind.
     _kill(ngspice)
-    pool.shutdown(wait=False, cancel_futures=True)

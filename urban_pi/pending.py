@@ -51,6 +51,10 @@ def check_key(key, configurations):
 
 def read_pending(path):
     path = Path(path)
+    if path.is_dir():
+        inside = path / "pending"
+        hint = f"; give {inside}" if inside.is_file() else ""
+        raise PendingError(f"pending list {path} is a folder, not a file{hint}")
     if not path.is_file():
         raise PendingError(f"pending list {path} does not exist")
     try:

@@ -80,7 +80,7 @@ The cache key is the SHA-256 of these parts.
 | the source of `measure.py`, `rawfile.py` and the record-check helpers of `urban_pi/cache.py`, and of the job's own measuring function and record check | corrected measurement code measures again, and a change to one template's measurement leaves the records of the other templates in the cache |
 | the measurement request, thresholds included | changed thresholds measure again |
 
-A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --drop KEY`. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck. Each testbench module registers its record check beside its measurement, and `urban_pi/cache.py` holds the record format and the helpers that the checks share.
+A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --build BUILD --drop PATH` with both paths absolute, so that it works from any folder. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck. Each testbench module registers its record check beside its measurement, and `urban_pi/cache.py` holds the record format and the helpers that the checks share.
 
 A deck's own failure is a cached record with its message. ngspice ran to its end and printed an error line (a singular matrix, a time step too small, a model the deck does not define), or the measurement found no crossing. Failures outside the deck are never cached. They stop the run with the deck's name when ngspice ended by a signal or could not be started, when the OSDI library did not load ("Error opening osdi lib"), when a model type is unknown ("Unknown model type"), when an include is missing ("Could not find include file"), when ngspice stopped while reading its input ("fatal error in ngspice", which a card cut short after `name=` gives), when a stored copy is missing or changed, and on an I/O error in the run folder, the store or the cache. Queued decks are then cancelled, and decks already running finish and keep their records.
 
