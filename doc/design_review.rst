@@ -166,4 +166,4 @@ The layout review read the modules after the wire half had grown into characteri
    * - U4
      - The ``pi_delay`` row moving into the locked specification could stand in both files, which signoff refuses, or in neither, so that the nets bench never runs and the planted C1/C2 swap has nothing to fail.
      - The new lock is copied and our own row dropped in one commit, checked first with ``signoff validate signoff/urban_pi.toml``.
-     - The row stands in the locked specification alone, and ``signoff validate`` reads the configuration that includes it.
+     - The row stands in the locked specification alone, and ``signoff validate signoff/urban_pi.toml`` reads the configuration that includes it. In the clean CI run of commit e5250f8 the row passed at tt, ff and ss, with a worst of 1.39 %, and the ``pi_swap_c1_c2`` fault failed it with 24.4 to 68.4 %.
