@@ -24,7 +24,7 @@ First review
      - A single 50 % Ceff ramp misses the driver delay on BUFx4 into 1000 um of thin wire by 6 to 14 % and the far-end slew by 40 %.
      - high
      - A Thevenin driver charge-matched to the pi load.
-     - Not built: ``unbuilt:ceff``.
+     - Not met yet: ``unbuilt:ceff``. ``urban_pi/ceff.py`` is built and ``tests/test_ceff.py`` tests it, but on BUFx4 into 1000 um of thin wire neither the three-value fit nor a resistance read from the delay slope meets the 5 % bound of the driver delay, far-end delay and far-end slew at every corner (``doc/ceff.md``, ``reports/ceff_study.md``).
    * - R3
      - The CI budget assumed a third of the measured cost of a point.
      - high
@@ -94,7 +94,7 @@ These cases were found by reading the design. We checked each against the code w
    * - S4
      - The Thevenin fit had three unknowns and two equations, so its answer depended on the starting guess.
      - The resistance comes from a third condition, the table delay at a second load near Ceff, and start and duration are then fitted to the delay and slew at Ceff.
-     - Not built: ``unbuilt:ceff:thevenin_resistance``.
+     - ``tests/test_ceff.py`` (an exact ramp-behind-resistor driver recovers its resistance, where one read from the delay slope alone is off). On our tables the three conditions have no common solution on any net of the CI sample (``reports/ceff_study.md``), so the row stays open: ``unbuilt:ceff:thevenin_resistance`` and ``case:ceff_three_value_fit``.
    * - S5
      - A card edited behind a nested include still hit the cache.
      - Includes are followed recursively, and the key holds the hash of every file reached.

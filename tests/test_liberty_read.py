@@ -190,3 +190,41 @@ def test_missing_output_pin_refused(library):
 def test_missing_cell_refused(library):
     with pytest.raises(ValueError, match="no cell FAx1_ASAP7_75t_R"):
         liberty.timing_table(library, "FAx1_ASAP7_75t_R", "SN", "A", None, "cell_rise")
+
+
+# TABLE OF A SIDE STATE
+
+@pytest.mark.parametrize("related, state, corners", [
+    ("A", (("B", 0),), A_WHEN_NOT_B),
+    ("A", (("B", 1),), A_WHEN_B),
+    ("B", (("A", 0),), B_WHEN_NOT_A),
+])
+def test_state_selects_the_arc_whose_when_holds(library, related, state, corners):
+    cell = library.get_groups("cell", CELL)[0]
+    assert liberty.state_table(cell, "Y", related, state, "cell_rise").values.tolist() == corners
+
+
+def test_default_arc_serves_a_state_that_no_condition_holds():
+    text = LIBERTY.replace('when : "B"', 'when : "!B"')
+    cell = liberty.parse_liberty(text).get_groups("cell", CELL)[0]
+    assert liberty.state_table(cell, "Y", "A", (("B", 1),), "cell_rise").values.tolist() == A_DEFAULT
+
+
+def test_condition_naming_a_pin_the_state_does_not_set_fails():
+    cell = liberty.parse_liberty(LIBERTY.replace('when : "!B"', 'when : "!B & A"')).get_groups("cell", CELL)[0]
+    with pytest.raises(ValueError, match="names pins that the state !B does not set"):
+        liberty.state_table(cell, "Y", "A", (("B", 0),), "cell_rise")
+
+
+def test_several_arcs_for_one_state_fail():
+    text = LIBERTY.replace('        when : "!B";\n', "").replace('        when : "B";\n', "")
+    assert text != LIBERTY
+    cell = liberty.parse_liberty(text).get_groups("cell", CELL)[0]
+    with pytest.raises(ValueError, match="has 3 arcs from A to Y for the state !B"):
+        liberty.state_table(cell, "Y", "A", (("B", 0),), "cell_rise")
+
+
+def test_state_arc_without_the_table_kind_fails(library):
+    cell = library.get_groups("cell", CELL)[0]
+    with pytest.raises(ValueError, match="has 0 cell_fall tables"):
+        liberty.state_table(cell, "Y", "A", (("B", 0),), "cell_fall")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from urban_pi import cache, cell, cli, kit, liberty, measure, nets, netbench, ngspice, reduce, wire
+from urban_pi import cache, cell, cli, kit, liberty, measure, nets, netbench, ngspice, reduce, sta, wire
 from urban_pi.testbench import common, operating_point, pincap
 from urban_pi.testbench import net as net_deck
 from urban_pi.cell import Series
@@ -390,6 +390,8 @@ def test_failed_write_keeps_the_old_bench_results(tmp_path, monkeypatch, capsys)
     results.write_text('{"corner": "tt", "nets": []}\n')
     rows = [{"net": net.name, "net_delay_ps": 10.0, "pi_delay_ps": 10.5}]
     monkeypatch.setattr(netbench, "simulate_nets", lambda *arguments: rows)
+    reports = {library: sta.Report({}, (), ()) for library in netbench.LIBRARIES}
+    monkeypatch.setattr(netbench, "time_nets", lambda *arguments: (reports, {"own": 0.1, "kit": 0.1}))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     disk_full(monkeypatch)
 

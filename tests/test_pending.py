@@ -4,6 +4,8 @@ import pytest
 
 from urban_pi import cli, pending
 
+from . import conftest
+
 
 def _write(tmp_path, text):
     (tmp_path / "urban_pi.toml").write_text('include = "urban_pi.limits.toml"\nname = "urban_pi"\n')
@@ -106,3 +108,26 @@ def test_garbled_configuration_fails(tmp_path):
 
 def test_committed_list_reads():
     assert pending.read_pending(Path(__file__).parents[1] / "signoff" / "pending")
+
+
+# LISTED MISSES
+
+def test_listed_misses_are_the_miss_rows_alone(tmp_path):
+    path = _write(tmp_path, "unbuilt:ceff  not built\nmiss:tests/test_ceff.py::test_a[40.0]  fails at 40 fF\n"
+                            "case:b  seen once\n")
+    assert conftest.listed_misses(path) == {"tests/test_ceff.py::test_a[40.0]": "fails at 40 fF"}
+
+
+def test_listed_misses_of_a_garbled_list_fail(tmp_path):
+    path = _write(tmp_path, "miss:tests/test_ceff.py::test_a\n")
+    with pytest.raises(pending.PendingError, match="a row needs a key and a reason"):
+        conftest.listed_misses(path)
+
+
+def test_every_listed_miss_names_a_test_of_the_suite():
+    root = Path(__file__).parent.parent
+    for test_id in conftest.listed_misses():
+        file_name, _, name = test_id.partition("::")
+        function = name.partition("[")[0]
+        assert (root / file_name).is_file(), test_id
+        assert f"def {function}(" in (root / file_name).read_text(), test_id

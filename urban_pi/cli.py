@@ -13,8 +13,8 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import cache, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench, ngspice
-from . import pending, refine, report, sample, table
+from . import cache, ceff, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench
+from . import ngspice, pending, refine, report, sample, spef, sta, table, timing_report, wire
 from .testbench import common
 
 DEFAULT_CELLS = "INVx2,NAND2xp33"
@@ -33,9 +33,9 @@ FAILED_RUNS = (ngspice.DeckFailed, ngspice.Killed)
 
 # Errors of configuration, kit or input, exit 2
 INPUT_ERRORS = (kit.KitError, ngspice.RunError, cache.CacheError, deck.DeckError, cell.CellError,
-                common.TestbenchError, pending.PendingError, report.ReportError, nets.NetError,
-                netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError, table.TableError,
-                CommandError)
+                common.TestbenchError, pending.PendingError, report.ReportError, timing_report.TimingReportError,
+                nets.NetError, netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError,
+                table.TableError, sta.StaError, spef.SpefError, ceff.CeffError, wire.WireError, CommandError)
 
 
 # FOLDERS AND RUNNER
@@ -319,6 +319,20 @@ def net_list_command(arguments):
     return 0
 
 
+# SPEF
+
+def spef_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    net_list = nets.read(arguments.nets)
+    chosen = net_list.sample if arguments.sample else net_list.nets
+    folder = build / "spef"
+    for net in chosen:
+        spef.write(folder / f"{spef.identifier(net.name)}.spef", net.name, wire.chain(net.wire, net.length_um),
+                   driver=sta.DRIVER, driver_pin=net.output, receiver=sta.RECEIVER)
+    print(f"wrote {len(chosen)} SPEF files under {folder}")
+    return 0
+
+
 # SIGNOFF BENCHES
 
 def nets_bench_command(arguments):
@@ -337,12 +351,40 @@ def nets_bench_command(arguments):
         print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps on "
               f"its pi model")
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
+    reports, ceff_cpu = netbench.time_nets(kit_access, setting, net_list, results, build)
     folder = Path(os.environ.get("SIGNOFF_DIR") or build / "nets" / setting.corner.name)
     files.replace(folder / "nets.json", json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
+         "sta_warnings": {library: list(report.warnings) for library, report in reports.items()},
+         "kit_liberty_warnings": list(reports["kit"].kit_warnings),
+         "cpu_s": {library: {"opensta": report.cpu_s, "opensta_sessions": len(sta.CALCULATORS),
+                             "urban_pi": ceff_cpu[library]} for library, report in reports.items()},
          "nets": results}, indent=1) + "\n")
+
+    # FIGURES
     worst = netbench.worst_error_pct([(row["pi_delay_ps"], row["net_delay_ps"]) for row in results])
     print(f"pi_delay_worst_pct = {worst:.3f}")
+    for library, report in reports.items():
+        for warning in report.warnings:
+            print(f"OpenSTA warning on the {library} library run: {warning}")
+    print(f"sta_warnings = {sum(len(report.warnings) for report in reports.values())}")
+    print(f"kit_liberty_warnings = {len(reports['kit'].kit_warnings)}")
+    for library in netbench.LIBRARIES:
+        for calculator in (*sta.CALCULATORS, "urban_pi"):
+            found = [row["sta"][library][calculator] for row in results]
+            failed = sum("error" in figures for figures in found)
+            slew_key = "far_slew_ps" if calculator == "urban_pi" else "receiver_slew_ps"
+            pairs = [(figures, row) for figures, row in zip(found, results) if "error" not in figures]
+            if not pairs:
+                print(f"dcalc_{library}_{calculator}_failed_nets = {failed}")
+                continue
+            delay = netbench.error_pct([(figures["driver_delay_ps"], row["net_delay_ps"]) for figures, row in pairs])
+            slew = netbench.error_pct([(figures[slew_key], row["far_slew_ps"]) for figures, row in pairs])
+            print(f"dcalc_{library}_{calculator}_delay_worst_pct = {delay[0]:.3f}")
+            print(f"dcalc_{library}_{calculator}_delay_median_pct = {delay[1]:.3f}")
+            print(f"dcalc_{library}_{calculator}_slew_worst_pct = {slew[0]:.3f}")
+            print(f"dcalc_{library}_{calculator}_slew_median_pct = {slew[1]:.3f}")
+            print(f"dcalc_{library}_{calculator}_failed_nets = {failed}")
     return 0
 
 
@@ -378,6 +420,12 @@ def report_command(arguments):
         output = arguments.output or Path("reports/nets.md")
         png = output.with_name("nets_pi_error.png")
         report.write_nets(build, output, png, run)
+        print(f"wrote {output} and {png}")
+        return 0
+    if arguments.dcalc:
+        output = arguments.output or Path("reports/dcalc.md")
+        png = output.with_name("dcalc_delay_error.png")
+        timing_report.write(build, output, png, run)
         print(f"wrote {output} and {png}")
         return 0
     if arguments.groups:
@@ -471,6 +519,13 @@ def parser():
     bench.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
                        help=f"net list (default: {nets.NET_LIST})")
 
+    parasitics = commands.add_parser("spef", help="write one SPEF file a net of the net list under <build>/spef")
+    _common(parasitics, PROJECT_BUILD)
+    parasitics.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
+                            help=f"net list (default: {nets.NET_LIST})")
+    parasitics.add_argument("--sample", action="store_true",
+                            help="only the nets of the CI sample (default: off, every net of the list)")
+
     listed = commands.add_parser("pending", help="print the pending list; fail on an accuracy row")
     _common(listed, PROJECT_BUILD)
     listed.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"),
@@ -482,6 +537,8 @@ def parser():
                          help="report written (default: reports/characterization.md, with --nets reports/nets.md)")
     written.add_argument("--nets", action="store_true",
                          help="the pi playback report of the nets bench (default: off)")
+    written.add_argument("--dcalc", action="store_true",
+                         help="the delay calculators' report of the nets bench, reports/dcalc.md (default: off)")
     written.add_argument("--groups", type=Path, metavar="FILE",
                          help="write the arc-group figures of the cells with two outputs to FILE as JSON, as "
                               f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "
@@ -501,7 +558,7 @@ def parser():
 
 HANDLERS = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
             "pending": pending_command, "report": report_command, "net-list": net_list_command,
-            "nets-bench": nets_bench_command, "cache": cache_command}
+            "nets-bench": nets_bench_command, "spef": spef_command, "cache": cache_command}
 
 
 @contextlib.contextmanager

@@ -5,6 +5,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from . import logic
 from .table import Table
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -204,3 +205,34 @@ def timing_table(library, cell, output, related, when, kind):
                                  f"{kind} tables; it needs one")
             return table_of(groups[0])
     raise ValueError(f"cell {cell} has no {kind} arc from {related} to {output} when {when}")
+
+
+def state_table(cell_group, output, related, state, kind):
+    """The table of the arc that a side state selects: the one whose when holds in the state, else the default."""
+    levels = dict(state)
+    chosen, default = [], []
+    for pin in cell_group.get_groups("pin"):
+        if str(pin.args[0]).strip('"') != output:
+            continue
+        for timing in pin.get_groups("timing"):
+            if str(timing["related_pin"]).strip('"') != related:
+                continue
+            condition = timing["when"]
+            if condition is None:
+                default.append(timing)
+                continue
+            names, evaluate = logic.parse(str(condition).strip('"'))
+            if set(names) - set(levels):
+                raise ValueError(f"the arc from {related} to {output} is conditioned on {condition}, which names pins "
+                                 f"that the state {logic.when(state) or 'none'} does not set")
+            if evaluate(levels):
+                chosen.append(timing)
+    found = chosen or default
+    name = str(cell_group.args[0]).strip('"')
+    if len(found) != 1:
+        raise ValueError(f"cell {name} has {len(found)} arcs from {related} to {output} for the state "
+                         f"{logic.when(state) or 'none'}; it needs one")
+    groups = found[0].get_groups(kind)
+    if len(groups) != 1:
+        raise ValueError(f"the arc of {name} from {related} to {output} has {len(groups)} {kind} tables; it needs one")
+    return table_of(groups[0])

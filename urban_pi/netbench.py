@@ -1,11 +1,12 @@
 import dataclasses
 import hashlib
 import os
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import cell, files, kit, nets, reduce, wire
+from . import ceff, cell, files, kit, liberty, nets, reduce, spef, sta, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import common, operating_point, pincap
@@ -214,3 +215,110 @@ def worst_error_pct(pairs, floor_ps=FLOOR_PS):
         if abs(model - reference) > floor_ps:
             worst = max(worst, 100.0 * abs(model - reference) / reference)
     return worst
+
+
+# STATIC TIMING
+
+LIBRARIES = ("own", "kit")
+
+
+def sta_cases(drivers, net_list, rows):
+    """The nets of the rows as OpenSTA sees them, with their driver's pins and the edges simulated."""
+    sample = {net.name: net for net in net_list.sample}
+    cases = []
+    for row in rows:
+        net = sample[row["net"]]
+        setup = drivers[net.driver]
+        cases.append(sta.NetCase(spef.identifier(net.name), setup.name, net.input, net.output, net.state,
+                                 tuple(setup.inputs), tuple(setup.outputs), net.edge, row["output_edge"]))
+    return cases
+
+
+def timing_libraries(kit_access, setting, build):
+    """Our Liberty of the corner, and the kit's files of the corner that hold a cell of the bench."""
+    flavour, corner = setting.flavour, setting.corner.name
+    own = Path(build) / "lib" / corner / f"urban_pi_{flavour}_{corner}.lib"
+    if not own.is_file():
+        raise NetBenchError(f"{own} does not exist; characterise the {flavour} library at {corner} first")
+    names = {kit.cell_name(base, flavour) for base in (*kit.DRIVERS, kit.RECEIVER)}
+    shipped = [path for path in kit_access.liberty_files(flavour, corner) if names & set(kit.cell_blocks(path))]
+    return {"own": [own], "kit": shipped}
+
+
+def ceff_figures(cell_group, case, row, net, net_list, thresholds):
+    """Our calculator on one library's tables of the net's arc, or the reason it gave no figure."""
+    chain = wire.chain(net.wire, net.length_um)
+    tree = reduce.tree_of(chain, row["receiver_ff"])
+    edge = case.output_edge
+    tables = ceff.ArcTables(liberty.state_table(cell_group, case.output, case.input, case.state, f"cell_{edge}"),
+                            liberty.state_table(cell_group, case.output, case.input, case.state, f"{edge}_transition"),
+                            net_list.input_slew_ps)
+    try:
+        result = ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
+                            ceff.levels(thresholds, edge))
+    except ceff.CeffError as error:
+        return {"error": str(error)}
+    return {"ceff_ff": result.ceff_ff, "iterations": result.iterations, "driver_delay_ps": result.driver_delay_ps,
+            "driver_slew_ps": result.driver_slew_ps, "far_delay_ps": result.far_delay_ps,
+            "far_slew_ps": result.far_slew_ps, "outside": result.outside,
+            "second_miss_ps": result.source.second_miss}
+
+
+def time_nets(kit_access, setting, net_list, rows, build):
+    """OpenSTA's calculators and ours on every net of the rows, on our Liberty and on the kit's.
+
+    Each row gains its figures under 'sta'. OpenSTA's report of each library comes back, with the CPU time of our
+    calculator on that library's tables."""
+    flavour, corner = setting.flavour, setting.corner.name
+    drivers = cell.driver_setups(kit_access, flavour, corner)
+    cases = sta_cases(drivers, net_list, rows)
+    sample = {net.name: net for net in net_list.sample}
+    receiver = kit.cell_name(net_list.receiver, flavour)
+    thresholds = kit_access.thresholds(flavour, corner)
+
+    # One SPEF a net
+    spefs = {}
+    for case, row in zip(cases, rows):
+        net = sample[row["net"]]
+        spefs[case.identifier] = spef.write(Path(build) / "spef" / f"{case.identifier}.spef", net.name,
+                                            wire.chain(net.wire, net.length_um), driver=sta.DRIVER,
+                                            driver_pin=case.output, receiver=sta.RECEIVER)
+
+    # OpenSTA and our calculator on each library
+    reports, cpu = {}, {}
+    for library, liberty_files in timing_libraries(kit_access, setting, build).items():
+        report = sta.run(Path(build) / "sta" / corner / library, liberty_files, cases, spefs, receiver,
+                         net_list.input_slew_ps, net_list.receiver_load_ff,
+                         kit_files=liberty_files if library == "kit" else ())
+        reports[library] = report
+        groups = ({case.driver: kit_access.liberty_cell(flavour, corner, case.driver) for case in cases}
+                  if library == "kit" else
+                  {case.driver: _own_cell(liberty_files[0], case.driver) for case in cases})
+        started = time.process_time()
+        for case, row in zip(cases, rows):
+            figures = {calculator: dataclasses.asdict(report.delays[(case.identifier, calculator)])
+                       for calculator in sta.CALCULATORS}
+            figures["urban_pi"] = ceff_figures(groups[case.driver], case, row, sample[row["net"]], net_list,
+                                               thresholds)
+            row.setdefault("sta", {})[library] = figures
+        cpu[library] = time.process_time() - started
+    return reports, cpu
+
+
+def _own_cell(path, name):
+    groups = liberty.read_library(path).get_groups("cell", name)
+    if len(groups) != 1:
+        raise NetBenchError(f"{path} holds {len(groups)} cells named {name}")
+    return groups[0]
+
+
+def error_pct(pairs):
+    """Worst and median relative error in % of model against reference over all pairs."""
+    if not pairs:
+        raise NetBenchError("no pair to compare")
+    errors = []
+    for model, reference in pairs:
+        if not (np.isfinite(model) and np.isfinite(reference)) or reference <= 0.0:
+            raise NetBenchError(f"a pair ({model}, {reference}) cannot be compared")
+        errors.append(100.0 * abs(model - reference) / reference)
+    return max(errors), float(np.median(errors))

@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Ceff delays beside OpenSTA are to follow.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`. Everything not built yet, Ceff and the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Everything not built yet, Ceff and the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -21,10 +21,11 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib`; `--kit-index` takes the kit's index for a cell that has no grid |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
-| `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
-| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
 
 ## Build folder and cache
 
@@ -61,10 +62,14 @@ The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff 
 
 The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage and the cost of a FAx1 net deck. The characterisation report compares FAx1's arc groups with the run in which the other output was open (`reports/other_output_open.json`, from `urban-pi report --groups`) and takes the bench budget from `reports/net_cost.json`, which `benches/net_cost.py` writes. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
 
+`reports/ceff_study.md`, from `benches/ceff_study.py`, compares the Ceff calculator with the distributed nets of a clean CI run and names that run.
+
 `libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
 
 ## Notes
 
 - `doc/method.md` describes how a table point is simulated and measured.
 - `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
+- `doc/ceff.md` describes the effective-capacitance calculator and why its bench rows wait.
+- `doc/sta.md` describes the SPEF and netlists of the nets, how OpenSTA is run on them and what of its behaviour matters.
 - `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.
