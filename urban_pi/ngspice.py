@@ -330,9 +330,16 @@ class Runner:
             if self._stop.done():
                 raise RunError("run stopped")
             if self.executor is None and self._pool is None:
-                # The forkserver imports the runner and the measuring modules once, before it forks a worker.
+                # The forkserver imports the runner and the measuring modules once, before it forks a worker. A
+                # worker runs the main module again before its initializer ignores SIGINT, and a Ctrl-C at the
+                # terminal in that time prints a traceback, so the forkserver imports every module of the package
+                # that is loaded here, which keeps that time short. The main module itself is left out, since a
+                # worker that finds it imported warns.
                 context = multiprocessing.get_context("forkserver")
-                context.set_forkserver_preload([__name__, *modules])
+                main = getattr(getattr(sys.modules.get("__main__"), "__spec__", None), "name", None)
+                package = __name__.partition(".")[0]
+                loaded = sorted(name for name in sys.modules if name.startswith(f"{package}.") and name != main)
+                context.set_forkserver_preload([__name__, *modules, *loaded])
                 self._pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers, mp_context=context,
                                                                     initializer=_start_worker)
             return self.executor or self._pool
