@@ -68,7 +68,8 @@ def study(build, corner, net_list, kit_access):
         name, when = kit.cell_name(net.driver, "R"), logic.when(net.state) or None
         chain = wire.chain(net.wire, net.length_um)
         tree = reduce.tree_of(chain, row["receiver_ff"])
-        pi, transfer, levels = reduce.pi_model(tree), reduce.transfer_moments(tree)["far"], ceff.levels(thresholds, edge)
+        pi, transfer = reduce.pi_model(tree), reduce.transfer_moments(tree)["far"]
+        levels = ceff.levels(thresholds, edge)
 
         def tables():
             return ceff.ArcTables(liberty.timing_table(library, name, net.output, net.input, when, f"cell_{edge}"),

@@ -235,13 +235,22 @@ def sta_cases(drivers, net_list, rows):
 
 
 def timing_libraries(kit_access, setting, build):
-    """Our Liberty of the corner, and the kit's files of the corner that hold a cell of the bench."""
+    """Our Liberty of the corner, and the kit's files of the corner that hold the cells of the bench."""
     flavour, corner = setting.flavour, setting.corner.name
     own = Path(build) / "lib" / corner / f"urban_pi_{flavour}_{corner}.lib"
     if not own.is_file():
         raise NetBenchError(f"{own} does not exist; characterise the {flavour} library at {corner} first")
-    names = {kit.cell_name(base, flavour) for base in (*kit.DRIVERS, kit.RECEIVER)}
-    shipped = [path for path in kit_access.liberty_files(flavour, corner) if names & set(kit.cell_blocks(path))]
+    # The kit ships some libraries in two releases with the same cells, which OpenSTA reads as one library given
+    # twice, so only the first file that holds a cell still wanted is read.
+    wanted = {kit.cell_name(base, flavour) for base in (*kit.DRIVERS, kit.RECEIVER)}
+    shipped = []
+    for path in kit_access.liberty_files(flavour, corner):
+        found = wanted & set(kit.cell_blocks(path))
+        if found:
+            shipped.append(path)
+            wanted -= found
+    if wanted:
+        raise NetBenchError(f"no kit Liberty of {flavour} at {corner} holds {', '.join(sorted(wanted))}")
     return {"own": [own], "kit": shipped}
 
 
@@ -250,9 +259,9 @@ def ceff_figures(cell_group, case, row, net, net_list, thresholds):
     chain = wire.chain(net.wire, net.length_um)
     tree = reduce.tree_of(chain, row["receiver_ff"])
     edge = case.output_edge
-    tables = ceff.ArcTables(liberty.state_table(cell_group, case.output, case.input, case.state, f"cell_{edge}"),
-                            liberty.state_table(cell_group, case.output, case.input, case.state, f"{edge}_transition"),
-                            net_list.input_slew_ps)
+    delay = liberty.state_table(cell_group, case.output, case.input, case.state, f"cell_{edge}")
+    slew = liberty.state_table(cell_group, case.output, case.input, case.state, f"{edge}_transition")
+    tables = ceff.ArcTables(delay, slew, net_list.input_slew_ps)
     try:
         result = ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
                             ceff.levels(thresholds, edge))
@@ -291,9 +300,11 @@ def time_nets(kit_access, setting, net_list, rows, build):
                          net_list.input_slew_ps, net_list.receiver_load_ff,
                          kit_files=liberty_files if library == "kit" else ())
         reports[library] = report
-        groups = ({case.driver: kit_access.liberty_cell(flavour, corner, case.driver) for case in cases}
-                  if library == "kit" else
-                  {case.driver: _own_cell(liberty_files[0], case.driver) for case in cases})
+        if library == "kit":
+            groups = {case.driver: kit_access.liberty_cell(flavour, corner, case.driver) for case in cases}
+        else:
+            own = liberty.read_library(liberty_files[0])
+            groups = {case.driver: _own_cell(own, liberty_files[0], case.driver) for case in cases}
         started = time.process_time()
         for case, row in zip(cases, rows):
             figures = {calculator: dataclasses.asdict(report.delays[(case.identifier, calculator)])
@@ -305,8 +316,8 @@ def time_nets(kit_access, setting, net_list, rows, build):
     return reports, cpu
 
 
-def _own_cell(path, name):
-    groups = liberty.read_library(path).get_groups("cell", name)
+def _own_cell(library, path, name):
+    groups = library.get_groups("cell", name)
     if len(groups) != 1:
         raise NetBenchError(f"{path} holds {len(groups)} cells named {name}")
     return groups[0]

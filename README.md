@@ -22,6 +22,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of the corner and OpenSTA reads the mapped netlist, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` runs it on the Liberty in `build/lib/tt/` outside `signoff` |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
@@ -62,6 +63,8 @@ The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff 
 
 The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage and the cost of a FAx1 net deck. The characterisation report compares FAx1's arc groups with the run in which the other output was open (`reports/other_output_open.json`, from `urban-pi report --groups`) and takes the bench budget from `reports/net_cost.json`, which `benches/net_cost.py` writes. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
 
+`reports/dcalc.md` puts OpenSTA's four delay calculators and ours beside ngspice on the nets of the sample, and names its run.
+
 `reports/ceff_study.md`, from `benches/ceff_study.py`, compares the Ceff calculator with the distributed nets of a clean CI run and names that run.
 
 `libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
@@ -72,4 +75,5 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 - `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
 - `doc/ceff.md` describes the effective-capacitance calculator and why its bench rows wait.
 - `doc/sta.md` describes the SPEF and netlists of the nets, how OpenSTA is run on them and what of its behaviour matters.
+- `doc/synth.md` describes the designs that Yosys maps with our Liberty and what the `synth` bench counts.
 - `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.
