@@ -4,7 +4,6 @@ import contextlib
 import datetime
 import json
 import os
-import re
 import signal
 import subprocess
 import sys
@@ -14,7 +13,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError
 
 from . import cache, ceff, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench
-from . import ngspice, pending, refine, report, sample, spef, sta, table, timing_report, wire
+from . import ngspice, pathbench, paths, pending, refine, report, sample, spef, sta, synth, table
+from . import timing_report, wire
 from .testbench import common
 
 DEFAULT_CELLS = "INVx2,NAND2xp33"
@@ -35,7 +35,8 @@ FAILED_RUNS = (ngspice.DeckFailed, ngspice.Killed)
 INPUT_ERRORS = (kit.KitError, ngspice.RunError, cache.CacheError, deck.DeckError, cell.CellError,
                 common.TestbenchError, pending.PendingError, report.ReportError, timing_report.TimingReportError,
                 nets.NetError, netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError,
-                table.TableError, sta.StaError, spef.SpefError, ceff.CeffError, wire.WireError, CommandError)
+                table.TableError, sta.StaError, spef.SpefError, ceff.CeffError, wire.WireError, synth.SynthError,
+                paths.PathError, pathbench.PathBenchError, CommandError)
 
 
 # FOLDERS AND RUNNER
@@ -335,13 +336,17 @@ def spef_command(arguments):
 
 # SIGNOFF BENCHES
 
+def _bench_setting(arguments, kit_access, build):
+    """The kit's corner given by --corner, else the files and values that signoff hands a bench."""
+    if arguments.corner:
+        return netbench.kit_setting(kit_access, arguments.flavour, arguments.corner, build)
+    return netbench.signoff_setting(arguments.flavour)
+
+
 def nets_bench_command(arguments):
     _, build = _folders(arguments, grids_needed=False)
     kit_access = kit.Kit()
-    if arguments.corner:
-        setting = netbench.kit_setting(kit_access, arguments.flavour, arguments.corner, build)
-    else:
-        setting = netbench.signoff_setting(arguments.flavour)
+    setting = _bench_setting(arguments, kit_access, build)
     net_list = nets.read(arguments.nets)
     print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
           f"urban_pi from {Path(netbench.__file__).parent}")
@@ -385,6 +390,72 @@ def nets_bench_command(arguments):
             print(f"dcalc_{library}_{calculator}_slew_worst_pct = {slew[0]:.3f}")
             print(f"dcalc_{library}_{calculator}_slew_median_pct = {slew[1]:.3f}")
             print(f"dcalc_{library}_{calculator}_failed_nets = {failed}")
+    return 0
+
+
+def synth_bench_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise CommandError("the synth bench takes its corner from SIGNOFF_CORNER, which signoff sets; outside "
+                           "signoff, give --corner")
+    kit.corner(corner)
+    library = build / "lib" / corner / f"urban_pi_{arguments.flavour}_{corner}.lib"
+    if not library.is_file():
+        raise CommandError(f"no Liberty {library}; characterise corner {corner} first")
+    designs = sorted(Path(arguments.designs).glob("*.v"))
+    if not designs:
+        raise CommandError(f"no design (*.v) in {arguments.designs}")
+    cells = synth.library_cells(library)
+    print(f"corner {corner}, Liberty {library}, designs from {_near(Path(arguments.designs).absolute())}")
+
+    unmapped, warnings = 0, 0
+    for design in designs:
+        folder = build / "synth" / corner / design.stem
+        mapping = synth.map_design(folder, design, library, cells)
+        found = synth.check_netlist(folder)
+        print(f"{mapping.design}: {', '.join(f'{count} {cell}' for cell, count in sorted(mapping.cells.items()))}")
+        for warning in mapping.yosys_warnings:
+            print(f"Yosys on {mapping.design}: {warning}")
+        for cell, count in sorted(mapping.unmapped.items()):
+            print(f"{mapping.design}: {count} {cell} not in the Liberty")
+        for line in found:
+            print(f"OpenSTA on {mapping.design}: {line}")
+        unmapped += sum(mapping.unmapped.values())
+        warnings += len(found)
+
+    # FIGURES
+    print(f"unmapped_cells = {unmapped}")
+    print(f"synth_sta_warnings = {warnings}")
+    return 0
+
+
+def paths_bench_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    kit_access = kit.Kit()
+    setting = _bench_setting(arguments, kit_access, build)
+    path_list = paths.read(arguments.paths)
+    print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
+          f"urban_pi from {Path(pathbench.__file__).parent}")
+    with _running(arguments, build) as runner:
+        rows = pathbench.simulate_paths(runner, kit_access, setting, path_list, build)
+    print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
+    report = pathbench.time_paths(kit_access, setting, path_list, rows, build)
+    for row in rows:
+        print(f"{row['path']} from a {row['launch']} input: ngspice {row['ngspice_delay_ps']:.2f} ps, OpenSTA "
+              f"{row['sta_delay_ps']:.2f} ps, error {pathbench.error_pct(row):+.2f} %")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or build / "paths" / setting.corner.name)
+    files.replace(folder / "paths.json", json.dumps(
+        {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
+         "sta_warnings": list(report.warnings), "paths": rows}, indent=1) + "\n")
+
+    # FIGURES
+    worst, row = pathbench.worst_error(rows)
+    for warning in report.warnings:
+        print(f"OpenSTA warning on the paths: {warning}")
+    print(f"worst path: {row['path']} from a {row['launch']} input")
+    print(f"sta_path_error_pct = {worst:.3f}")
+    print(f"paths_sta_warnings = {len(report.warnings)}")
     return 0
 
 
@@ -519,6 +590,22 @@ def parser():
     bench.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
                        help=f"net list (default: {nets.NET_LIST})")
 
+    mapping = commands.add_parser("synth-bench", help="the synth bench: Yosys maps small designs onto our Liberty")
+    _common(mapping, PROJECT_BUILD)
+    mapping.add_argument("--flavour", default="R", help="flavour of the Liberty (default: R)")
+    mapping.add_argument("--corner", help="corner of the Liberty <build>/lib/<corner>/urban_pi_<flavour>_<corner>.lib "
+                                          "(default: none, SIGNOFF_CORNER, which signoff sets)")
+    mapping.add_argument("--designs", type=Path, default=synth.DESIGNS, metavar="FOLDER",
+                         help="folder whose Verilog designs (*.v) are mapped (default: synth in the package's "
+                              "project)")
+
+    timed = commands.add_parser("paths-bench", help="the paths bench: timed paths in ngspice and in OpenSTA")
+    _common(timed, PROJECT_BUILD)
+    timed.add_argument("--flavour", default="R", help="flavour of the cells (default: R)")
+    timed.add_argument("--corner", help="run on the kit's corner (default: none, the files that signoff hands over)")
+    timed.add_argument("--paths", type=Path, default=paths.PATH_LIST, metavar="FILE",
+                       help=f"path list (default: {paths.PATH_LIST})")
+
     parasitics = commands.add_parser("spef", help="write one SPEF file a net of the net list under <build>/spef")
     _common(parasitics, PROJECT_BUILD)
     parasitics.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
@@ -558,7 +645,8 @@ def parser():
 
 HANDLERS = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
             "pending": pending_command, "report": report_command, "net-list": net_list_command,
-            "nets-bench": nets_bench_command, "spef": spef_command, "cache": cache_command}
+            "nets-bench": nets_bench_command, "synth-bench": synth_bench_command,
+            "paths-bench": paths_bench_command, "spef": spef_command, "cache": cache_command}
 
 
 @contextlib.contextmanager

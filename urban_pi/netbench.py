@@ -76,22 +76,22 @@ def cell_file(setting, name, build):
 
 # RUNS
 
-def run_settled(runner, make_job, plans, stage=None):
+def run_settled(runner, make_job, plans, stage=None, key=lambda plan: plan.net.name):
     """Run one deck a plan; an unsettled deck runs again at twice its stop time, at most twice."""
-    scale = {plan.net.name: 1.0 for plan in plans}
+    scale = {key(plan): 1.0 for plan in plans}
     found = {}
     remaining = list(plans)
     while remaining:
-        records = runner.run([make_job(plan, scale[plan.net.name]) for plan in remaining], stage=stage)
+        records = runner.run([make_job(plan, scale[key(plan)]) for plan in remaining], stage=stage)
         again = []
         for plan, record in zip(remaining, records):
             if not record["ok"]:
                 raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
             if record["values"]["settled"]:
-                found[plan.net.name] = record
+                found[key(plan)] = record
                 continue
-            scale[plan.net.name] *= 2.0
-            if scale[plan.net.name] > 2.0 ** common.RETRIES:
+            scale[key(plan)] *= 2.0
+            if scale[key(plan)] > 2.0 ** common.RETRIES:
                 raise DeckFailed(f"{record['name']} did not settle within 1 % of the rail after {common.RETRIES} "
                                  f"retries at twice the stop time")
             again.append(plan)

@@ -22,6 +22,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `paths-bench` | the `paths` bench under `signoff`: each timed path of `benches/paths.toml` whole in ngspice from both launch edges and in OpenSTA on our Liberty and one SPEF a wire, printing `sta_path_error_pct` and `paths_sta_warnings`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of the corner and OpenSTA reads the mapped netlist, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` runs it on the Liberty in `build/lib/tt/` outside `signoff` |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
@@ -75,5 +76,6 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 - `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
 - `doc/ceff.md` describes the effective-capacitance calculator and why its bench rows wait.
 - `doc/sta.md` describes the SPEF and netlists of the nets, how OpenSTA is run on them and what of its behaviour matters.
+- `doc/paths.md` describes the timed paths, their decks and how OpenSTA times them.
 - `doc/synth.md` describes the designs that Yosys maps with our Liberty and what the `synth` bench counts.
 - `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.

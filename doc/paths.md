@@ -1,0 +1,71 @@
+# Timed paths
+
+A timed path is a chain of four or more stages of the bench cells. Each stage drives a wire into the input pin of the next stage, and the last wire ends at an INVx2 receiver with a 1 fF load. We simulate every path whole in ngspice from a rising and a falling input, and time the same path in OpenSTA with our Liberty of the corner and one SPEF a wire. `urban_pi/paths.py` reads and checks the path list, `urban_pi/testbench/path.py` builds the path deck, measures it and checks its record, and `urban_pi/pathbench.py` runs the paths and OpenSTA as the `paths` bench under `signoff`.
+
+## The path list
+
+`benches/paths.toml` holds the receiver, its load and the input slew, as the net list does, and one `[[path]]` table a path with its name and its stages.
+
+| Stage key | Meaning |
+|---|---|
+| `cell` | the cell without its flavour suffix, one of the six drivers or INVx2 |
+| `input`, `output` | the pins from which and to which the path passes the cell |
+| `state` | the side pins and their levels joined by `_`, or `none`, as in the net list |
+| `wire`, `length_um` | the wire that the stage drives, `thin`, `thick` or `dual_rail`, in whole 25 um segments |
+
+| Path | Stages (input to output, side state) | Wires (um) |
+|---|---|---|
+| `nand_aoi_oai_buf` | NAND2xp33 A (B=1), AOI22xp5 A1 (A2=1, B1=0, B2=0), OAI21xp5 A1 (A2=0, B=1), BUFx4 A | thin 50, thick 50, dual-rail 50, thin 100 |
+| `xor_nand_xor_aoi` | XOR2xp5 A (B=0), NAND2xp33 B (A=1), XOR2xp5 B (A=1), AOI22xp5 B1 (A1=0, A2=1, B2=1) | thin 50, thick 25, thin 50, dual-rail 25 |
+| `buf_fa_inv_oai` | BUFx4 A, FAx1 A to CON (B=1, CI=0), INVx2 A, OAI21xp5 B (A1=1, A2=0) | thin 100, thin 50, thick 50, thin 50 |
+
+The paths use every cell of the bench, one FAx1 stage among them, and the second path passes through XOR2xp5 twice, once following its input and once inverting it. The wires are short, so that the three paths cost little to simulate.
+
+Every path is checked before any deck runs. A path refused names itself and the stage, counted from 1.
+
+- The reader refuses an unknown key, a cell that is not a bench cell, a state not written as the net list writes it, a wire that is not a whole number of segments, a name given twice and a path of fewer than four stages.
+- The check refuses an input or output that the kit's Liberty does not give the cell, and a side state that does not sensitise the stage's input to its output under the kit's function.
+- It refuses a stage whose load is over its driver's `max_capacitance` in the kit's Liberty. The load is the wire's total capacitance and the next stage's input pin, or the receiver's pin after the last stage. We take the larger of the pin's rise and fall capacitance in our Liberty of the corner.
+
+## The path deck
+
+`path.sp` holds every stage as an instance of its kit cell, its side pins tied by sources of their own, the segment chain of each wire from the stage output to the next input pin, and the receiver with its load at the end of the last wire. The deck includes the models only through the setting's header file and the cells cut from the setting's netlist, as the net deck does (Nets and the pi model, section Decks).
+
+- The input is a straight ramp of 20 ps from 10 to 90 % on the first stage's input pin, so its full swing lasts 25 ps.
+- An output that the path does not take, the SN output of FAx1 here, carries a copy of the stage's wire and of what that wire drives. In the middle of a path this is a copy of the next stage with its side pins at the same levels and its outputs open, and after the last stage a copy of the receiver and its load. The arc decks load every output with the point's load in the same way.
+- The operating point of the starting state comes from the operating-point deck of each stage's cell, input, side state and input edge, and of the receiver, which the nets bench also runs. Its nodes are renamed to the path's nodes and feed `.nodeset` lines. A single operating-point deck of a whole path with its input high fell back to gmin stepping and printed a singular-matrix warning on a device node of OAI21xp5, which fails a deck, so we do not use one.
+- The transient stops at the ramp plus, for every stage, the kit's delay and twice its slew at the stage's load and three Elmore delays of its wire. Each stage's kit lookup takes the kit slew of the stage before as its input slew. The largest time step is the smallest of these slews and the input slew over 25.
+- A deck in which a stage output, a stage input, the end of the last wire or the receiver output has not settled within 1 % of the rail runs again at twice the stop time, at most twice. A deck that still misses fails the bench.
+
+The deck measures the delay from the input's 50 % point and the slew at every stage output and input. The path delay is the delay to the end of the last wire, which is the receiver's input pin, and the edge there follows the senses of the stages.
+
+## OpenSTA
+
+- `urban_pi/pathbench.py` writes a Verilog module a path with the stages `s1` to `sN`, their side pins tied to `1'b0` or `1'b1` and the outputs not taken left open, and the receiver `rcv`. The wire after stage k is the net `<path>__w<k>`.
+- Each wire is written as its own SPEF by `spef.write`, from the stage's output pin to the next stage's input pin or to `rcv/A`, and read back by our strict SPEF reader before OpenSTA sees it.
+- `sta/paths.tcl` reads our Liberty, the netlists and the SPEF files, sets the 20 ps input transition and the 1 fF load, and reports the drivers without parasitics. It then runs `report_checks` for each path and launch edge from the path's input port through `rcv/A` to the receiver's output port. No clock is defined, so every path is unconstrained, and OpenSTA's default calculator `dmp_ceff_elmore` times it. Python writes only the names of the files, the paths and the pins.
+- Every line of the report must be of a known form. An `Error` line, a missing or empty path, a path that misses a stage output or the end pin, an end edge other than ngspice's and a driver without parasitics, other than the path inputs, the receiver outputs and the outputs not taken, each fail. Every warning counts in `paths_sta_warnings`.
+
+## The paths bench
+
+`urban-pi paths-bench` runs every path at the corner that `signoff` names, or at a kit corner with `--corner`, and prints for each path and launch edge the ngspice and OpenSTA path delays and the error of OpenSTA against ngspice. It then prints `sta_path_error_pct`, the largest magnitude of that error over paths and edges, and `paths_sta_warnings`. Signoff holds them to at most 10 % (row `sta_path_error`) and 0 (row `paths_sta_warnings`). The results are written to `paths.json` with the arrival at every stage output from both tools.
+
+A corner costs 28 decks, 22 operating points and 6 paths, which took about 10 s of wall time on 8 cores.
+
+Timing the same paths with our own SDF is not built yet and stands in the pending list.
+
+## Figures
+
+These figures come from runs of `urban-pi paths-bench --corner tt`, `ff` and `ss` outside `signoff`, from uncommitted changes on top of commit 1ca17c9 on 8 cores, with our Liberty from `urban-pi characterize --sample benches/ci.toml` of the same tree. Its tt library equals the committed sample. `signoff sim` of the `paths` bench gave the same worst errors at each corner.
+
+| Path | Launch | tt ngspice (ps) | tt error (%) | ff ngspice (ps) | ff error (%) | ss ngspice (ps) | ss error (%) |
+|---|---|---|---|---|---|---|---|
+| `nand_aoi_oai_buf` | rise | 385.02 | +4.54 | 258.82 | +4.39 | 607.89 | +4.43 |
+| `nand_aoi_oai_buf` | fall | 429.81 | +2.46 | 281.46 | +2.58 | 699.51 | +2.78 |
+| `xor_nand_xor_aoi` | rise | 361.57 | +2.11 | 237.82 | +2.21 | 587.01 | +1.90 |
+| `xor_nand_xor_aoi` | fall | 338.13 | +5.06 | 228.49 | +5.37 | 535.20 | +4.23 |
+| `buf_fa_inv_oai` | rise | 256.21 | +2.68 | 175.93 | +2.92 | 400.63 | +2.20 |
+| `buf_fa_inv_oai` | fall | 265.65 | +3.48 | 177.84 | +3.47 | 426.18 | +3.51 |
+| worst | | | 5.06 | | 5.37 | | 4.43 |
+
+OpenSTA reads slower than ngspice on every path at every corner, and no OpenSTA warning was printed. The stage arrivals show where the two worst cases gain their error. On `xor_nand_xor_aoi` from a falling input, 15.0 of its 17.1 ps at tt come at the NAND2xp33 after the first XOR2xp5. On `nand_aoi_oai_buf` from a rising input, 11.1 of 17.5 ps come at the OAI21xp5 after AOI22xp5. OpenSTA carries into each stage the worst slew over every arc of the stage before, the arcs of other side states that the tied pins disable included (OpenSTA beside ngspice, section OpenSTA's behaviour that matters here). A stage after XOR2xp5, AOI22xp5 or OAI21xp5 therefore sees a slower input slew in OpenSTA than in ngspice. How much of each path's error comes from that is not yet in a report.
