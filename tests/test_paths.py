@@ -6,6 +6,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 from scipy import optimize
 
 from urban_pi import cache, cell, cli, kit, liberty, logic, measure, netbench, ngspice, pathbench, paths, reduce, wire
@@ -650,6 +651,153 @@ def test_report_with_a_wire_without_parasitics_fails(timed):
                         path_list, _unwired(timed))
 
 
+def test_opensta_times_each_path_on_its_own_arcs(timed):
+    _, _, rows, _, _ = timed
+    for row in rows:
+        assert row["sta_own_arcs_warnings"] == []
+        assert len(row["sta_own_arcs_stage_outputs_ps"]) == len(row["sta_stage_outputs_ps"])
+        assert row["sta_own_arcs_delay_ps"] <= row["sta_delay_ps"] + 1e-6, row["path"]
+
+        # The first stage sees the input port's slew in both runs
+        assert row["sta_own_arcs_stage_outputs_ps"][0] == row["sta_stage_outputs_ps"][0], row["path"]
+    assert max(row["sta_delay_ps"] - row["sta_own_arcs_delay_ps"] for row in rows) > 1.0
+
+
+# OWN ARCS
+
+def _arc(related, sense, when, mark):
+    """An arc whose every table value is its mark, so that a copy shows which arcs it kept."""
+    values = [[float(mark)] * 2 for _ in range(2)]
+    return liberty.ArcModel(related, sense, when, [5.0, 50.0], [1.0, 10.0],
+                            {kind: values for kind in liberty.TABLES})
+
+
+AOI22_ARCS = [_arc("A1", "negative_unate", "A2 & !B1 & !B2", 1), _arc("A1", "negative_unate", "A2 & !B1 & B2", 2),
+              _arc("A1", "negative_unate", "A2 & B1 & !B2", 3), _arc("A1", "negative_unate", None, 4),
+              _arc("A2", "negative_unate", "A1 & !B1 & !B2", 5), _arc("A2", "negative_unate", None, 6)]
+XOR2_ARCS = [_arc("A", "positive_unate", "!B", 11), _arc("A", "negative_unate", "B", 12),
+             _arc("A", "negative_unate", None, 13), _arc("A", "positive_unate", None, 14),
+             _arc("B", "positive_unate", "!A", 15), _arc("B", "negative_unate", "A", 16),
+             _arc("B", "negative_unate", None, 17), _arc("B", "positive_unate", None, 18)]
+BUFFER_ARCS = [_arc("A", "positive_unate", None, 21)]
+BUFFER_STAGE = Stage("BUFx4", "A", "Y", (), "thin", 100.0)
+
+
+def _small_library(tmp_path, xor2_arcs=tuple(XOR2_ARCS)):
+    def model(base, inputs, function, arcs):
+        return liberty.CellModel(kit.cell_name(base, "R"), 1.0, {pin: (0.5, 0.5, 0.5) for pin in inputs},
+                                 {"Y": liberty.OutputModel(function, 23.04, list(arcs))})
+
+    cells = [model("AOI22xp5", ("A1", "A2", "B1", "B2"), "(!((A1 * A2) + (B1 * B2)))", AOI22_ARCS),
+             model("XOR2xp5", ("A", "B"), "(A ^ B)", xor2_arcs), model("BUFx4", ("A",), "A", BUFFER_ARCS)]
+    written = liberty.write_library(tmp_path / "small.lib", "small", kit.corner("tt"), measure.Thresholds(), cells)
+    return liberty.read_library(written)
+
+
+def _kept(library, base, related):
+    """The mark and sense of every arc from related to Y of a cell, in the library's order."""
+    (group,) = library.get_groups("cell", kit.cell_name(base, "R"))
+    (pin,) = [pin for pin in group.get_groups("pin") if str(pin.args[0]).strip('"') == "Y"]
+    return [(int(timing.get_groups("cell_rise")[0].get_array("values")[0][0]), str(timing["timing_sense"]))
+            for timing in pin.get_groups("timing") if str(timing["related_pin"]).strip('"') == related]
+
+
+@pytest.mark.parametrize("state, mark", [((("A2", 1), ("B1", 0), ("B2", 0)), 1),
+                                         ((("A2", 1), ("B1", 0), ("B2", 1)), 2),
+                                         ((("A2", 1), ("B1", 1), ("B2", 0)), 3)])
+def test_own_arcs_copy_keeps_the_arc_of_an_aoi22_stage_and_nothing_else_from_its_input(tmp_path, state, mark):
+    library = _small_library(tmp_path)
+    stage = Stage("AOI22xp5", "A1", "Y", state, "thick", 50.0)
+
+    copied = pathbench.own_arcs_library(library, _path(stage, BUFFER_STAGE), "R")
+
+    assert _kept(copied, "AOI22xp5", "A1") == [(mark, "negative_unate")]
+    assert _kept(copied, "AOI22xp5", "A2") == [(5, "negative_unate"), (6, "negative_unate")]
+    assert _kept(copied, "XOR2xp5", "A") == _kept(library, "XOR2xp5", "A")
+    assert _kept(copied, "BUFx4", "A") == [(21, "positive_unate")]
+    assert [found for found, _ in _kept(library, "AOI22xp5", "A1")] == [1, 2, 3, 4]
+    assert _kept(parse_liberty(str(copied)), "AOI22xp5", "A1") == [(mark, "negative_unate")]
+
+
+@pytest.mark.parametrize("related, state, kept, other", [
+    ("A", (("B", 0),), (11, "positive_unate"), "B"),
+    ("A", (("B", 1),), (12, "negative_unate"), "B"),
+    ("B", (("A", 0),), (15, "positive_unate"), "A"),
+    ("B", (("A", 1),), (16, "negative_unate"), "A"),
+])
+def test_own_arcs_copy_keeps_the_sense_of_an_xor2_stage(tmp_path, related, state, kept, other):
+    library = _small_library(tmp_path)
+    stage = Stage("XOR2xp5", related, "Y", state, "thin", 50.0)
+
+    copied = pathbench.own_arcs_library(library, _path(BUFFER_STAGE, stage), "R")
+
+    assert _kept(copied, "XOR2xp5", related) == [kept]
+    assert _kept(copied, "XOR2xp5", other) == _kept(library, "XOR2xp5", other)
+    assert len(_kept(copied, "AOI22xp5", "A1")) == 4
+
+
+def test_own_arcs_copy_serves_both_inputs_of_one_cell(tmp_path):
+    library = _small_library(tmp_path)
+    stages = [Stage("XOR2xp5", "A", "Y", (("B", 0),), "thin", 50.0), BUFFER_STAGE,
+              Stage("XOR2xp5", "B", "Y", (("A", 1),), "thin", 50.0),
+              Stage("AOI22xp5", "A1", "Y", (("A2", 1), ("B1", 0), ("B2", 0)), "thin", 25.0)]
+
+    copied = pathbench.own_arcs_library(library, _path(*stages), "R")
+
+    assert _kept(copied, "XOR2xp5", "A") == [(11, "positive_unate")]
+    assert _kept(copied, "XOR2xp5", "B") == [(16, "negative_unate")]
+    assert _kept(copied, "AOI22xp5", "A1") == [(1, "negative_unate")]
+
+
+@pytest.mark.parametrize("stage, xor2_arcs, message", [
+    (Stage("AOI22xp5", "A1", "Y", (("A2", 1), ("B1", 1), ("B2", 1)), "thin", 50.0), XOR2_ARCS,
+     "0 conditional arcs hold from A1 to Y in our Liberty"),
+    (Stage("AOI22xp5", "A1", "Y", (("A2", 1), ("B1", 0)), "thin", 50.0), XOR2_ARCS,
+     "our Liberty conditions an arc from A1 on A2 & !B1 & !B2, which names pins that the side state does not set"),
+    (Stage("XOR2xp5", "A", "Y", (("B", 0),), "thin", 50.0), [arc for arc in XOR2_ARCS if arc.when is None],
+     "2 arcs without a condition lead from A to Y in our Liberty"),
+    (Stage("NAND2xp33", "A", "Y", (("B", 1),), "thin", 50.0), XOR2_ARCS,
+     "our Liberty has 0 cells named NAND2xp33_ASAP7_75t_R"),
+    (Stage("XOR2xp5", "A", "Z", (("B", 0),), "thin", 50.0), XOR2_ARCS,
+     "cell XOR2xp5_ASAP7_75t_R of our Liberty has 0 pins named Z"),
+], ids=["no arc holds", "state lacks a pin", "two default arcs", "no cell", "no output"])
+def test_own_arcs_copy_without_one_arc_for_the_stage_fails(tmp_path, stage, xor2_arcs, message):
+    library = _small_library(tmp_path, xor2_arcs)
+    with pytest.raises(PathBenchError, match=re.escape(f"path chain stage 2 ({stage.label}): {message}")):
+        pathbench.own_arcs_library(library, _path(BUFFER_STAGE, stage), "R")
+
+
+def test_path_passing_one_arc_in_two_side_states_is_refused(tmp_path):
+    first = Stage("XOR2xp5", "B", "Y", (("A", 1),), "thin", 50.0)
+    other = Stage("XOR2xp5", "B", "Y", (("A", 0),), "thin", 50.0)
+    message = ("path chain stage 1 (XOR2xp5 B to Y with A) and stage 3 pass XOR2xp5 from B to Y in two side "
+               "states; a copy of our Liberty keeps one arc from B to Y")
+
+    with pytest.raises(PathBenchError, match=re.escape(message)):
+        pathbench.own_arcs(_path(first, BUFFER_STAGE, other, BUFFER_STAGE))
+    with pytest.raises(PathBenchError, match=re.escape(message)):
+        pathbench.own_arcs_library(_small_library(tmp_path), _path(first, BUFFER_STAGE, other), "R")
+
+
+def test_path_passing_one_arc_twice_in_one_side_state_or_two_inputs_of_a_cell_is_taken():
+    state = (("A2", 1), ("B1", 0), ("B2", 0))
+    reordered = (("B2", 0), ("A2", 1), ("B1", 0))
+    stages = [Stage("AOI22xp5", "A1", "Y", state, "thin", 25.0),
+              Stage("XOR2xp5", "A", "Y", (("B", 0),), "thin", 25.0),
+              Stage("AOI22xp5", "A1", "Y", reordered, "thin", 25.0),
+              Stage("XOR2xp5", "B", "Y", (("A", 1),), "thin", 25.0)]
+
+    found = pathbench.own_arcs(_path(*stages))
+
+    assert found == {("AOI22xp5", "A1", "Y"): (0, state), ("XOR2xp5", "A", "Y"): (1, (("B", 0),)),
+                     ("XOR2xp5", "B", "Y"): (3, (("A", 1),))}
+
+
+def test_no_committed_path_passes_one_arc_in_two_side_states():
+    for timed in paths.read(PATH_LIST_FILE).paths:
+        pathbench.own_arcs(timed)
+
+
 # FIGURES
 
 def _row(name, sta_ps, ngspice_ps):
@@ -700,4 +848,20 @@ def test_bench_with_a_stage_over_its_limit_stops_before_any_deck(tmp_path, capsy
 
     assert status == 2
     assert "path long stage 1 (NAND2xp33 A to Y with B)" in capsys.readouterr().err
+    assert not list((build / "cache").rglob("*.json"))
+
+
+def test_bench_with_one_arc_in_two_side_states_stops_before_any_deck(tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "tt" / "urban_pi_R_tt.lib")
+    stages = [GOOD_STAGES[2].replace("dual_rail", "thin"), GOOD_STAGES[0],
+              GOOD_STAGES[2].replace("dual_rail", "thin").replace('"A=1"', '"A=0"'), GOOD_STAGES[3]]
+    path = _write(tmp_path, paths_text=f'[[path]]\nname = "twice"\nstages = [\n{",".join(stages)}\n]\n')
+
+    status = cli.main(["--build", str(build), "paths-bench", "--corner", "tt", "--paths", str(path)])
+
+    assert status == 2
+    assert ("path twice stage 1 (XOR2xp5 B to Y with A) and stage 3 pass XOR2xp5 from B to Y in two side states"
+            in capsys.readouterr().err)
     assert not list((build / "cache").rglob("*.json"))

@@ -366,3 +366,23 @@ def test_module_ties_side_pins_and_leaves_the_other_output_open():
     lines = sta.module(case, RECEIVER).splitlines()
 
     assert f"  FAx1_ASAP7_75t_R drv (.A(in), .B(1'b0), .CI(1'b1), .CON({net}), .SN());" in lines
+
+
+# WARNINGS OF THE KIT'S FILES
+
+def test_warning_of_a_kit_file_given_as_a_link_is_the_kit_file_s(timed, tmp_path):
+    _, spef_files, _ = timed
+    text = LIBRARY.read_text()
+    assert "capacitive_load_unit (1.0, ff);" in text
+    target = tmp_path / "kit_release_two.lib"
+    target.write_text(text.replace("capacitive_load_unit (1.0, ff);", "capacitive_load_unit (1.0, xf);", 1))
+    link = tmp_path / "kit_release_one.lib"
+    link.symlink_to(target.name)
+
+    found = sta.run(tmp_path / "run", [link], [BUFFER], {BUFFER.identifier: spef_files[BUFFER.identifier]},
+                    RECEIVER, INPUT_SLEW_PS, RECEIVER_LOAD_FF, kit_files=[link])
+    ours = sta.run(tmp_path / "ours", [link], [BUFFER], {BUFFER.identifier: spef_files[BUFFER.identifier]},
+                   RECEIVER, INPUT_SLEW_PS, RECEIVER_LOAD_FF)
+
+    assert found.warnings == () and len(found.kit_warnings) == 1 and str(target) in found.kit_warnings[0]
+    assert len(ours.warnings) == 1 and ours.kit_warnings == ()

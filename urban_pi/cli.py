@@ -13,7 +13,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError
 
 from . import cache, ceff, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench
-from . import ngspice, pathbench, paths, pending, refine, report, sample, spef, sta, synth, table
+from . import ngspice, path_report, pathbench, paths, pending, refine, report, sample, spef, sta, synth, table
 from . import timing_report, wire
 from .testbench import common
 
@@ -442,8 +442,10 @@ def paths_bench_command(arguments):
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
     report = pathbench.time_paths(kit_access, setting, path_list, rows, build)
     for row in rows:
+        own_arcs = pathbench.error_pct(row, "sta_own_arcs_delay_ps")
         print(f"{row['path']} from a {row['launch']} input: ngspice {row['ngspice_delay_ps']:.2f} ps, OpenSTA "
-              f"{row['sta_delay_ps']:.2f} ps, error {pathbench.error_pct(row):+.2f} %")
+              f"{row['sta_delay_ps']:.2f} ps, error {pathbench.error_pct(row):+.2f} %, OpenSTA on its own arcs "
+              f"{row['sta_own_arcs_delay_ps']:.2f} ps, error {own_arcs:+.2f} %")
     folder = Path(os.environ.get("SIGNOFF_DIR") or build / "paths" / setting.corner.name)
     files.replace(folder / "paths.json", json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
@@ -453,6 +455,9 @@ def paths_bench_command(arguments):
     worst, row = pathbench.worst_error(rows)
     for warning in report.warnings:
         print(f"OpenSTA warning on the paths: {warning}")
+    for path, warnings in {row["path"]: row["sta_own_arcs_warnings"] for row in rows}.items():
+        for warning in warnings:
+            print(f"OpenSTA warning on the own arcs of {path}, counted in no figure: {warning}")
     print(f"worst path: {row['path']} from a {row['launch']} input")
     print(f"sta_path_error_pct = {worst:.3f}")
     print(f"paths_sta_warnings = {len(report.warnings)}")
@@ -492,6 +497,11 @@ def report_command(arguments):
         png = output.with_name("nets_pi_error.png")
         report.write_nets(build, output, png, run)
         print(f"wrote {output} and {png}")
+        return 0
+    if arguments.paths:
+        output = arguments.output or Path("reports/paths.md")
+        path_report.write(build, output, run)
+        print(f"wrote {output}")
         return 0
     if arguments.dcalc:
         output = arguments.output or Path("reports/dcalc.md")
@@ -626,6 +636,8 @@ def parser():
                          help="the pi playback report of the nets bench (default: off)")
     written.add_argument("--dcalc", action="store_true",
                          help="the delay calculators' report of the nets bench, reports/dcalc.md (default: off)")
+    written.add_argument("--paths", action="store_true",
+                         help="the timed paths' report of the paths bench, reports/paths.md (default: off)")
     written.add_argument("--groups", type=Path, metavar="FILE",
                          help="write the arc-group figures of the cells with two outputs to FILE as JSON, as "
                               f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "

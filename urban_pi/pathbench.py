@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import cell, files, kit, liberty, netbench, paths, reduce, spef, sta, wire
+from . import cell, files, kit, liberty, logic, netbench, paths, reduce, spef, sta, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import operating_point
@@ -45,6 +46,8 @@ def plan_paths(setups, path_list, pin_ff):
     """Check every path, then fix its decks for both launch edges, before any deck is rendered."""
     arcs = netbench.driver_arcs(setups)
     senses = {timed.name: paths.check(timed, arcs, pin_ff, path_list.receiver) for timed in path_list.paths}
+    for timed in path_list.paths:
+        own_arcs(timed)
     plans = []
     for timed in path_list.paths:
         for launch in paths.LAUNCH_EDGES:
@@ -116,6 +119,7 @@ def simulate_paths(runner, kit_access, setting, path_list, build):
         return path_deck.job(plan, setting, by_name, thresholds, cell_files, found, path_list, receiver, scale)
 
     found = run_settled(runner, make, plans, f"{corner} paths")
+    by_path = {timed.name: timed for timed in path_list.paths}
     rows = []
     for plan in plans:
         record = found[plan.name]
@@ -125,9 +129,15 @@ def simulate_paths(runner, kit_access, setting, path_list, build):
             "ngspice_delay_ps": values["delay_ps"][path_deck.END], "ngspice_slew_ps": values["slew_ps"][path_deck.END],
             "stage_outputs_ps": [values["delay_ps"][path_deck.stage_output(position)]
                                  for position in range(len(plan.stages))],
-            "cpu_s": record["cpu_s"],
+            "cpu_s": record["cpu_s"], "stages": stage_records(by_path[plan.path]),
         })
     return rows
+
+
+def stage_records(timed):
+    """Each stage's cell, pins, side state and wire, as paths.json lists them."""
+    return [{"cell": stage.cell, "input": stage.input, "output": stage.output, "state": dict(stage.state),
+             "wire": stage.wire, "length_um": stage.length_um} for stage in timed.stages]
 
 
 # NETLISTS AND PARASITICS
@@ -357,22 +367,111 @@ def _arrival(timed, launch, section):
     return Arrival(edge, points[end][1], points[end][2], tuple(outputs))
 
 
+# OWN ARCS
+
+def own_arcs(timed):
+    """The side state of every cell arc that the path passes, by cell, input and output, with the first stage that
+    passes it; a path that passes one arc with two side states is refused."""
+    found = {}
+    for position, stage in enumerate(timed.stages):
+        first, state = found.setdefault((stage.cell, stage.input, stage.output), (position, stage.state))
+        if dict(state) != dict(stage.state):
+            raise PathBenchError(
+                f"{paths.stage_name(timed, first)} and stage {position + 1} pass {stage.cell} from {stage.input} to "
+                f"{stage.output} in two side states; a copy of our Liberty keeps one arc from {stage.input} to "
+                f"{stage.output}, so the path cannot be timed on its own arcs")
+    return found
+
+
+def _unquoted(value):
+    return None if value is None else str(value).strip('"')
+
+
+def selected_arc(pin, related, state, where):
+    """The timing group of an output pin from related that the side state selects: the one conditional group whose
+    when holds, or the only group of a pin that has no conditional one."""
+    timings = [timing for timing in pin.get_groups("timing") if _unquoted(timing["related_pin"]) == related]
+    conditional = [timing for timing in timings if timing["when"] is not None]
+    levels = dict(state)
+    held = []
+    for timing in conditional:
+        condition = _unquoted(timing["when"])
+        names, evaluate = logic.parse(condition)
+        if set(names) - set(levels):
+            raise PathBenchError(f"{where}: our Liberty conditions an arc from {related} on {condition}, which names "
+                                 f"pins that the side state does not set")
+        if evaluate(levels):
+            held.append(timing)
+    found = held if conditional else timings
+    if len(found) != 1:
+        kind = "conditional arcs hold" if conditional else "arcs without a condition lead"
+        raise PathBenchError(f"{where}: {len(found)} {kind} from {related} to {_unquoted(pin.args[0])} in our "
+                             f"Liberty; the own-arcs copy keeps exactly one")
+    return found[0]
+
+
+def own_arcs_library(library, timed, flavour):
+    """A copy of our Liberty in which each cell of the path keeps, of its arcs from a stage's input to the stage's
+    output, only the one that the stage's side state selects."""
+    library = copy.deepcopy(library)
+    for (base, related, output), (position, state) in own_arcs(timed).items():
+        where = paths.stage_name(timed, position)
+        name = kit.cell_name(base, flavour)
+        cells = library.get_groups("cell", name)
+        if len(cells) != 1:
+            raise PathBenchError(f"{where}: our Liberty has {len(cells)} cells named {name}; it needs one")
+        pins = [pin for pin in cells[0].get_groups("pin") if _unquoted(pin.args[0]) == output]
+        if len(pins) != 1:
+            raise PathBenchError(f"{where}: cell {name} of our Liberty has {len(pins)} pins named {output}; it needs "
+                                 f"one")
+        kept = selected_arc(pins[0], related, state, where)
+        pins[0].groups = [group for group in pins[0].groups if group is kept or group.group_name != "timing"
+                          or _unquoted(group["related_pin"]) != related]
+    return library
+
+
 # STATIC TIMING
 
+def run_session(folder, liberty_files, verilog_files, spef_files, path_list, unwired):
+    """One OpenSTA session of sta/paths.tcl on the paths of path_list in folder, its report parsed."""
+    script = files.replace(folder / "settings.tcl", settings(liberty_files, verilog_files, spef_files, path_list,
+                                                             path_list.input_slew_ps, path_list.receiver_load_ff))
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
+    log = files.replace(folder / "sta.log", process.stdout)
+    if process.returncode != 0:
+        raise PathBenchError(f"OpenSTA exited with {process.returncode}; see {log}")
+    return parse(process.stdout, path_list, unwired)
+
+
+def checked_arrivals(report, rows, by_name):
+    """Each row with OpenSTA's arrival, which must end on ngspice's edge and pass every stage of the path."""
+    for row in rows:
+        arrival = report.arrivals[(row["path"], row["launch"])]
+        if arrival.end_edge != row["end_edge"]:
+            raise PathBenchError(f"path {row['path']} from a {row['launch']} input ends on a {arrival.end_edge} in "
+                                 f"OpenSTA and on a {row['end_edge']} in ngspice")
+        if len(arrival.stage_outputs_ps) != len(by_name[row["path"]].stages):
+            raise PathBenchError(f"path {row['path']}: OpenSTA gives {len(arrival.stage_outputs_ps)} stage outputs")
+        yield row, arrival
+
+
 def time_paths(kit_access, setting, path_list, rows, build):
-    """OpenSTA on every path with our Liberty and the wires' SPEF; each row gains OpenSTA's delay at its end pin."""
+    """OpenSTA on every path with our Liberty and the wires' SPEF, and on each path once more with a copy of our
+    Liberty that keeps only the path's own arcs; each row gains OpenSTA's delay at its end pin from both."""
     if not shutil.which("sta"):
         raise PathBenchError("OpenSTA (sta) is not on PATH")
     flavour, corner = setting.flavour, setting.corner.name
-    library, _ = own_library(kit_access, setting, build)
+    library, parsed = own_library(kit_access, setting, build)
     setups = stage_setups(kit_access, setting, path_list)
     receiver = kit.cell_name(path_list.receiver, flavour)
     folder = (Path(build) / "paths" / corner).resolve()
+    by_name = {timed.name: timed for timed in path_list.paths}
 
     # Netlists and one SPEF a wire, each read back by our strict reader before OpenSTA sees it
-    verilog_files = [files.replace(folder / f"{timed.name}.v", module(timed, setups, receiver))
-                     for timed in path_list.paths]
-    verilog_files.append(files.replace(folder / f"{TOP}.v", top_module(path_list)))
+    verilog_files = {timed.name: files.replace(folder / f"{timed.name}.v", module(timed, setups, receiver))
+                     for timed in path_list.paths}
+    top = files.replace(folder / f"{TOP}.v", top_module(path_list))
     spef_files = []
     for timed in path_list.paths:
         for identifier, written in write_spefs(folder / "spef", timed).items():
@@ -384,36 +483,40 @@ def time_paths(kit_access, setting, path_list, rows, build):
                 raise PathBenchError(f"path {timed.name}: {written} holds net {found.identifier}")
             spef_files.append((timed.name, written.resolve()))
 
-    # One OpenSTA session
-    script = files.replace(folder / "settings.tcl", settings([Path(library).resolve()], verilog_files, spef_files,
-                                                             path_list, path_list.input_slew_ps,
-                                                             path_list.receiver_load_ff))
-    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
-    log = files.replace(folder / "sta.log", process.stdout)
-    if process.returncode != 0:
-        raise PathBenchError(f"OpenSTA exited with {process.returncode}; see {log}")
-    report = parse(process.stdout, path_list, unwired_pins(path_list, setups))
+    # The own-arcs copy of each path, written before any session
+    copies = {}
+    for timed in path_list.paths:
+        text = str(own_arcs_library(parsed, timed, flavour)) + "\n"
+        copies[timed.name] = files.replace(folder / "own_arcs" / timed.name / Path(library).name, text)
 
-    by_name = {timed.name: timed for timed in path_list.paths}
-    for row in rows:
-        arrival = report.arrivals[(row["path"], row["launch"])]
-        if arrival.end_edge != row["end_edge"]:
-            raise PathBenchError(f"path {row['path']} from a {row['launch']} input ends on a {arrival.end_edge} in "
-                                 f"OpenSTA and on a {row['end_edge']} in ngspice")
-        if len(arrival.stage_outputs_ps) != len(by_name[row["path"]].stages):
-            raise PathBenchError(f"path {row['path']}: OpenSTA gives {len(arrival.stage_outputs_ps)} stage outputs")
+    # One OpenSTA session on our Liberty
+    report = run_session(folder, [Path(library).resolve()], [*verilog_files.values(), top], spef_files, path_list,
+                         unwired_pins(path_list, setups))
+    for row, arrival in checked_arrivals(report, rows, by_name):
         row["sta_delay_ps"] = arrival.end_ps
         row["sta_slew_ps"] = arrival.end_slew_ps
         row["sta_stage_outputs_ps"] = list(arrival.stage_outputs_ps)
+
+    # One session a path on its own-arcs copy, whose warnings count in no figure
+    for timed in path_list.paths:
+        single = dataclasses.replace(path_list, paths=(timed,))
+        own = copies[timed.name].parent
+        netlists = [verilog_files[timed.name], files.replace(own / f"{TOP}.v", top_module(single))]
+        wires = [pair for pair in spef_files if pair[0] == timed.name]
+        found = run_session(own, [copies[timed.name]], netlists, wires, single, unwired_pins(single, setups))
+        for row, arrival in checked_arrivals(found, [row for row in rows if row["path"] == timed.name], by_name):
+            row["sta_own_arcs_delay_ps"] = arrival.end_ps
+            row["sta_own_arcs_slew_ps"] = arrival.end_slew_ps
+            row["sta_own_arcs_stage_outputs_ps"] = list(arrival.stage_outputs_ps)
+            row["sta_own_arcs_warnings"] = list(found.warnings)
     return report
 
 
 # FIGURES
 
-def error_pct(row):
-    """OpenSTA's path delay against ngspice's, in % of ngspice's."""
-    model, reference = row["sta_delay_ps"], row["ngspice_delay_ps"]
+def error_pct(row, key="sta_delay_ps"):
+    """OpenSTA's path delay, or the one under key, against ngspice's, in % of ngspice's."""
+    model, reference = row[key], row["ngspice_delay_ps"]
     if not (math.isfinite(model) and math.isfinite(reference)) or reference <= 0.0:
         raise PathBenchError(f"path {row['path']} from a {row['launch']} input: delays ({model}, {reference}) ps "
                              f"cannot be compared")

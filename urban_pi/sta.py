@@ -252,7 +252,9 @@ def run(folder, liberty_files, cases, spef_files, receiver, input_slew_ps, recei
             raise StaError(f"OpenSTA exited with {process.returncode} under {calculator}; see "
                            f"{folder / f'sta_{calculator}.log'}")
 
-    # Each session reads the same files, so a warning stands once however many sessions print it
+    # Each session reads the same files, so a warning stands once however many sessions print it. OpenSTA names a
+    # file by the path it was given, which is resolved here, so a kit file that is a link is named by its target.
+    kit_files = [Path(path).resolve() for path in kit_files]
     delays, warnings, kit_warnings = {}, {}, {}
     for calculator, output in outputs.items():
         report = parse(output, cases, [calculator], kit_files)

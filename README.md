@@ -27,7 +27,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
-| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--paths`, `reports/paths.md` from the `paths` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
 
 ## Build folder and cache
 

@@ -56,7 +56,7 @@ Timing the same paths with our own SDF is not built yet and stands in the pendin
 
 ## Figures
 
-These figures come from runs of `urban-pi paths-bench --corner tt`, `ff` and `ss` outside `signoff`, from uncommitted changes on top of commit 1ca17c9 on 8 cores, with our Liberty from `urban-pi characterize --sample benches/ci.toml` of the same tree. Its tt library equals the committed sample. `signoff sim` of the `paths` bench gave the same worst errors at each corner.
+These figures come from the `paths` bench of the clean CI run of commit e4eb17f under `signoff` at tt, ff and ss on 8 cores, with our Liberty of the same run. Runs of `urban-pi paths-bench --corner` outside `signoff` on the same tree gave the same figures.
 
 | Path | Launch | tt ngspice (ps) | tt error (%) | ff ngspice (ps) | ff error (%) | ss ngspice (ps) | ss error (%) |
 |---|---|---|---|---|---|---|---|
@@ -68,4 +68,4 @@ These figures come from runs of `urban-pi paths-bench --corner tt`, `ff` and `ss
 | `buf_fa_inv_oai` | fall | 265.65 | +3.48 | 177.84 | +3.47 | 426.18 | +3.51 |
 | worst | | | 5.06 | | 5.37 | | 4.43 |
 
-OpenSTA reads slower than ngspice on every path at every corner, and no OpenSTA warning was printed. The stage arrivals show where the two worst cases gain their error. On `xor_nand_xor_aoi` from a falling input, 15.0 of its 17.1 ps at tt come at the NAND2xp33 after the first XOR2xp5. On `nand_aoi_oai_buf` from a rising input, 11.1 of 17.5 ps come at the OAI21xp5 after AOI22xp5. OpenSTA carries into each stage the worst slew over every arc of the stage before, the arcs of other side states that the tied pins disable included (OpenSTA beside ngspice, section OpenSTA's behaviour that matters here). A stage after XOR2xp5, AOI22xp5 or OAI21xp5 therefore sees a slower input slew in OpenSTA than in ngspice. How much of each path's error comes from that is not yet in a report.
+OpenSTA reads slower than ngspice on every path at every corner, and no OpenSTA warning was printed. The stage arrivals show where the two worst cases gain their error. On `xor_nand_xor_aoi` from a falling input, 15.0 of its 17.1 ps at tt come at the NAND2xp33 after the first XOR2xp5. On `nand_aoi_oai_buf` from a rising input, 11.1 of 17.5 ps come at the OAI21xp5 after AOI22xp5. OpenSTA carries into each stage the worst slew over every arc of the stage before, the arcs of other side states that the tied pins disable included (OpenSTA beside ngspice, section OpenSTA's behaviour that matters here). A stage after XOR2xp5, AOI22xp5 or OAI21xp5 therefore sees a slower input slew in OpenSTA than in ngspice. To measure how much of the error comes from that, the bench times each path once more on a copy of our Liberty in which every cell of the path keeps, for each input the path uses, only the arc that its stage's side state selects. `urban-pi report --paths` writes `reports/paths.md` from the bench's `paths.json` of a run under `signoff`, with both OpenSTA delays, their errors and the share of the error that the carried slews account for. A path that would pass one arc of a cell in two side states cannot be served by one copy and is refused before any deck runs.

@@ -20,7 +20,7 @@ Each net of the CI sample is also timed by OpenSTA 3.1, so that its delay calcul
 - OpenSTA takes a SPEF with a pin missing from `*CONN`, a wrong total or a piece that no resistor reaches without a word, and one with an unknown unit with only a warning. `sta.py` therefore reads every SPEF with our own strict reader before OpenSTA sees it.
 - OpenSTA 3.1 ended by SIGSEGV in `report_dcalc` on a FAx1 net of the sample when one session switched from a `dmp_ceff` calculator to `arnoldi`. Each calculator therefore runs in a session of its own, and the sessions run side by side.
 - The slew that OpenSTA carries at the receiver pin is the worst over every arc of the driver, including the arcs that the tied pins disable. On AOI22, OAI21 and XOR2 it is the slew of a slower side state, and `reports/dcalc.md` says so beside its figures.
-- The kit's SIMPLE Liberty draws ten `Warning 1212` lines at every corner, for timing groups from an output port (FAx1's arc from CON to SN, which we do not time). They are the kit file's own, and the bench prints them as `kit_liberty_warnings`, which gates nothing. Every other warning counts in `sta_warnings`, which signoff holds at 0.
+- The kit's SIMPLE Liberty draws ten `Warning 1212` lines at every corner, for timing groups from an output port (FAx1's arc from CON to SN, which we do not time). They are the kit file's own, and the bench prints them as `kit_liberty_warnings`, which gates nothing. Every other warning counts in `sta_warnings`, which signoff holds at 0. The kit ships some libraries in two releases, and at ff one release's SIMPLE file is a link to the other's, so the bench reads only the first file that holds each cell, and tells the kit's warnings by the resolved path of each file.
 
 ## Figures
 
