@@ -285,8 +285,8 @@ def test_bench_prints_the_cells_and_figures(tmp_path, capsys):
     build = _build(tmp_path)
     assert cli.main(["--build", str(build), "synth-bench", "--corner", "tt"]) == 0
     output = capsys.readouterr().out
-    assert re.search(rf"^adder4: \d+ {NAND2}, \d+ {XOR2}$", output, re.MULTILINE)
-    assert re.search(rf"^compare4: .*{AOI22}.*{OAI21}", output, re.MULTILINE)
+    assert re.search(rf"^tt adder4: \d+ {NAND2}, \d+ {XOR2}$", output, re.MULTILINE)
+    assert re.search(rf"^tt compare4: .*{AOI22}.*{OAI21}", output, re.MULTILINE)
     assert output.endswith("unmapped_cells = 0\nsynth_sta_warnings = 0\n")
     assert (build / "synth" / "tt" / "compare4" / synth.NETLIST).is_file()
 
@@ -298,16 +298,22 @@ def test_bench_one_past_each_limit_prints_its_figures(tmp_path, capsys):
     (designs / "latch1.v").write_text(LATCH_DESIGN)
     assert cli.main(["--build", str(build), "synth-bench", "--corner", "tt", "--designs", str(designs)]) == 0
     output = capsys.readouterr().out
-    assert f"latch1: 1 {LATCH} not in the Liberty\n" in output
-    assert re.search(rf"^OpenSTA on latch1: Warning \d+: .*module \$_DLATCH_P_ not found", output, re.MULTILINE)
+    assert f"tt latch1: 1 {LATCH} not in the Liberty\n" in output
+    assert re.search(rf"^OpenSTA on latch1 at tt: Warning \d+: .*module \$_DLATCH_P_ not found", output, re.MULTILINE)
     assert output.endswith("unmapped_cells = 1\nsynth_sta_warnings = 1\n")
 
 
-def test_bench_takes_its_corner_from_signoff(tmp_path, capsys, monkeypatch):
+def test_bench_without_a_corner_maps_onto_every_corner_once(tmp_path, capsys, monkeypatch):
     build = _build(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for corner in ("ff", "ss"):
+        (build / "lib" / corner).mkdir()
+        shutil.copyfile(LIBRARY, build / "lib" / corner / f"urban_pi_R_{corner}.lib")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     assert cli.main(["--build", str(build), "synth-bench"]) == 0
-    assert "corner tt, Liberty" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert [line.partition(",")[0] for line in output.splitlines() if line.startswith("corner ")] == \
+        ["corner tt", "corner ff", "corner ss"]
+    assert output.count("unmapped_cells = ") == 1 and output.count("synth_sta_warnings = ") == 1
 
 
 def test_bench_with_a_missing_liberty_exits_2(tmp_path, capsys):
@@ -316,7 +322,7 @@ def test_bench_with_a_missing_liberty_exits_2(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    ([], "SIGNOFF_CORNER"),
+    ([], "urban_pi_R_ff.lib; characterise corner ff first"),
     (["--corner", "nokit"], "unknown corner 'nokit'"),
     (["--corner", "tt", "--designs", "empty"], "no design"),
 ], ids=["no_corner", "unknown_corner", "no_design"])

@@ -395,34 +395,38 @@ def nets_bench_command(arguments):
 
 def synth_bench_command(arguments):
     _, build = _folders(arguments, grids_needed=False)
-    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise CommandError("the synth bench takes its corner from SIGNOFF_CORNER, which signoff sets; outside "
-                           "signoff, give --corner")
-    kit.corner(corner)
-    library = build / "lib" / corner / f"urban_pi_{arguments.flavour}_{corner}.lib"
-    if not library.is_file():
-        raise CommandError(f"no Liberty {library}; characterise corner {corner} first")
+
+    # The bench simulates nothing, so no corner's models bear on it, and one run maps onto our Liberty of every
+    # corner that CI writes.
+    corners = [arguments.corner] if arguments.corner else list(kit.CORNERS)
+    libraries = {}
+    for corner in corners:
+        kit.corner(corner)
+        libraries[corner] = build / "lib" / corner / f"urban_pi_{arguments.flavour}_{corner}.lib"
+        if not libraries[corner].is_file():
+            raise CommandError(f"no Liberty {libraries[corner]}; characterise corner {corner} first")
     designs = sorted(Path(arguments.designs).glob("*.v"))
     if not designs:
         raise CommandError(f"no design (*.v) in {arguments.designs}")
-    cells = synth.library_cells(library)
-    print(f"corner {corner}, Liberty {library}, designs from {_near(Path(arguments.designs).absolute())}")
 
     unmapped, warnings = 0, 0
-    for design in designs:
-        folder = build / "synth" / corner / design.stem
-        mapping = synth.map_design(folder, design, library, cells)
-        found = synth.check_netlist(folder)
-        print(f"{mapping.design}: {', '.join(f'{count} {cell}' for cell, count in sorted(mapping.cells.items()))}")
-        for warning in mapping.yosys_warnings:
-            print(f"Yosys on {mapping.design}: {warning}")
-        for cell, count in sorted(mapping.unmapped.items()):
-            print(f"{mapping.design}: {count} {cell} not in the Liberty")
-        for line in found:
-            print(f"OpenSTA on {mapping.design}: {line}")
-        unmapped += sum(mapping.unmapped.values())
-        warnings += len(found)
+    for corner, library in libraries.items():
+        cells = synth.library_cells(library)
+        print(f"corner {corner}, Liberty {library}, designs from {_near(Path(arguments.designs).absolute())}")
+        for design in designs:
+            folder = build / "synth" / corner / design.stem
+            mapping = synth.map_design(folder, design, library, cells)
+            found = synth.check_netlist(folder)
+            print(f"{corner} {mapping.design}: "
+                  f"{', '.join(f'{count} {cell}' for cell, count in sorted(mapping.cells.items()))}")
+            for warning in mapping.yosys_warnings:
+                print(f"Yosys on {mapping.design} at {corner}: {warning}")
+            for cell, count in sorted(mapping.unmapped.items()):
+                print(f"{corner} {mapping.design}: {count} {cell} not in the Liberty")
+            for line in found:
+                print(f"OpenSTA on {mapping.design} at {corner}: {line}")
+            unmapped += sum(mapping.unmapped.values())
+            warnings += len(found)
 
     # FIGURES
     print(f"unmapped_cells = {unmapped}")
