@@ -281,7 +281,8 @@ def test_missing_netlist_and_unknown_opensta_line_fail(tmp_path):
 
 # COMMAND
 
-def test_bench_prints_the_cells_and_figures(tmp_path, capsys):
+def test_bench_prints_the_cells_and_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     build = _build(tmp_path)
     assert cli.main(["--build", str(build), "synth-bench", "--corner", "tt"]) == 0
     output = capsys.readouterr().out
@@ -291,7 +292,8 @@ def test_bench_prints_the_cells_and_figures(tmp_path, capsys):
     assert (build / "synth" / "tt" / "compare4" / synth.NETLIST).is_file()
 
 
-def test_bench_one_past_each_limit_prints_its_figures(tmp_path, capsys):
+def test_bench_one_past_each_limit_prints_its_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     build = _build(tmp_path)
     designs = tmp_path / "designs"
     designs.mkdir()
@@ -341,3 +343,12 @@ def test_bench_on_a_library_that_cannot_map_exits_2(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "unmapped_cells" not in captured.out
     assert "Yosys exited with 1" in captured.err
+
+
+def test_run_under_signoff_maps_in_the_folder_signoff_gives_it(tmp_path, capsys, monkeypatch):
+    build = _build(tmp_path)
+    given = tmp_path / "signoff_run"
+    monkeypatch.setenv("SIGNOFF_DIR", str(given))
+    assert cli.main(["--build", str(build), "synth-bench", "--corner", "tt"]) == 0
+    assert (given / "synth" / "tt" / "adder4" / synth.NETLIST).is_file()
+    assert not (build / "synth").exists()

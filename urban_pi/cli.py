@@ -396,7 +396,7 @@ def nets_bench_command(arguments):
 def synth_bench_command(arguments):
     _, build = _folders(arguments, grids_needed=False)
 
-    # The bench simulates nothing, so no corner's models bear on it, and one run maps onto our Liberty of every
+    # The bench simulates nothing, so no corner's models bear on it, and a run maps onto our Liberty of every
     # corner that CI writes.
     corners = [arguments.corner] if arguments.corner else list(kit.CORNERS)
     libraries = {}
@@ -409,12 +409,14 @@ def synth_bench_command(arguments):
     if not designs:
         raise CommandError(f"no design (*.v) in {arguments.designs}")
 
+    # Signoff runs the bench at each of its corners side by side, so each run maps in the folder signoff gives it.
+    work = Path(os.environ.get("SIGNOFF_DIR") or build)
     unmapped, warnings = 0, 0
     for corner, library in libraries.items():
         cells = synth.library_cells(library)
         print(f"corner {corner}, Liberty {library}, designs from {_near(Path(arguments.designs).absolute())}")
         for design in designs:
-            folder = build / "synth" / corner / design.stem
+            folder = work / "synth" / corner / design.stem
             mapping = synth.map_design(folder, design, library, cells)
             found = synth.check_netlist(folder)
             print(f"{corner} {mapping.design}: "

@@ -23,7 +23,7 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `paths-bench` | the `paths` bench under `signoff`: each timed path of `benches/paths.toml` whole in ngspice from both launch edges and in OpenSTA on our Liberty and one SPEF a wire, printing `sta_path_error_pct` and `paths_sta_warnings`; `--corner tt` runs it on the kit's corner outside `signoff` |
-| `synth-bench` | the `synth` bench under `signoff`, run once: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
+| `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |

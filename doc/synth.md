@@ -1,6 +1,6 @@
 # Mapping with Yosys
 
-Every Liberty we write must serve synthesis as well as timing. The `synth` bench therefore has Yosys and ABC map small designs onto our R library of each corner, counts the cells left unmapped, and has OpenSTA read the mapped netlists. It simulates nothing, so no corner's models bear on it, and `signoff` runs it once (`no_corners`). That one run maps onto our Liberty of every corner, which CI writes to `build/lib/<corner>/`, and its figures count over all corners. `--corner` maps onto one corner's Liberty alone.
+Every Liberty we write must serve synthesis as well as timing. The `synth` bench therefore has Yosys and ABC map small designs onto our R library of each corner, counts the cells left unmapped, and has OpenSTA read the mapped netlists. It simulates nothing, so no corner's models bear on it, and its `[[bench]]` says so with `no_corners`. Each run maps onto our Liberty of every corner, which CI writes to `build/lib/<corner>/`, and its figures count over all corners. `signoff` still starts it at each of its corners side by side, so a run under `signoff` maps in the folder `$SIGNOFF_DIR` that signoff gives it. `--corner` maps onto one corner's Liberty alone.
 
 ## Designs
 
@@ -39,7 +39,7 @@ The bench prints the cells of each design and two figures.
 
 ## Figures
 
-The `synth` bench of the clean CI run of commit 303bc57, with Yosys 0.69 and OpenSTA 3.1.0, mapped both designs alike at tt, ff and ss and printed `unmapped_cells = 0` and `synth_sta_warnings = 0` at each corner. That run also showed that signoff refuses a bench which reads no header and prints the same at every corner, which is why the bench now runs once over all corners.
+The `synth` bench of the clean CI run of commit 303bc57, with Yosys 0.69 and OpenSTA 3.1.0, mapped both designs alike at tt, ff and ss and printed `unmapped_cells = 0` and `synth_sta_warnings = 0` at each corner. That run also showed that signoff refuses a bench which reads no header and prints the same at every corner unless the bench says `no_corners`.
 
 | Design | Cells |
 |---|---|
