@@ -39,7 +39,7 @@ The bench prints the cells of each design and two figures.
 
 ## Figures
 
-The `synth` bench of the clean CI run of commit 303bc57, with Yosys 0.69 and OpenSTA 3.1.0, mapped both designs alike at tt, ff and ss and printed `unmapped_cells = 0` and `synth_sta_warnings = 0` at each corner. That run also showed that signoff refuses a bench which reads no header and prints the same at every corner unless the bench says `no_corners`.
+In the clean CI run of commit 27343be, with Yosys 0.69 and OpenSTA 3.1.0, every run of the `synth` bench mapped both designs alike onto the Liberty of tt, ff and ss and printed `unmapped_cells = 0` and `synth_sta_warnings = 0`, and both rows passed. The CI run of commit 303bc57 printed the same figures, but signoff refused them there, since a bench that reads no header and prints the same at every corner must say `no_corners`.
 
 | Design | Cells |
 |---|---|
