@@ -99,6 +99,27 @@ def run_settled(runner, make_job, plans, stage=None, key=lambda plan: plan.net.n
     return found
 
 
+def start(series):
+    """What fixes the operating point of a starting state: the cell, the input, the side state and the input edge."""
+    return series.cell, series.related, series.state, series.input_edge
+
+
+def operating_points(runner, series_list, setups, setting, files, stage):
+    """The node voltages of each starting state of the series, from the setting's header, by start(series)."""
+    starts = {}
+    for series in series_list:
+        starts.setdefault(start(series), series)
+    jobs = [operating_point.job(setups[series.cell], series, setting.corner, None, files[series.cell],
+                                header=setting.header)
+            for series in starts.values()]
+    voltages = {}
+    for key, record in zip(starts, runner.run(jobs, stage=stage)):
+        if not record["ok"]:
+            raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
+        voltages[key] = record["values"]["voltages"]
+    return voltages
+
+
 def receiver_capacitance(runner, kit_access, setting, receiver, files):
     """Rise and fall pin capacitance of the receiver, measured on the setting's own netlist."""
     setup = cell.cell_setup(kit_access, setting.flavour, setting.corner.name, receiver)
@@ -158,20 +179,8 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
     deck_list = dataclasses.replace(net_list, receiver=receiver)
 
     # One operating point a driver, side state and input edge serves all its nets.
-    def start(series):
-        return series.cell, series.related, series.state, series.input_edge
-
-    starts = {}
-    for plan in plans:
-        starts.setdefault(start(plan.series), plan)
-    jobs = [operating_point.job(setups[plan.series.cell], plan.series, setting.corner, None, files[plan.series.cell],
-                                header=setting.header)
-            for plan in starts.values()]
-    voltages = {}
-    for key, record in zip(starts, runner.run(jobs, stage=f"{setting.corner.name} operating point")):
-        if not record["ok"]:
-            raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
-        voltages[key] = record["values"]["voltages"]
+    voltages = operating_points(runner, [plan.series for plan in plans], setups, setting, files,
+                                f"{setting.corner.name} operating point")
 
     def job_maker(kind):
         def make(plan, scale):

@@ -10,8 +10,6 @@ from liberty.parser import LibertyParserError
 
 from . import cell, files, kit, liberty, logic, netbench, paths, reduce, spef, sta, wire
 from .cell import Series
-from .ngspice import DeckFailed
-from .testbench import operating_point
 from .testbench import path as path_deck
 
 TCL = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -96,26 +94,15 @@ def simulate_paths(runner, kit_access, setting, path_list, build):
     by_name = {setup.name: setup for setup in setups.values()}
     cell_files = {name: netbench.cell_file(setting, name, build) for name in [*by_name, receiver]}
 
-    # One operating point a cell, input, side state and input edge serves every stage and receiver that shares it.
-    def start(series):
-        return series.cell, series.related, series.state, series.input_edge
-
-    starts = {}
-    for plan in plans:
-        for series in [stage.series for stage in plan.stages] + [path_deck.receiver_series(plan, receiver)]:
-            starts.setdefault(start(series), series)
-    jobs = [operating_point.job(by_name[series.cell], series, setting.corner, None, cell_files[series.cell],
-                                header=setting.header)
-            for series in starts.values()]
-    voltages = {}
-    for key, record in zip(starts, runner.run(jobs, stage=f"{corner} path operating points")):
-        if not record["ok"]:
-            raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
-        voltages[key] = record["values"]["voltages"]
+    # One operating point serves every stage and receiver that starts alike, and the nets bench's decks too.
+    starting = [series for plan in plans
+                for series in [stage.series for stage in plan.stages] + [path_deck.receiver_series(plan, receiver)]]
+    voltages = netbench.operating_points(runner, starting, by_name, setting, cell_files,
+                                         f"{corner} path operating points")
 
     def make(plan, scale):
-        found = [voltages[start(stage.series)] for stage in plan.stages]
-        found.append(voltages[start(path_deck.receiver_series(plan, receiver))])
+        found = [voltages[netbench.start(stage.series)] for stage in plan.stages]
+        found.append(voltages[netbench.start(path_deck.receiver_series(plan, receiver))])
         return path_deck.job(plan, setting, by_name, thresholds, cell_files, found, path_list, receiver, scale)
 
     found = run_settled(runner, make, plans, f"{corner} paths")
@@ -199,23 +186,16 @@ def write_spefs(folder, timed):
     return written
 
 
-def _tcl_list(values):
-    for value in values:
-        if re.search(r"[\s{}\[\]$\\\"]", str(value)):
-            raise PathBenchError(f"{value!r} cannot stand in a Tcl list as it is")
-    return "{" + " ".join(str(value) for value in values) + "}"
-
-
 def settings(liberty_files, verilog_files, spef_files, path_list, input_slew_ps, receiver_load_ff):
     """The names that sta/paths.tcl reads; spef_files holds (path, file) pairs."""
     timed = [item for path in path_list.paths for item in (path.name, f"in_{path.name}", end_pin(path),
                                                            f"out_{path.name}")]
     return "\n".join([
-        f"set liberty_files {_tcl_list(liberty_files)}",
-        f"set verilog_files {_tcl_list(verilog_files)}",
+        f"set liberty_files {sta.tcl_list(liberty_files)}",
+        f"set verilog_files {sta.tcl_list(verilog_files)}",
         f"set top {TOP}",
-        f"set spef_files {_tcl_list([item for pair in spef_files for item in pair])}",
-        f"set paths {_tcl_list(timed)}",
+        f"set spef_files {sta.tcl_list([item for pair in spef_files for item in pair])}",
+        f"set paths {sta.tcl_list(timed)}",
         f"set input_slew {input_slew_ps:g}",
         f"set receiver_load {receiver_load_ff:g}",
         f"source {TCL}",

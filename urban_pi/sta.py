@@ -81,7 +81,7 @@ def top_module(cases):
     return "\n".join(lines + ["endmodule", ""])
 
 
-def _tcl_list(values):
+def tcl_list(values):
     for value in values:
         if re.search(r"[\s{}\[\]$\\\"]", str(value)):
             raise StaError(f"{value!r} cannot stand in a Tcl list as it is")
@@ -92,14 +92,14 @@ def settings(liberty_files, verilog_files, spef_files, cases, input_slew_ps, rec
     spefs = [item for case in cases for item in (case.identifier, spef_files[case.identifier])]
     nets = [item for case in cases for item in (case.identifier, case.input, case.output)]
     return "\n".join([
-        f"set liberty_files {_tcl_list(liberty_files)}",
-        f"set verilog_files {_tcl_list(verilog_files)}",
+        f"set liberty_files {tcl_list(liberty_files)}",
+        f"set verilog_files {tcl_list(verilog_files)}",
         f"set top {TOP}",
-        f"set spef_files {_tcl_list(spefs)}",
-        f"set nets {_tcl_list(nets)}",
+        f"set spef_files {tcl_list(spefs)}",
+        f"set nets {tcl_list(nets)}",
         f"set input_slew {input_slew_ps:g}",
         f"set receiver_load {receiver_load_ff:g}",
-        f"set calculators {_tcl_list(calculators)}",
+        f"set calculators {tcl_list(calculators)}",
         f"source {TCL}",
         ""])
 
