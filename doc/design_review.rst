@@ -136,7 +136,7 @@ The third review read the design after the first landing. Its cases whose part i
    * - T5
      - The SDF writer counted the driver delay twice.
      - An INTERCONNECT is the far-end delay less the driver delay, and the SDF-timed path is held to the same bound.
-     - Not built: ``unbuilt:paths:sdf_interconnect_less_driver``.
+     - ``tests/test_sdf.py`` (the first stage of ``nand_aoi_oai_buf`` at tt worked by hand: its IOPATH is our Liberty's delay at Ceff interpolated from the four table points, its INTERCONNECT is within 5 % of the wire's Elmore delay summed by hand, and IOPATH is more than 40 times INTERCONNECT; OpenSTA's path delay on our SDF is the sum of the SDF's stage delays; IOPATH and INTERCONNECT of both edges from made-up stage delays). The ``paths`` bench stops when OpenSTA's path delay on our SDF is not the sum of our stage delays, and row ``sdf_path_error`` holds the SDF-timed path to 10 %.
 
 Layout review
 -------------

@@ -1,5 +1,5 @@
-# settings.tcl, written for each run, sets liberty_files, verilog_files, top, spef_files, paths, input_slew and
-# receiver_load, and then sources this file.
+# settings.tcl, written for each run, sets liberty_files, verilog_files, top, spef_files, sdf_files, paths, input_slew
+# and receiver_load, and then sources this file.
 set_cmd_units -time ps -capacitance fF -resistance kOhm
 
 # DESIGN AND PARASITICS
@@ -12,6 +12,9 @@ foreach verilog_file $verilog_files {
 link_design $top
 foreach {instance spef_file} $spef_files {
   read_spef -path $instance $spef_file
+}
+foreach sdf_file $sdf_files {
+  read_sdf $sdf_file
 }
 set_input_transition $input_slew [all_inputs]
 set_load $receiver_load [all_outputs]

@@ -11,16 +11,17 @@ STAGES = [{"cell": "XOR2xp5", "input": "A", "output": "Y", "state": {"B": 0}, "w
           {"cell": "AOI22xp5", "input": "B1", "output": "Y", "state": {"A1": 0, "A2": 1, "B2": 1}, "wire": "dual_rail",
            "length_um": 25.0}]
 
-# ngspice, OpenSTA and OpenSTA on the path's own arcs in ps, by corner and launch edge
-DELAYS = {"tt": {"rise": (100.0, 110.0, 104.0), "fall": (200.0, 205.0, 205.0)},
-          "ff": {"rise": (80.0, 76.0, 75.0), "fall": (50.0, 50.0, 49.0)},
-          "ss": {"rise": (400.0, 420.0, 398.0), "fall": (300.0, 303.0, 301.5)}}
+# ngspice, OpenSTA, OpenSTA on the path's own arcs and OpenSTA on our SDF in ps, by corner and launch edge
+DELAYS = {"tt": {"rise": (100.0, 110.0, 104.0, 101.0), "fall": (200.0, 205.0, 205.0, 197.0)},
+          "ff": {"rise": (80.0, 76.0, 75.0, 82.0), "fall": (50.0, 50.0, 49.0, 50.5)},
+          "ss": {"rise": (400.0, 420.0, 398.0, 396.0), "fall": (300.0, 303.0, 301.5, 306.0)}}
 
 
 def _row(launch, delays):
-    ngspice, sta, own_arcs = delays
+    ngspice, sta, own_arcs, timed_sdf = delays
     return {"path": "small", "launch": launch, "end_edge": launch, "ngspice_delay_ps": ngspice, "sta_delay_ps": sta,
-            "sta_own_arcs_delay_ps": own_arcs, "sta_own_arcs_warnings": [], "stages": json.loads(json.dumps(STAGES))}
+            "sta_own_arcs_delay_ps": own_arcs, "sdf_delay_ps": timed_sdf, "sta_own_arcs_warnings": [],
+            "stages": json.loads(json.dumps(STAGES))}
 
 
 def _documents():
@@ -44,15 +45,16 @@ def _results(text, corner):
 # FIGURES
 
 def test_figures_of_a_row_are_the_hand_sums():
-    found = path_report.figures(_row("rise", (100.0, 110.0, 104.0)), "row")
+    found = path_report.figures(_row("rise", (100.0, 110.0, 104.0, 97.0)), "row")
 
     assert found["sta_error_pct"] == pytest.approx(100.0 * (110.0 - 100.0) / 100.0)
     assert found["own_arcs_error_pct"] == pytest.approx(100.0 * (104.0 - 100.0) / 100.0)
+    assert found["sdf_error_pct"] == pytest.approx(100.0 * (97.0 - 100.0) / 100.0)
     assert found["share_pct"] == pytest.approx(100.0 * (110.0 - 104.0) / (110.0 - 100.0))
 
 
 def test_share_where_opensta_meets_ngspice_is_not_defined():
-    assert path_report.figures(_row("fall", (50.0, 50.0, 49.0)), "row")["share_pct"] is None
+    assert path_report.figures(_row("fall", (50.0, 50.0, 49.0, 50.0)), "row")["share_pct"] is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -71,29 +73,31 @@ def test_worst_of_no_row_fails():
 def test_report_gives_the_hand_sums_of_every_corner_and_edge():
     text = path_report.markdown(_documents(), RUN)
 
-    # 100 (OpenSTA - ngspice) / ngspice, 100 (own arcs - ngspice) / ngspice, 100 (OpenSTA - own) / (OpenSTA - ngspice)
+    # 100 (model - ngspice) / ngspice for OpenSTA, its own arcs and our SDF, and
+    # 100 (OpenSTA - own) / (OpenSTA - ngspice)
     assert _results(text, "tt") == [
-        f"| `small` | rise | 100.00 | 110.00 | 104.00 | {100 * 10 / 100:+.2f} | {100 * 4 / 100:+.2f} | "
-        f"{100 * (110 - 104) / (110 - 100):.2f} |",
-        f"| `small` | fall | 200.00 | 205.00 | 205.00 | {100 * 5 / 200:+.2f} | {100 * 5 / 200:+.2f} | "
-        f"{100 * (205 - 205) / (205 - 200):.2f} |"]
+        f"| `small` | rise | 100.00 | 110.00 | 104.00 | 101.00 | {100 * 10 / 100:+.2f} | {100 * 4 / 100:+.2f} | "
+        f"{100 * 1 / 100:+.2f} | {100 * (110 - 104) / (110 - 100):.2f} |",
+        f"| `small` | fall | 200.00 | 205.00 | 205.00 | 197.00 | {100 * 5 / 200:+.2f} | {100 * 5 / 200:+.2f} | "
+        f"{100 * -3 / 200:+.2f} | {100 * (205 - 205) / (205 - 200):.2f} |"]
     assert _results(text, "ff") == [
-        f"| `small` | rise | 80.00 | 76.00 | 75.00 | {100 * -4 / 80:+.2f} | {100 * -5 / 80:+.2f} | "
-        f"{100 * (76 - 75) / (76 - 80):.2f} |",
-        f"| `small` | fall | 50.00 | 50.00 | 49.00 | {0.0:+.2f} | {100 * -1 / 50:+.2f} | - |"]
+        f"| `small` | rise | 80.00 | 76.00 | 75.00 | 82.00 | {100 * -4 / 80:+.2f} | {100 * -5 / 80:+.2f} | "
+        f"{100 * 2 / 80:+.2f} | {100 * (76 - 75) / (76 - 80):.2f} |",
+        f"| `small` | fall | 50.00 | 50.00 | 49.00 | 50.50 | {0.0:+.2f} | {100 * -1 / 50:+.2f} | "
+        f"{100 * 0.5 / 50:+.2f} | - |"]
     assert _results(text, "ss") == [
-        f"| `small` | rise | 400.00 | 420.00 | 398.00 | {100 * 20 / 400:+.2f} | {100 * -2 / 400:+.2f} | "
-        f"{100 * (420 - 398) / (420 - 400):.2f} |",
-        f"| `small` | fall | 300.00 | 303.00 | 301.50 | {100 * 3 / 300:+.2f} | {100 * 1.5 / 300:+.2f} | "
-        f"{100 * (303 - 301.5) / (303 - 300):.2f} |"]
+        f"| `small` | rise | 400.00 | 420.00 | 398.00 | 396.00 | {100 * 20 / 400:+.2f} | {100 * -2 / 400:+.2f} | "
+        f"{100 * -4 / 400:+.2f} | {100 * (420 - 398) / (420 - 400):.2f} |",
+        f"| `small` | fall | 300.00 | 303.00 | 301.50 | 306.00 | {100 * 3 / 300:+.2f} | {100 * 1.5 / 300:+.2f} | "
+        f"{100 * 6 / 300:+.2f} | {100 * (303 - 301.5) / (303 - 300):.2f} |"]
 
     # The worst row of each corner, by magnitude
     worst = [line for line in text.splitlines() if line.startswith("| worst |")]
-    assert worst == ["| worst | | | | | 10.00 | 4.00 | |", "| worst | | | | | 5.00 | 6.25 | |",
-                     "| worst | | | | | 5.00 | 0.50 | |"]
+    assert worst == ["| worst | | | | | | 10.00 | 4.00 | 1.50 | |", "| worst | | | | | | 5.00 | 6.25 | 2.50 | |",
+                     "| worst | | | | | | 5.00 | 0.50 | 2.00 | |"]
 
 
-def test_report_names_its_run_the_stages_the_copy_and_the_sdf_row():
+def test_report_names_its_run_the_stages_the_copy_and_the_sdf():
     text = path_report.markdown(_documents(), RUN)
 
     assert text.startswith("# Timed paths against ngspice\n\nGenerated by `urban-pi report --paths` from the run "
@@ -101,7 +105,7 @@ def test_report_names_its_run_the_stages_the_copy_and_the_sdf_row():
     assert _line(text, "| 1 |") == "| 1 | XOR2xp5 | A | Y | B=0 | thin | 50 |"
     assert _line(text, "| 2 |") == "| 2 | AOI22xp5 | B1 | Y | A1=0, A2=1, B2=1 | dual_rail | 25 |"
     assert "keeps only the timing group from the stage's input to its output whose `when` condition holds" in text
-    assert "`unbuilt:sdf`" in text
+    assert "each stage's IOPATH is the driver delay of our Ceff calculator" in text
     assert "0 warnings on our Liberty and 0 on the own-arcs copies at ss" in text
 
 
@@ -122,8 +126,8 @@ def test_report_without_a_corner_fails():
         path_report.markdown(documents, RUN)
 
 
-@pytest.mark.parametrize("field", ["ngspice_delay_ps", "sta_delay_ps", "sta_own_arcs_delay_ps", "stages",
-                                   "sta_own_arcs_warnings", "launch", "path"])
+@pytest.mark.parametrize("field", ["ngspice_delay_ps", "sta_delay_ps", "sta_own_arcs_delay_ps", "sdf_delay_ps",
+                                   "stages", "sta_own_arcs_warnings", "launch", "path"])
 def test_report_with_a_missing_field_fails(field):
     documents = _documents()
     del documents["ff"]["paths"][1][field]
@@ -132,7 +136,7 @@ def test_report_with_a_missing_field_fails(field):
 
 
 @pytest.mark.parametrize("field, value", [("sta_own_arcs_delay_ps", "104"), ("sta_own_arcs_delay_ps", math.nan),
-                                          ("ngspice_delay_ps", 0.0), ("sta_delay_ps", True),
+                                          ("ngspice_delay_ps", 0.0), ("sta_delay_ps", True), ("sdf_delay_ps", -1.0),
                                           ("sta_own_arcs_warnings", "none"), ("stages", []), ("launch", "high")])
 def test_report_with_a_garbled_field_fails(field, value):
     documents = _documents()
@@ -164,7 +168,7 @@ def test_report_whose_corners_disagree_on_a_path_fails():
         path_report.markdown(documents, RUN)
 
     documents = _documents()
-    documents["tt"]["paths"].append(_row("rise", (1.0, 1.0, 1.0)))
+    documents["tt"]["paths"].append(_row("rise", (1.0, 1.0, 1.0, 1.0)))
     with pytest.raises(PathReportError, match="corner tt holds path small from a rise input twice"):
         path_report.markdown(documents, RUN)
 
@@ -192,7 +196,8 @@ def test_command_writes_the_report_from_the_signoff_results(tmp_path, capsys):
     assert cli.main(["--build", str(build), "report", "--paths", "--output", str(output)]) == 0
 
     assert f"wrote {output}" in capsys.readouterr().out
-    assert "| `small` | rise | 100.00 | 110.00 | 104.00 | +10.00 | +4.00 | 60.00 |" in output.read_text()
+    assert "| `small` | rise | 100.00 | 110.00 | 104.00 | 101.00 | +10.00 | +4.00 | +1.00 | 60.00 |" in \
+        output.read_text()
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])

@@ -451,7 +451,8 @@ def paths_bench_command(arguments):
         own_arcs = pathbench.error_pct(row, "sta_own_arcs_delay_ps")
         print(f"{row['path']} from a {row['launch']} input: ngspice {row['ngspice_delay_ps']:.2f} ps, OpenSTA "
               f"{row['sta_delay_ps']:.2f} ps, error {pathbench.error_pct(row):+.2f} %, OpenSTA on its own arcs "
-              f"{row['sta_own_arcs_delay_ps']:.2f} ps, error {own_arcs:+.2f} %")
+              f"{row['sta_own_arcs_delay_ps']:.2f} ps, error {own_arcs:+.2f} %, OpenSTA on our SDF "
+              f"{row['sdf_delay_ps']:.2f} ps, error {pathbench.error_pct(row, 'sdf_delay_ps'):+.2f} %")
     folder = Path(os.environ.get("SIGNOFF_DIR") or build / "paths" / setting.corner.name)
     files.replace(folder / "paths.json", json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
@@ -459,6 +460,7 @@ def paths_bench_command(arguments):
 
     # FIGURES
     worst, row = pathbench.worst_error(rows)
+    worst_sdf, row_sdf = pathbench.worst_error(rows, "sdf_delay_ps")
     for warning in report.warnings:
         print(f"OpenSTA warning on the paths: {warning}")
     for path, warnings in {row["path"]: row["sta_own_arcs_warnings"] for row in rows}.items():
@@ -466,6 +468,8 @@ def paths_bench_command(arguments):
             print(f"OpenSTA warning on the own arcs of {path}, counted in no figure: {warning}")
     print(f"worst path: {row['path']} from a {row['launch']} input")
     print(f"sta_path_error_pct = {worst:.3f}")
+    print(f"worst path on our SDF: {row_sdf['path']} from a {row_sdf['launch']} input")
+    print(f"sdf_path_error_pct = {worst_sdf:.3f}")
     print(f"paths_sta_warnings = {len(report.warnings)}")
     return 0
 

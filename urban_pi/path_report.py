@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import files, kit, pathbench, paths, report
 
-DELAYS = ("ngspice_delay_ps", "sta_delay_ps", "sta_own_arcs_delay_ps")
+DELAYS = ("ngspice_delay_ps", "sta_delay_ps", "sta_own_arcs_delay_ps", "sdf_delay_ps")
 STAGE_KEYS = ("cell", "input", "output", "state", "wire", "length_um")
 
 
@@ -26,11 +26,12 @@ def _delay(row, field, where):
 
 
 def figures(row, where):
-    """The three delays of a row, the errors of both OpenSTA runs against ngspice in %, and the share of OpenSTA's
-    error that the carried slews account for in %, None where OpenSTA meets ngspice exactly."""
-    ngspice, sta, own_arcs = (_delay(row, field, where) for field in DELAYS)
-    return {"ngspice_ps": ngspice, "sta_ps": sta, "own_arcs_ps": own_arcs,
+    """The four delays of a row, the errors of the three OpenSTA runs against ngspice in %, and the share of
+    OpenSTA's error that the carried slews account for in %, None where OpenSTA meets ngspice exactly."""
+    ngspice, sta, own_arcs, timed_sdf = (_delay(row, field, where) for field in DELAYS)
+    return {"ngspice_ps": ngspice, "sta_ps": sta, "own_arcs_ps": own_arcs, "sdf_ps": timed_sdf,
             "sta_error_pct": pathbench.error_pct(row), "own_arcs_error_pct": pathbench.error_pct(row, DELAYS[2]),
+            "sdf_error_pct": pathbench.error_pct(row, DELAYS[3]),
             "share_pct": None if sta == ngspice else 100.0 * (sta - own_arcs) / (sta - ngspice)}
 
 
@@ -124,8 +125,11 @@ def markdown(documents, run):
         "## Method", "",
         "The paths bench simulates each timed path of `benches/paths.toml` whole in ngspice, from a rising and a "
         "falling input, and times the same path in OpenSTA on our Liberty of the corner with one SPEF a wire "
-        "(Timed paths, section OpenSTA). The path delay runs from the 50 % point of the path input to the 50 % "
-        "point at the end of the last wire, the receiver's input pin.", "",
+        "(Timed paths, section OpenSTA). It times each path again with our SDF read after the SPEF, in which "
+        "each stage's IOPATH is the driver delay of our Ceff calculator on our Liberty and its INTERCONNECT the "
+        "far-end delay less the driver delay (Timed paths, section SDF from our calculator). The path delay runs "
+        "from the 50 % point of the path input to the 50 % point at the end of the last wire, the receiver's "
+        "input pin.", "",
         "OpenSTA carries into each stage the worst slew over every arc of the stage before, the arcs of side "
         "states that the tied pins disable included (OpenSTA beside ngspice, section OpenSTA's behaviour that "
         "matters here). To measure what that costs, the bench times each path once more on a copy of our Liberty "
@@ -155,8 +159,9 @@ def markdown(documents, run):
     lines += ["", "## Results"]
     for corner, rows in rows_by_corner.items():
         lines += ["", f"### Corner {corner}", "",
-                  "| Path | Launch | ngspice (ps) | OpenSTA (ps) | OpenSTA, own arcs (ps) | OpenSTA error (%) "
-                  "| Own-arcs error (%) | Share from carried slews (%) |", "|---|---|---|---|---|---|---|---|"]
+                  "| Path | Launch | ngspice (ps) | OpenSTA (ps) | OpenSTA, own arcs (ps) | OpenSTA, our SDF (ps) "
+                  "| OpenSTA error (%) | Own-arcs error (%) | SDF error (%) | Share from carried slews (%) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         found = []
         for name in stages_by_path:
             for launch in paths.LAUNCH_EDGES:
@@ -164,19 +169,16 @@ def markdown(documents, run):
                                                        f"from a {launch} input")
                 found.append(figure)
                 lines.append(f"| `{name}` | {launch} | {figure['ngspice_ps']:.2f} | {figure['sta_ps']:.2f} | "
-                             f"{figure['own_arcs_ps']:.2f} | {figure['sta_error_pct']:+.2f} | "
-                             f"{figure['own_arcs_error_pct']:+.2f} | {_share(figure['share_pct'])} |")
-        lines.append(f"| worst | | | | | {worst(found, 'sta_error_pct'):.2f} | "
-                     f"{worst(found, 'own_arcs_error_pct'):.2f} | |")
+                             f"{figure['own_arcs_ps']:.2f} | {figure['sdf_ps']:.2f} | {figure['sta_error_pct']:+.2f} "
+                             f"| {figure['own_arcs_error_pct']:+.2f} | {figure['sdf_error_pct']:+.2f} | "
+                             f"{_share(figure['share_pct'])} |")
+        lines.append(f"| worst | | | | | | {worst(found, 'sta_error_pct'):.2f} | "
+                     f"{worst(found, 'own_arcs_error_pct'):.2f} | {worst(found, 'sdf_error_pct'):.2f} | |")
         own_warnings = sum(len(rows[(name, paths.LAUNCH_EDGES[0])]["sta_own_arcs_warnings"])
                            for name in stages_by_path)
         lines += ["", f"OpenSTA printed {len(documents[corner]['sta_warnings'])} warnings on our Liberty and "
-                      f"{own_warnings} on the own-arcs copies at {corner}."]
-
-    lines += ["", "## Not built yet", "",
-              "Timing the same paths in OpenSTA with SDF from our own calculator is not built yet, so this report "
-              "has no SDF-timed delay. It stands in the pending list as `unbuilt:sdf`.", ""]
-    return "\n".join(lines)
+                      f"{own_warnings} on the own-arcs copies at {corner}. A warning on our SDF stops the bench."]
+    return "\n".join(lines + [""])
 
 
 def write(build, output, run):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import cell, files, kit, liberty, logic, netbench, paths, reduce, spef, sta, wire
+from . import ceff, cell, files, kit, liberty, logic, netbench, paths, reduce, sdf, spef, sta, wire
 from .cell import Series
 from .testbench import path as path_deck
 
@@ -186,7 +186,7 @@ def write_spefs(folder, timed):
     return written
 
 
-def settings(liberty_files, verilog_files, spef_files, path_list, input_slew_ps, receiver_load_ff):
+def settings(liberty_files, verilog_files, spef_files, path_list, input_slew_ps, receiver_load_ff, sdf_files=()):
     """The names that sta/paths.tcl reads; spef_files holds (path, file) pairs."""
     timed = [item for path in path_list.paths for item in (path.name, f"in_{path.name}", end_pin(path),
                                                            f"out_{path.name}")]
@@ -195,6 +195,7 @@ def settings(liberty_files, verilog_files, spef_files, path_list, input_slew_ps,
         f"set verilog_files {sta.tcl_list(verilog_files)}",
         f"set top {TOP}",
         f"set spef_files {sta.tcl_list([item for pair in spef_files for item in pair])}",
+        f"set sdf_files {sta.tcl_list(sdf_files)}",
         f"set paths {sta.tcl_list(timed)}",
         f"set input_slew {input_slew_ps:g}",
         f"set receiver_load {receiver_load_ff:g}",
@@ -410,18 +411,119 @@ def own_arcs_library(library, timed, flavour):
     return library
 
 
+# OUR CALCULATOR AND SDF
+
+# OpenSTA's arrival on our SDF must equal the sum of our stage delays to within this, in ps. Each delay is written
+# to 1e-4 ps, and OpenSTA adds them in single precision, which comes to about 1e-4 ps over a path of 400 ps.
+SDF_ROUNDING_PS = 1e-3
+
+
+@dataclasses.dataclass(frozen=True)
+class StageDelay:
+    """Our calculator on one stage: the edge at its output, its input slew, Ceff, and the driver and far-end delays
+    from the stage input's 50 % point, in ps and fF."""
+    edge: str
+    input_slew_ps: float
+    ceff_ff: float
+    driver_delay_ps: float
+    far_delay_ps: float
+    far_slew_ps: float
+
+
+def calculate_path(library, timed, senses, launch, flavour, thresholds, pin_ff, path_list):
+    """Our calculator on every stage of a path from one launch edge, on the arc that each side state selects in our
+    Liberty. Each stage takes the far-end slew of the stage before as its input slew."""
+    edges, end_edge = paths.input_edges(senses, launch)
+    outputs = (*edges[1:], end_edge)
+    slew, found = path_list.input_slew_ps, []
+    for position, stage in enumerate(timed.stages):
+        where = f"{paths.stage_name(timed, position)} from a {launch} input"
+        edge = outputs[position]
+        name = kit.cell_name(stage.cell, flavour)
+        cells = library.get_groups("cell", name)
+        if len(cells) != 1:
+            raise PathBenchError(f"{where}: our Liberty has {len(cells)} cells named {name}; it needs one")
+        chain = wire.chain(stage.wire, stage.length_um)
+        load = paths.load_ff(timed, position, pin_ff, path_list.receiver)
+        tree = reduce.tree_of(chain, load - chain.total_capacitance_ff)
+        try:
+            tables = ceff.ArcTables(
+                liberty.state_table(cells[0], stage.output, stage.input, stage.state, f"cell_{edge}"),
+                liberty.state_table(cells[0], stage.output, stage.input, stage.state, f"{edge}_transition"), slew)
+            result = ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
+                                ceff.levels(thresholds, edge))
+        except (ValueError, reduce.ReduceError) as error:
+            raise PathBenchError(f"{where}: {error}") from None
+        found.append(StageDelay(edge, slew, result.ceff_ff, result.driver_delay_ps, result.far_delay_ps,
+                                result.far_slew_ps))
+        slew = result.far_slew_ps
+    return found
+
+
+def sink_pin(timed, position):
+    """The pin at the end of a stage's wire: the next stage's input, or the receiver's after the last stage."""
+    if position + 1 < len(timed.stages):
+        return f"{timed.name}/{instance(position + 1)}/{timed.stages[position + 1].input}"
+    return end_pin(timed)
+
+
+def sdf_entries(path_list, calculated, flavour):
+    """IOPATH and INTERCONNECT entries of every stage, from our stage delays of each path and launch edge.
+
+    IOPATH is the driver delay. INTERCONNECT is the far-end delay less the driver delay, since both start at the
+    stage input's 50 % point. The two launch edges of a path must give each stage one rising and one falling
+    output."""
+    iopaths, interconnects = [], []
+    for timed in path_list.paths:
+        for position, stage in enumerate(timed.stages):
+            by_edge = {}
+            for launch in paths.LAUNCH_EDGES:
+                figure = calculated[(timed.name, launch)][position]
+                if figure.edge in by_edge:
+                    raise PathBenchError(f"{paths.stage_name(timed, position)}: both launch edges give a "
+                                         f"{figure.edge} output")
+                by_edge[figure.edge] = figure
+            rise, fall = by_edge["rise"], by_edge["fall"]
+            iopaths.append(sdf.IoPath(f"{timed.name}/{instance(position)}", kit.cell_name(stage.cell, flavour),
+                                      stage.input, stage.output, sdf.Delays(rise.driver_delay_ps,
+                                                                            fall.driver_delay_ps)))
+            interconnects.append(sdf.Interconnect(
+                f"{timed.name}/{instance(position)}/{stage.output}", sink_pin(timed, position),
+                sdf.Delays(rise.far_delay_ps - rise.driver_delay_ps, fall.far_delay_ps - fall.driver_delay_ps)))
+    return iopaths, interconnects
+
+
+def checked_sdf_arrival(row, arrival, calculated):
+    """OpenSTA's arrival on our SDF, which must be the sum of our stage delays, so that every stage is annotated."""
+    ours = math.fsum(figure.far_delay_ps for figure in calculated)
+    if not abs(arrival.end_ps - ours) <= SDF_ROUNDING_PS:
+        raise PathBenchError(f"path {row['path']} from a {row['launch']} input: OpenSTA reads {arrival.end_ps:.6f} ps "
+                             f"from our SDF where our stage delays sum to {ours:.6f} ps")
+    return ours
+
+
 # STATIC TIMING
 
-def run_session(folder, liberty_files, verilog_files, spef_files, path_list, unwired):
+def run_session(folder, liberty_files, verilog_files, spef_files, path_list, unwired, sdf_files=()):
     """One OpenSTA session of sta/paths.tcl on the paths of path_list in folder, its report parsed."""
     script = files.replace(folder / "settings.tcl", settings(liberty_files, verilog_files, spef_files, path_list,
-                                                             path_list.input_slew_ps, path_list.receiver_load_ff))
+                                                             path_list.input_slew_ps, path_list.receiver_load_ff,
+                                                             sdf_files))
     process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
     log = files.replace(folder / "sta.log", process.stdout)
     if process.returncode != 0:
         raise PathBenchError(f"OpenSTA exited with {process.returncode}; see {log}")
     return parse(process.stdout, path_list, unwired)
+
+
+def run_sdf_session(folder, liberty_files, verilog_files, spef_files, path_list, unwired, sdf_file):
+    """One OpenSTA session with our SDF read after the SPEF. Any warning fails it, since OpenSTA reads past an
+    instance or pin that the netlist lacks with a warning alone and leaves that arc to its own calculator."""
+    report = run_session(folder, liberty_files, verilog_files, spef_files, path_list, unwired, [sdf_file])
+    if report.warnings:
+        raise PathBenchError(f"OpenSTA warns on our SDF {sdf_file}: {'; '.join(report.warnings)}")
+    return report
 
 
 def checked_arrivals(report, rows, by_name):
@@ -477,6 +579,26 @@ def time_paths(kit_access, setting, path_list, rows, build):
         row["sta_slew_ps"] = arrival.end_slew_ps
         row["sta_stage_outputs_ps"] = list(arrival.stage_outputs_ps)
 
+    # Our calculator on every path, its SDF, and one OpenSTA session on our Liberty, SPEF and SDF
+    thresholds = kit_access.thresholds(flavour, corner)
+    pin_ff = pin_capacitance(parsed, flavour)
+    arcs = netbench.driver_arcs(setups)
+    calculated = {}
+    for timed in path_list.paths:
+        senses = paths.check(timed, arcs, pin_ff, path_list.receiver)
+        for launch in paths.LAUNCH_EDGES:
+            calculated[(timed.name, launch)] = calculate_path(parsed, timed, senses, launch, flavour, thresholds,
+                                                              pin_ff, path_list)
+    sdf_file = sdf.write(folder / "sdf" / f"{TOP}.sdf", TOP, *sdf_entries(path_list, calculated, flavour))
+    timed_sdf = run_sdf_session(folder / "sdf", [Path(library).resolve()], [*verilog_files.values(), top],
+                                spef_files, path_list, unwired_pins(path_list, setups), sdf_file.resolve())
+    for row, arrival in checked_arrivals(timed_sdf, rows, by_name):
+        stages = calculated[(row["path"], row["launch"])]
+        row["urban_pi_delay_ps"] = checked_sdf_arrival(row, arrival, stages)
+        row["sdf_delay_ps"] = arrival.end_ps
+        row["sdf_stage_outputs_ps"] = list(arrival.stage_outputs_ps)
+        row["urban_pi_stages"] = [dataclasses.asdict(figure) for figure in stages]
+
     # One session a path on its own-arcs copy, whose warnings count in no figure
     for timed in path_list.paths:
         single = dataclasses.replace(path_list, paths=(timed,))
@@ -503,13 +625,14 @@ def error_pct(row, key="sta_delay_ps"):
     return 100.0 * (model - reference) / reference
 
 
-def worst_error(rows):
-    """The largest magnitude of the relative error in % over the rows, and the row that has it."""
+def worst_error(rows, key="sta_delay_ps"):
+    """The largest magnitude of the relative error in % of the delay under key over the rows, and the row that has
+    it."""
     if not rows:
         raise PathBenchError("no path to compare")
     worst = None
     for row in rows:
-        error = abs(error_pct(row))
+        error = abs(error_pct(row, key))
         if worst is None or error > worst[0]:
             worst = (error, row)
     return worst

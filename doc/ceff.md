@@ -1,6 +1,6 @@
 # Effective capacitance
 
-`urban_pi/ceff.py` computes the Ceff of a driver arc into a pi load from an NLDM arc, in the manner of Dartu, Menezes and Pileggi. The driver is a saturated ramp behind a resistance. The module is built and tested. The nets bench runs it beside OpenSTA's calculators and prints its errors (`doc/sta.md`), but its own bench rows wait, and `signoff/pending` keeps `unbuilt:ceff` open. The reason is the finding below.
+`urban_pi/ceff.py` computes the Ceff of a driver arc into a pi load from an NLDM arc, in the manner of Dartu, Menezes and Pileggi. The driver is a saturated ramp behind a resistance. The module is built and tested. The nets bench runs it beside OpenSTA's calculators and prints its errors (`doc/sta.md`), and the paths bench writes SDF of the timed paths from it (`doc/paths.md`). Its own bench rows wait, and `signoff/pending` keeps `unbuilt:ceff` open. The reason is the finding below.
 
 ## Method
 

@@ -1,6 +1,6 @@
 # Timed paths
 
-A timed path is a chain of four or more stages of the bench cells. Each stage drives a wire into the input pin of the next stage, and the last wire ends at an INVx2 receiver with a 1 fF load. We simulate every path whole in ngspice from a rising and a falling input, and time the same path in OpenSTA with our Liberty of the corner and one SPEF a wire. `urban_pi/paths.py` reads and checks the path list, `urban_pi/testbench/path.py` builds the path deck, measures it and checks its record, and `urban_pi/pathbench.py` runs the paths and OpenSTA as the `paths` bench under `signoff`.
+A timed path is a chain of four or more stages of the bench cells. Each stage drives a wire into the input pin of the next stage, and the last wire ends at an INVx2 receiver with a 1 fF load. We simulate every path whole in ngspice from a rising and a falling input, and time the same path in OpenSTA with our Liberty of the corner and one SPEF a wire, and once more with SDF from our own Ceff calculator. `urban_pi/paths.py` reads and checks the path list, `urban_pi/testbench/path.py` builds the path deck, measures it and checks its record, and `urban_pi/pathbench.py` runs the paths and OpenSTA as the `paths` bench under `signoff`.
 
 ## The path list
 
@@ -46,13 +46,24 @@ The deck measures the delay from the input's 50 % point and the slew at every st
 - `sta/paths.tcl` reads our Liberty, the netlists and the SPEF files, sets the 20 ps input transition and the 1 fF load, and reports the drivers without parasitics. It then runs `report_checks` for each path and launch edge from the path's input port through `rcv/A` to the receiver's output port. No clock is defined, so every path is unconstrained, and OpenSTA's default calculator `dmp_ceff_elmore` times it. Python writes only the names of the files, the paths and the pins.
 - Every line of the report must be of a known form. An `Error` line, a missing or empty path, a path that misses a stage output or the end pin, an end edge other than ngspice's and a driver without parasitics, other than the path inputs, the receiver outputs and the outputs not taken, each fail. Every warning counts in `paths_sta_warnings`.
 
+## SDF from our calculator
+
+`urban_pi/sdf.py` writes SDF 3.0 with a timescale of 1 ps, one `CELL` an instance and the wires in the top cell. Every delay is absolute and the same in the three values of its triple. The paths bench writes one SDF a corner for all paths, from our own calculator on our Liberty of the corner.
+
+- For each stage, `pathbench.calculate_path` takes the arc that the stage's side state selects in our Liberty, the pi model of its wire and the next input pin, and the first two moments of the transfer to that pin. `ceff.solve` gives Ceff, the driver delay, and the delay and slew at the pin (Effective capacitance, section Method).
+- The first stage takes the path's 20 ps input slew, and each later stage the far-end slew of the stage before.
+- `IOPATH` is the driver delay. `INTERCONNECT` runs from the stage's output pin to the next input pin, or to `rcv/A`, and is the far-end delay less the driver delay, since both delays start at the stage input's 50 % point.
+- The rising and falling delays of each entry come from the path's two launch edges, which give each stage one output edge each.
+
+`sta/paths.tcl` reads the SDF after the SPEF in a session of its own, with the same netlists and script. OpenSTA then takes every stage delay from the SDF, and the path delay on our SDF must equal the sum of our stage delays to within 1e-3 ps, or the bench stops. OpenSTA reads past an instance or pin that the netlist lacks with a warning alone, so any warning in that session stops the bench too, and a garbled triple makes OpenSTA exit with an error.
+
+Our calculator's driver model does not meet the three table values that the Ceff method fits to (`case:ceff_three_value_fit`). It then takes the nearest source, and the Ceff rows of the nets bench stay in the pending list. The paths are short and every stage is within its driver's `max_capacitance`, so the SDF-timed paths are held to the same 10 % as the SPEF-timed ones.
+
 ## The paths bench
 
-`urban-pi paths-bench` runs every path at the corner that `signoff` names, or at a kit corner with `--corner`, and prints for each path and launch edge the ngspice and OpenSTA path delays and the error of OpenSTA against ngspice. It then prints `sta_path_error_pct`, the largest magnitude of that error over paths and edges, and `paths_sta_warnings`. Signoff holds them to at most 10 % (row `sta_path_error`) and 0 (row `paths_sta_warnings`). The results are written to `paths.json` with the arrival at every stage output from both tools.
+`urban-pi paths-bench` runs every path at the corner that `signoff` names, or at a kit corner with `--corner`, and prints for each path and launch edge the ngspice path delay, OpenSTA's path delay on SPEF and on our SDF, and their errors against ngspice. It then prints `sta_path_error_pct` and `sdf_path_error_pct`, the largest magnitude of each error over paths and edges, and `paths_sta_warnings`. Signoff holds them to at most 10 % (row `sta_path_error`), 10 % (row `sdf_path_error`) and 0 (row `paths_sta_warnings`). The results are written to `paths.json` with the arrival at every stage output from both tools and our calculator's figures of every stage.
 
 A corner costs 28 decks, 22 operating points and 6 paths, which took about 10 s of wall time on 8 cores.
-
-Timing the same paths with our own SDF is not built yet and stands in the pending list.
 
 ## Figures
 
