@@ -34,7 +34,7 @@ First review
      - Under ``signoff`` a bench would load the configuration's card, not the corner's.
      - high
      - The reference takes card, temperature, supply and cells only from the ``SIGNOFF_*`` files.
-     - The ``nets`` bench: ``tests/test_netbench.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The configurations of the regression bench are not built: ``unbuilt:drift``.
+     - The ``nets`` bench: ``tests/test_netbench.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The ``drift`` bench takes its reference from the same setting (``urban-pi drift-bench``, rows ``drift_identical`` and ``drift_reordered``). Device edits of a candidate are not built: ``unbuilt:drift:edits``.
    * - R5
      - A model name defined twice is settled silently by include order.
      - high
@@ -44,7 +44,7 @@ First review
      - A card edited in place is simulated on both sides of a drift and shows no drift.
      - high
      - Stored reference sets with the hashes of their files, and pinned include hashes.
-     - The cache half: ``tests/test_ngspice.py`` (a card edited in place misses). The regression bench is not built: ``unbuilt:drift``.
+     - The cache half: ``tests/test_ngspice.py`` (a card edited in place misses). ``tests/test_results.py`` (a card edited in place gives a new set beside the stored one, and drift against the stored set flags the moved delay and names the card; a pinned include that no longer matches stops ``drift`` with exit 2 and both hashes, before any deck). ``tests/test_config.py`` (pins checked by hash, several bad pins all named).
    * - R7
      - The weak cells drove nets far past their tables.
      - medium
@@ -82,7 +82,7 @@ These cases were found by reading the design. We checked each against the code w
    * - S1
      - Running a configuration overwrote the stored result set that the same drift command had been given as its reference, so an edited card showed no drift.
      - A result set is named by the hash of its configuration and the files it reached, a different set is never overwritten, and stored sets are loaded before any run starts.
-     - Not built: ``unbuilt:drift:reference_kept``.
+     - ``tests/test_results.py`` (a stored set of the same name with other figures is kept and the run refused; the set name changes with the keys, the configuration, the Liberty and the calculator's code; a card edited in place writes a new set and leaves the stored one as it was). ``urban-pi drift`` reads stored sets before it runs a configuration.
    * - S2
      - Net names had no output pin, so the CON and SN nets of FAx1 collided and one of them was lost on both sides of a drift.
      - The net name carries the output pin as a field of its own, and a duplicate name in the net list is an error.
@@ -124,7 +124,7 @@ The third review read the design after the first landing. Its cases whose part i
    * - T2
      - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
      - A set is named by a hash over the sorted cache keys of its decks.
-     - Not built: ``unbuilt:drift:set_name_covers_inputs``.
+     - ``tests/test_results.py`` (a copy of the OSDI binary with one byte appended gives a new set, and drift names ``osdi`` as the only input that differs; identical configurations give equal sets from the same cache records). ``tests/test_drift.py`` (differing inputs listed, a file on one side only included).
    * - T3
      - The bench and fault budgets left out FAx1's operating-point cost.
      - Every deck with a kit cell starts from a cached operating point, and the budget is taken from a measured FAx1 ``net.sp`` deck.

@@ -248,6 +248,38 @@ def test_limit_takes_the_larger_receiver_pin(tmp_path, rise_ff, fall_ff):
     netbench.plan_nets(kit_access, setting, net_list, {"rise": 1.0, "fall": 1.0})
 
 
+class _OperatingPoints:
+    """Gives every operating-point job the node 'out' at a level of its own."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def run(self, jobs, stage=None):
+        self.jobs += jobs
+        return [{"ok": True, "values": {"voltages": {"out": 0.1 * len(self.jobs) + 0.01 * position}}}
+                for position, _ in enumerate(jobs)]
+
+
+def test_each_output_of_fax1_gets_its_own_operating_point(tmp_path):
+    kit_access = kit.Kit()
+    setting = netbench.kit_setting(kit_access, "R", "tt", tmp_path)
+    setup = cell.cell_setup(kit_access, "R", "tt", "FAx1_ASAP7_75t_R")
+    state = (("B", 1), ("CI", 0))
+    carry = Series(setup.name, "CON", "A", state, "negative_unate", "rise")
+    total = Series(setup.name, "SN", "A", state, "negative_unate", "rise")
+    runner = _OperatingPoints()
+    voltages = netbench.operating_points(runner, [carry, total, carry], {setup.name: setup}, setting,
+                                         {setup.name: tmp_path / "cell.sp"}, "op")
+
+    # The deck measured at SN names SN 'out', so the nodeset of the SN net deck's output is SN's own level
+    assert len(runner.jobs) == 2
+    assert netbench.start(carry) != netbench.start(total)
+    assert voltages[netbench.start(carry)] != voltages[netbench.start(total)]
+    ports = [next(line for line in job.deck.splitlines() if line.startswith("xdut")) for job in runner.jobs]
+    order = list(setup.ports)
+    assert ports[0].split()[1 + order.index("CON")] == "out" and ports[1].split()[1 + order.index("SN")] == "out"
+
+
 # A LINEAR NET AGAINST ITS EXACT SOLUTION
 
 def _state_space(resistances_ohm, capacitances_ff, driver_ohm):

@@ -110,6 +110,8 @@ def _stages(*replacements):
      "path short has 3 stages; a timed path has 4 or more"),
     (_stages().replace('"first"', '"first__one"'), "the name 'first__one' must be letters and digits"),
     (_stages().replace('"first"', '"1st"'), "the name '1st' must be letters and digits"),
+    (_stages().replace('"first"', '"first\\n"'), "the name 'first\\n' must be letters and digits"),
+    (_stages((2, GOOD_STAGES[2].replace('"A=1"', '"A=1\\n"'))), "path first stage 3: the state 'A=1\\n' is neither"),
     (_stages() + "\n" + _stages(), "path first is given twice"),
     (_stages().replace('name = "first"\n', 'name = "first"\nclock = 1\n'), "path table 1 has unknown keys clock"),
     ("path = 3\n", "path must be a list of [[path]] tables"),

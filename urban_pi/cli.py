@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import contextlib
+import dataclasses
 import datetime
 import json
 import os
@@ -12,9 +13,9 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import cache, ceff, cell, characterize, deck, files, grid, kit, liberty, logic, measure, nets, netbench
-from . import ngspice, path_report, pathbench, paths, pending, refine, report, sample, spef, sta, synth, table
-from . import timing_report, wire
+from . import cache, ceff, cell, characterize, config, deck, drift, driftbench, files, grid, kit, liberty, logic
+from . import measure, nets, netbench, ngspice, path_report, pathbench, paths, pending, refine, report, results
+from . import sample, spef, sta, synth, table, timing_report, wire
 from .testbench import common
 
 DEFAULT_CELLS = "INVx2,NAND2xp33"
@@ -36,7 +37,8 @@ INPUT_ERRORS = (kit.KitError, ngspice.RunError, cache.CacheError, deck.DeckError
                 common.TestbenchError, pending.PendingError, report.ReportError, timing_report.TimingReportError,
                 nets.NetError, netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError,
                 table.TableError, sta.StaError, spef.SpefError, ceff.CeffError, wire.WireError, synth.SynthError,
-                paths.PathError, pathbench.PathBenchError, CommandError)
+                paths.PathError, pathbench.PathBenchError, config.ConfigError, results.ResultsError, drift.DriftError,
+                driftbench.DriftBenchError, CommandError)
 
 
 # FOLDERS AND RUNNER
@@ -474,6 +476,108 @@ def paths_bench_command(arguments):
     return 0
 
 
+# REGRESSION BENCH
+
+def nets_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    configuration = config.read(arguments.configuration)
+    config.check_pins(configuration)
+    with _running(arguments, build) as runner:
+        document = results.run_configuration(runner, kit.Kit(), configuration, build)
+    path, written = results.store(document, build)
+    print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
+    print(f"{'wrote' if written else 'already stored, the same figures'}: {_near(path)}")
+    return 0
+
+
+def drift_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    thresholds = drift.read_thresholds(arguments.thresholds)
+
+    # Stored sets are read before any run, so that no run of this command can touch them
+    sides, configurations = {}, {}
+    for side, path in (("reference", arguments.reference), ("candidate", arguments.candidate)):
+        if path.suffix == ".json":
+            sides[side] = drift.load_set(path)
+        elif path.suffix == ".toml":
+            configurations[side] = config.read(path)
+        else:
+            raise CommandError(f"the {side} {path} is neither a result set (.json) nor a configuration (.toml)")
+    for configuration in configurations.values():
+        config.check_pins(configuration)
+
+    # Configurations, run in one runner; a failed deck leaves a hole, so the comparison cannot run
+    if configurations:
+        kit_access = kit.Kit()
+        try:
+            with _running(arguments, build) as runner:
+                for side, configuration in configurations.items():
+                    before = (runner.simulated, runner.cached)
+                    document = results.run_configuration(runner, kit_access, configuration, build)
+                    path, _ = results.store(document, build)
+                    sides[side] = drift.check_set(document, f"the result set of {configuration.source}")
+                    print(f"{side} {configuration.source}: decks simulated {runner.simulated - before[0]}, from "
+                          f"cache {runner.cached - before[1]}, result set {_near(path)}")
+        except FAILED_RUNS as error:
+            raise CommandError(f"{error}; the drift table is not made with a failed deck") from None
+
+    comparison = drift.compare(sides["reference"], sides["candidate"], thresholds)
+    print(drift.terminal(comparison), end="")
+    stem = build / "drift" / f"{comparison.reference}__{comparison.candidate}"
+    table_file = files.replace(arguments.csv or stem.with_suffix(".csv"), drift.csv_text(comparison))
+    note = files.replace(arguments.markdown or stem.with_suffix(".md"), drift.markdown(comparison))
+    print(f"wrote {_near(table_file)} and {_near(note)}")
+    return 1 if comparison.flagged_nets else 0
+
+
+def drift_bench_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    kit_access = kit.Kit()
+    setting = _bench_setting(arguments, kit_access, build)
+    net_list = nets.read(arguments.nets)
+    thresholds = drift.read_thresholds(arguments.thresholds)
+    corner = setting.corner.name
+    folder = Path(os.environ.get("SIGNOFF_DIR") or build / "drift" / corner)
+    print(f"corner {corner}, models from {setting.header}, cells from {setting.netlist}, "
+          f"urban_pi from {Path(results.__file__).parent}")
+
+    # The committed sets, read before any run
+    committed, moved = driftbench.committed_cases(arguments.cases)
+
+    # The reference from signoff's files, the identical candidate and the one with its header reordered
+    reordered = dataclasses.replace(setting, header=driftbench.reordered_header(setting.header, folder))
+    cases = {"reference": setting, "identical": setting, "reordered": reordered}
+    documents = {}
+    with _running(arguments, build) as runner:
+        for name, case in cases.items():
+            before = (runner.simulated, runner.cached)
+            documents[name] = results.run(runner, kit_access, case, net_list, build, f"{name}_{corner}",
+                                          *driftbench.header_identity(case))
+            path, _ = results.store(documents[name], build)
+            print(f"{name}: decks simulated {runner.simulated - before[0]}, from cache {runner.cached - before[1]}, "
+                  f"result set {_near(path)}")
+
+    # Drift of each candidate and of the committed sets
+    figures = {}
+    for name in ("identical", "reordered"):
+        comparison = drift.compare(documents["reference"], documents[name], thresholds)
+        files.replace(folder / f"{name}.md", drift.markdown(comparison))
+        differing = ", ".join(entry[0] for entry in comparison.differing_inputs) or "none"
+        print(f"{name}: inputs that differ from the reference: {differing}; flagged nets: "
+              f"{', '.join(comparison.flagged_nets) or 'none'}")
+        figures[f"{name}_flags"] = drift.flag_count(comparison)
+    moved_figures, comparisons = driftbench.moved_figures(committed, moved, thresholds)
+    for case in moved:
+        print(f"committed {case.document['set']}, moving {case.net}: flagged nets "
+              f"{', '.join(comparisons[case.kind].flagged_nets) or 'none'}")
+    figures.update(moved_figures)
+
+    # FIGURES
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
 # PENDING
 
 def pending_command(arguments):
@@ -626,6 +730,37 @@ def parser():
     timed.add_argument("--paths", type=Path, default=paths.PATH_LIST, metavar="FILE",
                        help=f"path list (default: {paths.PATH_LIST})")
 
+    running = commands.add_parser("nets", help="run the net decks of a configuration and write its result set")
+    _common(running, PROJECT_BUILD)
+    running.add_argument("configuration", type=Path, help="configuration (TOML)")
+
+    drifting = commands.add_parser("drift", help="the drift table of a candidate against a reference",
+                                   description="Either side is a stored result set (.json) or a configuration "
+                                               "(.toml), which is run first. Exit 1 when a row is flagged.")
+    _common(drifting, PROJECT_BUILD)
+    drifting.add_argument("reference", type=Path, help="reference: result set (.json) or configuration (.toml)")
+    drifting.add_argument("candidate", type=Path, help="candidate: result set (.json) or configuration (.toml)")
+    drifting.add_argument("--thresholds", type=Path, default=drift.THRESHOLDS, metavar="FILE",
+                          help=f"flag thresholds (default: {drift.THRESHOLDS})")
+    drifting.add_argument("--csv", type=Path, metavar="FILE",
+                          help="drift table as CSV (default: <build>/drift/REFERENCE__CANDIDATE.csv)")
+    drifting.add_argument("--markdown", type=Path, metavar="FILE",
+                          help="drift table as Markdown (default: <build>/drift/REFERENCE__CANDIDATE.md)")
+
+    drifted = commands.add_parser("drift-bench", help="the drift bench: identical, reordered and committed "
+                                                      "candidates against a reference")
+    _common(drifted, PROJECT_BUILD)
+    drifted.add_argument("--flavour", default="R", help="flavour of the drivers (default: R)")
+    drifted.add_argument("--corner", help="run on the kit's corner (default: none, the files that signoff hands "
+                                          "over)")
+    drifted.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
+                         help=f"net list, whose sample is run (default: {nets.NET_LIST})")
+    drifted.add_argument("--thresholds", type=Path, default=drift.THRESHOLDS, metavar="FILE",
+                         help=f"flag thresholds (default: {drift.THRESHOLDS})")
+    drifted.add_argument("--cases", type=Path, default=driftbench.CASES, metavar="FOLDER",
+                         help=f"folder of the committed reference set and its moved candidates (default: "
+                              f"{driftbench.CASES})")
+
     parasitics = commands.add_parser("spef", help="write one SPEF file a net of the net list under <build>/spef")
     _common(parasitics, PROJECT_BUILD)
     parasitics.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",
@@ -668,7 +803,8 @@ def parser():
 HANDLERS = {"check-names": check_names, "characterize": characterize_command, "refine": refine_command,
             "pending": pending_command, "report": report_command, "net-list": net_list_command,
             "nets-bench": nets_bench_command, "synth-bench": synth_bench_command,
-            "paths-bench": paths_bench_command, "spef": spef_command, "cache": cache_command}
+            "paths-bench": paths_bench_command, "spef": spef_command, "cache": cache_command, "nets": nets_command,
+            "drift": drift_command, "drift-bench": drift_bench_command}
 
 
 @contextlib.contextmanager

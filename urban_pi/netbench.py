@@ -23,11 +23,13 @@ class NetBenchError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Setting:
-    """Where a run takes its card, temperature, supply and cell netlists from."""
+    """Where a run takes its card, temperature, supply and cell netlists from, and the options it adds to the
+    decks' own."""
     corner: kit.Corner
     flavour: str
     header: Path
     netlist: Path
+    options: str = ""
 
 
 def signoff_setting(flavour="R", environment=None):
@@ -100,8 +102,9 @@ def run_settled(runner, make_job, plans, stage=None, key=lambda plan: plan.net.n
 
 
 def start(series):
-    """What fixes the operating point of a starting state: the cell, the input, the side state and the input edge."""
-    return series.cell, series.related, series.state, series.input_edge
+    """What fixes the operating point of a starting state: the cell, the input, the side state and the input edge,
+    and the output measured, which the operating-point deck names 'out' and the net deck too."""
+    return series.cell, series.related, series.output, series.state, series.input_edge
 
 
 def operating_points(runner, series_list, setups, setting, files, stage):
@@ -110,7 +113,7 @@ def operating_points(runner, series_list, setups, setting, files, stage):
     for series in series_list:
         starts.setdefault(start(series), series)
     jobs = [operating_point.job(setups[series.cell], series, setting.corner, None, files[series.cell],
-                                header=setting.header)
+                                header=setting.header, options=setting.options)
             for series in starts.values()]
     voltages = {}
     for key, record in zip(starts, runner.run(jobs, stage=stage)):
@@ -124,7 +127,8 @@ def receiver_capacitance(runner, kit_access, setting, receiver, files):
     """Rise and fall pin capacitance of the receiver, measured on the setting's own netlist."""
     setup = cell.cell_setup(kit_access, setting.flavour, setting.corner.name, receiver)
     pin = setup.inputs[0]
-    record = runner.run([pincap.job(setup, pin, setting.corner, None, files[receiver], header=setting.header)],
+    record = runner.run([pincap.job(setup, pin, setting.corner, None, files[receiver], header=setting.header,
+                                    options=setting.options)],
                         stage=f"{setting.corner.name} receiver pin capacitance")[0]
     if not record["ok"]:
         raise DeckFailed(f"{record['name']} failed: {record.get('message')}")
@@ -167,8 +171,9 @@ def plan_nets(kit_access, setting, net_list, receiver_ff):
     return setups, plans
 
 
-def simulate_nets(runner, kit_access, setting, net_list, build):
-    """The distributed net and its pi playback for every net of the list, measured at the driver output."""
+def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
+    """The distributed net and, with playback, its pi model for every net of the sample, measured at the driver
+    output."""
     thresholds = kit_access.thresholds(setting.flavour, setting.corner.name)
     receiver = kit.cell_name(net_list.receiver, setting.flavour)
     files = {receiver: cell_file(setting, receiver, build)}
@@ -189,22 +194,24 @@ def simulate_nets(runner, kit_access, setting, net_list, build):
         return make
 
     distributed = run_settled(runner, job_maker("net"), plans, f"{setting.corner.name} nets")
-    playback = run_settled(runner, job_maker("pi"), plans, f"{setting.corner.name} pi models")
+    models = run_settled(runner, job_maker("pi"), plans, f"{setting.corner.name} pi models") if playback else {}
     results = []
     for plan in plans:
         net_values = distributed[plan.net.name]["values"]
-        pi_values = playback[plan.net.name]["values"]
-        results.append({
+        row = {
             "net": plan.net.name, "corner": setting.corner.name, "output_edge": plan.series.output_edge,
             "total_capacitance_ff": plan.chain.total_capacitance_ff + plan.receiver_ff,
             "receiver_ff": plan.receiver_ff, "c_near_ff": plan.pi.c_near, "resistance_ohm": plan.pi.resistance,
             "c_far_ff": plan.pi.c_far, "elmore_ps": plan.elmore_ps,
             "net_delay_ps": net_values["delay_ps"]["out"], "net_slew_ps": net_values["slew_ps"]["out"],
             "far_delay_ps": net_values["delay_ps"]["far"], "far_slew_ps": net_values["slew_ps"]["far"],
-            "peak_supply_ma": net_values["peak_supply_ma"],
-            "pi_delay_ps": pi_values["delay_ps"]["out"], "pi_slew_ps": pi_values["slew_ps"]["out"],
-            "net_cpu_s": distributed[plan.net.name]["cpu_s"], "pi_cpu_s": playback[plan.net.name]["cpu_s"],
-        })
+            "peak_supply_ma": net_values["peak_supply_ma"], "net_cpu_s": distributed[plan.net.name]["cpu_s"],
+        }
+        if playback:
+            pi_record = models[plan.net.name]
+            row.update({"pi_delay_ps": pi_record["values"]["delay_ps"]["out"],
+                        "pi_slew_ps": pi_record["values"]["slew_ps"]["out"], "pi_cpu_s": pi_record["cpu_s"]})
+        results.append(row)
     return results
 
 

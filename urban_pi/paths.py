@@ -58,7 +58,7 @@ def stage_name(path, position):
 # READER
 
 def _state(text, where):
-    if not isinstance(text, str) or not nets.STATE.match(text):
+    if not isinstance(text, str) or not nets.STATE.fullmatch(text):
         raise PathError(f"{where}: the state {text!r} is neither 'none' nor side pins as PIN=0 or PIN=1 joined by '_'")
     if text == "none":
         return ()
@@ -99,7 +99,7 @@ def _path(entry, where):
     if missing := [key for key in ("name", "stages") if key not in entry]:
         raise PathError(f"{where} lacks {', '.join(missing)}")
     name = entry["name"]
-    if not isinstance(name, str) or not NAME.match(name):
+    if not isinstance(name, str) or not NAME.fullmatch(name):
         raise PathError(f"{where}: the name {name!r} must be letters and digits with single underscores between "
                         f"words, starting with a letter")
     stages = entry["stages"]

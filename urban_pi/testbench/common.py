@@ -15,6 +15,12 @@ class TestbenchError(Exception):
     pass
 
 
+def options(extra=""):
+    """The decks' own options, then those of a configuration, which ngspice takes over the decks' where both set
+    one."""
+    return f"{OPTIONS} {extra}".strip()
+
+
 # MODELS
 
 def models(card, corner, header=None):

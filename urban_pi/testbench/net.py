@@ -86,7 +86,7 @@ def job(kind, plan, setting, setup, thresholds, files, voltages, net_list, scale
     cells = [setup.name] + ([net_list.receiver] if kind == "net" else [])
     text = deck.render(f"{kind}.sp", net=plan.net.name, header=setting.header,
                        cell_includes="\n".join(f".include {files[name]}" for name in cells),
-                       options=common.OPTIONS, vdd=f"{corner.vdd:g}",
+                       options=common.options(setting.options), vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(series.state, corner), ramp=ramp,
                        ports=common.ports(setup, common.pin_nodes(series) | nodes), cell=setup.name,
                        loads="\n".join(loads), nodesets=common.nodesets(voltages, "out_"),

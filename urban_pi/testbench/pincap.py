@@ -12,7 +12,7 @@ HOLD_PS = 200.0
 
 # DECK
 
-def job(setup, pin, corner, card, cell_netlist, header=None):
+def job(setup, pin, corner, card, cell_netlist, header=None, options=""):
     """A rise and then a fall from an ideal source into one input pin, the outputs unloaded."""
     state = cell.follow_state(setup, pin)
     ramp = SLEW_PS / 0.8
@@ -23,7 +23,7 @@ def job(setup, pin, corner, card, cell_netlist, header=None):
     pin_node = {pin: "in"} | {side: f"side_{side}" for side, _ in state}
     text = deck.render("pincap.sp", cell=setup.name, pin=pin, side=logic.when(state) or "none",
                        cell_netlist=cell_netlist, models=common.models(card, corner, header),
-                       options=common.OPTIONS, vdd=f"{corner.vdd:g}",
+                       options=common.options(options), vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(state, corner), waveform=waveform, step="0.25p",
                        stop=f"{stop:g}p", ports=common.ports(setup, pin_node))
     return Job(f"{setup.name}/{pin}/pincap/{corner.name}", text, str(Path(cell_netlist).parent),

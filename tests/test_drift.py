@@ -1,0 +1,520 @@
+import copy
+import csv
+import hashlib
+import io
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from urban_pi import drift
+from urban_pi.drift import QUANTITIES, DriftError
+
+ROOT = Path(__file__).parent.parent
+THRESHOLDS = {"driver_delay_ps": 1.0, "driver_slew_ps": 1.0, "far_delay_ps": 1.0, "far_slew_ps": 1.0,
+              "peak_supply_ma": 2.0}
+NAND = "NAND2xp33.A.Y.B=1.rise.thin.50"
+INV = "INVx2.A.Y.none.fall.dual_rail.25"
+BUF = "BUFx4.A.Y.none.rise.thin.100"
+
+# Output edge, then driver delay and slew, far-end delay and slew in ps and peak supply current in mA
+NETS = {NAND: ("fall", (12.5, 20.0, 14.0, 25.0, 0.08)),
+        INV: ("rise", (8.0, 11.0, 9.5, 13.0, 0.05)),
+        BUF: ("rise", (16.0, 18.0, 21.0, 30.0, 0.2))}
+
+
+def _digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _row(net, edge, values):
+    ceff = {"error": "no Ceff figure"} if net == BUF else {
+        "ceff_ff": 3.1, "driver_delay_ps": values[0] - 0.25, "driver_slew_ps": values[1] - 1.0,
+        "far_delay_ps": values[2] - 0.25, "far_slew_ps": values[3] - 1.0}
+    return {"net": net, "output_edge": edge, **dict(zip(QUANTITIES, values)), "ceff": ceff}
+
+
+def _set(name="tt", changes=(), temp=25.0, order=1):
+    """A result set of the three nets, with figures changed as (net, quantity, value)."""
+    figures = {net: dict(zip(QUANTITIES, values)) for net, (_, values) in NETS.items()}
+    for net, quantity, value in changes:
+        figures[net][quantity] = value
+    return {
+        "set": f"{name}-{_digest(name)[:12]}", "name": name, "configuration": {"vdd": 0.7, "steps": 400},
+        "temp": temp, "corner": "tt",
+        "inputs": {"configuration": _digest("configuration"), "files": {"7nm_TT.pm": _digest("7nm_TT.pm")},
+                   "osdi": _digest("osdi"), "ngspice": "ngspice-45",
+                   "measuring_code": {"urban_pi.testbench.net:measure_raw": _digest("measure_raw")},
+                   "liberty": _digest("liberty"), "ceff_code": _digest("ceff_code")},
+        "keys": sorted(_digest(f"deck {position}") for position in range(4)),
+        "nets": [_row(net, NETS[net][0], [figures[net][quantity] for quantity in QUANTITIES])
+                 for net in list(NETS)[::order]]}
+
+
+def _row_of(comparison, net, quantity):
+    (found,) = [row for row in comparison.rows if row.net == net and row.quantity == quantity]
+    return found
+
+
+def _compare(changes=(), reference=None):
+    return drift.compare(reference or _set(), _set("candidate", changes), THRESHOLDS)
+
+
+# THRESHOLD RULE
+
+@pytest.mark.parametrize("quantity", QUANTITIES)
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, flagged", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_a_drift_just_past_its_threshold_is_flagged_and_just_short_is_not(quantity, sign, factor, flagged):
+    reference = dict(zip(QUANTITIES, NETS[INV][1]))[quantity]
+    drift_pct = sign * THRESHOLDS[quantity] * factor
+    comparison = _compare([(INV, quantity, reference * (1 + drift_pct / 100))])
+
+    row = _row_of(comparison, INV, quantity)
+    assert row.drift_pct == pytest.approx(drift_pct, rel=1e-9)
+    assert row.threshold_pct == THRESHOLDS[quantity]
+    assert row.flagged is flagged
+    assert comparison.flagged_nets == ((INV,) if flagged else ())
+    assert drift.flag_count(comparison) == int(flagged)
+
+
+@pytest.mark.parametrize("candidate", [12.625, 12.375])
+def test_a_drift_exactly_at_its_threshold_is_not_flagged(candidate):
+    row = _row_of(_compare([(NAND, "driver_delay_ps", candidate)]), NAND, "driver_delay_ps")
+    assert abs(row.drift_pct) == THRESHOLDS["driver_delay_ps"]
+    assert not row.flagged
+
+
+def test_a_drift_by_hand_from_two_stored_values():
+    # 100 (12.75 - 12.5) / 12.5 = +2 %, past the driver delay's threshold
+    comparison = _compare([(NAND, "driver_delay_ps", 12.75)])
+
+    row = _row_of(comparison, NAND, "driver_delay_ps")
+    assert (row.reference, row.candidate) == (12.5, 12.75)
+    assert row.drift_pct == pytest.approx(2.0)
+    assert row.flagged
+    assert "+2.000" in drift.terminal(comparison)
+
+
+def test_equal_sets_drift_nowhere():
+    comparison = drift.compare(_set(), _set(), THRESHOLDS)
+    assert all(row.drift_pct == 0.0 and not row.flagged for row in comparison.rows)
+    assert len(comparison.rows) == len(NETS) * len(QUANTITIES)
+    assert drift.flag_count(comparison) == 0
+
+
+# ORDER
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_sort_by_magnitude_of_drift_in_either_order(order):
+    # +3 % on the NAND2 far slew and -5 % on the INVx2 driver slew
+    changes = [(NAND, "far_slew_ps", 25.75), (INV, "driver_slew_ps", 10.45)][::order]
+    comparison = drift.compare(_set(order=order), _set("candidate", changes, order=order), THRESHOLDS)
+
+    first, second, *rest = comparison.rows
+    assert (first.net, first.quantity, first.drift_pct) == (INV, "driver_slew_ps", pytest.approx(-5.0))
+    assert (second.net, second.quantity, second.drift_pct) == (NAND, "far_slew_ps", pytest.approx(3.0))
+    assert all(row.drift_pct == 0.0 for row in rest)
+
+
+def test_equal_magnitudes_sort_by_net_then_quantity_order():
+    # Each a drift of exactly 1.5625 % in magnitude, so the three tie
+    changes = [(INV, "driver_delay_ps", 8.125), (BUF, "far_slew_ps", 30.46875), (BUF, "driver_delay_ps", 15.75)]
+    comparison = _compare(changes)
+
+    assert [(row.net, row.quantity, row.drift_pct) for row in comparison.rows[:3]] == [
+        (BUF, "driver_delay_ps", -1.5625), (BUF, "far_slew_ps", 1.5625), (INV, "driver_delay_ps", 1.5625)]
+
+    # The rows without drift keep the same rule
+    rest = [(row.net, QUANTITIES.index(row.quantity)) for row in comparison.rows[3:]]
+    assert rest == sorted(rest)
+
+
+def test_flagged_nets_are_counted_once_a_net():
+    changes = [(NAND, "driver_delay_ps", 13.0), (NAND, "peak_supply_ma", 0.09), (INV, "far_delay_ps", 9.0),
+               (BUF, "peak_supply_ma", 0.203)]
+    comparison = _compare(changes)
+
+    assert sum(row.flagged for row in comparison.rows) == 3
+    assert comparison.flagged_nets == (INV, NAND)
+    assert drift.flag_count(comparison) == 2
+
+
+# INPUTS
+
+def test_equal_inputs_differ_nowhere():
+    assert _compare().differing_inputs == ()
+
+
+def test_a_changed_osdi_names_osdi():
+    candidate = _set("candidate")
+    candidate["inputs"]["osdi"] = _digest("other osdi")
+    comparison = drift.compare(_set(), candidate, THRESHOLDS)
+    assert comparison.differing_inputs == (("osdi", _digest("osdi"), _digest("other osdi")),)
+
+
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+def test_a_file_on_one_side_only_is_listed_with_none(side):
+    documents = {"reference": _set(), "candidate": _set("candidate")}
+    documents[side]["inputs"]["files"]["wire_models.sp"] = _digest("wire_models.sp")
+    comparison = drift.compare(documents["reference"], documents["candidate"], THRESHOLDS)
+
+    ours, theirs = (_digest("wire_models.sp"), None) if side == "reference" else (None, _digest("wire_models.sp"))
+    assert comparison.differing_inputs == (("files wire_models.sp", ours, theirs),)
+
+
+def test_differing_inputs_keep_the_order_of_the_inputs():
+    candidate = _set("candidate")
+    candidate["inputs"]["ceff_code"] = _digest("other ceff_code")
+    candidate["inputs"]["measuring_code"]["urban_pi.testbench.net:measure_raw"] = _digest("other measure_raw")
+    candidate["inputs"]["ngspice"] = "ngspice-44"
+    comparison = drift.compare(_set(), candidate, THRESHOLDS)
+
+    assert [name for name, _, _ in comparison.differing_inputs] == [
+        "ngspice", "measuring_code urban_pi.testbench.net:measure_raw", "ceff_code"]
+
+
+# MISSING NETS
+
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+def test_a_net_missing_from_either_side_fails(side):
+    documents = {"reference": _set(), "candidate": _set("candidate")}
+    documents[side]["nets"] = [row for row in documents[side]["nets"] if row["net"] != INV]
+    lacking = documents[side]["set"]
+    with pytest.raises(DriftError, match=rf"net {re.escape(INV)} .* not in {side} set {lacking}"):
+        drift.compare(documents["reference"], documents["candidate"], THRESHOLDS)
+
+
+def test_a_net_with_another_output_edge_fails():
+    candidate = _set("candidate")
+    candidate["nets"][0]["output_edge"] = "rise"
+    with pytest.raises(DriftError, match=rf"net {re.escape(NAND)} has the output edge fall in reference set"):
+        drift.compare(_set(), candidate, THRESHOLDS)
+
+
+def test_thresholds_without_a_quantity_fail():
+    thresholds = {key: value for key, value in THRESHOLDS.items() if key != "far_slew_ps"}
+    with pytest.raises(DriftError, match="far_slew_ps"):
+        drift.compare(_set(), _set("candidate"), thresholds)
+
+
+# GARBLED SETS
+
+def _set_field(path, value):
+    def garble(document):
+        *keys, last = path
+        table = document
+        for key in keys:
+            table = table[key]
+        table[last] = value
+    return garble
+
+
+def _delete(path):
+    def garble(document):
+        *keys, last = path
+        table = document
+        for key in keys:
+            table = table[key]
+        del table[last]
+    return garble
+
+
+def _unsorted_keys(document):
+    document["keys"][0], document["keys"][1] = document["keys"][1], document["keys"][0]
+
+
+def _duplicate_key(document):
+    document["keys"].insert(1, document["keys"][0])
+
+
+def _duplicate_net(document):
+    document["nets"].append(copy.deepcopy(document["nets"][1]))
+
+
+SET_FAULTS = {
+    "missing temp": (_delete(["temp"]), "lacks temp"),
+    "missing inputs osdi": (_delete(["inputs", "osdi"]), "inputs lacks osdi"),
+    "unknown key": (_set_field(["voltage"], 0.7), "unknown keys voltage"),
+    "bad osdi hash": (_set_field(["inputs", "osdi"], "0123"), "input osdi '0123'"),
+    "uppercase file hash": (_set_field(["inputs", "files", "7nm_TT.pm"], _digest("7nm_TT.pm").upper()),
+                            "input files 7nm_TT.pm"),
+    "empty files": (_set_field(["inputs", "files"], {}), "input files"),
+    "bad measuring code hash": (_set_field(["inputs", "measuring_code", "urban_pi.testbench.net:measure_raw"], 7),
+                                "input measuring_code urban_pi.testbench.net:measure_raw"),
+    "empty ngspice": (_set_field(["inputs", "ngspice"], ""), "input ngspice"),
+    "bad cache key": (_set_field(["keys", 2], "deck"), "cache key 'deck'"),
+    "unsorted keys": (_unsorted_keys, "not sorted and unique"),
+    "duplicate key": (_duplicate_key, "not sorted and unique"),
+    "no keys": (_set_field(["keys"], []), "non-empty list"),
+    "no nets": (_set_field(["nets"], []), "non-empty list"),
+    "set of another name": (_set_field(["set"], f"ff-{_digest('tt')[:12]}"), "set name 'ff-"),
+    "set with a short hash": (_set_field(["set"], "tt-0123"), "set name 'tt-0123'"),
+    "set with uppercase hex": (_set_field(["set"], f"tt-{_digest('tt')[:12].upper()}"), "set name"),
+    "name with a slash": (_set_field(["name"], "a/b"), "name 'a/b'"),
+    "configuration not a table": (_set_field(["configuration"], []), "configuration"),
+    "temperature NaN": (_set_field(["temp"], math.nan), "temperature nan"),
+    "temperature bool": (_set_field(["temp"], True), "temperature True"),
+    "temperature string": (_set_field(["temp"], "25"), "temperature '25'"),
+    "empty corner": (_set_field(["corner"], ""), "corner ''"),
+}
+
+
+@pytest.mark.parametrize("fault", SET_FAULTS)
+def test_a_garbled_set_fails_naming_where(fault):
+    garble, message = SET_FAULTS[fault]
+    document = _set()
+    garble(document)
+    with pytest.raises(DriftError, match=rf"^result set garbled\.json\b.*{re.escape(message)}"):
+        drift.check_set(document, "result set garbled.json")
+
+
+def test_a_duplicate_net_fails_naming_the_net():
+    document = _set()
+    _duplicate_net(document)
+    with pytest.raises(DriftError, match=rf"^result set garbled\.json, net {re.escape(INV)} is given twice"):
+        drift.check_set(document, "result set garbled.json")
+
+
+ROW_FAULTS = {
+    **{f"{quantity} {label}": (quantity, value, f"{quantity} {value!r}") for quantity in QUANTITIES
+       for label, value in [("negative", -1.0), ("zero", 0.0), ("NaN", math.nan), ("infinite", math.inf),
+                            ("string", "12.5"), ("bool", True)]},
+    "missing quantity": ("far_slew_ps", None, "lacks far_slew_ps"),
+    "unknown key": ("net_delay_ps", 3.0, "unknown keys net_delay_ps"),
+    "output edge": ("output_edge", "high", "output edge 'high'"),
+    "ceff without ceff_ff": ("ceff", {"driver_delay_ps": 1.0, "driver_slew_ps": 1.0, "far_delay_ps": 1.0,
+                                      "far_slew_ps": 1.0}, "neither a table"),
+    "ceff with an error and figures": ("ceff", {"error": "no root", "ceff_ff": 3.0}, "neither a table"),
+    "ceff error not a message": ("ceff", {"error": 3}, "Ceff error 3"),
+    "ceff figure negative": ("ceff", {"ceff_ff": -3.1, "driver_delay_ps": 1.0, "driver_slew_ps": 1.0,
+                                      "far_delay_ps": 1.0, "far_slew_ps": 1.0}, "Ceff figure ceff_ff -3.1"),
+    "ceff figure string": ("ceff", {"ceff_ff": 3.1, "driver_delay_ps": "1", "driver_slew_ps": 1.0,
+                                    "far_delay_ps": 1.0, "far_slew_ps": 1.0}, "Ceff figure driver_delay_ps '1'"),
+    "ceff not a table": ("ceff", "none", "ceff 'none'"),
+}
+
+
+@pytest.mark.parametrize("fault", ROW_FAULTS)
+def test_a_garbled_row_fails_naming_where_and_the_net(fault):
+    key, value, message = ROW_FAULTS[fault]
+    document = _set()
+    row = document["nets"][1]
+    if value is None:
+        del row[key]
+    else:
+        row[key] = value
+    with pytest.raises(DriftError, match=rf"^result set garbled\.json, net {re.escape(INV)} .*{re.escape(message)}"):
+        drift.check_set(document, "result set garbled.json")
+
+
+@pytest.mark.parametrize("net", [None, "", "INVx2 A", "a|b", 7])
+def test_a_row_without_a_net_name_fails_naming_its_position(net):
+    document = _set()
+    if net is None:
+        del document["nets"][1]["net"]
+    else:
+        document["nets"][1]["net"] = net
+    with pytest.raises(DriftError, match=r"^result set garbled\.json, row 2 has the net name"):
+        drift.check_set(document, "result set garbled.json")
+
+
+def test_a_set_that_is_no_table_fails():
+    with pytest.raises(DriftError, match="result set garbled.json is list"):
+        drift.check_set([], "result set garbled.json")
+
+
+def test_compare_checks_both_sets():
+    candidate = _set("candidate")
+    candidate["nets"][2]["peak_supply_ma"] = -0.2
+    with pytest.raises(DriftError, match=rf"the candidate set, net {re.escape(BUF)} has peak_supply_ma -0.2"):
+        drift.compare(_set(), candidate, THRESHOLDS)
+
+
+def test_a_good_set_checks_to_its_rows_by_net():
+    rows = drift.check_set(_set(), "result set good.json")
+    assert list(rows) == list(NETS)
+    assert rows[INV]["far_delay_ps"] == 9.5
+
+
+# LOADING
+
+def _write(folder, document, name=None):
+    path = folder / (name or f"{document['set']}.json")
+    path.write_text(json.dumps(document))
+    return path
+
+
+def test_load_set_reads_a_good_file(tmp_path):
+    document = _set()
+    assert drift.load_set(_write(tmp_path, document)) == document
+
+
+def test_load_set_of_a_missing_file_fails(tmp_path):
+    path = tmp_path / "tt-0123456789ab.json"
+    with pytest.raises(DriftError, match=rf"result set {re.escape(str(path))} does not read"):
+        drift.load_set(path)
+
+
+def test_load_set_of_bad_json_fails(tmp_path):
+    path = tmp_path / "tt-0123456789ab.json"
+    path.write_text('{"set": "tt-0123456789ab", ')
+    with pytest.raises(DriftError, match=rf"result set {re.escape(str(path))} does not read"):
+        drift.load_set(path)
+
+
+def test_load_set_under_another_file_name_fails(tmp_path):
+    document = _set()
+    path = _write(tmp_path, document, "tt-ffffffffffff.json")
+    with pytest.raises(DriftError, match=rf"result set {re.escape(str(path))} holds set {document['set']}"):
+        drift.load_set(path)
+
+
+def test_load_set_of_a_garbled_file_names_the_file(tmp_path):
+    document = _set()
+    document["nets"][0]["driver_slew_ps"] = 0.0
+    path = _write(tmp_path, document)
+    with pytest.raises(DriftError, match=rf"^result set {re.escape(str(path))}, net {re.escape(NAND)}"):
+        drift.load_set(path)
+
+
+# THRESHOLD FILE
+
+def test_committed_thresholds_read_and_hold_every_quantity():
+    thresholds = drift.read_thresholds(ROOT / drift.THRESHOLDS)
+    assert list(thresholds) == list(QUANTITIES)
+    assert all(value > 0.0 for value in thresholds.values())
+
+
+def _threshold_text(**changes):
+    values = {**THRESHOLDS, **changes}
+    return "".join(f"{key} = {value}\n" for key, value in values.items() if value is not None)
+
+
+@pytest.mark.parametrize("text, message", [
+    (_threshold_text(far_delay_ps=None), "lacks far_delay_ps"),
+    (_threshold_text(net_delay_ps=1.0), "unknown keys net_delay_ps"),
+    (_threshold_text(driver_slew_ps=0.0), "driver_slew_ps = 0.0"),
+    (_threshold_text(peak_supply_ma=-2.0), "peak_supply_ma = -2.0"),
+    (_threshold_text(far_slew_ps="true"), "far_slew_ps = True"),
+    (_threshold_text(driver_delay_ps="inf"), "driver_delay_ps = inf"),
+    (_threshold_text(driver_delay_ps='"1.0"'), "driver_delay_ps = '1.0'"),
+    ("driver_delay_ps = = 1.0\n", "does not read"),
+])
+def test_garbled_thresholds_fail_naming_the_file_and_key(tmp_path, text, message):
+    path = tmp_path / "thresholds.toml"
+    path.write_text(text)
+    with pytest.raises(DriftError, match=rf"threshold file {re.escape(str(path))}.*{re.escape(message)}"):
+        drift.read_thresholds(path)
+
+
+def test_a_missing_threshold_file_fails(tmp_path):
+    path = tmp_path / "thresholds.toml"
+    with pytest.raises(DriftError, match=rf"threshold file {re.escape(str(path))} does not read"):
+        drift.read_thresholds(path)
+
+
+# EXTRAPOLATION
+
+@pytest.mark.parametrize("temp, outside", [(-40.0, False), (125.0, False), (-40.5, True), (125.5, True)])
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+def test_a_temperature_outside_the_model_range_is_extrapolation(temp, outside, side):
+    documents = {"reference": _set(), "candidate": _set("candidate")}
+    documents[side]["temp"] = temp
+    comparison = drift.compare(documents["reference"], documents["candidate"], THRESHOLDS)
+    assert comparison.extrapolated == ((documents[side]["set"],) if outside else ())
+
+
+# RENDERINGS
+
+def _rendered():
+    reference = _set()
+    candidate = _set("hot", [(NAND, "driver_delay_ps", 12.75), (NAND, "far_slew_ps", 25.5),
+                             (INV, "peak_supply_ma", 0.0505), (BUF, "driver_delay_ps", 15.5)], temp=150.0)
+    candidate["inputs"]["osdi"] = _digest("other osdi")
+    return drift.compare(reference, candidate, THRESHOLDS)
+
+
+def _order(comparison):
+    return [(row.net, row.quantity) for row in comparison.rows]
+
+
+def test_terminal_gives_the_header_facts_and_the_rows_in_order():
+    comparison = _rendered()
+    lines = drift.terminal(comparison).splitlines()
+
+    assert lines[0] == f"Reference set  {comparison.reference}"
+    assert lines[1] == f"Candidate set  {comparison.candidate} (model extrapolation)"
+    assert lines[2] == "Inputs that differ (input, reference, candidate)"
+    assert lines[3] == f"  osdi  {_digest('osdi')}  {_digest('other osdi')}"
+    assert "Flagged rows  3" in lines
+    assert "Flagged nets  2" in lines
+
+    start = lines.index(next(line for line in lines if line.startswith("net ")))
+    table = [line.split() for line in lines[start + 1:]]
+    assert [(cells[0], cells[1]) for cells in table] == _order(comparison)
+    assert table[0] == [BUF, "driver_delay_ps", "16", "15.5", "-3.125", "1", "FLAG"]
+    assert table[1] == [NAND, "driver_delay_ps", "12.5", "12.75", "+2.000", "1", "FLAG"]
+    assert table[3] == [INV, "peak_supply_ma", "0.05", "0.0505", "+1.000", "2"]
+
+
+def test_terminal_of_equal_inputs_says_none():
+    assert "Inputs that differ  none" in drift.terminal(_compare()).splitlines()
+
+
+def test_csv_reads_back_at_full_precision_in_order():
+    comparison = _rendered()
+    text = drift.csv_text(comparison)
+    header = [line for line in text.splitlines() if line.startswith("#")]
+    assert text.startswith("#")
+
+    assert header == [f"# reference set,{comparison.reference},", f"# candidate set,{comparison.candidate},model "
+                      f"extrapolation", f"# differing input,osdi,{_digest('osdi')},{_digest('other osdi')}",
+                      "# flagged rows,3", "# flagged nets,2"]
+    found = list(csv.DictReader(io.StringIO("".join(line + "\n" for line in text.splitlines()
+                                                   if not line.startswith("#")))))
+    assert [(row["net"], row["quantity"]) for row in found] == _order(comparison)
+    for read, row in zip(found, comparison.rows):
+        assert float(read["reference"]) == row.reference
+        assert float(read["candidate"]) == row.candidate
+        assert float(read["drift_pct"]) == row.drift_pct
+        assert float(read["threshold_pct"]) == row.threshold_pct
+        assert read["flag"] == ("FLAG" if row.flagged else "")
+
+
+def test_csv_of_equal_inputs_says_none_and_an_absent_input_is_empty():
+    assert "# differing inputs,none\n" in drift.csv_text(_compare())
+
+    candidate = _set("candidate")
+    candidate["inputs"]["files"]["wire_models.sp"] = _digest("wire_models.sp")
+    text = drift.csv_text(drift.compare(_set(), candidate, THRESHOLDS))
+    assert f"# differing input,files wire_models.sp,,{_digest('wire_models.sp')}\n" in text
+
+
+def test_markdown_gives_the_header_facts_and_the_rows_in_order():
+    comparison = _rendered()
+    text = drift.markdown(comparison)
+    lines = text.splitlines()
+
+    assert lines[0] == f"# Drift of {comparison.candidate} against {comparison.reference}"
+    assert f"- Reference set: `{comparison.reference}`" in lines
+    assert f"- Candidate set: `{comparison.candidate}` (model extrapolation)" in lines
+    assert "- Inputs that differ: 1" in lines
+    assert f"| osdi | {_digest('osdi')} | {_digest('other osdi')} |" in lines
+    assert "- Flagged rows: 3" in lines
+    assert "- Flagged nets: 2" in lines
+    assert "outside the model card's range of -40 C to 125 C" in text
+
+    table = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines
+             if line.startswith("| ") and line.split("|")[1].strip() in NETS]
+    assert [(cells[0], cells[1]) for cells in table] == _order(comparison)
+    assert table[1] == [NAND, "driver_delay_ps", "12.5", "12.75", "+2.000", "1", "FLAG"]
+    assert table[3] == [INV, "peak_supply_ma", "0.05", "0.0505", "+1.000", "2", ""]
+
+
+def test_markdown_of_equal_inputs_says_none():
+    lines = drift.markdown(_compare()).splitlines()
+    assert "- Inputs that differ: none" in lines
+    assert not any("model extrapolation" in line for line in lines)

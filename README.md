@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our Ceff calculator runs beside OpenSTA's on the nets bench and writes SDF of the timed paths; its own accuracy rows are to follow.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Everything not built yet, Ceff and the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations into result sets and prints the drift table between two of them. Everything not built yet, the Ceff rows, device edits and the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -24,6 +24,9 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `paths-bench` | the `paths` bench under `signoff`: each timed path of `benches/paths.toml` whole in ngspice from both launch edges and in OpenSTA on our Liberty and one SPEF a wire, then again with SDF from our Ceff calculator, printing `sta_path_error_pct`, `sdf_path_error_pct` and `paths_sta_warnings`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
+| `nets CONFIG` | runs the net decks of a configuration (`benches/configs/*.toml`) and writes its result set under `build/results/` |
+| `drift REF CAND` | the drift table of a candidate against a reference, each a stored result set or a configuration; exit 1 when a row is flagged, 2 when the comparison cannot run |
+| `drift-bench` | the `drift` bench under `signoff`: an identical and a reordered candidate against the reference from signoff's files, and the committed sets of `tests/cases/drift/`, printing the six drift figures; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
@@ -76,6 +79,7 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 - `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
 - `doc/ceff.md` describes the effective-capacitance calculator and why its bench rows wait.
 - `doc/sta.md` describes the SPEF and netlists of the nets, how OpenSTA is run on them and what of its behaviour matters.
-- `doc/paths.md` describes the timed paths, their decks and how OpenSTA times them.
+- `doc/paths.md` describes the timed paths, their decks, their SDF and how OpenSTA times them.
+- `doc/drift.md` describes configurations, result sets, the drift table and the `drift` bench.
 - `doc/synth.md` describes the designs that Yosys maps with our Liberty and what the `synth` bench counts.
 - `doc/design_review.rst` lists the findings of the design reviews and the test or run that covers each.

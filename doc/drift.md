@@ -1,0 +1,63 @@
+# The regression bench
+
+The regression bench tells which wire-loaded delays moved between two configurations, and by how much. A configuration names a card, a temperature, a supply, ngspice options and a net list. `urban-pi nets CONFIG` runs the net decks of the configuration and writes a result set. `urban-pi drift REF CAND` compares two result sets net by net and prints the drift table. `urban_pi/config.py` reads configurations, `urban_pi/results.py` runs them and stores their sets, `urban_pi/drift.py` checks sets and makes the table, and `urban_pi/driftbench.py` holds the `drift` bench that `signoff` runs.
+
+## Configurations
+
+A configuration is a TOML file. Every key but `options` is required, and an unknown key, a wrong type or a missing file is an error that names the file and the key.
+
+| Key | Meaning |
+|---|---|
+| `name` | label of the configuration and first part of its result-set name, letters, digits and `_` |
+| `flavour`, `corner` | R, L or SL, and tt, ff or ss, which choose the kit's cells, Liberty thresholds and our Liberty |
+| `temp`, `vdd` | simulation temperature (C) and supply (V) |
+| `include` | model files in the order they are included, each a path or `{ path = "...", sha256 = "..." }` |
+| `options` | `.options` values such as `reltol = 1e-4` or `method = "gear"` |
+| `nets` | the net list, whose CI sample is run |
+
+Paths may hold `$PDK_ROOT` and other environment variables and are taken from the configuration's folder. The bench writes a header file of the includes, `.temp` and `.param vdd` under `build/configs/`, and every deck includes it in place of a kit card. The options follow the decks' own on the same `.options` line, so a configuration's value of an option that the decks also set wins. Device edits (`[[edit]]`) are not built yet and are refused. `benches/configs/` holds the typical corner and three candidates of it.
+
+An include may be pinned by its SHA-256. Before any deck runs, a pinned file that no longer hashes to its pin stops the run with exit 2, and the message gives both hashes. A card edited in place under its old name is then caught even where the reference is a configuration and not a stored set.
+
+## Result sets
+
+`urban-pi nets CONFIG` plans the nets of the sample as the nets bench does, runs the receiver's pin capacitance, the operating points and the distributed net decks, and reads from the cache every deck it has run before. The pi decks are not run. For each net and arc the set holds, from ngspice, the driver delay and slew, the far-end delay and slew and the peak supply current. Beside them it holds Ceff and the driver and far-end figures of our calculator on our Liberty of the configuration's corner, or the calculator's reason for giving none. Our Liberty is read from `build/lib/<corner>/`, and a run without it is an error.
+
+A set is written to `build/results/<name>-<hash>.json`. The hash covers the sorted cache keys of all its decks, which in turn cover every file a deck reaches, the OSDI binary, the ngspice version, the measuring code and the request of each deck. It also covers the SHA-256 of the configuration file, of our Liberty and of the calculator's code, which no cache key covers.
+
+- A set stores what its name covers under `inputs`, each file by its name.
+- A stored set is never overwritten. A set whose name is taken by a stored set with other figures is an error, and the stored set is kept.
+- A rebuilt OSDI binary, another ngspice or a change in the measuring code changes the cache keys and so gives a new set name.
+- Two identical configurations give the same decks and read the same cache records, so their sets are equal.
+
+## Drift
+
+`urban-pi drift REF CAND` takes a stored set (`.json`) or a configuration (`.toml`) on either side. Stored sets are read before any deck runs, so a run of a configuration can never touch the set it is compared with. The reference is normally a stored set kept from before a change, since a card edited in place would otherwise run on both sides and show no drift.
+
+- The drift of a quantity is 100 (candidate - reference) / reference in %.
+- `benches/thresholds.toml` gives one flag threshold a quantity, in % of the reference value. A row is flagged when the magnitude of its drift is greater than its threshold.
+- The table has one row a net and quantity, with both values, the drift, the threshold and the flag, sorted by the largest magnitude of drift.
+- Its header names both sets, lists every input under `inputs` that differs between them, and marks a side whose temperature lies outside -40 to 125 C as model extrapolation.
+- The table goes to the terminal and to CSV and Markdown files under `build/drift/`, or where `--csv` and `--markdown` say.
+
+| Quantity | Threshold (%) |
+|---|---|
+| `driver_delay_ps`, `driver_slew_ps`, `far_delay_ps`, `far_slew_ps` | 1 |
+| `peak_supply_ma` | 2 |
+
+`drift` exits 0 when no row is flagged and 1 when one is. It exits 2 when the comparison cannot run, which is a missing or unreadable set, a net in one set and not the other, a deck that failed and a pinned file that does not match. A drift table is never made with a hole in it.
+
+## The drift bench
+
+The `drift` bench runs under `signoff` at each corner and prints six figures, each with its row in `signoff/urban_pi.toml`.
+
+- The reference takes its card, temperature, supply and cells only from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, as the nets bench does.
+- The identical candidate runs the same setting again and must flag no net (`identical_flags`, row `drift_identical`).
+- The reordered candidate runs a copy of the header with its lines in reverse order, its leading comments kept first. Its decks differ in text and run again, and it must flag no net (`reordered_flags`, row `drift_reordered`).
+- `tests/cases/drift/` holds a reference set from our run of `reference.toml` on four nets of the sample, and three candidates derived from it by `derive.py`. Each moves the far-end delay of `NAND2xp33.A.Y.B=1.rise.thin.100` by 1.001 times its threshold up, 1.001 times down, or 0.999 times up. The bench prints `up_flags` and `down_flags`, which must each be 1, `wrong_net_flags`, the flagged nets other than the moved one, and `short_flags`, each of which must be 0.
+
+The bench exits 0 whenever it has printed its figures, and 1 when a deck failed.
+
+## Operating points of FAx1
+
+The operating point of a net deck's starting state comes from an operating-point deck that names the measured output `out`, as the net deck does. FAx1 has two outputs, so its CON and SN nets from one input and side state each get an operating point of their own. With one shared between them, the SN net deck would take CON's level as the nodeset of its output. At `reltol` 1e-4 such a deck fell into gmin stepping and printed a singular-matrix warning, which fails a deck.
