@@ -36,8 +36,8 @@ def markdown(documents, counts, thresholds, run):
              "Each candidate configuration under `benches/configs/` changes one thing of the reference `tt.toml`, "
              "the kit's typical card at 25 C and 0.7 V. Both sides run the net decks of the CI sample of "
              "`benches/nets.toml` through `urban-pi nets`, and `urban-pi drift` compares them with the thresholds "
-             "of `benches/thresholds.toml`. The reference runs first, and each later run of it reads every deck "
-             "from the cache.", "",
+             "of `benches/thresholds.toml`. Each configuration runs once, in the order of the first table, and the "
+             "three candidates are compared with the one run of the reference.", "",
              "## Runs", "",
              "| Configuration | Changes | Decks simulated | Decks read from the cache | Result set |",
              "|---|---|---|---|---|"]
