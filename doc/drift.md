@@ -58,6 +58,18 @@ The `drift` bench runs under `signoff` at each corner and prints six figures, ea
 
 The bench exits 0 whenever it has printed its figures, and 1 when a deck failed.
 
+## What the bench shows at tt
+
+`benches/drift_study.py` runs the four configurations of `benches/configs/` on the CI sample at tt and writes `reports/drift.md`, which names its run. In that run, at commit c8fa649 in a new build folder, each configuration simulated its 43 decks.
+
+| Candidate against `tt` | Flagged nets | Largest drift of a delay or slew (%) | Largest drift of the peak supply current (%) |
+|---|---|---|---|
+| `reltol` 1e-4 | 0 of 28 | +0.004 | -0.004 |
+| Gear's rule | 0 of 28 | -0.009 | -0.135 |
+| 85 C | 28 of 28 | +8.786 | +8.485 |
+
+The tolerances and the integration rule move no delay or slew by more than 0.01 %, a hundredth of the threshold, so the bench reads a model change and not the solver. A temperature step of 60 C flags every net of the sample.
+
 ## Operating points of FAx1
 
 The operating point of a net deck's starting state comes from an operating-point deck that names the measured output `out`, as the net deck does. FAx1 has two outputs, so its CON and SN nets from one input and side state each get an operating point of their own. With one shared between them, the SN net deck would take CON's level as the nodeset of its output. At `reltol` 1e-4 such a deck fell into gmin stepping and printed a singular-matrix warning, which fails a deck.
