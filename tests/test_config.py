@@ -4,12 +4,14 @@ import re
 
 import pytest
 
-from urban_pi import config
+from urban_pi import config, edits
 from urban_pi.config import ConfigError, Include
 
 VARIABLE = "URBAN_PI_TEST_MODELS"
 UNSET = "URBAN_PI_TEST_UNSET"
 PIN = "0" * 64
+CELL = "NAND2xp33_ASAP7_75t_R"
+EDIT = f"{{ cell = '{CELL}', device = 'M2', nfin = 0.5 }}"
 
 GOOD = {
     "name": '"tt_check"',
@@ -70,6 +72,15 @@ def test_read_good_configuration(tmp_path, monkeypatch):
     assert found.sha256 == _sha256(path)
 
 
+def test_edits_are_read_in_order(tmp_path):
+    _files(tmp_path)
+    found = config.read(_write(tmp_path, edit=f"[{EDIT}, {{ cell = 'INVx2_ASAP7_75t_R', device = 'M0', nfin = 2 }}]"))
+    assert found.edits == (edits.Edit(CELL, "M2", 0.5), edits.Edit("INVx2_ASAP7_75t_R", "M0", 2))
+    assert config.to_dict(found)["edit"] == [{"cell": CELL, "device": "M2", "nfin": 0.5},
+                                             {"cell": "INVx2_ASAP7_75t_R", "device": "M0", "nfin": 2}]
+    assert config.read(_write(tmp_path, "plain")).edits == ()
+
+
 def test_options_are_optional(tmp_path):
     _files(tmp_path)
     found = config.read(_write(tmp_path, options=None))
@@ -80,7 +91,19 @@ def test_options_are_optional(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     ({"colour": '"red"'}, "unknown keys colour"),
     ({"vdd": None, "nets": None}, "lacks keys nets, vdd"),
-    ({"edit": "[{ device = 'nfet', nfin = 3 }]"}, "key edit holds device edits, which are not built yet"),
+    ({"edit": "'M2'"}, "key edit is 'M2', not a list of [[edit]] tables"),
+    ({"edit": "[]"}, "key edit is [], not a list of [[edit]] tables"),
+    ({"edit": "[{ device = 'M2', nfin = 1 }]"}, "key edit entry 1 lacks cell"),
+    ({"edit": f"[{EDIT}, {{ cell = '{CELL}', device = 'M2', nfin = 1, fins = 2 }}]"},
+     "key edit entry 2 has unknown keys fins"),
+    ({"edit": "[{ cell = 'NAND2xp33_ASAP7_75t_L', device = 'M2', nfin = 1 }]"},
+     "key edit entry 1: cell 'NAND2xp33_ASAP7_75t_L' is not a kit cell of the R flavour"),
+    ({"edit": f"[{{ cell = '{CELL}', device = 'nfet', nfin = 1 }}]"},
+     "key edit entry 1: device 'nfet' is not a device name of the kit's netlist"),
+    ({"edit": f"[{{ cell = '{CELL}', device = 'M2', nfin = 0 }}]"}, "key edit entry 1: edit of " + CELL + " M2: nfin 0"),
+    ({"edit": f"[{{ cell = '{CELL}', device = 'M2', nfin = true }}]"}, "nfin True is not a positive number"),
+    ({"edit": f"[{{ cell = '{CELL}', device = 'M2', nfin = '1' }}]"}, "nfin '1' is not a positive number"),
+    ({"edit": f"[{{ cell = '{CELL}', device = 'M2', nfin = inf }}]"}, "nfin inf is not a positive number"),
     ({"name": '"1st"'}, "key name is '1st', not letters, digits and underscores starting with a letter"),
     ({"name": '"tt-check"'}, "key name is 'tt-check', not letters"),
     ({"name": '"tt_check\\n"'}, "key name is 'tt_check\\n', not letters"),
@@ -247,5 +270,5 @@ def test_summary_is_json(tmp_path):
     assert summary == {"name": "tt_check", "flavour": "R", "corner": "tt", "temp": 25.0, "vdd": 0.7,
                        "include": ["../models/first.pm", "../models/second.pm"],
                        "pinned": {"../models/second.pm": pinned}, "options": {"reltol": 1e-4, "method": "gear"},
-                       "nets": "../nets.toml"}
+                       "nets": "../nets.toml", "edit": []}
     assert json.loads(json.dumps(summary)) == summary

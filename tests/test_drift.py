@@ -43,11 +43,11 @@ def _set(name="tt", changes=(), temp=25.0, order=1):
         figures[net][quantity] = value
     return {
         "set": f"{name}-{_digest(name)[:12]}", "name": name, "configuration": {"vdd": 0.7, "steps": 400},
-        "temp": temp, "corner": "tt",
+        "temp": temp, "corner": "tt", "cards": {"7nm_TT.pm": "tt"},
         "inputs": {"configuration": _digest("configuration"), "files": {"7nm_TT.pm": _digest("7nm_TT.pm")},
                    "osdi": _digest("osdi"), "ngspice": "ngspice-45",
                    "measuring_code": {"urban_pi.testbench.net:measure_raw": _digest("measure_raw")},
-                   "liberty": _digest("liberty"), "ceff_code": _digest("ceff_code")},
+                   "liberty": _digest("liberty"), "set_code": _digest("set_code")},
         "keys": sorted(_digest(f"deck {position}") for position in range(4)),
         "nets": [_row(net, NETS[net][0], [figures[net][quantity] for quantity in QUANTITIES])
                  for net in list(NETS)[::order]]}
@@ -167,13 +167,13 @@ def test_a_file_on_one_side_only_is_listed_with_none(side):
 
 def test_differing_inputs_keep_the_order_of_the_inputs():
     candidate = _set("candidate")
-    candidate["inputs"]["ceff_code"] = _digest("other ceff_code")
+    candidate["inputs"]["set_code"] = _digest("other set_code")
     candidate["inputs"]["measuring_code"]["urban_pi.testbench.net:measure_raw"] = _digest("other measure_raw")
     candidate["inputs"]["ngspice"] = "ngspice-44"
     comparison = drift.compare(_set(), candidate, THRESHOLDS)
 
     assert [name for name, _, _ in comparison.differing_inputs] == [
-        "ngspice", "measuring_code urban_pi.testbench.net:measure_raw", "ceff_code"]
+        "ngspice", "measuring_code urban_pi.testbench.net:measure_raw", "set_code"]
 
 
 # MISSING NETS
@@ -259,6 +259,12 @@ SET_FAULTS = {
     "temperature bool": (_set_field(["temp"], True), "temperature True"),
     "temperature string": (_set_field(["temp"], "25"), "temperature '25'"),
     "empty corner": (_set_field(["corner"], ""), "corner ''"),
+    "missing cards": (_delete(["cards"]), "lacks cards"),
+    "cards not a table": (_set_field(["cards"], ["7nm_TT.pm"]), "cards ['7nm_TT.pm']"),
+    "card of no corner": (_set_field(["cards", "7nm_TT.pm"], "nokit"), "cards 7nm_TT.pm of the corner 'nokit'"),
+    "card of an uppercase corner": (_set_field(["cards", "7nm_TT.pm"], "TT"), "cards 7nm_TT.pm of the corner 'TT'"),
+    "card of no string": (_set_field(["cards", "7nm_TT.pm"], None), "cards 7nm_TT.pm of the corner None"),
+    "card with an empty file name": (_set_field(["cards", ""], "tt"), "cards with the file name ''"),
 }
 
 
@@ -337,6 +343,76 @@ def test_a_good_set_checks_to_its_rows_by_net():
     rows = drift.check_set(_set(), "result set good.json")
     assert list(rows) == list(NETS)
     assert rows[INV]["far_delay_ps"] == 9.5
+
+
+# CORNER MISMATCH
+
+CARDS = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
+
+
+def _claiming(corner, cards, name="tt"):
+    """A set that claims corner and reached the kit cards of the corners in cards, in that order."""
+    document = _set(name)
+    document["corner"] = corner
+    document["cards"] = {CARDS[card]: card for card in cards}
+    document["inputs"]["files"] = {CARDS[card]: _digest(CARDS[card]) for card in cards} or {
+        "7nm_TT_edited.pm": _digest("7nm_TT_edited.pm")}
+    return document
+
+
+@pytest.mark.parametrize("corner, cards, found", [
+    ("ss", ["tt"], ("tt",)),
+    ("tt", ["tt"], ()),
+    ("ss", [], ()),
+    ("ss", ["ss", "tt"], ("tt",)),
+    ("ss", ["tt", "ss"], ("tt",)),
+    ("ss", ["tt", "ff"], ("ff", "tt")),
+    ("ss", ["ff", "tt"], ("ff", "tt")),
+], ids=["other card", "own card", "no kit card", "own card then other", "other card then own",
+        "two others tt first", "two others ff first"])
+def test_corner_mismatch_gives_the_sorted_corners_of_other_kit_cards(corner, cards, found):
+    assert drift.corner_mismatch(_claiming(corner, cards)) == found
+
+
+def test_corner_mismatch_of_a_set_without_cards_fails():
+    document = _set()
+    del document["cards"]
+    with pytest.raises(DriftError, match="^the result set lacks cards"):
+        drift.corner_mismatch(document)
+
+
+@pytest.mark.parametrize("sides", [["reference"], ["candidate"], ["reference", "candidate"]],
+                         ids=["reference", "candidate", "both"])
+def test_compare_lists_the_corner_mismatch_of_each_side_reference_first(sides):
+    documents = {side: _claiming("ss" if side in sides else "tt", ["tt"], side) for side in ("reference", "candidate")}
+    comparison = drift.compare(documents["reference"], documents["candidate"], THRESHOLDS)
+
+    assert comparison.corner_mismatches == tuple((documents[side]["set"], "ss", ("tt",)) for side in sides)
+    assert drift.flag_count(comparison) == 0
+    assert drift.failed(comparison)
+
+
+def test_compare_of_matching_corners_lists_no_mismatch():
+    comparison = drift.compare(_claiming("ss", ["ss"]), _claiming("ss", [], "candidate"), THRESHOLDS)
+    assert comparison.corner_mismatches == ()
+
+
+def test_one_set_on_both_sides_is_listed_once():
+    document = _claiming("ss", ["tt"])
+    comparison = drift.compare(document, copy.deepcopy(document), THRESHOLDS)
+    assert comparison.corner_mismatches == ((document["set"], "ss", ("tt",)),)
+
+
+@pytest.mark.parametrize("mismatch, flag, failed", [(True, False, True), (False, True, True), (False, False, False),
+                                                    (True, True, True)])
+def test_failed_on_a_corner_mismatch_or_a_flag(mismatch, flag, failed):
+    reference = _claiming("ss" if mismatch else "tt", ["tt"])
+    candidate = _set("candidate", [(NAND, "driver_delay_ps", 13.0)] if flag else [])
+    comparison = drift.compare(reference, candidate, THRESHOLDS)
+
+    assert bool(comparison.corner_mismatches) is mismatch
+    assert bool(comparison.flagged_nets) is flag
+    assert drift.failed(comparison) is failed
 
 
 # LOADING
@@ -472,7 +548,7 @@ def test_csv_reads_back_at_full_precision_in_order():
 
     assert header == [f"# reference set,{comparison.reference},", f"# candidate set,{comparison.candidate},model "
                       f"extrapolation", f"# differing input,osdi,{_digest('osdi')},{_digest('other osdi')}",
-                      "# flagged rows,3", "# flagged nets,2"]
+                      "# corner mismatches,none", "# flagged rows,3", "# flagged nets,2"]
     found = list(csv.DictReader(io.StringIO("".join(line + "\n" for line in text.splitlines()
                                                    if not line.startswith("#")))))
     assert [(row["net"], row["quantity"]) for row in found] == _order(comparison)
@@ -518,3 +594,35 @@ def test_markdown_of_equal_inputs_says_none():
     lines = drift.markdown(_compare()).splitlines()
     assert "- Inputs that differ: none" in lines
     assert not any("model extrapolation" in line for line in lines)
+
+
+def _mismatched():
+    return drift.compare(_claiming("ss", ["tt"]), _claiming("tt", ["ss", "ff"], "candidate"), THRESHOLDS)
+
+
+def test_terminal_names_each_corner_mismatch():
+    comparison = _mismatched()
+    lines = drift.terminal(comparison).splitlines()
+
+    start = lines.index("Corner mismatches")
+    assert lines[start + 1:start + 3] == [f"  {comparison.reference} claims ss and includes the kit card of tt",
+                                          f"  {comparison.candidate} claims tt and includes the kit cards of ff and ss"]
+    assert "Corner mismatches  none" in drift.terminal(_compare()).splitlines()
+
+
+def test_csv_names_each_corner_mismatch():
+    comparison = _mismatched()
+    found = [line for line in drift.csv_text(comparison).splitlines() if line.startswith("# corner mismatch")]
+
+    assert found == [f"# corner mismatch,{comparison.reference} claims ss and includes the kit card of tt",
+                     f"# corner mismatch,{comparison.candidate} claims tt and includes the kit cards of ff and ss"]
+    assert "# corner mismatches,none\n" in drift.csv_text(_compare())
+
+
+def test_markdown_names_each_corner_mismatch():
+    comparison = _mismatched()
+    lines = drift.markdown(comparison).splitlines()
+
+    assert f"- Corner mismatch: `{comparison.reference}` claims ss and includes the kit card of tt" in lines
+    assert f"- Corner mismatch: `{comparison.candidate}` claims tt and includes the kit cards of ff and ss" in lines
+    assert "- Corner mismatches: none" in drift.markdown(_compare()).splitlines()

@@ -1,8 +1,10 @@
 import pytest
 
 from urban_pi.kit import (
+    CORNERS,
     Kit,
     KitError,
+    card_fingerprint,
     cell_block,
     extract_cell,
     header_thresholds,
@@ -261,3 +263,25 @@ def test_cell_block_absent_cell():
 def test_cell_block_unclosed_fails():
     with pytest.raises(KitError, match="INVx1 has no closing brace"):
         cell_block("library (demo) {\n" + INV_BLOCK[:-4], "INVx1")
+
+
+# CARD FINGERPRINTS
+
+def test_each_kit_card_names_its_own_corner(kit):
+    corners = kit.card_corners()
+    assert sorted(corners.values()) == sorted(CORNERS)
+    for name in CORNERS:
+        assert corners[card_fingerprint(kit.card(name).read_text())] == name
+
+
+def test_copied_card_keeps_its_corner_and_an_edited_one_loses_it(kit):
+    corners = kit.card_corners()
+    text = kit.card("ss").read_text()
+
+    # Comments, blank lines, spacing and case do not name another card
+    copy = "* copied for a test\n\n" + text.replace("phig    = 4.372", "PHIG = 4.372", 1)
+    assert copy != text and corners.get(card_fingerprint(copy)) == "ss"
+
+    # One value changed names no kit corner
+    edited = text.replace("phig    = 4.372", "phig    = 4.373", 1)
+    assert edited != text and card_fingerprint(edited) not in corners

@@ -137,7 +137,7 @@ def test_set_name_covers_keys_configuration_liberty_and_calculator():
     name = results.set_name(document["name"], document["keys"], document["inputs"])
     assert name == document["set"]
     for change in ({"keys": document["keys"][1:]}, {"configuration": "0" * 64}, {"liberty": "0" * 64},
-                   {"ceff_code": "0" * 64}):
+                   {"set_code": "0" * 64}):
         inputs = {**document["inputs"], **{key: value for key, value in change.items() if key != "keys"}}
         keys = change.get("keys", document["keys"])
         assert results.set_name(document["name"], keys, inputs) != name, change
@@ -282,3 +282,33 @@ def test_reordered_header_keeps_its_comments_first_and_reverses_the_rest(tmp_pat
     header.write_text("* ss\n.param vdd=0.63\n+ temp=100\n.include /kit/card.pm\n")
     with pytest.raises(DriftBenchError, match="continues a line"):
         driftbench.reordered_header(header, tmp_path / "out")
+
+
+# CORNER IDENTITY
+
+@pytest.mark.ngspice
+def test_ss_configuration_that_includes_the_tt_card_is_a_corner_mismatch(tmp_path, capsys):
+    build = _project(tmp_path)
+
+    # Our tt sample stands in for the ss Liberty, which only the Ceff figures read and this test does not look at
+    (build / "lib" / "ss").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "ss" / "urban_pi_R_ss.lib")
+    body = 'flavour = "R"\ncorner = "ss"\ntemp = 100\nvdd = 0.63\nnets = "nets.toml"\n'
+    (tmp_path / "ss.toml").write_text(f'name = "ss"\n{body}include = ["{CARD.parent / "7nm_SS.pm"}"]\n')
+    (tmp_path / "ss_tt.toml").write_text(f'name = "ss_tt"\n{body}include = ["{CARD}"]\n')
+
+    status, output, _ = _drift(tmp_path, tmp_path / "ss.toml", tmp_path / "ss_tt.toml", capsys)
+
+    assert status == 1
+    assert "ss_tt-" in output and "claims ss and includes the kit card of tt" in output
+    stored = {path.name.partition("-")[0]: drift.load_set(path) for path in (build / "results").glob("*.json")}
+    assert stored["ss"]["cards"] == {"7nm_SS.pm": "ss"} and drift.corner_mismatch(stored["ss"]) == ()
+    assert stored["ss_tt"]["cards"] == {"7nm_TT.pm": "tt"} and drift.corner_mismatch(stored["ss_tt"]) == ("tt",)
+
+
+def test_card_copied_and_edited_in_one_value_is_no_kit_corner(tmp_path):
+    recorder = results.Recorder(None, kit.Kit().card_corners())
+    text = CARD.read_text()
+    recorder._file(str(tmp_path / "copy" / "7nm_TT.pm"), text)
+    recorder._file(str(tmp_path / "edited.pm"), text.replace(PHIG[0], PHIG[1]))
+    assert recorder.cards == {"7nm_TT.pm": "tt"}

@@ -13,9 +13,9 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import cache, ceff, cell, characterize, config, deck, drift, driftbench, files, grid, kit, liberty, logic
-from . import measure, nets, netbench, ngspice, path_report, pathbench, paths, pending, refine, report, results
-from . import sample, spef, sta, synth, table, timing_report, wire
+from . import cache, ceff, cell, characterize, config, deck, drift, driftbench, edits, files, grid, kit, liberty
+from . import logic, measure, nets, netbench, ngspice, path_report, pathbench, paths, pending, refine, report
+from . import results, sample, spef, sta, synth, table, timing_report, wire
 from .testbench import common
 
 DEFAULT_CELLS = "INVx2,NAND2xp33"
@@ -38,7 +38,7 @@ INPUT_ERRORS = (kit.KitError, ngspice.RunError, cache.CacheError, deck.DeckError
                 nets.NetError, netbench.NetBenchError, measure.MeasureError, sample.SampleError, grid.GridError,
                 table.TableError, sta.StaError, spef.SpefError, ceff.CeffError, wire.WireError, synth.SynthError,
                 paths.PathError, pathbench.PathBenchError, config.ConfigError, results.ResultsError, drift.DriftError,
-                driftbench.DriftBenchError, CommandError)
+                driftbench.DriftBenchError, edits.EditError, CommandError)
 
 
 # FOLDERS AND RUNNER
@@ -515,7 +515,8 @@ def drift_command(arguments):
                     before = (runner.simulated, runner.cached)
                     document = results.run_configuration(runner, kit_access, configuration, build)
                     path, _ = results.store(document, build)
-                    sides[side] = drift.check_set(document, f"the result set of {configuration.source}")
+                    drift.check_set(document, f"the result set of {configuration.source}")
+                    sides[side] = document
                     print(f"{side} {configuration.source}: decks simulated {runner.simulated - before[0]}, from "
                           f"cache {runner.cached - before[1]}, result set {_near(path)}")
         except FAILED_RUNS as error:
@@ -527,7 +528,7 @@ def drift_command(arguments):
     table_file = files.replace(arguments.csv or stem.with_suffix(".csv"), drift.csv_text(comparison))
     note = files.replace(arguments.markdown or stem.with_suffix(".md"), drift.markdown(comparison))
     print(f"wrote {_near(table_file)} and {_near(note)}")
-    return 1 if comparison.flagged_nets else 0
+    return 1 if drift.failed(comparison) else 0
 
 
 def drift_bench_command(arguments):
@@ -571,6 +572,13 @@ def drift_bench_command(arguments):
         print(f"committed {case.document['set']}, moving {case.net}: flagged nets "
               f"{', '.join(comparisons[case.kind].flagged_nets) or 'none'}")
     figures.update(moved_figures)
+
+    # A set of the bench that includes a kit card of another corner than its own
+    mismatched = [name for name, document in documents.items() if drift.corner_mismatch(document)]
+    for name in mismatched:
+        print(f"{name}: claims {corner} and includes the kit card of "
+              f"{', '.join(drift.corner_mismatch(documents[name]))}")
+    figures["corner_mismatches"] = len(mismatched)
 
     # FIGURES
     for name, value in figures.items():

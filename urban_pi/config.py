@@ -6,10 +6,12 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import kit
+from . import edits, kit
 
-KEYS = ("name", "flavour", "corner", "temp", "vdd", "include", "options", "nets")
-OPTIONAL = ("options",)
+KEYS = ("name", "flavour", "corner", "temp", "vdd", "include", "options", "nets", "edit")
+OPTIONAL = ("options", "edit")
+EDIT_KEYS = ("cell", "device", "nfin")
+DEVICE = re.compile(r"M[0-9]+")
 
 # Patterns are applied with fullmatch, since a $ anchor lets a value end in a newline
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -44,6 +46,7 @@ class Configuration:
     nets: Path
     nets_written: str
     sha256: str
+    edits: tuple = ()
 
 
 # READER
@@ -160,9 +163,32 @@ def _options(options):
     return tuple(options.items())
 
 
+def _edits(entries, flavour):
+    """Device edits of kit cells of the configuration's flavour, each a cell, a device of the kit's netlist and
+    its nfin; whether the cell and device exist is checked against the netlist before any deck."""
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise ConfigError(f"key edit is {entries!r}, not a list of [[edit]] tables")
+    found = []
+    for position, entry in enumerate(entries, 1):
+        where = f"key edit entry {position}"
+        if unknown := set(entry) - set(EDIT_KEYS):
+            raise ConfigError(f"{where} has unknown keys {', '.join(sorted(unknown))}; an edit takes "
+                              f"{', '.join(EDIT_KEYS)}")
+        if missing := set(EDIT_KEYS) - set(entry):
+            raise ConfigError(f"{where} lacks {', '.join(sorted(missing))}")
+        cell, device = entry["cell"], entry["device"]
+        if not isinstance(cell, str) or not cell.endswith(f"_ASAP7_75t_{flavour}"):
+            raise ConfigError(f"{where}: cell {cell!r} is not a kit cell of the {flavour} flavour")
+        if not isinstance(device, str) or not DEVICE.fullmatch(device):
+            raise ConfigError(f"{where}: device {device!r} is not a device name of the kit's netlist, such as M2")
+        try:
+            found.append(edits.Edit(cell, device, entry["nfin"]))
+        except edits.EditError as error:
+            raise ConfigError(f"{where}: {error}") from None
+    return tuple(found)
+
+
 def _configuration(path, data, sha256):
-    if "edit" in data:
-        raise ConfigError("key edit holds device edits, which are not built yet")
     if unknown := set(data) - set(KEYS):
         raise ConfigError(f"unknown keys {', '.join(sorted(unknown))}; a configuration takes {', '.join(KEYS)}")
     if missing := set(KEYS) - set(OPTIONAL) - set(data):
@@ -181,7 +207,9 @@ def _configuration(path, data, sha256):
     includes = _includes(folder, data["include"])
     options = _options(data.get("options", {}))
     nets = _file(folder, data["nets"], "key nets")
-    return Configuration(path, name, flavour, corner, temp, vdd, includes, options, nets, data["nets"], sha256)
+    changes = _edits(data["edit"], flavour) if "edit" in data else ()
+    return Configuration(path, name, flavour, corner, temp, vdd, includes, options, nets, data["nets"], sha256,
+                         changes)
 
 
 def read(path):
@@ -252,4 +280,5 @@ def to_dict(configuration):
         "pinned": {include.written: include.sha256 for include in configuration.includes if include.sha256},
         "options": dict(configuration.options),
         "nets": configuration.nets_written,
+        "edit": [dataclasses.asdict(edit) for edit in configuration.edits],
     }

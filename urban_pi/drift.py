@@ -7,12 +7,14 @@ import re
 import tomllib
 from pathlib import Path
 
+from . import kit
+
 QUANTITIES = ("driver_delay_ps", "driver_slew_ps", "far_delay_ps", "far_slew_ps", "peak_supply_ma")
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 THRESHOLDS = Path("benches/thresholds.toml")
 
-KEYS = ("set", "name", "configuration", "temp", "corner", "inputs", "keys", "nets")
-INPUTS = ("configuration", "files", "osdi", "ngspice", "measuring_code", "liberty", "ceff_code")
+KEYS = ("set", "name", "configuration", "temp", "corner", "cards", "inputs", "keys", "nets")
+INPUTS = ("configuration", "files", "osdi", "ngspice", "measuring_code", "liberty", "set_code")
 INPUT_TABLES = ("files", "measuring_code")
 ROW_KEYS = ("net", "output_edge", *QUANTITIES, "ceff")
 CEFF_KEYS = ("ceff_ff", "driver_delay_ps", "driver_slew_ps", "far_delay_ps", "far_slew_ps")
@@ -49,6 +51,7 @@ class Comparison:
     flagged_nets: tuple
     differing_inputs: tuple
     extrapolated: tuple
+    corner_mismatches: tuple
 
 
 def _number(value):
@@ -112,13 +115,24 @@ def _inputs(inputs, where):
     if not isinstance(inputs, dict):
         raise DriftError(f"{where} has inputs {inputs!r}, not a table")
     _keys(inputs, INPUTS, f"{where}, inputs")
-    for key in ("configuration", "osdi", "liberty", "ceff_code"):
+    for key in ("configuration", "osdi", "liberty", "set_code"):
         _digest(inputs[key], f"input {key}", where)
     for key in INPUT_TABLES:
         _digests(inputs[key], f"input {key}", where)
     version = inputs["ngspice"]
     if not isinstance(version, str) or not version or not version.isprintable():
         raise DriftError(f"{where} has input ngspice {version!r}, not a version string")
+
+
+def _cards(cards, where):
+    if not isinstance(cards, dict):
+        raise DriftError(f"{where} has cards {cards!r}, not a table of kit corners by file name")
+    for name, corner in cards.items():
+        if not isinstance(name, str) or not name or not name.isprintable():
+            raise DriftError(f"{where} has cards with the file name {name!r}")
+        if corner not in kit.CORNERS:
+            raise DriftError(f"{where} has cards {name} of the corner {corner!r}, not one of "
+                             f"{', '.join(kit.CORNERS)}")
 
 
 def _ceff(ceff, where):
@@ -168,6 +182,7 @@ def check_set(document, where):
         raise DriftError(f"{where} has the temperature {document['temp']!r}, not a finite number")
     if not isinstance(document["corner"], str) or not document["corner"]:
         raise DriftError(f"{where} has the corner {document['corner']!r}, not a name")
+    _cards(document["cards"], where)
     _inputs(document["inputs"], where)
 
     # Cache keys
@@ -231,6 +246,16 @@ def _extrapolated(document):
     return not low <= float(document["temp"]) <= high
 
 
+def _mismatch(document):
+    return tuple(sorted(set(document["cards"].values()) - {document["corner"]}))
+
+
+def corner_mismatch(document):
+    """The kit corners of the cards a set reached that are not the corner it claims, sorted."""
+    check_set(document, "the result set")
+    return _mismatch(document)
+
+
 def compare(reference, candidate, thresholds):
     ours = check_set(reference, "the reference set")
     theirs = check_set(candidate, "the candidate set")
@@ -264,11 +289,17 @@ def compare(reference, candidate, thresholds):
         flagged_nets=tuple(sorted({row.net for row in rows if row.flagged})),
         differing_inputs=_differing_inputs(reference["inputs"], candidate["inputs"]),
         extrapolated=tuple(dict.fromkeys(document["set"] for document in (reference, candidate)
-                                         if _extrapolated(document))))
+                                         if _extrapolated(document))),
+        corner_mismatches=tuple(dict.fromkeys((document["set"], document["corner"], _mismatch(document))
+                                              for document in (reference, candidate) if _mismatch(document))))
 
 
 def flag_count(comparison):
     return len(comparison.flagged_nets)
+
+
+def failed(comparison):
+    return bool(comparison.flagged_nets or comparison.corner_mismatches)
 
 
 # RENDERINGS
@@ -290,6 +321,12 @@ def _cells(row):
             f"{row.threshold_pct:g}", FLAG if row.flagged else "")
 
 
+def _mismatch_text(name, claimed, found):
+    cards = f"the kit card of {found[0]}" if len(found) == 1 else \
+        f"the kit cards of {', '.join(found[:-1])} and {found[-1]}"
+    return f"{name} claims {claimed} and includes {cards}"
+
+
 def _range():
     low, high = TEMPERATURE_RANGE_C
     return f"{low:g} C to {high:g} C"
@@ -303,6 +340,11 @@ def terminal(comparison):
         lines += [f"  {name}  {_value(ours)}  {_value(theirs)}" for name, ours, theirs in comparison.differing_inputs]
     else:
         lines.append("Inputs that differ  none")
+    if comparison.corner_mismatches:
+        lines.append("Corner mismatches")
+        lines += [f"  {_mismatch_text(*mismatch)}" for mismatch in comparison.corner_mismatches]
+    else:
+        lines.append("Corner mismatches  none")
     if comparison.extrapolated:
         lines.append(f"Model extrapolation is a temperature outside the model card's range of {_range()}.")
     lines += [f"Flagged rows  {_flagged_rows(comparison)}", f"Flagged nets  {flag_count(comparison)}", ""]
@@ -331,6 +373,10 @@ def csv_text(comparison):
     # A value absent on one side is an empty field
     for name, ours, theirs in comparison.differing_inputs:
         writer.writerow(["# differing input", name, ours or "", theirs or ""])
+    if not comparison.corner_mismatches:
+        writer.writerow(["# corner mismatches", "none"])
+    for mismatch in comparison.corner_mismatches:
+        writer.writerow(["# corner mismatch", _mismatch_text(*mismatch)])
     writer.writerow(["# flagged rows", _flagged_rows(comparison)])
     writer.writerow(["# flagged nets", flag_count(comparison)])
 
@@ -351,8 +397,12 @@ def markdown(comparison):
              f"{' (model extrapolation)' if comparison.reference in comparison.extrapolated else ''}",
              f"- Candidate set: `{comparison.candidate}`"
              f"{' (model extrapolation)' if comparison.candidate in comparison.extrapolated else ''}",
-             f"- Inputs that differ: {len(comparison.differing_inputs) or 'none'}",
-             f"- Flagged rows: {_flagged_rows(comparison)}", f"- Flagged nets: {flag_count(comparison)}"]
+             f"- Inputs that differ: {len(comparison.differing_inputs) or 'none'}"]
+    if not comparison.corner_mismatches:
+        lines.append("- Corner mismatches: none")
+    lines += [f"- Corner mismatch: {_mismatch_text(f'`{name}`', claimed, found)}"
+              for name, claimed, found in comparison.corner_mismatches]
+    lines += [f"- Flagged rows: {_flagged_rows(comparison)}", f"- Flagged nets: {flag_count(comparison)}"]
     if comparison.extrapolated:
         lines += ["", f"A set marked model extrapolation ran at a temperature outside the model card's range of "
                       f"{_range()}."]

@@ -1,6 +1,7 @@
 import dataclasses
 import functools
 import gzip
+import hashlib
 import os
 import re
 from pathlib import Path
@@ -79,6 +80,10 @@ class Kit:
 
     def card(self, corner_name):
         return self.file(corner(corner_name).card)
+
+    def card_corners(self):
+        """The corner of each kit card by its fingerprint."""
+        return {card_fingerprint(_read_text(self.card(name))): name for name in CORNERS}
 
     @property
     def osdi(self):
@@ -208,6 +213,14 @@ def _device_line(line):
         return line
     line = "N" + line
     return re.sub(r"(?i)\s+W=\S+", "", line)
+
+
+def card_fingerprint(text):
+    """SHA-256 of a model card's statements, lower case with their blanks collapsed, comments and blank lines left
+    out, so that a copy names its corner and a copy with one value changed does not."""
+    statements = [" ".join(line.lower().split()) for line in text.splitlines()]
+    kept = [statement for statement in statements if statement and not statement.startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 
 
 def subckt_ports(text, cell):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ceff, cell, files, kit, liberty, nets, reduce, spef, sta, wire
+from . import ceff, cell, edits, files, kit, liberty, nets, reduce, spef, sta, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import common, operating_point, pincap
@@ -23,13 +23,14 @@ class NetBenchError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Setting:
-    """Where a run takes its card, temperature, supply and cell netlists from, and the options it adds to the
-    decks' own."""
+    """Where a run takes its card, temperature, supply and cell netlists from, the options it adds to the decks'
+    own, and the device edits of its cells."""
     corner: kit.Corner
     flavour: str
     header: Path
     netlist: Path
     options: str = ""
+    edits: tuple = ()
 
 
 def signoff_setting(flavour="R", environment=None):
@@ -68,11 +69,17 @@ def _write_if_changed(path, text):
 
 
 def cell_file(setting, name, build):
-    """One cell out of the setting's netlist, devices renamed for OSDI, in a file named by its content."""
+    """One cell out of the setting's netlist, devices renamed for OSDI, in a file named by its content. An edited
+    cell is followed by its renamed copy, so that the file defines the kit's cell untouched and no name twice."""
     text = kit.extract_cell(kit.subckt_blocks(setting.netlist), name, setting.netlist)
+    title = f"* {name} from {setting.netlist.name}, devices renamed for OSDI"
+    if name in edits.copy_names(setting.edits):
+        text += edits.edited_copy(text, name, setting.edits)
+        changed = ", ".join(f"{edit.device} at nfin={edit.nfin:g}" for edit in setting.edits if edit.cell == name)
+        title += f", with its copy {edits.instance(setting.edits, name)} that has {changed}"
     digest = hashlib.sha256(text.encode()).hexdigest()[:12]
     path = Path(build) / "nets" / "cells" / f"{name}-{digest}.sp"
-    _write_if_changed(path, f"* {name} from {setting.netlist.name}, devices renamed for OSDI\n{text}")
+    _write_if_changed(path, f"{title}\n{text}")
     return path.resolve()
 
 
@@ -126,6 +133,7 @@ def operating_points(runner, series_list, setups, setting, files, stage):
 def receiver_capacitance(runner, kit_access, setting, receiver, files):
     """Rise and fall pin capacitance of the receiver, measured on the setting's own netlist."""
     setup = cell.cell_setup(kit_access, setting.flavour, setting.corner.name, receiver)
+    setup = dataclasses.replace(setup, name=edits.instance(setting.edits, receiver))
     pin = setup.inputs[0]
     record = runner.run([pincap.job(setup, pin, setting.corner, None, files[receiver], header=setting.header,
                                     options=setting.options)],
@@ -176,12 +184,19 @@ def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
     output."""
     thresholds = kit_access.thresholds(setting.flavour, setting.corner.name)
     receiver = kit.cell_name(net_list.receiver, setting.flavour)
+    drivers = {kit.cell_name(net.driver, setting.flavour) for net in net_list.sample}
+    edits.check(setting.edits, drivers | {receiver})
     files = {receiver: cell_file(setting, receiver, build)}
     receiver_ff = receiver_capacitance(runner, kit_access, setting, receiver, files)
     setups, plans = plan_nets(kit_access, setting, net_list, receiver_ff)
-    for name in setups:
-        files[name] = cell_file(setting, name, build)
-    deck_list = dataclasses.replace(net_list, receiver=receiver)
+
+    # The decks of an edited cell instantiate its renamed copy, which its cell file also holds
+    for name in [*setups, receiver]:
+        files[name] = files.get(name) or cell_file(setting, name, build)
+        files[edits.instance(setting.edits, name)] = files[name]
+    setups = {name: dataclasses.replace(setup, name=edits.instance(setting.edits, name))
+              for name, setup in setups.items()}
+    deck_list = dataclasses.replace(net_list, receiver=edits.instance(setting.edits, receiver))
 
     # One operating point a driver, side state and input edge serves all its nets.
     voltages = operating_points(runner, [plan.series for plan in plans], setups, setting, files,

@@ -2,6 +2,7 @@ import dataclasses
 import hashlib
 import inspect
 import json
+import sys
 from pathlib import Path
 
 from liberty.parser import LibertyParserError
@@ -21,13 +22,15 @@ class ResultsError(ValueError):
 
 class Recorder:
     """A runner that keeps the cache key and measuring code of every deck it runs, and the hash of every file the
-    decks reach, by file name."""
+    decks reach, by file name, with the corner of each one that is a kit card."""
 
-    def __init__(self, runner):
+    def __init__(self, runner, card_corners=None):
         self.runner = runner
+        self.card_corners = card_corners or {}
         self.keys = set()
         self.measuring_code = {}
         self.files = {}
+        self.cards = {}
         self._visited = set()
         self._paths = {}
 
@@ -46,6 +49,9 @@ class Recorder:
         if self._paths.setdefault(name, source) != source:
             raise ResultsError(f"the decks reach two files named {name}, {self._paths[name]} and {source}")
         self.files[name] = hashlib.sha256(text.encode("utf-8")).hexdigest()
+        corner = self.card_corners.get(kit.card_fingerprint(text))
+        if corner:
+            self.cards[name] = corner
 
 
 # SETTINGS
@@ -58,7 +64,7 @@ def configuration_setting(configuration, kit_access, build):
     corner = dataclasses.replace(kit.corner(configuration.corner), card="", vdd=configuration.vdd,
                                  temp=configuration.temp)
     return netbench.Setting(corner, configuration.flavour, header.resolve(), kit_access.netlist(configuration.flavour),
-                            config.option_text(configuration))
+                            config.option_text(configuration), configuration.edits)
 
 
 def own_library(setting, build):
@@ -69,9 +75,11 @@ def own_library(setting, build):
     return path
 
 
-def calculator_hash():
-    """The code behind our Ceff figures, which no cache key covers."""
-    sources = [inspect.getsource(module) for module in (ceff, reduce, table, liberty, wire)]
+def code_hash():
+    """The code that makes a set's figures out of its records, our Ceff figures included, which no cache key
+    covers."""
+    sources = [inspect.getsource(module) for module in (sys.modules[__name__], netbench, ceff, reduce, table, liberty,
+                                                        wire)]
     return hashlib.sha256("\n".join(sources).encode()).hexdigest()
 
 
@@ -85,7 +93,7 @@ def run(runner, kit_access, setting, net_list, build, name, configuration, confi
     """The result set of a setting: every net of the sample from ngspice of the distributed net, with our Ceff
     calculator's figures on our Liberty of the corner beside them."""
     library_path = own_library(setting, build)
-    recorder = Recorder(runner)
+    recorder = Recorder(runner, kit_access.card_corners())
     rows = netbench.simulate_nets(recorder, kit_access, setting, net_list, build, playback=False)
 
     # Our calculator on each net
@@ -115,17 +123,18 @@ def run(runner, kit_access, setting, net_list, build, name, configuration, confi
     inputs = {"configuration": configuration_sha256, "files": dict(sorted(recorder.files.items())),
               "osdi": ngspice.file_hash(runner.osdi), "ngspice": ngspice.ngspice_version(),
               "measuring_code": dict(sorted(recorder.measuring_code.items())),
-              "liberty": file_sha256(library_path), "ceff_code": calculator_hash()}
+              "liberty": file_sha256(library_path), "set_code": code_hash()}
     return {"set": set_name(name, keys, inputs), "name": name, "configuration": configuration,
-            "temp": setting.corner.temp, "corner": setting.corner.name, "inputs": inputs, "keys": keys,
-            "nets": found}
+            "temp": setting.corner.temp, "corner": setting.corner.name, "cards": dict(sorted(recorder.cards.items())),
+            "inputs": inputs, "keys": keys, "nets": found}
 
 
 def set_name(name, keys, inputs):
     """NAME-<hash> over the sorted cache keys of the decks, which cover the files they reach, the OSDI binary,
-    ngspice and the measuring code, and over the configuration and the Liberty and code of the Ceff figures."""
+    ngspice and the measuring code, and over the configuration, the Liberty of the Ceff figures and the code that
+    makes the set."""
     covered = {"keys": keys, "configuration": inputs["configuration"], "liberty": inputs["liberty"],
-               "ceff_code": inputs["ceff_code"]}
+               "set_code": inputs["set_code"]}
     digest = hashlib.sha256(json.dumps(covered, sort_keys=True).encode()).hexdigest()
     return f"{name}-{digest[:HASH_DIGITS]}"
 

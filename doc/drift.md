@@ -14,18 +14,29 @@ A configuration is a TOML file. Every key but `options` is required, and an unkn
 | `include` | model files in the order they are included, each a path or `{ path = "...", sha256 = "..." }` |
 | `options` | `.options` values such as `reltol = 1e-4` or `method = "gear"` |
 | `nets` | the net list, whose CI sample is run |
+| `[[edit]]` | device edits, each a kit `cell` of the flavour, a `device` of the kit's netlist such as `M2`, and its `nfin` |
 
-Paths may hold `$PDK_ROOT` and other environment variables and are taken from the configuration's folder. The bench writes a header file of the includes, `.temp` and `.param vdd` under `build/configs/`, and every deck includes it in place of a kit card. The options follow the decks' own on the same `.options` line, so a configuration's value of an option that the decks also set wins. Device edits (`[[edit]]`) are not built yet and are refused. `benches/configs/` holds the typical corner and three candidates of it.
+Paths may hold `$PDK_ROOT` and other environment variables and are taken from the configuration's folder. The bench writes a header file of the includes, `.temp` and `.param vdd` under `build/configs/`, and every deck includes it in place of a kit card. The options follow the decks' own on the same `.options` line, so a configuration's value of an option that the decks also set wins. `benches/configs/` holds the three kit corners and candidates of them.
 
 An include may be pinned by its SHA-256. Before any deck runs, a pinned file that no longer hashes to its pin stops the run with exit 2, and the message gives both hashes. A card edited in place under its old name is then caught even where the reference is a configuration and not a stored set.
+
+## Device edits
+
+An edit sets the `nfin` of one transistor of a kit cell. BSIM-CMG takes a fraction of a fin, so half of NAND2xp33's single-fin pull-up is `nfin = 0.5`.
+
+- The edit goes into a renamed copy of the cell's own subcircuit, `NAND2xp33_ASAP7_75t_R__edit1`, with the cell's parasitic subcircuits called under their own names. Edited cells are numbered in the order of their first edit.
+- The cell file of an edited cell holds the kit's cell untouched and then the copy, so no name is defined twice, and the file is named by its content.
+- The decks of the configuration instantiate the copy wherever they would instantiate the cell, driver or receiver. Other configurations never see it.
+- An edit of a device that the cell lacks, of a device that gives no `nfin`, of a device twice, or of a cell that no deck of the run instantiates stops the run before any deck.
 
 ## Result sets
 
 `urban-pi nets CONFIG` plans the nets of the sample as the nets bench does, runs the receiver's pin capacitance, the operating points and the distributed net decks, and reads from the cache every deck it has run before. The pi decks are not run. For each net and arc the set holds, from ngspice, the driver delay and slew, the far-end delay and slew and the peak supply current. Beside them it holds Ceff and the driver and far-end figures of our calculator on our Liberty of the configuration's corner, or the calculator's reason for giving none. Our Liberty is read from `build/lib/<corner>/`, and a run without it is an error.
 
-A set is written to `build/results/<name>-<hash>.json`. The hash covers the sorted cache keys of all its decks, which in turn cover every file a deck reaches, the OSDI binary, the ngspice version, the measuring code and the request of each deck. It also covers the SHA-256 of the configuration file, of our Liberty and of the calculator's code, which no cache key covers.
+A set is written to `build/results/<name>-<hash>.json`. The hash covers the sorted cache keys of all its decks, which in turn cover every file a deck reaches, the OSDI binary, the ngspice version, the measuring code and the request of each deck. It also covers the SHA-256 of the configuration file, of our Liberty and of the code that makes the set's figures out of the records, our calculator's included, which no cache key covers.
 
 - A set stores what its name covers under `inputs`, each file by its name.
+- A set records under `cards` every file its decks reached that is one of the kit's three model cards, with that card's corner.
 - A stored set is never overwritten. A set whose name is taken by a stored set with other figures is an error, and the stored set is kept.
 - A rebuilt OSDI binary, another ngspice or a change in the measuring code changes the cache keys and so gives a new set name.
 - Two identical configurations give the same decks and read the same cache records, so their sets are equal.
@@ -37,7 +48,7 @@ A set is written to `build/results/<name>-<hash>.json`. The hash covers the sort
 - The drift of a quantity is 100 (candidate - reference) / reference in %.
 - `benches/thresholds.toml` gives one flag threshold a quantity, in % of the reference value. A row is flagged when the magnitude of its drift is greater than its threshold.
 - The table has one row a net and quantity, with both values, the drift, the threshold and the flag, sorted by the largest magnitude of drift.
-- Its header names both sets, lists every input under `inputs` that differs between them, and marks a side whose temperature lies outside -40 to 125 C as model extrapolation.
+- Its header names both sets, lists every input under `inputs` that differs between them, names each side that is a corner mismatch, and marks a side whose temperature lies outside -40 to 125 C as model extrapolation.
 - The table goes to the terminal and to CSV and Markdown files under `build/drift/`, or where `--csv` and `--markdown` say.
 
 | Quantity | Threshold (%) |
@@ -45,18 +56,35 @@ A set is written to `build/results/<name>-<hash>.json`. The hash covers the sort
 | `driver_delay_ps`, `driver_slew_ps`, `far_delay_ps`, `far_slew_ps` | 1 |
 | `peak_supply_ma` | 2 |
 
-`drift` exits 0 when no row is flagged and 1 when one is. It exits 2 when the comparison cannot run, which is a missing or unreadable set, a net in one set and not the other, a deck that failed and a pinned file that does not match. A drift table is never made with a hole in it.
+## Corner identity
+
+The fingerprint of a model card is the SHA-256 of its statements, lower case with their blanks collapsed, comments and blank lines left out. A copy of a kit card names the card's corner, and a copy with one value changed names none. A set whose decks reach a kit card of another corner than the one its configuration claims is a corner mismatch, whatever its drift. A set that reaches no kit card, as one with an edited card, is not. `reports/drift.md` gives the fingerprints of the three kit cards.
+
+## Exit status
+
+`drift` exits 0 when no row is flagged and neither side is a corner mismatch, and 1 otherwise. It exits 2 when the comparison cannot run, which is a missing or unreadable set, a net in one set and not the other, a deck that failed and a pinned file that does not match. A drift table is never made with a hole in it.
 
 ## The drift bench
 
-The `drift` bench runs under `signoff` at each corner and prints six figures, each with its row in `signoff/urban_pi.toml`.
+The `drift` bench runs under `signoff` at each corner and prints seven figures, each with its row in `signoff/urban_pi.toml`.
 
 - The reference takes its card, temperature, supply and cells only from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, as the nets bench does.
 - The identical candidate runs the same setting again and must flag no net (`identical_flags`, row `drift_identical`).
 - The reordered candidate runs a copy of the header with its lines in reverse order, its leading comments kept first. Its decks differ in text and run again, and it must flag no net (`reordered_flags`, row `drift_reordered`).
 - `tests/cases/drift/` holds a reference set from our run of `reference.toml` on four nets of the sample, and three candidates derived from it by `derive.py`. Each moves the far-end delay of `NAND2xp33.A.Y.B=1.rise.thin.100` by 1.001 times its threshold up, 1.001 times down, or 0.999 times up. The bench prints `up_flags` and `down_flags`, which must each be 1, `wrong_net_flags`, the flagged nets other than the moved one, and `short_flags`, each of which must be 0.
 
+- The bench prints `corner_mismatches`, the sets among the reference and its two candidates that are corner mismatches, which must be 0 (row `corner_mismatches`).
+
 The bench exits 0 whenever it has printed its figures, and 1 when a deck failed.
+
+Two faults of `tests/faults/` are planted in copies by `signoff`, each a patch whose first lines say it is a deliberate test bug.
+
+| Fault | Planted in | Must fail |
+|---|---|---|
+| `nfin_halved.patch` | the identical candidate, which runs NAND2xp33 with M2 at half its fin | `spec:drift_identical` |
+| `ss_loads_tt.patch` | the reordered candidate, which at ss includes the TT card in place of the SS card | `spec:corner_mismatches` |
+
+The thresholds stay as `benches/thresholds.toml` sets them for users. Halving M2 doubles the rising delay of NAND2xp33's nets, far past 1 %.
 
 ## What the bench shows at tt
 
