@@ -34,7 +34,7 @@ First review
      - Under ``signoff`` a bench would load the configuration's card, not the corner's.
      - high
      - The reference takes card, temperature, supply and cells only from the ``SIGNOFF_*`` files.
-     - The ``nets`` bench: ``tests/test_netbench.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The ``drift`` bench takes its reference from the same setting (``urban-pi drift-bench``, rows ``drift_identical`` and ``drift_reordered``). Device edits of a candidate are not built: ``unbuilt:drift:edits``.
+     - The ``nets`` bench: ``tests/test_netbench.py`` (the setting comes only from the ``SIGNOFF_*`` variables, each is required, and a net deck includes the header and sets no card or temperature of its own). The ``drift`` bench takes its reference from the same setting (``urban-pi drift-bench``, rows ``drift_identical`` and ``drift_reordered``). A candidate's device edits go into renamed copies of its cells (``tests/test_edits.py``: the copy carries one changed device, the kit's cell stays untouched in the same cell file, and only the edited cell is instantiated as its copy), and the ``nfin_halved`` fault plants one in the identical candidate, which must fail ``spec:drift_identical``.
    * - R5
      - A model name defined twice is settled silently by include order.
      - high

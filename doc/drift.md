@@ -86,17 +86,20 @@ Two faults of `tests/faults/` are planted in copies by `signoff`, each a patch w
 
 The thresholds stay as `benches/thresholds.toml` sets them for users. Halving M2 doubles the rising delay of NAND2xp33's nets, far past 1 %.
 
-## What the bench shows at tt
+## What the bench shows
 
-`benches/drift_study.py` runs the four configurations of `benches/configs/` on the CI sample at tt and writes `reports/drift.md`, which names its run. In that run, at commit c8fa649 in a new build folder, each configuration simulated its 43 decks.
+`benches/drift_study.py` runs the configurations of `benches/configs/` on the CI sample and writes `reports/drift.md`, which names its run. In that run, at commit fbc263a in a new build folder, each configuration simulated its 43 decks, and the edited ones 45, since two of their nets ran again at twice the stop time.
 
-| Candidate against `tt` | Flagged nets | Largest drift of a delay or slew (%) | Largest drift of the peak supply current (%) |
+| Candidate against its corner | Flagged nets | Largest drift of a delay or slew (%) | Largest drift of the peak supply current (%) |
 |---|---|---|---|
-| `reltol` 1e-4 | 0 of 28 | +0.004 | -0.004 |
-| Gear's rule | 0 of 28 | -0.009 | -0.135 |
-| 85 C | 28 of 28 | +8.786 | +8.485 |
+| tt, `reltol` 1e-4 | 0 of 28 | +0.004 | -0.004 |
+| tt, Gear's rule | 0 of 28 | -0.009 | -0.135 |
+| tt, 85 C | 28 of 28 | +8.786 | +8.485 |
+| tt, NAND2xp33's M2 at half its fin | 2 of 28 | +99.504 | -36.667 |
+| ff, the same edit | 2 of 28 | +99.296 | -32.727 |
+| ss, the same edit | 2 of 28 | +99.656 | -34.001 |
 
-The tolerances and the integration rule move no delay or slew by more than 0.01 %, a hundredth of the threshold, so the bench reads a model change and not the solver. A temperature step of 60 C flags every net of the sample.
+The tolerances and the integration rule move no delay or slew by more than 0.01 %, a hundredth of the threshold, so the bench reads a model change and not the solver. A temperature step of 60 C flags every net of the sample. Half of NAND2xp33's pull-up on A flags exactly the two nets whose output rises through it, with delays and slews about doubled at every corner, and leaves the falling nets of the same driver within the thresholds.
 
 ## Operating points of FAx1
 
