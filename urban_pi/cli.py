@@ -744,7 +744,8 @@ def parser():
 
     drifting = commands.add_parser("drift", help="the drift table of a candidate against a reference",
                                    description="Either side is a stored result set (.json) or a configuration "
-                                               "(.toml), which is run first. Exit 1 when a row is flagged.")
+                                               "(.toml), which is run first. Exit 1 when a row is flagged or a "
+                                               "side includes a kit card of another corner than its own.")
     _common(drifting, PROJECT_BUILD)
     drifting.add_argument("reference", type=Path, help="reference: result set (.json) or configuration (.toml)")
     drifting.add_argument("candidate", type=Path, help="candidate: result set (.json) or configuration (.toml)")

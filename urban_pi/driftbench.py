@@ -32,7 +32,8 @@ def reordered_header(header, folder):
 def header_identity(setting):
     """The configuration of a setting that signoff hands a bench, and the hash that stands for it."""
     configuration = {"header": setting.header.name, "netlist": setting.netlist.name, "corner": setting.corner.name,
-                     "temp": setting.corner.temp, "vdd": setting.corner.vdd, "options": setting.options}
+                     "temp": setting.corner.temp, "vdd": setting.corner.vdd, "options": setting.options,
+                     "edit": [dataclasses.asdict(edit) for edit in setting.edits]}
     return configuration, results.file_sha256(setting.header)
 
 

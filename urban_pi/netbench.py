@@ -198,7 +198,7 @@ def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
               for name, setup in setups.items()}
     deck_list = dataclasses.replace(net_list, receiver=edits.instance(setting.edits, receiver))
 
-    # One operating point a driver, side state and input edge serves all its nets.
+    # One operating point a driver, input, measured output, side state and input edge serves all its nets.
     voltages = operating_points(runner, [plan.series for plan in plans], setups, setting, files,
                                 f"{setting.corner.name} operating point")
 
@@ -265,10 +265,16 @@ def sta_cases(drivers, net_list, rows):
     return cases
 
 
+def library_path(setting, build):
+    """Where characterisation writes our Liberty of the setting's flavour and corner."""
+    corner = setting.corner.name
+    return Path(build) / "lib" / corner / f"urban_pi_{setting.flavour}_{corner}.lib"
+
+
 def timing_libraries(kit_access, setting, build):
     """Our Liberty of the corner, and the kit's files of the corner that hold the cells of the bench."""
     flavour, corner = setting.flavour, setting.corner.name
-    own = Path(build) / "lib" / corner / f"urban_pi_{flavour}_{corner}.lib"
+    own = library_path(setting, build)
     if not own.is_file():
         raise NetBenchError(f"{own} does not exist; characterise the {flavour} library at {corner} first")
     # The kit ships some libraries in two releases with the same cells, which OpenSTA reads as one library given
@@ -285,17 +291,23 @@ def timing_libraries(kit_access, setting, build):
     return {"own": [own], "kit": shipped}
 
 
+def calculate(cell_group, output, related, state, edge, input_slew_ps, chain, sink_ff, thresholds):
+    """Our calculator on the arc that a side state selects in a library's cell, into a segment chain with a sink
+    pin at its far end."""
+    tree = reduce.tree_of(chain, sink_ff)
+    tables = ceff.ArcTables(liberty.state_table(cell_group, output, related, state, f"cell_{edge}"),
+                            liberty.state_table(cell_group, output, related, state, f"{edge}_transition"),
+                            input_slew_ps)
+    return ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
+                      ceff.levels(thresholds, edge))
+
+
 def ceff_figures(cell_group, case, row, net, net_list, thresholds):
     """Our calculator on one library's tables of the net's arc, or the reason it gave no figure."""
-    chain = wire.chain(net.wire, net.length_um)
-    tree = reduce.tree_of(chain, row["receiver_ff"])
-    edge = case.output_edge
-    delay = liberty.state_table(cell_group, case.output, case.input, case.state, f"cell_{edge}")
-    slew = liberty.state_table(cell_group, case.output, case.input, case.state, f"{edge}_transition")
-    tables = ceff.ArcTables(delay, slew, net_list.input_slew_ps)
     try:
-        result = ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
-                            ceff.levels(thresholds, edge))
+        result = calculate(cell_group, case.output, case.input, case.state, case.output_edge,
+                           net_list.input_slew_ps, wire.chain(net.wire, net.length_um), row["receiver_ff"],
+                           thresholds)
     except ceff.CeffError as error:
         return {"error": str(error)}
     return {"ceff_ff": result.ceff_ff, "iterations": result.iterations, "driver_delay_ps": result.driver_delay_ps,
@@ -335,7 +347,7 @@ def time_nets(kit_access, setting, net_list, rows, build):
             groups = {case.driver: kit_access.liberty_cell(flavour, corner, case.driver) for case in cases}
         else:
             own = liberty.read_library(liberty_files[0])
-            groups = {case.driver: _own_cell(own, liberty_files[0], case.driver) for case in cases}
+            groups = {case.driver: own_cell(own, liberty_files[0], case.driver) for case in cases}
         started = time.process_time()
         for case, row in zip(cases, rows):
             figures = {calculator: dataclasses.asdict(report.delays[(case.identifier, calculator)])
@@ -347,7 +359,7 @@ def time_nets(kit_access, setting, net_list, rows, build):
     return reports, cpu
 
 
-def _own_cell(library, path, name):
+def own_cell(library, path, name):
     groups = library.get_groups("cell", name)
     if len(groups) != 1:
         raise NetBenchError(f"{path} holds {len(groups)} cells named {name}")

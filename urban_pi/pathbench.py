@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import ceff, cell, files, kit, liberty, logic, netbench, paths, reduce, sdf, spef, sta, wire
+from . import cell, files, kit, liberty, logic, netbench, paths, reduce, sdf, spef, sta, wire
 from .cell import Series
 from .testbench import path as path_deck
 
@@ -445,13 +445,9 @@ def calculate_path(library, timed, senses, launch, flavour, thresholds, pin_ff, 
             raise PathBenchError(f"{where}: our Liberty has {len(cells)} cells named {name}; it needs one")
         chain = wire.chain(stage.wire, stage.length_um)
         load = paths.load_ff(timed, position, pin_ff, path_list.receiver)
-        tree = reduce.tree_of(chain, load - chain.total_capacitance_ff)
         try:
-            tables = ceff.ArcTables(
-                liberty.state_table(cells[0], stage.output, stage.input, stage.state, f"cell_{edge}"),
-                liberty.state_table(cells[0], stage.output, stage.input, stage.state, f"{edge}_transition"), slew)
-            result = ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
-                                ceff.levels(thresholds, edge))
+            result = netbench.calculate(cells[0], stage.output, stage.input, stage.state, edge, slew, chain,
+                                        load - chain.total_capacitance_ff, thresholds)
         except (ValueError, reduce.ReduceError) as error:
             raise PathBenchError(f"{where}: {error}") from None
         found.append(StageDelay(edge, slew, result.ceff_ff, result.driver_delay_ps, result.far_delay_ps,

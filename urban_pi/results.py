@@ -68,7 +68,7 @@ def configuration_setting(configuration, kit_access, build):
 
 
 def own_library(setting, build):
-    path = Path(build) / "lib" / setting.corner.name / f"urban_pi_{setting.flavour}_{setting.corner.name}.lib"
+    path = netbench.library_path(setting, build)
     if not path.is_file():
         raise ResultsError(f"{path} does not exist; characterise the {setting.flavour} library at "
                            f"{setting.corner.name} first, since the Ceff figures of a result set read it")
@@ -107,10 +107,8 @@ def run(runner, kit_access, setting, net_list, build, name, configuration, confi
         raise ResultsError(f"{library_path} does not read: {error}") from None
     found = []
     for case, row in zip(cases, rows):
-        groups = library.get_groups("cell", case.driver)
-        if len(groups) != 1:
-            raise ResultsError(f"{library_path} holds {len(groups)} cells named {case.driver}")
-        figures = netbench.ceff_figures(groups[0], case, row, sample[row["net"]], net_list, thresholds)
+        group = netbench.own_cell(library, library_path, case.driver)
+        figures = netbench.ceff_figures(group, case, row, sample[row["net"]], net_list, thresholds)
         found.append({
             "net": row["net"], "output_edge": row["output_edge"],
             "driver_delay_ps": row["net_delay_ps"], "driver_slew_ps": row["net_slew_ps"],

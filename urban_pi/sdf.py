@@ -61,6 +61,19 @@ def _pair(delays, where):
     return f"{_triple(delays.rise, f'{where}, rise')} {_triple(delays.fall, f'{where}, fall')}"
 
 
+def _cell(celltype, instance, entries):
+    """One CELL of absolute delays; entries holds (key, where, text) of each entry, and a key may stand once."""
+    lines = ["  (CELL", f'    (CELLTYPE "{celltype}")', f"    (INSTANCE{f' {instance}' if instance else ''})",
+             "    (DELAY", "      (ABSOLUTE"]
+    seen = set()
+    for key, where, entry in entries:
+        if key in seen:
+            raise SdfError(f"{where} is given twice")
+        seen.add(key)
+        lines.append(f"        ({entry})")
+    return lines + ["      )", "    )", "  )"]
+
+
 def text(design, iopaths, interconnects):
     """SDF 3.0 of a design: its wires in the top cell, then one CELL an instance with its IOPATH entries.
 
@@ -70,16 +83,12 @@ def text(design, iopaths, interconnects):
 
     # Wires
     if interconnects:
-        lines += ["  (CELL", f'    (CELLTYPE "{design}")', "    (INSTANCE)", "    (DELAY", "      (ABSOLUTE"]
-        seen = set()
+        entries = []
         for wire in interconnects:
             where = f"INTERCONNECT {wire.source} {wire.sink}"
-            if (wire.source, wire.sink) in seen:
-                raise SdfError(f"{where} is given twice")
-            seen.add((wire.source, wire.sink))
-            lines.append(f"        (INTERCONNECT {_name(wire.source, 'source')} {_name(wire.sink, 'sink')} "
-                         f"{_pair(wire.delays, where)})")
-        lines += ["      )", "    )", "  )"]
+            entries.append(((wire.source, wire.sink), where, f"INTERCONNECT {_name(wire.source, 'source')} "
+                            f"{_name(wire.sink, 'sink')} {_pair(wire.delays, where)}"))
+        lines += _cell(design, None, entries)
 
     # Cells, one CELL an instance
     by_instance = {}
@@ -89,17 +98,12 @@ def text(design, iopaths, interconnects):
         cells = {arc.cell for arc in arcs}
         if len(cells) != 1:
             raise SdfError(f"instance {instance} is given as {', '.join(sorted(cells))}")
-        lines += ["  (CELL", f'    (CELLTYPE "{_name(arcs[0].cell, "cell")}")', f"    (INSTANCE {instance})",
-                  "    (DELAY", "      (ABSOLUTE"]
-        seen = set()
+        entries = []
         for arc in arcs:
             where = f"IOPATH {arc.input} {arc.output} of {instance}"
-            if (arc.input, arc.output) in seen:
-                raise SdfError(f"{where} is given twice")
-            seen.add((arc.input, arc.output))
-            lines.append(f"        (IOPATH {_name(arc.input, 'pin')} {_name(arc.output, 'pin')} "
-                         f"{_pair(arc.delays, where)})")
-        lines += ["      )", "    )", "  )"]
+            entries.append(((arc.input, arc.output), where, f"IOPATH {_name(arc.input, 'pin')} "
+                            f"{_name(arc.output, 'pin')} {_pair(arc.delays, where)}"))
+        lines += _cell(_name(arcs[0].cell, "cell"), instance, entries)
     return "\n".join(lines + [")", ""])
 
 

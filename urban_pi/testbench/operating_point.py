@@ -12,7 +12,8 @@ def job(setup, series, corner, card, cell_netlist, header=None, options=""):
     level = 0.0 if series.input_edge == "rise" else corner.vdd
     text = deck.render("op.sp", cell=setup.name, related=series.related, input_level=f"{level:g}",
                        side=logic.when(series.state) or "none", cell_netlist=cell_netlist,
-                       models=common.models(card, corner, header), options=common.options(options), vdd=f"{corner.vdd:g}",
+                       models=common.models(card, corner, header), options=common.options(options),
+                       vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(series.state, corner),
                        ports=common.ports(setup, common.pin_nodes(series)))
     return Job(f"{series.label}/{corner.name}/op", text, str(Path(cell_netlist).parent),

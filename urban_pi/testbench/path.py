@@ -166,7 +166,7 @@ def job(plan, setting, setups, thresholds, files, voltages, path_list, receiver,
     receiver_ports = kit.subckt_ports(files[receiver].read_text(), receiver)
     edges = probes(plan)
     text = deck.render("path.sp", path=plan.path, launch=plan.launch, header=setting.header,
-                       cell_includes=_cells(plan, receiver, files), options=common.OPTIONS, vdd=f"{corner.vdd:g}",
+                       cell_includes=_cells(plan, receiver, files), options=common.options(setting.options), vdd=f"{corner.vdd:g}",
                        side_sources=side_sources(plan, corner), ramp=ramp,
                        circuit=circuit(plan, setups, receiver, receiver_ports, path_list.receiver_load_ff),
                        nodesets=nodesets(plan, voltages[:-1], voltages[-1]), step=f"{step:.4g}", stop=f"{stop:.6f}",

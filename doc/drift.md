@@ -84,7 +84,7 @@ Two faults of `tests/faults/` are planted in copies by `signoff`, each a patch w
 | `nfin_halved.patch` | the identical candidate, which runs NAND2xp33 with M2 at half its fin | `spec:drift_identical` |
 | `ss_loads_tt.patch` | the reordered candidate, which at ss includes the TT card in place of the SS card | `spec:corner_mismatches` |
 
-The thresholds stay as `benches/thresholds.toml` sets them for users. Halving M2 doubles the rising delay of NAND2xp33's nets, far past 1 %.
+The thresholds stay as `benches/thresholds.toml` sets them for users. In the study below, halving M2 about doubled the rising delay of NAND2xp33's nets, far past 1 %.
 
 ## What the bench shows
 
