@@ -2,6 +2,18 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 
+# WORKERS
+# WORKERS=N goes to urban-pi as --workers, to signoff run as -j, and through URBAN_PI_WORKERS to the benches
+# that signoff starts.
+ifneq ($(WORKERS),)
+ifeq ($(shell echo '$(WORKERS)' | grep -x -E '[1-9][0-9]*'),)
+$(error WORKERS=$(WORKERS) is not a whole number of at least 1)
+endif
+export URBAN_PI_WORKERS := $(WORKERS)
+endif
+WORKER_OPTION := $(if $(WORKERS),--workers $(WORKERS))
+SIGNOFF_CORES := $(if $(WORKERS),-j $(WORKERS))
+
 .PHONY: all test characterize signoff clean
 
 all: characterize signoff
@@ -16,11 +28,11 @@ test: $(BIN)/urban-pi
 	$(BIN)/python -m pytest -q
 
 characterize: $(BIN)/urban-pi
-	$(BIN)/urban-pi characterize --sample benches/ci.toml
+	$(BIN)/urban-pi characterize --sample benches/ci.toml $(WORKER_OPTION)
 
 signoff: $(BIN)/urban-pi
 	$(BIN)/urban-pi pending signoff/pending
-	signoff run signoff/urban_pi.toml
+	signoff run signoff/urban_pi.toml $(SIGNOFF_CORES)
 
 clean:
 	rm -rf build

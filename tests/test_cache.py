@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from urban_pi import cache, cli
-from urban_pi.cache import CacheError, check_cache, drop_records, read_record, write_record
+from urban_pi.cache import CacheError, check_cache, drop_failures, drop_records, read_record, survey, write_record
 from urban_pi.ngspice import Job
 from urban_pi.testbench import arc, net, operating_point, pincap
 
@@ -302,7 +302,7 @@ def test_record_in_another_folder_is_reported(tmp_path, capsys):
     assert [found for found, _ in problems] == [moved]
     assert "lies in folder" in problems[0][1]
 
-    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 2
+    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 1
     assert f"{moved}: cache record {moved} lies in folder" in capsys.readouterr().out
 
 
@@ -313,7 +313,7 @@ def test_stray_file_is_listed_and_dropped_by_the_command_its_message_gives(tmp_p
     stray.write_text('{"comment": "left here by hand"}\n')
     monkeypatch.chdir(tmp_path)
 
-    assert cli.main(["cache", "--check"]) == 2
+    assert cli.main(["cache", "--check"]) == 1
     [line] = [line for line in capsys.readouterr().out.splitlines() if "drop it with: " in line]
     assert "notarecord.json" in line
     command = shlex.split(line.rpartition("drop it with: ")[2])
@@ -359,3 +359,103 @@ def test_drop_of_no_record_removes_nothing(tmp_path, name):
 
     assert first.is_file()
     assert (tmp_path / "outside.json").is_file()
+
+
+# FAILURE RECORDS
+
+def mixed_cache(root):
+    """A cache of one good record, two records of failed decks and one garbled record."""
+    good, _ = record_file(root, FIRST_KEY, GOOD[PINCAP][0])
+    stalled, _ = record_file(root, SECOND_KEY, message="doAnalyses: TRAN:  Timestep too small",
+                             name="NAND2xp33_ASAP7_75t_R/A/arc/ss")
+    uncrossed, _ = record_file(root, "ef" + "3" * 62, message="measurement failed: no rising crossing of v(out)",
+                               name="INVx2_ASAP7_75t_R/A/arc/tt")
+    garbled = root / "9f" / f"9f{'5' * 62}.json"
+    garbled.parent.mkdir()
+    garbled.write_bytes(good.read_bytes()[:40])
+    return good, stalled, uncrossed, garbled
+
+
+def test_survey_parts_unreadable_records_from_failed_decks(tmp_path):
+    good, stalled, uncrossed, garbled = mixed_cache(tmp_path)
+
+    unreadable, failures = survey(tmp_path)
+
+    assert [path for path, _ in unreadable] == [garbled]
+    assert [(path, record["name"], record["message"]) for path, record in failures] == [
+        (stalled, "NAND2xp33_ASAP7_75t_R/A/arc/ss", "doAnalyses: TRAN:  Timestep too small"),
+        (uncrossed, "INVx2_ASAP7_75t_R/A/arc/tt", "measurement failed: no rising crossing of v(out)")]
+    assert check_cache(tmp_path) == unreadable
+
+
+def test_check_lists_failed_decks_and_garbled_records_and_exits_1(tmp_path, capsys):
+    good, stalled, uncrossed, garbled = mixed_cache(tmp_path / "cache")
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 1
+
+    output = capsys.readouterr().out
+    assert f"{garbled}: cache record {garbled} does not parse" in output
+    assert f"{stalled}: failed deck NAND2xp33_ASAP7_75t_R/A/arc/ss: doAnalyses: TRAN:  Timestep too small" in output
+    assert f"{uncrossed}: failed deck INVx2_ASAP7_75t_R/A/arc/tt: measurement failed: no rising crossing" in output
+    assert str(good) not in output
+    assert "1 records do not read" in output and "2 records of failed decks" in output
+    assert f"urban-pi cache --build {tmp_path} --drop-failures" in output
+
+
+def test_check_lists_failed_decks_alone_and_exits_0(tmp_path, capsys):
+    _, stalled, _, garbled = mixed_cache(tmp_path / "cache")
+    garbled.unlink()
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 0
+
+    output = capsys.readouterr().out
+    assert f"{stalled}: failed deck NAND2xp33_ASAP7_75t_R/A/arc/ss" in output
+    assert "0 records do not read" in output and "2 records of failed decks" in output
+
+
+def test_check_of_a_cache_without_failures_names_none(tmp_path, capsys):
+    record_file(tmp_path / "cache", FIRST_KEY, GOOD[PINCAP][0])
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--check"]) == 0
+    assert "0 records do not read, 0 records of failed decks" in capsys.readouterr().out
+
+
+def test_drop_failures_removes_only_failure_records(tmp_path, capsys):
+    good, stalled, uncrossed, garbled = mixed_cache(tmp_path / "cache")
+    garbled_bytes = garbled.read_bytes()
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--drop-failures"]) == 0
+
+    output = capsys.readouterr().out
+    assert f"removed {stalled} (NAND2xp33_ASAP7_75t_R/A/arc/ss)" in output
+    assert "2 records of failed decks removed" in output
+    assert not stalled.exists() and not uncrossed.exists()
+    assert read_record(good)["ok"] and garbled.read_bytes() == garbled_bytes
+
+    assert cli.main(["cache", "--build", str(tmp_path), "--drop-failures"]) == 0
+    assert "0 records of failed decks removed" in capsys.readouterr().out
+
+
+def test_drop_failures_returns_the_records_removed(tmp_path):
+    _, stalled, uncrossed, _ = mixed_cache(tmp_path)
+
+    assert [(path, record["name"]) for path, record in drop_failures(tmp_path)] == [
+        (stalled, "NAND2xp33_ASAP7_75t_R/A/arc/ss"), (uncrossed, "INVx2_ASAP7_75t_R/A/arc/tt")]
+
+
+@pytest.mark.parametrize("action", ["--check", "--drop-failures"])
+def test_missing_cache_folder_exits_2(tmp_path, capsys, action):
+    (tmp_path / "build").mkdir()
+
+    assert cli.main(["cache", "--build", str(tmp_path / "build"), action]) == 2
+    assert f"there is no cache folder {tmp_path / 'build' / 'cache'}" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "cache").exists()
+
+
+def test_check_help_states_its_exit_codes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["cache", "--help"])
+
+    help_text = " ".join(capsys.readouterr().out.split())
+    assert "exit 1 if a record does not read" in help_text
+    assert "--drop-failures" in help_text

@@ -1,15 +1,20 @@
 import hashlib
 import json
+import math
+import os
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
-from urban_pi import config, edits
+from urban_pi import config, deck, edits
 from urban_pi.config import ConfigError, Include
 
 VARIABLE = "URBAN_PI_TEST_MODELS"
 UNSET = "URBAN_PI_TEST_UNSET"
 PIN = "0" * 64
+BENCH_CONFIGS = Path(__file__).parent.parent / "benches" / "configs"
 CELL = "NAND2xp33_ASAP7_75t_R"
 EDIT = f"{{ cell = '{CELL}', device = 'M2', nfin = 0.5 }}"
 
@@ -136,12 +141,6 @@ def test_options_are_optional(tmp_path):
     ({"include": f"['${{{UNSET}}}/first.pm']"}, f"key include entry 1: ${{{UNSET}}}/first.pm uses ${UNSET}, which"),
     ({"include": "['../models/$/first.pm']"}, "key include entry 1: ../models/$/first.pm has a $ that starts no"),
     ({"options": "3"}, "key options is 3, not a table"),
-    ({"options": "{ RelTol = 1e-4 }"}, "key options: the option name 'RelTol' is not"),
-    ({"options": "{ reltol = true }"}, "key options: reltol is True, not a number or a plain word"),
-    ({"options": "{ reltol = nan }"}, "key options: reltol is nan, not a finite number"),
-    ({"options": "{ method = 'gear trap' }"}, "key options: method is 'gear trap', not a number or a plain word"),
-    ({"options": '{ method = "gear\\n" }'}, "key options: method is 'gear\\n', not a number or a plain word"),
-    ({"options": "{ method = ['gear'] }"}, "key options: method is ['gear'], not a number or a plain word"),
     ({"nets": "3"}, "key nets: the path 3 is not a string"),
     ({"nets": "'../absent.toml'"}, "key nets: ../absent.toml names"),
     ({"nets": f"'${UNSET}/nets.toml'"}, f"key nets: ${UNSET}/nets.toml uses ${UNSET}, which is not set"),
@@ -151,6 +150,181 @@ def test_read_refuses(tmp_path, monkeypatch, changes, message):
     monkeypatch.delenv(UNSET, raising=False)
     path = _write(tmp_path, **changes)
     with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: ") + ".*" + re.escape(message)):
+        config.read(path)
+
+
+# OPTIONS
+
+NORMAL = sys.float_info.min
+SUPPORTED = "reltol, abstol, vntol, chgtol, trtol, gmin, itl1, itl4, maxord, method"
+
+
+@pytest.mark.parametrize("options, message", [
+    ("{ relto = 1e-4 }", f"key options.relto is not an ngspice option that the bench supports; it takes {SUPPORTED}"),
+    ("{ RelTol = 1e-4 }", "key options.RelTol is not an ngspice option that the bench supports"),
+    ("{ rshunt = 1e13 }", "key options.rshunt is not an ngspice option that the bench supports"),
+    ("{ method = 'euler' }", "key options.method is 'euler', not one of trap, gear"),
+    ("{ method = 'trapezoidal' }", "key options.method is 'trapezoidal', not one of trap, gear"),
+    ("{ method = 'Gear' }", "key options.method is 'Gear', not one of trap, gear"),
+    ("{ method = 'gear trap' }", "key options.method is 'gear trap', not one of trap, gear"),
+    ("{ method = 2 }", "key options.method is 2, not one of trap, gear"),
+    ("{ method = ['gear'] }", "key options.method is ['gear'], not one of trap, gear"),
+    ("{ reltol = 0 }", f"key options.reltol is 0, not a number of at least {NORMAL!r} and below 1"),
+    ("{ reltol = 0.0 }", "key options.reltol is 0.0, not a number of at least"),
+    ("{ reltol = -1e-4 }", "key options.reltol is -0.0001, not a number of at least"),
+    ("{ reltol = 5e-324 }", "key options.reltol is 5e-324, not a number of at least"),
+    ("{ reltol = 1 }", "key options.reltol is 1, not a number of at least"),
+    ("{ reltol = 1.0 }", "key options.reltol is 1.0, not a number of at least"),
+    ("{ reltol = '1e-4' }", "key options.reltol is '1e-4', not a number"),
+    ("{ reltol = true }", "key options.reltol is True, not a number"),
+    ("{ reltol = [1e-4] }", "key options.reltol is [0.0001], not a number"),
+    ("{ reltol = nan }", "key options.reltol is nan, not a finite number"),
+    ("{ abstol = 0 }", f"key options.abstol is 0, not a number of at least {NORMAL!r}"),
+    ("{ abstol = 5e-324 }", "key options.abstol is 5e-324, not a number of at least"),
+    (f"{{ abstol = {math.nextafter(NORMAL, 0.0)!r} }}", "key options.abstol is 2.225073858507201e-308, not a number"),
+    ("{ abstol = -1e-12 }", "key options.abstol is -1e-12, not a number of at least"),
+    ("{ abstol = inf }", "key options.abstol is inf, not a finite number"),
+    ("{ vntol = 0 }", "key options.vntol is 0, not a number of at least"),
+    ("{ vntol = 'small' }", "key options.vntol is 'small', not a number"),
+    ("{ chgtol = 0 }", "key options.chgtol is 0, not a number of at least"),
+    ("{ trtol = 0 }", "key options.trtol is 0, not a number of at least"),
+    ("{ gmin = 0 }", "key options.gmin is 0, not a number of at least"),
+    ("{ gmin = 5e-324 }", "key options.gmin is 5e-324, not a number of at least"),
+    ("{ itl1 = 0 }", "key options.itl1 is 0, not an integer from 1 to 2147483647"),
+    ("{ itl1 = -5 }", "key options.itl1 is -5, not an integer from 1 to 2147483647"),
+    ("{ itl1 = 2147483648 }", "key options.itl1 is 2147483648, not an integer from 1 to 2147483647"),
+    ("{ itl1 = 2.5 }", "key options.itl1 is 2.5, not an integer"),
+    ("{ itl1 = 100.0 }", "key options.itl1 is 100.0, not an integer"),
+    ("{ itl1 = '100' }", "key options.itl1 is '100', not an integer"),
+    ("{ itl1 = true }", "key options.itl1 is True, not an integer"),
+    ("{ itl4 = 0 }", "key options.itl4 is 0, not an integer from 1 to 2147483647"),
+    ("{ maxord = 0 }", "key options.maxord is 0, not an integer from 1 to 6"),
+    ("{ maxord = 7 }", "key options.maxord is 7, not an integer from 1 to 6"),
+    ("{ maxord = 2.0 }", "key options.maxord is 2.0, not an integer"),
+])
+def test_options_outside_the_supported_list_are_refused(tmp_path, options, message):
+    _files(tmp_path)
+    path = _write(tmp_path, options=options)
+    with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: {message}")):
+        config.read(path)
+
+
+def test_two_bad_options_name_the_first(tmp_path):
+    _files(tmp_path)
+    path = _write(tmp_path, options="{ reltol = 1e-4, abstol = 0, maxord = 9 }")
+    with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: key options.abstol is 0")):
+        config.read(path)
+
+
+@pytest.mark.parametrize("options, text", [
+    (f"{{ reltol = {NORMAL!r} }}", f"reltol={NORMAL!r}"),
+    (f"{{ reltol = {math.nextafter(1.0, 0.0)!r} }}", "reltol=0.9999999999999999"),
+    (f"{{ abstol = {NORMAL!r}, gmin = {NORMAL!r} }}", f"abstol={NORMAL!r} gmin={NORMAL!r}"),
+    ("{ itl1 = 1, itl4 = 2147483647 }", "itl1=1 itl4=2147483647"),
+    ("{ maxord = 1, method = 'trap' }", "maxord=1 method=trap"),
+    ("{ maxord = 6, method = 'gear' }", "maxord=6 method=gear"),
+    ("{ trtol = 7, vntol = 1e-6, chgtol = 1e-14 }", "trtol=7 vntol=1e-06 chgtol=1e-14"),
+    ("{ abstol = 1e300 }", "abstol=1e+300"),
+])
+def test_options_at_their_limits_are_taken(tmp_path, options, text):
+    _files(tmp_path)
+    assert config.option_text(config.read(_write(tmp_path, options=options))) == text
+
+
+def test_supported_options_are_the_listed_ones():
+    assert sorted(config.OPTIONS) == sorted(SUPPORTED.split(", "))
+
+
+@pytest.mark.parametrize("name, card, rest, options", [
+    ("tt", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", ""),
+    ("ff", "7nm_FF.pm", ".temp 0\n.param vdd=0.77\n", ""),
+    ("ss", "7nm_SS.pm", ".temp 100\n.param vdd=0.63\n", ""),
+    ("tt_85c", "7nm_TT.pm", ".temp 85\n.param vdd=0.7\n", ""),
+    ("tt_reltol", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", "reltol=0.0001"),
+    ("tt_gear", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", "method=gear"),
+    ("tt_nand2_m2_halved", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", ""),
+    ("ff_nand2_m2_halved", "7nm_FF.pm", ".temp 0\n.param vdd=0.77\n", ""),
+    ("ss_nand2_m2_halved", "7nm_SS.pm", ".temp 100\n.param vdd=0.63\n", ""),
+])
+def test_bench_configurations_read_and_render_as_before(name, card, rest, options):
+    found = config.read(BENCH_CONFIGS / f"{name}.toml")
+    models = Path(os.environ["PDK_ROOT"]).resolve() / "asap7" / "models" / "ngspice"
+    assert config.header_text(found) == f'* configuration {name}\n.include "{models / card}"\n{rest}'
+    assert config.option_text(found) == options
+
+
+def test_every_bench_configuration_is_covered():
+    covered = {"tt", "ff", "ss", "tt_85c", "tt_reltol", "tt_gear", "tt_nand2_m2_halved", "ff_nand2_m2_halved",
+               "ss_nand2_m2_halved"}
+    assert {path.stem for path in BENCH_CONFIGS.glob("*.toml")} == covered
+
+
+# MODEL FILES
+
+def test_empty_model_file_is_named(tmp_path):
+    models = _files(tmp_path)
+    (models / "second.pm").write_text("")
+    path = _write(tmp_path)
+    with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: key include entry 2: ../models/second.pm "
+                                                    f"names {models.resolve() / 'second.pm'}, which is empty")):
+        config.read(path)
+
+
+def test_model_file_of_blanks_is_empty(tmp_path):
+    models = _files(tmp_path)
+    (models / "first.pm").write_text(" \n\t\n")
+    with pytest.raises(ConfigError, match=re.escape(f"../models/first.pm names {models.resolve() / 'first.pm'}, "
+                                                    f"which is empty")):
+        config.read(_write(tmp_path))
+
+
+def test_unreadable_model_file_is_named(tmp_path, monkeypatch):
+    # Root reads a file of mode 000, and tests may run as root, so Path.read_bytes is made to refuse the file
+    models = _files(tmp_path)
+    unreadable = (models / "second.pm").resolve()
+    read_bytes = Path.read_bytes
+
+    def refuse(path):
+        if Path(path) == unreadable:
+            raise PermissionError(13, "Permission denied", str(path))
+        return read_bytes(path)
+
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+    path = _write(tmp_path)
+    with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: key include entry 2: ../models/second.pm "
+                                                    f"names {unreadable}, which does not read: [Errno 13] Permission "
+                                                    f"denied")):
+        config.read(path)
+
+
+# PATHS WITH BLANKS
+
+def test_configuration_and_models_in_folders_with_blanks(tmp_path):
+    root = tmp_path / "bench work"
+    root.mkdir()
+    models = _files(root)
+    (models / "second.pm").write_text("* card second\n.model nch nmos level=1\n")
+    path = _write(root, "with blank", include="['../models/first.pm', '../models/second.pm']")
+
+    found = config.read(path)
+    header = config.header_text(found)
+
+    assert header.splitlines()[1:3] == [f'.include "{models.resolve() / "first.pm"}"',
+                                        f'.include "{models.resolve() / "second.pm"}"']
+    reached = [source for source, _ in deck.walk(header, str(root))]
+    assert reached == ["deck", str(models.resolve() / "first.pm"), str(models.resolve() / "second.pm")]
+    assert deck.definitions(header, str(root)) == {("model", "nch"): str(models.resolve() / "second.pm"),
+                                                   ("param", "vdd"): "deck"}
+
+
+def test_model_path_with_a_double_quote_is_refused(tmp_path):
+    folder = tmp_path / 'the "new" models'
+    folder.mkdir()
+    (folder / "card.pm").write_text("* card\n")
+    (tmp_path / "nets.toml").write_text("# nets\n")
+    (tmp_path / "configs").mkdir()
+    path = _write(tmp_path, include=f"['{folder / 'card.pm'}']")
+    with pytest.raises(ConfigError, match=re.escape(f"configuration {path}: key include entry 1: ") + ".*double quote"):
         config.read(path)
 
 
@@ -242,8 +416,8 @@ def test_header_and_option_text(tmp_path):
                                vdd="0.63"))
 
     assert config.header_text(found) == ("* configuration tt_check\n"
-                                         f".include {models.resolve() / 'second.pm'}\n"
-                                         f".include {models.resolve() / 'first.pm'}\n"
+                                         f'.include "{models.resolve() / "second.pm"}"\n'
+                                         f'.include "{models.resolve() / "first.pm"}"\n'
                                          ".temp -40\n"
                                          ".param vdd=0.63\n")
     assert config.option_text(found) == "reltol=0.0001 method=gear"

@@ -1,12 +1,14 @@
 import hashlib
+import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from urban_pi.deck import (DeckError, DuplicateDefinition, check_stored, content_hash, definitions, render, store,
-                           store_file)
+from urban_pi.deck import (DeckError, DuplicateDefinition, check_stored, content_hash, definitions, include_line,
+                           render, store, store_file, walk)
 
 CASES = Path(__file__).parent / "cases"
 TITLE = "* urban-pi deck test\n"
@@ -17,8 +19,8 @@ ARC_VALUES = {
     "output": "Y",
     "input_edge": "rise",
     "side": "none",
-    "card": "card.pm",
-    "cell_netlist": "cells.sp",
+    "card_include": ".include card.pm",
+    "cell_include": ".include cells.sp",
     "temp": "25",
     "options": "itl1=100 itl4=10",
     "nodesets": ".nodeset v(xdut.n1)=0.7",
@@ -301,7 +303,11 @@ def test_hash_follows_lib_section_only(tmp_path):
 # STORE
 
 def stored_includes(text):
-    return re.findall(r"(?m)^\.include (\S+)$", text)
+    """The path of each include line, which the store writes in double quotes."""
+    lines = [line for line in text.splitlines() if line.startswith(".include")]
+    quoted = [re.fullmatch(r'\.include "([^"]+)"', line) for line in lines]
+    assert all(quoted), lines
+    return [match.group(1) for match in quoted]
 
 
 def test_store_digest_is_the_content_hash(tmp_path):
@@ -425,3 +431,195 @@ def test_store_file_names_copy_by_its_bytes(tmp_path):
     assert digest == hashlib.sha256(library.read_bytes()).hexdigest()
     assert copy == tmp_path / "inputs" / digest
     assert copy.read_bytes() == library.read_bytes()
+
+
+# INCLUDE LINES
+
+def test_include_line_quotes_every_path():
+    assert include_line(Path("/models/card.pm")) == '.include "/models/card.pm"'
+    assert include_line("card.pm") == '.include "card.pm"'
+    assert include_line(Path("/bench work/card.pm")) == '.include "/bench work/card.pm"'
+    assert include_line("/bench\twork/card.pm") == '.include "/bench\twork/card.pm"'
+
+
+@pytest.mark.parametrize("path", ['/the "new" models/card.pm', "/models\n/card.pm", "/models\r/card.pm",
+                                  "/models\x0c/card.pm"])
+def test_include_line_refuses_a_path_it_cannot_carry(path):
+    with pytest.raises(DeckError, match=re.escape(f"the path {path!r} holds a double quote or a line break")):
+        include_line(path)
+
+
+def blank_project(tmp_path):
+    """A card, a cell file and a library under folders with blanks, reached by quoted, nested include lines."""
+    folder = tmp_path / "bench work" / "model files"
+    (folder / "lower half").mkdir(parents=True)
+    write(folder, "card.pm", "* card\n.include 'lower half/params.pm'\n.model pch pmos level=1 vto=-0.3\n")
+    write(folder / "lower half", "params.pm", ".param rload=1k\n")
+    write(folder, "cell list.sp", ".subckt inv a y\nr1 a y {rload}\n.ends inv\n")
+    shutil.copy(CASES / "deck_corners.lib", folder / "corner models.lib")
+    deck = (TITLE + include_line(folder / "card.pm") + "\n" + include_line(folder / "cell list.sp") + "\n"
+            + f'.lib "{folder / "corner models.lib"}" ff\nxinv in out inv\n.end\n')
+    return folder.resolve(), deck
+
+
+def test_walk_reads_quoted_includes_under_folders_with_blanks(tmp_path):
+    folder, deck = blank_project(tmp_path)
+
+    assert [source for source, _ in walk(deck, tmp_path)] == [
+        "deck", str(folder / "card.pm"), str(folder / "lower half" / "params.pm"), str(folder / "cell list.sp"),
+        f"{folder / 'corner models.lib'} section ff"]
+    assert definitions(deck, tmp_path) == {
+        ("model", "pch"): str(folder / "card.pm"),
+        ("param", "rload"): str(folder / "lower half" / "params.pm"),
+        ("subckt", "inv"): str(folder / "cell list.sp"),
+        ("param", "corner_vdd"): f"{folder / 'corner models.lib'} section ff",
+        ("model", "nch"): f"{folder / 'corner models.lib'} section ff",
+    }
+
+
+def test_duplicate_names_under_folders_with_blanks_name_both_files(tmp_path):
+    folder, deck = blank_project(tmp_path)
+    write(folder, "second card.pm", ".model pch pmos level=1 vto=-0.25\n")
+
+    with pytest.raises(DuplicateDefinition) as error:
+        definitions(deck + include_line(folder / "second card.pm") + "\n", tmp_path)
+
+    assert str(folder / "card.pm") in str(error.value)
+    assert str(folder / "second card.pm") in str(error.value)
+
+
+def test_quoting_leaves_the_content_hash_as_it_was(tmp_path):
+    folder, deck = blank_project(tmp_path)
+    plain = tmp_path / "plain"
+    (plain / "lower_half").mkdir(parents=True)
+    write(plain, "card.pm", (folder / "card.pm").read_text().replace("'lower half/params.pm'", "lower_half/params.pm"))
+    shutil.copy(folder / "lower half" / "params.pm", plain / "lower_half" / "params.pm")
+    shutil.copy(folder / "cell list.sp", plain / "cell_list.sp")
+    shutil.copy(folder / "corner models.lib", plain / "corner_models.lib")
+    unquoted = (TITLE + f".include {plain / 'card.pm'}\n.include {plain / 'cell_list.sp'}\n"
+                + f".lib {plain / 'corner_models.lib'} ff\nxinv in out inv\n.end\n")
+
+    assert content_hash(deck, tmp_path) == content_hash(unquoted, tmp_path)
+
+
+def test_store_under_a_folder_with_a_blank_quotes_the_stored_copies(tmp_path):
+    folder, deck = blank_project(tmp_path)
+    inputs = (tmp_path / "build work" / "inputs").resolve()
+
+    text, digest = store(deck, tmp_path, inputs)
+
+    lines = [line for line in text.splitlines() if line.startswith(".include")]
+    assert lines == [f'.include "{inputs / name}"' for name in re.findall(r'(?m)^\.include "[^"]*/([0-9a-f]{64})"$',
+                                                                           text)]
+    assert len(lines) == 3
+    [nested] = re.findall(r'(?m)^\.include "(.*)"$', Path(lines[0][len('.include "'):-1]).read_text())
+    assert Path(nested).parent == inputs
+    assert digest == content_hash(deck, tmp_path)
+    assert check_stored(text, inputs) == digest
+
+
+@pytest.mark.parametrize("line, message", [
+    (".include {folder}/card file.pm", ".include {folder}/card file.pm names more than one file"),
+    ('.include "{folder}/card file.pm', '.include "{folder}/card file.pm has an unclosed quote'),
+    (".include '{folder}/card file.pm", ".include '{folder}/card file.pm has an unclosed quote"),
+    (".include", ".include names no file"),
+    (".lib", ".lib names no file"),
+    ('.lib "{folder}/corners.lib" tt ff', '.lib "{folder}/corners.lib" tt ff does not read as .lib FILE SECTION'),
+])
+def test_garbled_include_line_fails(tmp_path, line, message):
+    write(tmp_path, "card file.pm", "* card\n")
+    deck = TITLE + line.format(folder=tmp_path) + "\n"
+
+    for reader in (definitions, content_hash):
+        with pytest.raises(DeckError, match=re.escape(message.format(folder=tmp_path))):
+            reader(deck, tmp_path)
+    with pytest.raises(DeckError, match=re.escape(message.format(folder=tmp_path))):
+        store(deck, tmp_path, tmp_path / "inputs")
+
+
+def test_garbled_nested_include_line_names_its_file(tmp_path):
+    write(tmp_path, "card.pm", ".include lower half.pm\n")
+
+    with pytest.raises(DeckError, match=re.escape(f"{(tmp_path / 'card.pm').resolve()}: .include lower half.pm names "
+                                                  f"more than one file")):
+        definitions(TITLE + includes(tmp_path / "card.pm"), tmp_path)
+
+
+# FILES THAT DO NOT READ
+
+def refuse_reading(monkeypatch, refused):
+    # Root reads a file of mode 000, and tests may run as root, so Path.read_bytes is made to refuse the file
+    read_bytes = Path.read_bytes
+
+    def refuse(path):
+        if Path(path).resolve() == refused.resolve():
+            raise PermissionError(13, "Permission denied", str(path))
+        return read_bytes(path)
+
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+
+
+def test_unreadable_nested_include_is_named(tmp_path, monkeypatch):
+    folder = project_copy(tmp_path / "project")
+    refuse_reading(monkeypatch, folder / "card.pm")
+    message = re.escape(f"included file {(folder / 'card.pm').resolve()} does not read: [Errno 13] Permission denied")
+
+    for reader in (definitions, content_hash):
+        with pytest.raises(DeckError, match=message):
+            reader(bench_deck(folder), folder)
+    with pytest.raises(DeckError, match=message):
+        store(bench_deck(folder), folder, tmp_path / "inputs")
+
+
+def test_empty_nested_include_is_named(tmp_path):
+    folder = project_copy(tmp_path / "project")
+    write(folder, "card.pm", "")
+    message = re.escape(f"included file {(folder / 'card.pm').resolve()} is empty")
+
+    for reader in (definitions, content_hash):
+        with pytest.raises(DeckError, match=message):
+            reader(bench_deck(folder), folder)
+    with pytest.raises(DeckError, match=message):
+        store(bench_deck(folder), folder, tmp_path / "inputs")
+
+
+def test_unreadable_stored_copy_fails_its_check(tmp_path, monkeypatch):
+    folder = project_copy(tmp_path / "project")
+    text, _ = store(bench_deck(folder), folder, tmp_path / "inputs")
+    [_, cells] = stored_includes(text)
+    refuse_reading(monkeypatch, Path(cells))
+
+    with pytest.raises(DeckError, match=re.escape(f"included file {cells} does not read")):
+        check_stored(text, tmp_path / "inputs")
+
+
+# NGSPICE ON QUOTED INCLUDES
+
+def run_ngspice(text, folder):
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True, check=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.ngspice
+def test_ngspice_reads_quoted_includes_under_folders_with_blanks(tmp_path):
+    # A divider of 1k over 3k whose two halves are in files under folders with blanks, run as written and as stored
+    folder = tmp_path / "model files"
+    (folder / "lower half").mkdir(parents=True)
+    write(folder, "divider.sp", '.include "lower half/lower.sp"\n.subckt divider top middle\nrtop top middle 1k\n'
+                                "xlower middle 0 lower\n.ends divider\n")
+    write(folder / "lower half", "lower.sp", ".subckt lower a b\nrlower a b 3k\n.ends lower\n")
+    deck = (TITLE + include_line(folder / "divider.sp") + "\nv1 top 0 1\nx1 top middle divider\n"
+            + ".control\nop\nprint v(middle)\n.endc\n.end\n")
+    stored, _ = store(deck, tmp_path, tmp_path / "build work" / "inputs")
+    assert '.include "' in stored
+    for text in (deck, stored):
+        run_folder = tmp_path / "run"
+        run_folder.mkdir(exist_ok=True)
+
+        output = run_ngspice(text, run_folder)
+
+        assert re.search(r"(?m)^v\(middle\) = 7\.500000e-01$", output), output

@@ -15,6 +15,7 @@ from urban_pi.drift import QUANTITIES, DriftError
 ROOT = Path(__file__).parent.parent
 THRESHOLDS = {"driver_delay_ps": 1.0, "driver_slew_ps": 1.0, "far_delay_ps": 1.0, "far_slew_ps": 1.0,
               "peak_supply_ma": 2.0}
+RERUN = "rerun its configuration with urban-pi nets CONFIG"
 NAND = "NAND2xp33.A.Y.B=1.rise.thin.50"
 INV = "INVx2.A.Y.none.fall.dual_rail.25"
 BUF = "BUFx4.A.Y.none.rise.thin.100"
@@ -41,7 +42,7 @@ def _set(name="tt", changes=(), temp=25.0, order=1):
     figures = {net: dict(zip(QUANTITIES, values)) for net, (_, values) in NETS.items()}
     for net, quantity, value in changes:
         figures[net][quantity] = value
-    return {
+    return drift.seal({
         "set": f"{name}-{_digest(name)[:12]}", "name": name, "configuration": {"vdd": 0.7, "steps": 400},
         "temp": temp, "corner": "tt", "cards": {"7nm_TT.pm": "tt"},
         "inputs": {"configuration": _digest("configuration"), "files": {"7nm_TT.pm": _digest("7nm_TT.pm")},
@@ -50,7 +51,7 @@ def _set(name="tt", changes=(), temp=25.0, order=1):
                    "liberty": _digest("liberty"), "set_code": _digest("set_code")},
         "keys": sorted(_digest(f"deck {position}") for position in range(4)),
         "nets": [_row(net, NETS[net][0], [figures[net][quantity] for quantity in QUANTITIES])
-                 for net in list(NETS)[::order]]}
+                 for net in list(NETS)[::order]]})
 
 
 def _row_of(comparison, net, quantity):
@@ -265,6 +266,14 @@ SET_FAULTS = {
     "card of an uppercase corner": (_set_field(["cards", "7nm_TT.pm"], "TT"), "cards 7nm_TT.pm of the corner 'TT'"),
     "card of no string": (_set_field(["cards", "7nm_TT.pm"], None), "cards 7nm_TT.pm of the corner None"),
     "card with an empty file name": (_set_field(["cards", ""], "tt"), "cards with the file name ''"),
+    "card that is no input file": (_set_field(["cards", "7nm_SS.pm"], "ss"),
+                                   "cards 7nm_SS.pm, which is not among its input files"),
+    "corner of no kit": (_set_field(["corner"], "nokit"), "corner 'nokit', not one of tt, ff, ss"),
+    "corner in upper case": (_set_field(["corner"], "TT"), "corner 'TT', not one of tt, ff, ss"),
+    "missing digest": (_delete(["digest"]), f"lacks the digest of its figures; {RERUN}"),
+    "digest too short": (_set_field(["digest"], "0123"), f"digest '0123', not 64 lowercase hex digits; {RERUN}"),
+    "digest in upper case": (_set_field(["digest"], _digest("tt").upper()), f"not 64 lowercase hex digits; {RERUN}"),
+    "digest of no string": (_set_field(["digest"], 7), f"digest 7, not 64 lowercase hex digits; {RERUN}"),
 }
 
 
@@ -456,6 +465,77 @@ def test_load_set_of_a_garbled_file_names_the_file(tmp_path):
         drift.load_set(path)
 
 
+# DIGEST
+
+def _scaled(path, factor):
+    def change(document):
+        *keys, last = path
+        table = document
+        for key in keys:
+            table = table[key]
+        table[last] *= factor
+    return change
+
+
+def _other_keys(document):
+    document["keys"] = sorted(_digest(f"other deck {position}") for position in range(4))
+
+
+# Each change leaves a set that checks, so only its digest tells it from the set as written
+CHANGES = {
+    "one figure 5 % up": _scaled(["nets", 1, "far_delay_ps"], 1.05),
+    "one figure 5 % down": _scaled(["nets", 0, "driver_slew_ps"], 0.95),
+    "a Ceff figure": _scaled(["nets", 0, "ceff", "ceff_ff"], 1.05),
+    "temperature": _set_field(["temp"], 85.0),
+    "corner": _set_field(["corner"], "ss"),
+    "corner of a card": _set_field(["cards", "7nm_TT.pm"], "ss"),
+    "hash of an input file": _set_field(["inputs", "files", "7nm_TT.pm"], _digest("other card")),
+    "osdi": _set_field(["inputs", "osdi"], _digest("other osdi")),
+    "cache keys": _other_keys,
+    "configuration": _set_field(["configuration", "vdd"], 0.63),
+}
+
+
+@pytest.mark.parametrize("change", CHANGES)
+def test_a_stored_set_changed_after_it_was_written_fails_to_load(tmp_path, change):
+    document = _set()
+    CHANGES[change](document)
+    drift.check_set(document, "the changed set")
+    path = _write(tmp_path, document)
+    with pytest.raises(DriftError, match=rf"^result set {re.escape(str(path))} no longer matches its digest "
+                                         rf"{document['digest']}: .*; {RERUN}$"):
+        drift.load_set(path)
+
+
+def test_the_digest_of_a_set_changes_with_one_figure_and_not_with_the_layout():
+    document = _set()
+    assert document["digest"] == drift.set_digest(document)
+    assert drift.set_digest(json.loads(json.dumps(document, indent=3, sort_keys=True))) == document["digest"]
+    changed = copy.deepcopy(document)
+    changed["nets"][1]["far_delay_ps"] *= 1.05
+    assert drift.set_digest(changed) != document["digest"]
+    assert drift.seal(changed)["digest"] == drift.set_digest(changed)
+
+
+def test_a_set_written_with_other_spacing_and_key_order_loads(tmp_path):
+    document = _set()
+    path = tmp_path / f"{document['set']}.json"
+    path.write_text(json.dumps(dict(reversed(document.items())), indent=4))
+    assert drift.load_set(path) == document
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_a_stored_set_without_a_good_digest_fails_to_load_naming_the_file(tmp_path, fault):
+    document = _set()
+    if fault == "missing":
+        del document["digest"]
+    else:
+        document["digest"] = document["digest"][:-1]
+    path = _write(tmp_path, document)
+    with pytest.raises(DriftError, match=rf"^result set {re.escape(str(path))} .*digest.*; {RERUN}$"):
+        drift.load_set(path)
+
+
 # THRESHOLD FILE
 
 def test_committed_thresholds_read_and_hold_every_quantity():
@@ -503,6 +583,126 @@ def test_a_temperature_outside_the_model_range_is_extrapolation(temp, outside, s
     assert comparison.extrapolated == ((documents[side]["set"],) if outside else ())
 
 
+@pytest.mark.parametrize("temp, outside", [(-40.0, False), (125.0, False), (-40.001, True), (125.001, True),
+                                           (25.0, False)])
+def test_model_range_is_minus_40_to_125_c(temp, outside):
+    assert drift.outside_model_range(temp) is outside
+
+
+# SIDES
+
+def _same_name_other_set():
+    document = _set()
+    document["set"] = "tt-000000000000"
+    return drift.seal(document)
+
+
+@pytest.mark.parametrize("candidate, one_file, same", [
+    (_set, True, "file"),
+    (_set, False, "set"),
+    (_same_name_other_set, False, "name"),
+    (lambda: _set("candidate"), False, ""),
+], ids=["one file", "one set name", "one name", "different sets"])
+def test_compare_tells_whether_both_sides_are_one_set(candidate, one_file, same):
+    assert drift.compare(_set(), candidate(), THRESHOLDS, one_file=one_file).same == same
+
+
+@pytest.mark.parametrize("one_file, candidate, text", [
+    (True, _set, "one stored set, read from one file"),
+    (False, _set, "the same set tt-" + _digest("tt")[:12]),
+    (False, _same_name_other_set, "two sets of the same name tt"),
+])
+def test_each_rendering_says_when_both_sides_are_one_set(one_file, candidate, text):
+    comparison = drift.compare(_set(), candidate(), THRESHOLDS, one_file=one_file)
+    assert f"Both sides  {text}" in drift.terminal(comparison).splitlines()
+    assert f"- Both sides: {text}" in drift.markdown(comparison).splitlines()
+    rows = list(csv.reader(io.StringIO(drift.csv_text(comparison))))
+    assert ["# both sides", text] in rows
+
+
+def test_renderings_of_different_sets_say_nothing_of_both_sides():
+    comparison = _compare()
+    for text in (drift.terminal(comparison), drift.markdown(comparison), drift.csv_text(comparison)):
+        assert "both sides" not in text.lower()
+
+
+# CONFIGURATION
+
+def _configured(name, configuration):
+    document = _set(name)
+    document["configuration"] = configuration
+    return drift.seal(document)
+
+
+def test_configuration_fields_that_differ_are_named_with_both_values():
+    reference = _configured("tt", {"name": "tt", "temp": 25.0, "vdd": 0.7, "options": {"reltol": 1e-4},
+                                   "edit": []})
+    candidate = _configured("candidate", {"name": "tt", "temp": 85.0, "vdd": 0.7,
+                                          "options": {"reltol": 1e-3, "method": "gear"}, "edit": []})
+    comparison = drift.compare(reference, candidate, THRESHOLDS)
+    assert comparison.differing_configuration == (("temp", 25.0, 85.0), ("options.reltol", 1e-4, 1e-3),
+                                                  ("options.method", None, "gear"))
+
+
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+def test_a_configuration_field_on_one_side_only_is_absent_on_the_other(side):
+    tables = {"reference": {"temp": 25.0}, "candidate": {"temp": 25.0}}
+    tables[side]["moved"] = {"net": NAND, "share": {"of_threshold": 1.001}}
+    comparison = drift.compare(_configured("tt", tables["reference"]), _configured("hot", tables["candidate"]),
+                               THRESHOLDS)
+    found = [("moved.net", NAND), ("moved.share.of_threshold", 1.001)]
+    assert comparison.differing_configuration == tuple(
+        (name, value, None) if side == "reference" else (name, None, value) for name, value in found)
+
+
+def test_equal_configurations_differ_nowhere_and_an_empty_table_is_no_field():
+    reference = _configured("tt", {"temp": 25.0, "options": {}, "pinned": {}})
+    candidate = _configured("candidate", {"temp": 25, "options": {}})
+    assert drift.compare(reference, candidate, THRESHOLDS).differing_configuration == ()
+
+
+def test_configuration_lists_compare_whole():
+    edit = {"cell": "NAND2xp33_ASAP7_75t_R", "device": "M2", "nfin": 0.5}
+    comparison = drift.compare(_configured("tt", {"edit": []}), _configured("halved", {"edit": [edit]}),
+                               THRESHOLDS)
+    assert comparison.differing_configuration == (("edit", [], [edit]),)
+    assert (f'  edit  [] -> [{{"cell": "NAND2xp33_ASAP7_75t_R", "device": "M2", "nfin": 0.5}}]'
+            in drift.terminal(comparison).splitlines())
+
+
+def _reconfigured():
+    reference = _configured("tt", {"temp": 25.0, "vdd": 0.7012345, "options": {"reltol": 1e-4}})
+    candidate = _configured("candidate", {"temp": 85.0, "vdd": 0.7, "options": {"reltol": 1e-3, "method": "gear"}})
+    return drift.compare(reference, candidate, THRESHOLDS)
+
+
+def test_terminal_names_each_configuration_field_that_differs():
+    lines = drift.terminal(_reconfigured()).splitlines()
+    start = lines.index("Configuration that differs (field, reference -> candidate)")
+    assert lines[start + 1:start + 5] == ["  temp  25 -> 85", "  vdd  0.7012345 -> 0.7",
+                                          "  options.reltol  0.0001 -> 0.001", "  options.method  absent -> gear"]
+    assert "Configuration that differs  none" in drift.terminal(_compare()).splitlines()
+
+
+def test_csv_names_each_configuration_field_that_differs():
+    rows = [row for row in csv.reader(io.StringIO(drift.csv_text(_reconfigured())))
+            if row[0].startswith("# differing configuration")]
+    assert rows == [["# differing configuration", "temp", "25", "85"],
+                    ["# differing configuration", "vdd", "0.7012345", "0.7"],
+                    ["# differing configuration", "options.reltol", "0.0001", "0.001"],
+                    ["# differing configuration", "options.method", "", "gear"]]
+    assert "# differing configuration,none\n" in drift.csv_text(_compare())
+
+
+def test_markdown_names_each_configuration_field_that_differs():
+    lines = drift.markdown(_reconfigured()).splitlines()
+    assert "- Configuration that differs: 4" in lines
+    assert "| Field | Reference | Candidate |" in lines
+    assert "| temp | 25 | 85 |" in lines
+    assert "| options.method | absent | gear |" in lines
+    assert "- Configuration that differs: none" in drift.markdown(_compare()).splitlines()
+
+
 # RENDERINGS
 
 def _rendered():
@@ -548,7 +748,8 @@ def test_csv_reads_back_at_full_precision_in_order():
 
     assert header == [f"# reference set,{comparison.reference},", f"# candidate set,{comparison.candidate},model "
                       f"extrapolation", f"# differing input,osdi,{_digest('osdi')},{_digest('other osdi')}",
-                      "# corner mismatches,none", "# flagged rows,3", "# flagged nets,2"]
+                      "# differing configuration,none", "# corner mismatches,none", "# flagged rows,3",
+                      "# flagged nets,2"]
     found = list(csv.DictReader(io.StringIO("".join(line + "\n" for line in text.splitlines()
                                                    if not line.startswith("#")))))
     assert [(row["net"], row["quantity"]) for row in found] == _order(comparison)

@@ -21,6 +21,14 @@ def _cell(name):
     return kit.extract_cell(kit.subckt_blocks(kit_access.netlist("R")), name)
 
 
+def _included(text):
+    """The path of each include line of a deck, which names it in double quotes."""
+    lines = [line for line in text.splitlines() if line.startswith(".include")]
+    quoted = [re.fullmatch(r'\.include "([^"]+)"', line) for line in lines]
+    assert all(quoted), lines
+    return [Path(match.group(1)) for match in quoted]
+
+
 def _subckt(text, name):
     (found,) = re.findall(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
     return found.splitlines()
@@ -137,7 +145,7 @@ def test_only_the_edited_cell_is_instantiated_as_its_copy(tmp_path):
     (deck,) = [job.deck for job in runner.jobs if job.name.endswith("/net")]
     instances = {line.split()[-1] for line in deck.splitlines() if line.lower().startswith("x")}
     assert instances == {f"{NAND}__edit1", "INVx2_ASAP7_75t_R"}
-    included = [Path(line.split()[1]).read_text() for line in deck.splitlines() if line.startswith(".include")][1:]
+    included = [path.read_text() for path in _included(deck)][1:]
     assert any(f".subckt {NAND}__edit1 " in text and f".subckt {NAND} " in text for text in included)
 
 

@@ -539,7 +539,7 @@ def test_bad_cache_record_is_an_input_error_and_drops(project, simulated, damage
 
     cache = ["cache", "--build", str(project / "build")]
     status, output, _ = run([*cache, "--check"], capsys)
-    assert status == 2
+    assert status == 1
     assert target.name in output
     command = shlex.split(again.stderr.partition("drop it with: ")[2].splitlines()[0])
     assert command[:2] == ["urban-pi", "cache"] and "--drop" in command

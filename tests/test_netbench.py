@@ -8,11 +8,15 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from urban_pi import cache, cell, cli, kit, liberty, measure, nets, netbench, ngspice, reduce, sta, wire
-from urban_pi.testbench import common, operating_point, pincap
+from urban_pi import cache, cell, cli, deck, kit, liberty, measure, nets, netbench, ngspice, reduce, sta, wire
+from urban_pi.paths import Stage
+from urban_pi.testbench import arc, common, operating_point, pincap
 from urban_pi.testbench import net as net_deck
 from urban_pi.cell import Series
 from urban_pi.table import Table
+
+from .test_paths import _job as _path_job
+from .test_paths import _plans as _path_plans
 
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
 SAMPLE_LIBRARY = Path(__file__).parent.parent / "libs" / "urban_pi_R_tt.lib"
@@ -98,7 +102,7 @@ def test_net_deck_takes_models_only_from_the_signoff_header(tmp_path):
     job = net_deck.job("net", _plan(), setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
 
     includes = [line for line in job.deck.splitlines() if line.startswith(".include")]
-    assert includes[0] == f".include {setting.header}"
+    assert includes[0] == f'.include "{setting.header}"'
     assert not any(".temp" in line or "7nm_" in line for line in job.deck.splitlines())
     assert "vdd vdd 0 0.63" in job.deck
     assert job.request["vdd"] == 0.63
@@ -345,6 +349,35 @@ def test_linear_net_deck_against_exact_ramp_response(tmp_path, edge, ramp):
         assert record["values"]["delay_ps"][probe] == pytest.approx(exact, abs=0.05)
 
 
+@pytest.mark.ngspice
+def test_driver_under_a_folder_with_a_blank_runs_as_it_does_elsewhere(tmp_path):
+    # The linear driver of the test above in a cell file, once under folders with blanks and once without
+    records, decks = [], []
+    places = [(tmp_path / "plain" / "models", "build"), (tmp_path / "bench work" / "model files", "build work")]
+    for folder, build in places:
+        folder.mkdir(parents=True)
+        (folder / "driver.sp").write_text(".subckt driver a b\nrdriver a b 300\n.ends driver\n")
+        deck_text = "\n".join(["* linear driver from a cell file into a segment chain",
+                                deck.include_line(folder / "driver.sp"), "vdd vdd 0 1", "rload vdd 0 1k",
+                                "vin in 0 pwl(0 0 5p 0 30p 1)", "xdriver in out driver",
+                                *net_deck.chain_lines(wire.chain("thin", 100.0), "out", "", "far"),
+                                ".control", "set filetype=binary", "tran 0.05p 400p 0 0.05p",
+                                "write out.raw v(in) v(out) v(far) i(vdd)", "quit", ".endc", ".end", ""])
+        runner = ngspice.Runner(folder / build, OSDI, workers=1, progress=lambda text: None)
+        request = {"vdd": 1.0, "thresholds": dataclasses.asdict(measure.Thresholds()), "input_edge": "rise",
+                   "output_edge": "rise", "probes": ["out", "far"], "stop_ps": 400.0}
+        job = ngspice.Job("linear", deck_text, str(folder), cache.measurement_name(net_deck.measure_raw), request)
+        records.append(runner.run([job])[0])
+        decks.append(deck_text)
+
+    plain, blank = records
+    assert plain["ok"] and blank["ok"], blank.get("message")
+    for (folder, _), deck_text in zip(places, decks):
+        assert _includes(deck_text) == [f'.include "{folder / "driver.sp"}"']
+    assert blank["key"] == plain["key"]
+    assert blank["values"] == plain["values"]
+
+
 # THE SWAPPED PI MODEL ON BUFx4 INTO 1000 UM OF THIN WIRE
 
 def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
@@ -367,6 +400,85 @@ def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
     right, swapped = delay(pi.c_near, pi.c_far), delay(pi.c_far, pi.c_near)
     assert swapped - right > netbench.FLOOR_PS
     assert 100.0 * (swapped - right) / right > 5.0
+
+
+# PATHS WITH BLANKS
+
+def _blank_inputs(tmp_path):
+    """The signoff header, its card and the cell files of the deck tests, in a folder with a blank."""
+    folder = tmp_path / "bench work"
+    folder.mkdir()
+    setting, files, net_list = _deck_inputs(folder)
+    (folder / "card.pm").write_text(".model nch nmos level=1\n")
+    return folder.resolve(), setting, files, net_list
+
+
+def _includes(text):
+    return [line for line in text.splitlines() if line.startswith(".include")]
+
+
+@pytest.mark.parametrize("kind", ["net", "pi"])
+def test_net_decks_quote_includes_under_a_folder_with_a_blank(tmp_path, kind):
+    folder, setting, files, net_list = _blank_inputs(tmp_path)
+
+    job = net_deck.job(kind, _plan(), setting, _inverter_setup(), measure.Thresholds(), files, {}, net_list)
+
+    cells = ["inv.sp"] + (["receiver.sp"] if kind == "net" else [])
+    assert _includes(job.deck) == [f'.include "{folder / name}"' for name in ["header.spice", *cells]]
+    assert [source for source, _ in deck.walk(job.deck, job.base)] == [
+        "deck", *(str(folder / name) for name in ["header.spice", "card.pm", *cells])]
+
+
+def test_path_deck_quotes_includes_under_a_folder_with_a_blank(tmp_path):
+    folder = tmp_path / "bench work"
+    folder.mkdir()
+    path_list, plans = _path_plans(Stage("INVx2", "A", "Y", (), "thin", 50.0))
+    setting, files, job = _path_job(folder, plans[0], path_list)
+    (folder / "card.pm").write_text(".model nch nmos level=1\n")
+
+    assert _includes(job.deck) == [f'.include "{path}"' for path in (setting.header, files["INVx2_ASAP7_75t_R"])]
+    assert len(list(deck.walk(job.deck, job.base))) == 4
+
+
+def test_cell_decks_quote_card_and_cell_under_a_folder_with_a_blank(tmp_path):
+    folder, setting, files, _ = _blank_inputs(tmp_path)
+    setup, series, corner = _inverter_setup(), _plan().series, kit.CORNERS["tt"]
+    card, netlist = folder / "card.pm", files["INV"]
+
+    jobs = [arc.job(setup, series, corner, card, measure.Thresholds(), [(10.0, 1.0)], netlist),
+            operating_point.job(setup, series, corner, card, netlist),
+            pincap.job(setup, "A", corner, card, netlist),
+            operating_point.job(setup, series, corner, None, netlist, header=setting.header),
+            pincap.job(setup, "A", corner, None, netlist, header=setting.header)]
+
+    for job in jobs[:3]:
+        assert _includes(job.deck) == [f'.include "{card}"', f'.include "{netlist}"']
+        assert [source for source, _ in deck.walk(job.deck, job.base)] == ["deck", str(card), str(netlist)]
+    for job in jobs[3:]:
+        assert _includes(job.deck) == [f'.include "{setting.header}"', f'.include "{netlist}"']
+        assert len(list(deck.walk(job.deck, job.base))) == 4
+
+
+class _KitUnderABlank:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def card(self, corner_name):
+        return self.folder / f"{corner_name} card.pm"
+
+    def netlist(self, flavour):
+        return self.folder / "cells.sp"
+
+
+def test_kit_header_quotes_a_card_under_a_folder_with_a_blank(tmp_path):
+    folder = tmp_path / "kit files"
+    build = tmp_path / "build work"
+
+    setting = netbench.kit_setting(_KitUnderABlank(folder), "R", "tt", build)
+
+    assert setting.header == (build / "nets" / "tt" / "header.sp").resolve()
+    card = folder / "tt card.pm"
+    assert setting.header.read_text() == f'* kit corner tt\n.include "{card}"\n.temp 25\n.param vdd=0.7\n'
 
 
 # COMMAND

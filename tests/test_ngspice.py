@@ -1,4 +1,5 @@
 import concurrent.futures
+import errno
 import json
 import os
 import re
@@ -9,8 +10,10 @@ import subprocess
 import sys
 import threading
 import time
+import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from urban_pi import cache, deck, ngspice
@@ -340,11 +343,11 @@ def test_run_folder_spiceinit_and_raw_file(tmp_path):
     [run_folder] = (tmp_path / "build" / "run").iterdir()
     lines = (run_folder / ".spiceinit").read_text().splitlines()
     assert "set num_threads=1" in lines
-    assert f"osdi {(tmp_path / 'build' / 'inputs' / ngspice.file_hash(OSDI)).resolve()}" in lines
+    assert f"osdi '{(tmp_path / 'build' / 'inputs' / ngspice.file_hash(OSDI)).resolve()}'" in lines
     assert not (run_folder / ngspice.RAW).exists()
 
     card = deck.content_hash((folder / "runner_card.pm").read_text(), folder)
-    assert f".include {(tmp_path / 'build' / 'inputs' / card).resolve()}" in (run_folder / "deck.sp").read_text()
+    assert f'.include "{(tmp_path / "build" / "inputs" / card).resolve()}"' in (run_folder / "deck.sp").read_text()
     assert str(folder) not in (run_folder / "deck.sp").read_text()
 
 
@@ -532,7 +535,8 @@ def test_io_error_is_not_cached(tmp_path, runner, monkeypatch, blocked):
     runner.build.mkdir(parents=True)
     (runner.build / blocked).write_text("a file where a folder belongs\n")
 
-    with pytest.raises(RunError, match="^rc: I/O error"):
+    with pytest.raises(RunError, match="^rc: not a directory while (preparing the run folder|writing the "
+                                       "cache record) "):
         runner.run([job])
     assert list(runner.build.rglob("*.json")) == []
 
@@ -613,9 +617,262 @@ def test_load_failures_read_ngspice_messages(tmp_path):
     assert failures["cut"] == ["Netlist line no. 2:", "Expression err: }", "Netlist line no. 2:",
                                "Cannot compute substitute", "ERROR: fatal error in ngspice, exit(1)"]
     assert failures["include"] == [f"Error: Could not find include file {tmp_path / 'absent.pm'}",
-                                   "ERROR: fatal error in ngspice, exit(1)"]
+                                   "While reading deck.sp", "ERROR: fatal error in ngspice, exit(1)"]
     assert failures["deck"] == []
     assert ngspice.error_lines(found["deck"])
+
+
+
+def test_unreadable_include_is_named():
+    output = ("Error: .include statement failed.\nCould not open file\n/work/build/inputs/ab12\n"
+              "    While reading /work/build/inputs/ab12\n\nERROR: fatal error in ngspice, exit(1)\n")
+
+    assert ngspice.load_failures(output) == ["Error: .include statement failed.", "Could not open file",
+                                             "While reading /work/build/inputs/ab12",
+                                             "ERROR: fatal error in ngspice, exit(1)"]
+
+
+# FAILURES OF THE MACHINE
+
+def raw_bytes(values=(0.0, 0.3, 0.6)):
+    """A binary raw file of one transient plot of time and v(out)."""
+    header = ("Title: * urban-pi runner case\nDate: Thu Jan  1 00:00:00  1970\nPlotname: Transient Analysis\n"
+              f"Flags: real\nNo. Variables: 2\nNo. Points: {len(values)}\nVariables:\n"
+              "\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n")
+    table = np.array([[1e-12 * number, value] for number, value in enumerate(values)], dtype="<f8")
+    return header.encode() + table.tobytes()
+
+
+GIB = 2 ** 30
+
+
+@pytest.fixture
+def faked(tmp_path, stand_in_osdi, monkeypatch):
+    """A runner whose ngspice prints the output given and leaves the raw file given, on a disk with free bytes."""
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    runner = Runner(tmp_path / "build", stand_in_osdi, executor=executor, progress=lambda text: None)
+
+    def fake(output, raw=None, code=0, free=50 * GIB):
+        def run(job, folder):
+            if raw is not None:
+                (folder / ngspice.RAW).write_bytes(raw)
+            return output, code, 0.01
+
+        monkeypatch.setattr(ngspice, "_ngspice", run)
+        monkeypatch.setattr(ngspice.shutil, "disk_usage",
+                            lambda path: types.SimpleNamespace(total=100 * GIB, used=100 * GIB - free, free=free))
+        return rc_job(project_copy(tmp_path / "project"))
+
+    yield runner, fake
+    executor.shutdown()
+
+
+CLEAN = "Circuit: * urban-pi runner case\n\nNo. of Data Rows : 3\nbinary raw file \"out.raw\"\n"
+TRUNCATED = raw_bytes()[:-20]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("raw, free, message", [
+    (TRUNCATED, 0, r"no space left on device while writing out\.raw in .*/run/worker[-\d]+: .*out\.raw: plot "
+                   r"'Transient Analysis' promises 3 points .*; 0\.0 MiB free$"),
+    (None, 0, r"no space left on device while writing out\.raw in .*: no raw file; 0\.0 MiB free$"),
+    (TRUNCATED, 50 * GIB, r"ngspice ended normally without a complete out\.raw in .*: .*promises 3 points .*; "
+                          r"51200\.0 MiB free$"),
+    (None, 50 * GIB, r"ngspice ended normally without a complete out\.raw in .*: no raw file; 51200\.0 MiB free$"),
+])
+def test_run_without_a_complete_raw_file_names_the_space_and_is_not_cached(faked, raw, free, message):
+    runner, fake = faked
+    job = fake(CLEAN, raw, free=free)
+
+    with pytest.raises(RunError, match=f"^rc: {message}") as raised:
+        runner.run([job])
+    assert not isinstance(raised.value, ngspice.Killed)
+    assert cache_files(runner, "*.json") == []
+    assert runner.simulated == 0
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("line, code, message", [
+    ("out.raw: No space left on device", 0, "no space left on device while writing out.raw in "),
+    ("out.raw: Read-only file system", 0, "read-only file system while writing out.raw in "),
+    ("out.raw: Permission denied", 0, "permission denied while writing out.raw in "),
+    ("out.raw: Input/output error", 0, "input/output error while writing out.raw in "),
+    ("out.raw: Disk quota exceeded", 0, "disk quota exceeded while writing out.raw in "),
+    ("deck.sp: No such file or directory", 1, "no such file or directory while reading deck.sp in "),
+])
+def test_file_that_ngspice_could_not_open_is_named_and_not_cached(faked, line, code, message):
+    runner, fake = faked
+    job = fake(f"{CLEAN}{line}\n", TRUNCATED, code)
+
+    with pytest.raises(RunError, match=f"^rc: {re.escape(message)}"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+def test_deck_failure_on_a_full_disk_is_not_cached(faked):
+    runner, fake = faked
+    job = fake("doAnalyses: TRAN:  Timestep too small; time = 3.5e-11, timestep = 9e-24\n", free=0)
+
+    with pytest.raises(RunError, match=r"^rc: no space left on device in .*/run/worker[-\d]+ \(0\.0 MiB free\) when "
+                                       r"the deck failed: doAnalyses: TRAN:  Timestep too small"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+def test_low_space_is_judged_with_a_margin(faked):
+    runner, fake = faked
+
+    job = fake(CLEAN, None, free=ngspice.LOW_SPACE_BYTES - 1)
+    with pytest.raises(RunError, match="^rc: no space left on device while writing out.raw"):
+        runner.run([job])
+
+    job = fake(CLEAN, None, free=ngspice.LOW_SPACE_BYTES)
+    with pytest.raises(RunError, match="^rc: ngspice ended normally without a complete out.raw"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+def test_cache_record_on_a_full_disk_is_named(faked, monkeypatch):
+    runner, fake = faked
+    job = fake(CLEAN, raw_bytes())
+
+    def full(path, record):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path))
+
+    monkeypatch.setattr(cache, "write_record", full)
+    with pytest.raises(RunError, match=r"^rc: no space left on device while writing the cache record "
+                                       rf"{re.escape(str(runner.cache_root))}/[0-9a-f]{{2}}/[0-9a-f]{{64}}\.json$"):
+        runner.run([job])
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("output, raw", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.5e-11, timestep = 9e-24\ntran simulation(s) aborted\n", None),
+    ("Warning: singular matrix:  check node out\n", raw_bytes()),
+    (CLEAN, raw_bytes((0.0, 0.3, float("nan")))),
+])
+def test_deck_failure_with_disk_space_is_cached(faked, output, raw):
+    runner, fake = faked
+    job = fake(output, raw)
+
+    [record] = runner.run([job])
+
+    assert record["ok"] is False
+    assert read_record(runner.record_path(record["key"])) == record
+    [again] = runner.run([job])
+    assert again == record
+    assert (runner.simulated, runner.cached) == (1, 1)
+
+
+@pytest.mark.ngspice
+def test_good_raw_file_is_measured(faked):
+    runner, fake = faked
+
+    [record] = runner.run([fake(CLEAN, raw_bytes())])
+
+    assert record["ok"] and record["values"] == {"last": 0.6}
+
+
+def written_to(folder, target):
+    """The runner's RC deck with its raw file written to target instead of the run folder."""
+    job = rc_job(project_copy(folder))
+    job.deck = job.deck.replace("write out.raw v(out)", f"write {target} v(out)")
+    return job
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("target, message", [
+    ("/dev/full", r"ngspice ended normally without a complete out\.raw in .*: no raw file; [\d.]+ MiB free$"),
+    ("missing/out.raw", r"no such file or directory while writing missing/out\.raw in "),
+])
+def test_raw_file_that_ngspice_cannot_write_is_not_cached(tmp_path, runner, target, message):
+    job = written_to(tmp_path / "project", target)
+
+    for attempt in range(2):
+        with pytest.raises(RunError, match=f"^rc: {message}"):
+            runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+# OPTIONS THAT NGSPICE REFUSES
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("line", [
+    "setAnalysisParm(options) ci_curOpt: unsupported integration method",
+    "Warning -- Option maxord > 6 not allowed in ngspice",
+    "Warning -- Option maxord < 1 not allowed in ngspice",
+    "Error: bad type given for option reltol --",
+    "Error:  reltol equals what?.",
+    "WARNING - Rshunt option too small.  Ignored.",
+    "Warning: Cannot convert 'option seed=abc' to seed value, skipped!",
+])
+def test_option_that_ngspice_refuses_fails_the_deck_uncached(faked, line):
+    runner, fake = faked
+    job = fake(f"{CLEAN}\n{line}\n", raw_bytes())
+
+    with pytest.raises(RunError, match=rf"^rc: ngspice did not accept an option: {re.escape(line)}"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options, refused", [
+    (".options method=foo", "unsupported integration method"),
+    (".options maxord=7", "Option maxord > 6 not allowed in ngspice"),
+    (".options maxord=0", "Option maxord < 1 not allowed in ngspice"),
+    (".options reltol=abc", "bad type given for option reltol"),
+    (".options reltol=", "reltol equals what?"),
+])
+def test_option_refused_by_ngspice_stops_the_run(tmp_path, runner, options, refused):
+    job = rc_job(project_copy(tmp_path / "project"))
+    job.deck = job.deck.replace("\n.control", f"\n{options}\n.control", 1)
+
+    with pytest.raises(RunError, match=f"^rc: ngspice did not accept an option: .*{re.escape(refused)}"):
+        runner.run([job])
+    assert cache_files(runner, "*.json") == []
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("options", [".options method=gear maxord=2 reltol=1e-4", ".options maxord=6",
+                                     ".options maxord=1"])
+def test_options_ngspice_takes_run(tmp_path, runner, options):
+    job = rc_job(project_copy(tmp_path / "project"))
+    job.deck = job.deck.replace("\n.control", f"\n{options}\n.control\noption method=trapezoidal maxord=2", 1)
+
+    [record] = runner.run([job])
+
+    assert record["ok"], record.get("message")
+
+
+# PATHS WITH A BLANK
+
+@pytest.mark.ngspice
+def test_build_folder_with_a_blank_runs(tmp_path):
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    runner = Runner(tmp_path / "build with blank", OSDI, executor=executor, progress=lambda text: None)
+
+    [record] = runner.run([rc_job(project_copy(tmp_path / "project"))])
+    executor.shutdown()
+
+    assert record["ok"], record.get("message")
+    [run_folder] = (tmp_path / "build with blank" / "run").iterdir()
+    osdi = (tmp_path / "build with blank" / "inputs" / ngspice.file_hash(OSDI)).resolve()
+    assert (run_folder / ".spiceinit").read_text().splitlines()[0] == f"osdi '{osdi}'"
+
+
+@pytest.mark.ngspice
+def test_build_folder_with_a_quote_is_refused(tmp_path):
+    executor = concurrent.futures.ThreadPoolExecutor(1)
+    runner = Runner(tmp_path / "build's copy", OSDI, executor=executor, progress=lambda text: None)
+
+    with pytest.raises(RunError, match=r"^rc: the OSDI copy .*build's copy.* holds a single quote, which ngspice's "
+                                       r"osdi command cannot take"):
+        runner.run([rc_job(project_copy(tmp_path / "project"))])
+    executor.shutdown()
+    assert list((tmp_path / "build's copy").rglob("*.json")) == []
 
 
 # FIRST FAILURE STOPS THE RUN

@@ -297,8 +297,8 @@ def test_deck_of_a_small_path_holds_header_cells_chains_and_receiver_and_no_card
 
     assert lines[0] == "* urban-pi path small from a rise input"
     includes = [line for line in lines if line.startswith(".include")]
-    assert includes == [f".include {setting.header}", f".include {files['NAND2xp33_ASAP7_75t_R']}",
-                        f".include {files[RECEIVER]}"]
+    assert includes == [f'.include "{path}"' for path in (setting.header, files["NAND2xp33_ASAP7_75t_R"],
+                                                          files[RECEIVER])]
     assert not any(re.match(r"(?i)^\.(temp|lib|model|param)\b", line) or "7nm_" in line for line in lines)
     assert "vdd vdd 0 0.63" in lines
     assert "vside_s1_B side_s1_B 0 0.63" in lines

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import cli, config, drift, driftbench, kit, ngspice, results
+from urban_pi import cli, config, drift, driftbench, edits, kit, nets, netbench, ngspice, results
 from urban_pi.driftbench import DriftBenchError
 from urban_pi.results import ResultsError
 
+from .test_edits import _Capture
 from .test_inputs import _environment, _stand_in
 
 ROOT = Path(__file__).parent.parent
@@ -24,9 +25,9 @@ NET = "NAND2xp33.A.Y.B=1.rise.thin.100"
 PHIG = ("phig    = 4.372", "phig    = 4.392")
 
 
-def _project(tmp_path):
+def _project(tmp_path, build_name="build"):
     """A build folder with our sample Liberty, a one-net list and a copy of the typical card."""
-    build = tmp_path / "build"
+    build = tmp_path / build_name
     (build / "lib" / "tt").mkdir(parents=True)
     shutil.copy(SAMPLE_LIBRARY, build / "lib" / "tt" / "urban_pi_R_tt.lib")
     (tmp_path / "nets.toml").write_text(
@@ -36,10 +37,10 @@ def _project(tmp_path):
     return build
 
 
-def _configuration(folder, file_name="tt.toml", name="tt", pin=None):
+def _configuration(folder, file_name="tt.toml", name="tt", pin=None, temp=25):
     include = f'{{ path = "card.pm", sha256 = "{pin}" }}' if pin else '"card.pm"'
     path = folder / file_name
-    path.write_text(f'name = "{name}"\nflavour = "R"\ncorner = "tt"\ntemp = 25\nvdd = 0.7\n'
+    path.write_text(f'name = "{name}"\nflavour = "R"\ncorner = "tt"\ntemp = {temp}\nvdd = 0.7\n'
                     f'include = [{include}]\nnets = "nets.toml"\n')
     return path
 
@@ -179,7 +180,7 @@ def test_drift_with_a_net_missing_or_a_garbled_set_exits_2(tmp_path, capsys):
     gone = missing["nets"].pop(1)["net"]
     (tmp_path / "lost").mkdir()
     lost = tmp_path / "lost" / reference.name
-    lost.write_text(json.dumps(missing))
+    lost.write_text(json.dumps(drift.seal(missing)))
     status, _, error = _drift(tmp_path, reference, lost, capsys)
     assert status == 2 and gone in error
 
@@ -190,6 +191,20 @@ def test_drift_with_a_net_missing_or_a_garbled_set_exits_2(tmp_path, capsys):
 
     status, _, error = _drift(tmp_path, reference, tmp_path / "nowhere.json", capsys)
     assert status == 2 and "nowhere.json" in error
+
+
+def test_drift_of_a_stored_set_with_one_figure_raised_5_pct_exits_2_naming_the_file(tmp_path, capsys):
+    reference, document = _committed()
+    changed = json.loads(json.dumps(document))
+    changed["nets"][0]["far_delay_ps"] *= 1.05
+    (tmp_path / "changed").mkdir()
+    path = tmp_path / "changed" / reference.name
+    path.write_text(results.text(changed))
+    status, output, error = _drift(tmp_path, reference, path, capsys)
+
+    assert status == 2 and output == ""
+    assert f"result set {path} no longer matches its digest" in error
+    assert "rerun its configuration with urban-pi nets CONFIG" in error and "Traceback" not in error
 
 
 def test_pinned_include_that_no_longer_matches_stops_the_run_with_exit_2(tmp_path, capsys):
@@ -226,17 +241,210 @@ def test_failed_deck_exits_2_for_drift_and_1_for_nets(tmp_path):
     assert not (build / "results").exists()
 
 
+@pytest.mark.ngspice
+def test_nets_runs_in_a_build_folder_with_a_blank(tmp_path, capsys):
+    build = _project(tmp_path, "my build")
+    status = cli.main(["--build", str(build), "nets", str(_configuration(tmp_path))])
+    output = capsys.readouterr()
+
+    assert status == 0, output.err
+    (stored,) = (build / "results").glob("tt-*.json")
+    assert drift.load_set(stored)["nets"][0]["net"] == NET
+    assert "model extrapolation" not in output.out
+
+
+@pytest.mark.ngspice
+def test_nets_marks_a_temperature_just_below_the_model_range_as_extrapolation(tmp_path, capsys):
+    build = _project(tmp_path)
+    status = cli.main(["--build", str(build), "nets", str(_configuration(tmp_path, temp=-40.5))])
+    output = capsys.readouterr()
+
+    assert status == 0, output.err
+    assert "model extrapolation: -40.5 C lies outside the model card's range of -40 C to 125 C" in output.out
+
+
+# SIDES
+
+def test_drift_of_one_stored_set_against_itself_says_so(tmp_path, capsys):
+    reference, document = _committed()
+    status, output, _ = _drift(tmp_path, reference, reference, capsys)
+    assert status == 0 and "Both sides  one stored set, read from one file" in output.splitlines()
+
+    (tmp_path / "copy").mkdir()
+    shutil.copy(reference, tmp_path / "copy")
+    status, output, _ = _drift(tmp_path, reference, tmp_path / "copy" / reference.name, capsys)
+    assert status == 0 and f"Both sides  the same set {document['set']}" in output.splitlines()
+
+
+# OUTPUTS
+
+def _sides(tmp_path):
+    """Copies of the committed reference and its up candidate, and the bytes of each."""
+    folder = tmp_path / "sets"
+    folder.mkdir()
+    paths = [Path(shutil.copy(path, folder)) for path in (_committed()[0], next(CASES.glob("up-*.json")))]
+    return paths, {path: path.read_bytes() for path in paths}
+
+
+def test_drift_refuses_an_output_onto_a_side_a_stored_set_or_a_cache_record(tmp_path, capsys):
+    (reference, candidate), kept = _sides(tmp_path)
+    build = tmp_path / "build"
+    stored, _ = results.store(drift.load_set(reference), build)
+    record = build / "cache" / "ab" / f"ab{'0' * 62}.json"
+    record.parent.mkdir(parents=True)
+    record.write_text("{}\n")
+    kept.update({stored: stored.read_bytes(), record: record.read_bytes()})
+
+    for option, target, reason in [
+            ("--csv", reference, "the reference"), ("--markdown", candidate, "the candidate"),
+            ("--csv", stored, "stored result sets"), ("--markdown", build / "results" / "new.md", "stored result sets"),
+            ("--csv", build / "drift" / ".." / "results" / stored.name, "stored result sets"),
+            ("--markdown", record, "cache records"), ("--csv", build / "cache" / "drift.csv", "cache records")]:
+        status = cli.main(["--build", str(build), "drift", str(reference), str(candidate), option, str(target)])
+        output = capsys.readouterr()
+        assert status == 2, (option, target, output.err)
+        assert f"{option} {target}" in output.err and reason in output.err and "Traceback" not in output.err
+        assert output.out == ""
+    assert {path: path.read_bytes() for path in kept} == kept
+    assert not (build / "drift").exists() and not (build / "results" / "new.md").exists()
+    assert not (build / "cache" / "drift.csv").exists()
+
+
+def test_drift_refuses_one_file_for_both_tables_and_a_folder_for_one(tmp_path, capsys):
+    (reference, candidate), _ = _sides(tmp_path)
+    build = tmp_path / "build"
+    target = tmp_path / "table"
+    status = cli.main(["--build", str(build), "drift", str(reference), str(candidate), "--csv", str(target),
+                       "--markdown", str(target)])
+    assert status == 2 and "--csv and --markdown name one file" in capsys.readouterr().err
+
+    target.mkdir()
+    status = cli.main(["--build", str(build), "drift", str(reference), str(candidate), "--csv", str(target)])
+    error = capsys.readouterr().err
+    assert status == 2 and f"--csv {target} is a folder" in error
+    assert not (build / "drift").exists()
+
+
+@pytest.mark.parametrize("target, reason", [
+    ("folder", "is a folder"), ("build/results/nets.toml", "stored result sets"),
+    ("build/cache/ab/nets.toml", "cache records"), ("blocker/nets.toml", "is a file and not a folder")])
+def test_net_list_refuses_an_output_that_is_a_folder_or_in_the_stores(tmp_path, capsys, target, reason):
+    (tmp_path / "folder").mkdir()
+    (tmp_path / "blocker").write_text("a file where a folder would go\n")
+    build = tmp_path / "build"
+    status = cli.main(["--build", str(build), "net-list", "--output", str(tmp_path / target)])
+    error = capsys.readouterr().err
+    assert status == 2 and f"--output {tmp_path / target}" in error and reason in error
+    assert "Traceback" not in error and not (tmp_path / target).is_file()
+
+
+def test_drift_writes_its_tables_into_a_build_folder_with_a_blank(tmp_path, capsys):
+    (reference, candidate), _ = _sides(tmp_path)
+    build = tmp_path / "my build"
+    status = cli.main(["--build", str(build), "drift", str(reference), str(candidate)])
+    assert status == 1, capsys.readouterr().err
+    assert len(list((build / "drift").glob("*.csv"))) == 1 and len(list((build / "drift").glob("*.md"))) == 1
+
+
+# READ-ONLY BUILD FOLDER
+
+@pytest.fixture
+def unwritable(tmp_path):
+    """Copies of the committed sets, a configuration and a build folder that no command may write."""
+    for path in (_committed()[0], next(CASES.glob("up-*.json"))):
+        shutil.copy(path, tmp_path)
+    build = _project(tmp_path)
+    _configuration(tmp_path)
+    build.chmod(0o555)
+    try:
+        yield tmp_path
+    finally:
+        build.chmod(0o755)
+
+
+def _as_reader(argv, folder):
+    """A command in folder. Root writes any folder, so as root it runs without the capabilities that allow that."""
+    prefix = []
+    if os.geteuid() == 0:
+        setpriv = shutil.which("setpriv")
+        if not setpriv:
+            pytest.fail("a command run as root writes a read-only folder, and setpriv is not on PATH to stop that")
+        dropped = "-dac_override,-dac_read_search"
+        prefix = [setpriv, f"--bounding-set={dropped}", f"--inh-caps={dropped}"]
+    return subprocess.run([*prefix, sys.executable, "-m", "urban_pi.cli", *argv], cwd=folder, env=_environment(),
+                          capture_output=True, text=True, check=False)
+
+
+def test_drift_of_stored_sets_in_a_read_only_build_prints_its_table_and_exits_2(unwritable):
+    reference, candidate = (next(unwritable.glob(f"{kind}-*.json")) for kind in ("reference", "up"))
+    found = _as_reader(["--build", "build", "drift", reference.name, candidate.name, "--thresholds",
+                        str(ROOT / drift.THRESHOLDS)], unwritable)
+
+    assert found.returncode == 2, found.stderr
+    assert "Flagged nets  1" in found.stdout and "far_delay_ps" in found.stdout
+    assert "could not write the drift table" in found.stderr and "Traceback" not in found.stderr
+    assert not (unwritable / "build" / "drift").exists()
+
+
+@pytest.mark.parametrize("command", ["nets", "drift"])
+def test_a_run_into_a_read_only_build_exits_2_before_any_deck(unwritable, command):
+    argv = {"nets": ["nets", "tt.toml"], "drift": ["drift", next(unwritable.glob("reference-*.json")).name, "tt.toml",
+                                                   "--thresholds", str(ROOT / drift.THRESHOLDS)]}[command]
+    found = _as_reader(["--build", "build", *argv], unwritable)
+
+    assert found.returncode == 2, found.stderr
+    assert "build folder build cannot be written" in found.stderr and "Traceback" not in found.stderr
+    assert list((unwritable / "build").iterdir()) == [unwritable / "build" / "lib"]
+
+
+# DEVICE EDITS
+
+@pytest.mark.parametrize("cell, decks", [("INVx2_ASAP7_75t_R", []),
+                                         ("NAND2xp33_ASAP7_75t_R", ["INVx2_ASAP7_75t_R/A/pincap/tt"])])
+def test_an_edit_of_a_missing_device_is_refused_after_the_decks_the_doc_names(tmp_path, cell, decks):
+    kit_access = kit.Kit()
+    setting = netbench.kit_setting(kit_access, "R", "tt", tmp_path)
+    edited = netbench.Setting(setting.corner, "R", setting.header, setting.netlist, edits=(edits.Edit(cell, "M9", 1),))
+    net = nets.parse("NAND2xp33.A.Y.B=1.fall.thin.100")
+    runner = _Capture()
+    with pytest.raises(edits.EditError, match=f"cell {cell} has 0 devices named M9"):
+        netbench.simulate_nets(runner, kit_access, edited, nets.NetList("INVx2", 1.0, 20.0, (net,), (net,)),
+                               tmp_path, playback=False)
+    assert [job.name for job in runner.jobs] == decks
+
+
 # DRIFT BENCH
 
-def test_committed_candidates_are_what_the_generator_derives():
+def _derive():
     sys.path.insert(0, str(CASES))
     try:
         import derive
     finally:
         sys.path.remove(str(CASES))
-    _, reference = _committed()
+    return derive
+
+
+def test_committed_sets_are_sealed_and_the_candidates_are_what_the_generator_derives():
+    derive = _derive()
+    path, reference = _committed()
+    assert path.read_text() == results.text(reference)
+    assert reference["digest"] == drift.set_digest(reference)
     for document in derive.derive(reference, drift.read_thresholds(ROOT / drift.THRESHOLDS)):
         assert (CASES / f"{document['set']}.json").read_text() == results.text(document)
+
+
+def test_the_generator_seals_a_reference_stored_without_a_digest_and_refuses_a_changed_one(tmp_path):
+    derive = _derive()
+    path, reference = _committed()
+    unsealed = {key: value for key, value in reference.items() if key != "digest"}
+    (tmp_path / path.name).write_text(results.text(unsealed))
+    assert derive.reference_set(tmp_path / path.name) == reference
+
+    changed = json.loads(json.dumps(reference))
+    changed["nets"][0]["far_delay_ps"] *= 1.05
+    (tmp_path / path.name).write_text(results.text(changed))
+    with pytest.raises(drift.DriftError, match="no longer matches its digest"):
+        derive.reference_set(tmp_path / path.name)
 
 
 def test_committed_cases_give_one_flag_up_and_down_and_none_short():
@@ -261,7 +469,7 @@ def test_missing_or_stray_committed_sets_are_refused(tmp_path):
     (up,) = tmp_path.glob("up-*.json")
     stray = json.loads(up.read_text())
     stray["configuration"]["derived_from"] = "other-000000000000"
-    up.write_text(results.text(stray))
+    up.write_text(results.text(drift.seal(stray)))
     with pytest.raises(DriftBenchError, match="is not derived from reference-"):
         driftbench.committed_cases(tmp_path)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import cli, synth
+from urban_pi import cli, kit, synth
 from urban_pi.synth import SynthError
 
 LIBRARY = Path(__file__).parent.parent / "libs" / "urban_pi_R_tt.lib"
@@ -27,6 +27,14 @@ LATCH_DESIGN = """module top (a, b, en, y, q);
   always @*
     if (en)
       q = a;
+endmodule
+"""
+
+# The assignment lacks its semicolon, so that Yosys stops at line 5
+BROKEN_DESIGN = """module top (a, y);
+  input a;
+  output y;
+  assign y = ~a
 endmodule
 """
 
@@ -137,6 +145,30 @@ def test_latch_is_counted_as_one_unmapped_cell(tmp_path, cells):
     assert mapping.cells == {NAND2: 1, LATCH: 1}
     assert mapping.unmapped == {LATCH: 1}
     assert any("Latch inferred" in warning for warning in mapping.yosys_warnings)
+
+
+def test_syntax_error_names_the_design_and_its_line(tmp_path, cells):
+    design = tmp_path / "broken1.v"
+    design.write_text(BROKEN_DESIGN)
+    with pytest.raises(SynthError) as raised:
+        synth.map_design(tmp_path / "run", design, LIBRARY, cells)
+    message = str(raised.value)
+    assert f"Yosys exited with 1 on broken1.v: {design}:5: ERROR: syntax error, unexpected TOK_ENDMODULE; see" \
+        in message
+    assert message.count("ERROR") == 1
+    assert not (tmp_path / "run" / synth.NETLIST).exists()
+
+
+@pytest.mark.parametrize("lines, first", [
+    (["Warning: x", "design.v:5: ERROR: syntax error", "ERROR: ABC: cannot stat liberty file"],
+     "design.v:5: ERROR: syntax error"),
+    (["ERROR: ABC: cannot stat liberty file", "design.v:5: ERROR: syntax error"],
+     "ERROR: ABC: cannot stat liberty file"),
+    (["Warning: x", "design.v: ERROR: no line", "ERROR ABC", " ERROR: indented"], None),
+    ([], None),
+], ids=["located_first", "bare_first", "none_that_reads", "empty"])
+def test_first_yosys_error_line(lines, first):
+    assert synth.first_error(lines) == first
 
 
 def test_library_without_nand2_xor2_and_aoi22_fails_the_mapping(tmp_path):
@@ -343,6 +375,27 @@ def test_bench_on_a_library_that_cannot_map_exits_2(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "unmapped_cells" not in captured.out
     assert "Yosys exited with 1" in captured.err
+
+
+def test_bench_on_a_design_with_a_syntax_error_exits_2_with_its_line(tmp_path, capsys):
+    build = _build(tmp_path)
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    (designs / "broken1.v").write_text(BROKEN_DESIGN)
+    assert cli.main(["--build", str(build), "synth-bench", "--corner", "tt", "--designs", str(designs)]) == 2
+    captured = capsys.readouterr()
+    assert "unmapped_cells" not in captured.out
+    assert f"{designs / 'broken1.v'}:5: ERROR: syntax error, unexpected TOK_ENDMODULE" in captured.err
+
+
+def test_bench_help_gives_the_defaults_the_command_uses(capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["synth-bench", "--help"])
+    assert raised.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert f"(default: {', '.join(kit.CORNERS)}, every corner of the kit)" in text
+    assert f"(default: {synth.DESIGNS})" in text
+    assert "SIGNOFF_CORNER" not in text
 
 
 def test_run_under_signoff_maps_in_the_folder_signoff_gives_it(tmp_path, capsys, monkeypatch):

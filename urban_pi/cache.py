@@ -171,15 +171,24 @@ def write_record(path, record):
     return record
 
 
-def check_cache(cache_root):
-    """(path, message) of every record under cache_root that does not read; values are not shape-checked."""
-    problems = []
+def survey(cache_root):
+    """The records under cache_root that do not read, as (path, message), and the records of failed decks, as
+    (path, record); values are not shape-checked."""
+    unreadable, failures = [], []
     for path in sorted(Path(cache_root).rglob("*.json")):
         try:
-            read_record(path, cache_root=cache_root)
+            record = read_record(path, cache_root=cache_root)
         except CacheError as error:
-            problems.append((path, str(error)))
-    return problems
+            unreadable.append((path, str(error)))
+            continue
+        if not record["ok"]:
+            failures.append((path, record))
+    return unreadable, failures
+
+
+def check_cache(cache_root):
+    """(path, message) of every record under cache_root that does not read."""
+    return survey(cache_root)[0]
 
 
 def drop_records(cache_root, names):
@@ -196,3 +205,11 @@ def drop_records(cache_root, names):
     for path in paths:
         path.unlink(missing_ok=True)
     return paths
+
+
+def drop_failures(cache_root):
+    """Remove the records of failed decks under cache_root; returns (path, record) of each one removed."""
+    _, failures = survey(cache_root)
+    for path, _ in failures:
+        path.unlink(missing_ok=True)
+    return failures

@@ -19,6 +19,7 @@ from . import results, sample, spef, sta, synth, table, timing_report, wire
 from .testbench import common
 
 DEFAULT_CELLS = "INVx2,NAND2xp33"
+WORKERS_VARIABLE = "URBAN_PI_WORKERS"
 
 
 class CommandError(Exception):
@@ -51,9 +52,11 @@ def _near(path):
         return path
 
 
-def _folders(arguments, sample_path=None, grids_needed=True):
+def _folders(arguments, sample_path=None, grids_needed=True, writes=True, outputs=None, inputs=None):
     """The grid folder and build folder: from the command line, else from the project of the sample or of
-    the current folder."""
+    the current folder. The build folder must take files where the command writes into it. outputs maps each
+    output option to its path, and inputs maps the role of each file the command reads to its path; an output
+    that would replace one of them, a stored set or a cache record is refused here, before anything is written."""
     start = Path(sample_path).resolve().parent if sample_path else Path.cwd()
     project = grid.find_project(start)
     grid_root = getattr(arguments, "grids", None) or (_near(project / grid.GRIDS) if project else None)
@@ -64,22 +67,42 @@ def _folders(arguments, sample_path=None, grids_needed=True):
         where = f"the sample {sample_path}" if sample_path else "the current folder"
         raise grid.GridError(f"no project folder (one that holds {grid.GRIDS}) at or above {where} ({start}); "
                              f"give {' and '.join(missing)}")
-    _check_build(build)
+
+    # The reports and the cache check read the build folder and write nothing into it
+    reads_only = getattr(arguments, "command", None) == "report" or getattr(arguments, "check", False)
+    _check_build(build, writes and not reads_only)
+
+    # Outputs
+    stores = {build / results.RESULTS: "stored result sets", build / "cache": "cache records"}
+    targets = {}
+    for option, path in (outputs or {}).items():
+        if path is None:
+            continue
+        fault = files.output_fault(path, stores, inputs or {})
+        if fault:
+            raise CommandError(f"{option} {path} {fault}")
+        if path.resolve() in targets:
+            raise CommandError(f"{targets[path.resolve()]} and {option} name one file, {path}")
+        targets[path.resolve()] = option
     return grid_root, build
 
 
-def _check_build(build):
+def _check_build(build, writes=True):
     for folder in (build.absolute(), *build.absolute().parents):
         if folder.exists():
             if not folder.is_dir():
                 raise CommandError(f"build folder {build} cannot be made, since {folder} is a file and not a folder")
+            reason = files.unwritable(folder) if writes else None
+            if reason:
+                raise CommandError(f"build folder {build} cannot be written, since no file can be made in {folder} "
+                                   f"({reason}); give a build folder this command may write with --build")
             return
 
 
 @contextlib.contextmanager
 def _running(arguments, build):
     """A runner whose workers and ngspice processes are stopped on any way out but the normal one."""
-    with ngspice.Runner(build, kit.Kit().osdi, workers=arguments.workers, keep_raw=arguments.keep_raw) as runner:
+    with ngspice.Runner(build, kit.Kit().osdi, workers=worker_count(arguments), keep_raw=arguments.keep_raw) as runner:
         try:
             yield runner
         except BaseException:
@@ -273,17 +296,35 @@ def cache_command(arguments):
         return 0
     if not root.is_dir():
         raise cache.CacheError(f"there is no cache folder {root}")
-    bad = cache.check_cache(root)
-    for path, message in bad:
+
+    # Records of failed decks
+    if arguments.drop_failures:
+        removed = cache.drop_failures(root)
+        for path, record in removed:
+            print(f"removed {path} ({record['name']})")
+        print(f"{root}: {len(removed)} records of failed decks removed")
+        return 0
+
+    # A deck's own failure is cached on purpose, so its record is listed and does not fail the check.
+    unreadable, failures = cache.survey(root)
+    for path, message in unreadable:
         print(f"{path}: {message}")
-    print(f"{root}: {len(bad)} records do not read" + ("; drop them with urban-pi cache --drop" if bad else ""))
-    return 2 if bad else 0
+    for path, record in failures:
+        print(f"{path}: failed deck {record['name']}: {record['message']}")
+    hints = []
+    if unreadable:
+        hints.append("drop a record that does not read with urban-pi cache --drop")
+    if failures:
+        hints.append(f"run the failed decks again after urban-pi cache --build {build.absolute()} --drop-failures")
+    print(f"{root}: {len(unreadable)} records do not read, {len(failures)} records of failed decks"
+          + "".join(f"; {hint}" for hint in hints))
+    return 1 if unreadable else 0
 
 
 # NET LIST
 
 def net_list_command(arguments):
-    _, build = _folders(arguments, grids_needed=False)
+    _, build = _folders(arguments, grids_needed=False, writes=False, outputs={"--output": arguments.output})
     kit_access = kit.Kit()
     arcs = netbench.driver_arcs(cell.driver_setups(kit_access, arguments.flavour, "tt"))
     receiver = kit.cell_name(kit.RECEIVER, arguments.flavour)
@@ -487,11 +528,19 @@ def nets_command(arguments):
     path, written = results.store(document, build)
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
     print(f"{'wrote' if written else 'already stored, the same figures'}: {_near(path)}")
+    if drift.outside_model_range(configuration.temp):
+        print(f"model extrapolation: {configuration.temp:g} C lies outside the model card's range of "
+              f"{drift.model_range()}")
     return 0
 
 
 def drift_command(arguments):
-    _, build = _folders(arguments, grids_needed=False)
+    # Stored sets on both sides run nothing, so a build folder that takes no files still gets the table printed
+    runs = any(path.suffix == ".toml" for path in (arguments.reference, arguments.candidate))
+    _, build = _folders(arguments, grids_needed=False, writes=runs,
+                        outputs={"--csv": arguments.csv, "--markdown": arguments.markdown},
+                        inputs={"the reference": arguments.reference, "the candidate": arguments.candidate,
+                                "the threshold file": arguments.thresholds})
     thresholds = drift.read_thresholds(arguments.thresholds)
 
     # Stored sets are read before any run, so that no run of this command can touch them
@@ -522,12 +571,27 @@ def drift_command(arguments):
         except FAILED_RUNS as error:
             raise CommandError(f"{error}; the drift table is not made with a failed deck") from None
 
-    comparison = drift.compare(sides["reference"], sides["candidate"], thresholds)
+    one_file = not configurations and os.path.samefile(arguments.reference, arguments.candidate)
+    comparison = drift.compare(sides["reference"], sides["candidate"], thresholds, one_file=one_file)
     print(drift.terminal(comparison), end="")
+
+    # A table that cannot be written is named, and exit 2 tells a script that its files are missing
     stem = build / "drift" / f"{comparison.reference}__{comparison.candidate}"
-    table_file = files.replace(arguments.csv or stem.with_suffix(".csv"), drift.csv_text(comparison))
-    note = files.replace(arguments.markdown or stem.with_suffix(".md"), drift.markdown(comparison))
-    print(f"wrote {_near(table_file)} and {_near(note)}")
+    tables = {"CSV": (arguments.csv or stem.with_suffix(".csv"), drift.csv_text(comparison)),
+              "Markdown": (arguments.markdown or stem.with_suffix(".md"), drift.markdown(comparison))}
+    written, unwritten = [], []
+    for kind, (path, text) in tables.items():
+        try:
+            written.append(str(_near(files.replace(path, text))))
+        except OSError as error:
+            unwritten.append(f"could not write the drift table as {kind} to {_near(path)}: "
+                             f"{error.strerror or error}")
+    if written:
+        print(f"wrote {' and '.join(written)}")
+    for line in unwritten:
+        print(f"urban-pi: {line}", file=sys.stderr)
+    if unwritten:
+        return 2
     return 1 if drift.failed(comparison) else 0
 
 
@@ -654,6 +718,20 @@ def _workers(text):
     return value
 
 
+def worker_count(arguments):
+    """--workers, else URBAN_PI_WORKERS, which make sets from WORKERS so that it reaches the benches that signoff
+    starts; None leaves the runner at all cores."""
+    if arguments.workers:
+        return arguments.workers
+    text = os.environ.get(WORKERS_VARIABLE)
+    if not text:
+        return None
+    try:
+        return _workers(text)
+    except argparse.ArgumentTypeError as error:
+        raise CommandError(f"{WORKERS_VARIABLE}: {error}") from None
+
+
 PROJECT_BUILD = "build in the project, the nearest folder at or above the sample or the current folder that holds " \
                 f"{grid.GRIDS}"
 
@@ -664,7 +742,7 @@ def _common(parser, build_default, top=False):
     parser.add_argument("--build", type=Path, default=unset, metavar="FOLDER",
                         help=f"build folder for the cache, run folders and outputs (default: {build_default})")
     parser.add_argument("--workers", type=_workers, default=unset, metavar="COUNT",
-                        help="worker processes, one ngspice each (default: all cores)")
+                        help=f"worker processes, one ngspice each (default: {WORKERS_VARIABLE} if set, else all cores)")
     parser.add_argument("--keep-raw", action="store_true", default=False if top else argparse.SUPPRESS,
                         help="keep each binary raw file in its run folder (default: off, deleted once measured)")
     parser.add_argument("--debug", action="store_true", default=False if top else argparse.SUPPRESS,
@@ -713,7 +791,8 @@ def parser():
     _common(listing, PROJECT_BUILD)
     listing.add_argument("--flavour", default="R", help="flavour of the libraries read (default: R)")
     listing.add_argument("--output", type=Path, default=nets.NET_LIST, metavar="FILE",
-                         help=f"net list written (default: {nets.NET_LIST})")
+                         help=f"net list written, a file outside <build>/results and <build>/cache "
+                              f"(default: {nets.NET_LIST})")
 
     bench = commands.add_parser("nets-bench", help="the nets bench: distributed nets and their pi playbacks")
     _common(bench, PROJECT_BUILD)
@@ -726,10 +805,9 @@ def parser():
     _common(mapping, PROJECT_BUILD)
     mapping.add_argument("--flavour", default="R", help="flavour of the Liberty (default: R)")
     mapping.add_argument("--corner", help="corner of the Liberty <build>/lib/<corner>/urban_pi_<flavour>_<corner>.lib "
-                                          "(default: none, SIGNOFF_CORNER, which signoff sets)")
+                                          f"(default: {', '.join(kit.CORNERS)}, every corner of the kit)")
     mapping.add_argument("--designs", type=Path, default=synth.DESIGNS, metavar="FOLDER",
-                         help="folder whose Verilog designs (*.v) are mapped (default: synth in the package's "
-                              "project)")
+                         help="folder whose Verilog designs (*.v) are mapped (default: %(default)s)")
 
     timed = commands.add_parser("paths-bench", help="the paths bench: timed paths in ngspice and in OpenSTA")
     _common(timed, PROJECT_BUILD)
@@ -745,7 +823,10 @@ def parser():
     drifting = commands.add_parser("drift", help="the drift table of a candidate against a reference",
                                    description="Either side is a stored result set (.json) or a configuration "
                                                "(.toml), which is run first. Exit 1 when a row is flagged or a "
-                                               "side includes a kit card of another corner than its own.")
+                                               "side includes a kit card of another corner than its own, and 2 "
+                                               "when the comparison cannot run or a table file is not written. "
+                                               "No table file may replace a side, the thresholds, a stored set "
+                                               "under <build>/results or a cache record under <build>/cache.")
     _common(drifting, PROJECT_BUILD)
     drifting.add_argument("reference", type=Path, help="reference: result set (.json) or configuration (.toml)")
     drifting.add_argument("candidate", type=Path, help="candidate: result set (.json) or configuration (.toml)")
@@ -802,10 +883,15 @@ def parser():
     _common(caching, PROJECT_BUILD)
     action = caching.add_mutually_exclusive_group(required=True)
     action.add_argument("--check", action="store_true",
-                        help="print every record of <build>/cache that does not read and exit 2 if there is one "
-                             "(default: off; give --check or --drop)")
+                        help="print every record of <build>/cache that does not read and every record of a failed "
+                             "deck with its message; exit 1 if a record does not read, 0 if every record reads, "
+                             "failed decks or not, since a deck's own failure is cached on purpose, and 2 without a "
+                             "cache folder (default: off; give --check, --drop or --drop-failures)")
     action.add_argument("--drop", nargs="+", metavar="KEY_OR_PATH",
                         help="remove the records of <build>/cache given by key or path (default: none)")
+    action.add_argument("--drop-failures", action="store_true",
+                        help="remove every record of a failed deck from <build>/cache, so that those decks run "
+                             "again, and print how many (default: off)")
     return top
 
 

@@ -3,10 +3,11 @@ import hashlib
 import math
 import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
-from . import edits, kit
+from . import deck, edits, kit
 
 KEYS = ("name", "flavour", "corner", "temp", "vdd", "include", "options", "nets", "edit")
 OPTIONAL = ("options", "edit")
@@ -15,14 +16,71 @@ DEVICE = re.compile(r"M[0-9]+")
 
 # Patterns are applied with fullmatch, since a $ anchor lets a value end in a newline
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
-OPTION_NAME = re.compile(r"[a-z][a-z0-9_]*")
-WORD = re.compile(r"[A-Za-z0-9.+-]+")
 SHA256 = re.compile(r"[0-9a-f]{64}")
 VARIABLE = re.compile(r"\$(?:\{([A-Za-z_][A-Za-z0-9_]*)\}|([A-Za-z_][A-Za-z0-9_]*))?")
 
 
 class ConfigError(ValueError):
     pass
+
+
+# NGSPICE OPTIONS
+
+@dataclasses.dataclass(frozen=True)
+class Real:
+    least: float
+    below: float = math.inf
+
+    def fault(self, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            return "not a number"
+        if not _finite(value):
+            return "not a finite number"
+        if not self.least <= value < self.below:
+            limit = f" and below {self.below:g}" if self.below < math.inf else ""
+            return f"not a number of at least {self.least!r}{limit}"
+        return None
+
+
+@dataclasses.dataclass(frozen=True)
+class Integer:
+    least: int
+    most: int
+
+    def fault(self, value):
+        if isinstance(value, bool) or not isinstance(value, int):
+            return "not an integer"
+        if not self.least <= value <= self.most:
+            return f"not an integer from {self.least} to {self.most}"
+        return None
+
+
+@dataclasses.dataclass(frozen=True)
+class Word:
+    words: tuple
+
+    def fault(self, value):
+        return None if value in self.words else f"not one of {', '.join(self.words)}"
+
+
+# ngspice 45 reads 5e-324, the least positive float, as 0, so a real option takes no value below the least normal
+# float. An integer option is a C int in ngspice, where 2147483648 wraps to a negative count, and ngspice moves a
+# maxord outside 1 to 6 to the nearer end with a warning.
+LEAST_REAL = sys.float_info.min
+GREATEST_INT = 2**31 - 1
+
+OPTIONS = {
+    "reltol": Real(LEAST_REAL, below=1.0),  # relative tolerance
+    "abstol": Real(LEAST_REAL),  # current tolerance, A
+    "vntol": Real(LEAST_REAL),  # voltage tolerance, V
+    "chgtol": Real(LEAST_REAL),  # charge tolerance, C
+    "trtol": Real(LEAST_REAL),  # truncation error factor
+    "gmin": Real(LEAST_REAL),  # least conductance, S
+    "itl1": Integer(1, GREATEST_INT),  # DC iterations
+    "itl4": Integer(1, GREATEST_INT),  # transient iterations a time point
+    "maxord": Integer(1, 6),  # integration order
+    "method": Word(("trap", "gear")),  # integration rule
+}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -113,6 +171,21 @@ def _file(folder, written, where):
     return path
 
 
+def _model(path, written, where):
+    """Refuse a model file that does not read, holds nothing but blanks or has a path that no include line
+    carries."""
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ConfigError(f"{where}: {written} names {path}, which does not read: {error}") from None
+    if not data.strip():
+        raise ConfigError(f"{where}: {written} names {path}, which is empty")
+    try:
+        deck.include_line(path)
+    except deck.DeckError as error:
+        raise ConfigError(f"{where}: {written} names {path}; {error}") from None
+
+
 def _includes(folder, entries):
     if not isinstance(entries, list):
         raise ConfigError(f"key include is {entries!r}, not a list of model files")
@@ -138,6 +211,7 @@ def _includes(folder, entries):
         else:
             raise ConfigError(f"{where} is {entry!r}, not a path or a table of path and sha256")
         path = _file(folder, written, where)
+        _model(path, written, where)
         for earlier, include in enumerate(found, 1):
             if include.path == path:
                 raise ConfigError(f"{where}: {written} names the file of entry {earlier} again")
@@ -149,23 +223,18 @@ def _options(options):
     if not isinstance(options, dict):
         raise ConfigError(f"key options is {options!r}, not a table of option names and values")
     for name, value in options.items():
-        if not OPTION_NAME.fullmatch(name):
-            raise ConfigError(f"key options: the option name {name!r} is not lower-case letters, digits and "
-                              f"underscores starting with a letter")
-        if isinstance(value, str):
-            plain = WORD.fullmatch(value)
-        else:
-            plain = isinstance(value, (int, float)) and not isinstance(value, bool)
-        if not plain:
-            raise ConfigError(f"key options: {name} is {value!r}, not a number or a plain word")
-        if not isinstance(value, str) and not _finite(value):
-            raise ConfigError(f"key options: {name} is {value!r}, not a finite number")
+        if name not in OPTIONS:
+            raise ConfigError(f"key options.{name} is not an ngspice option that the bench supports; it takes "
+                              f"{', '.join(OPTIONS)}")
+        fault = OPTIONS[name].fault(value)
+        if fault:
+            raise ConfigError(f"key options.{name} is {value!r}, {fault}")
     return tuple(options.items())
 
 
 def _edits(entries, flavour):
     """Device edits of kit cells of the configuration's flavour, each a cell, a device of the kit's netlist and
-    its nfin; whether the cell and device exist is checked against the netlist before any deck."""
+    its nfin; whether the device exists is checked against the netlist when the edited copy is written."""
     if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
         raise ConfigError(f"key edit is {entries!r}, not a list of [[edit]] tables")
     found = []
@@ -259,7 +328,7 @@ def header_text(configuration):
     """The header of the configuration's decks. Its first line names the configuration and not its file, so that
     identical configurations in two files run the same decks."""
     lines = [f"* configuration {configuration.name}"]
-    lines += [f".include {include.path}" for include in configuration.includes]
+    lines += [deck.include_line(include.path) for include in configuration.includes]
     lines += [f".temp {_number_text(configuration.temp)}", f".param vdd={_number_text(configuration.vdd)}"]
     return "\n".join(lines) + "\n"
 

@@ -7,8 +7,12 @@ from . import files
 
 TEMPLATES = Path(__file__).parent / "decks"
 
-INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]+"|'[^']+'|\S+)(?:\s+(\S+))?\s*$""", re.IGNORECASE)
+INCLUDE = re.compile(r"\s*\.(include|inc|lib)(\s.*)?", re.IGNORECASE)
+FIELD = re.compile(r"""\s*("[^"]*"|'[^']*'|[^\s"']\S*)""")
 DIGEST = re.compile(r"[0-9a-f]{64}")
+
+# The characters at which str.splitlines ends a line
+LINE_BREAK = re.compile(r"[\n\r\v\f\x1c\x1d\x1e\x85\u2028\u2029]")
 
 
 class DeckError(Exception):
@@ -48,23 +52,63 @@ def _logical_lines(text):
     return [logical for logical, _ in _lines(text)]
 
 
-def _include(line):
-    match = INCLUDE.match(line)
+def include_line(path):
+    """The .include line of a file, its path in double quotes so that a blank in it is read as part of it."""
+    text = str(path)
+    if '"' in text or LINE_BREAK.search(text):
+        raise DeckError(f"the path {text!r} holds a double quote or a line break, which no include line can carry")
+    return f'.include "{text}"'
+
+
+def _fields(text):
+    """The fields of an include line after its keyword, each quoted one without its quotes; None where a quote
+    is left open."""
+    fields, position = [], 0
+    while text[position:].strip():
+        match = FIELD.match(text, position)
+        if not match:
+            return None
+        field = match.group(1)
+        fields.append(field[1:-1] if field[0] in "\"'" else field)
+        position = match.end()
+    return fields
+
+
+def _include(line, source):
+    """The file and .lib section that a line includes, or None for a line that includes nothing."""
+    match = INCLUDE.fullmatch(line)
+    if not match:
+        return None
+    keyword, fields = match.group(1).lower(), _fields(match.group(2) or "")
+
+    def garbled(problem):
+        return DeckError(f"{source}: {line.strip()} {problem}")
+
+    if fields is None:
+        raise garbled("has an unclosed quote")
+    if not fields:
+        raise garbled("names no file")
+    if keyword != "lib":
+        if len(fields) > 1:
+            raise garbled("names more than one file; a path with a blank is written in double quotes")
+        return fields[0], None
 
     # A .lib line with one argument opens a section of a library file; it includes nothing.
-    if match and match.group(1).lower() == "lib" and match.group(3) is None:
+    if len(fields) == 1:
         return None
-    return match
+    if len(fields) > 2:
+        raise garbled("does not read as .lib FILE SECTION")
+    return fields[0], fields[1]
 
 
-def _include_target(match, base):
-    name = match.group(2).strip("\"'")
+def _include_target(found, base):
+    name, section = found
     path = Path(name)
     if not path.is_absolute():
         path = Path(base) / path
     if not path.is_file():
         raise DeckError(f"included file {name} does not exist (looked in {base})")
-    return path.resolve(), match.group(3)
+    return path.resolve(), section
 
 
 def _label(path, section):
@@ -88,7 +132,13 @@ def _encode(text):
 
 
 def _read(path, section=None):
-    text = _decode(Path(path).read_bytes())
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise DeckError(f"included file {path} does not read: {error}") from None
+    if not data.strip():
+        raise DeckError(f"included file {path} is empty")
+    text = _decode(data)
     return _section(text, section, path) if section else text
 
 
@@ -97,10 +147,10 @@ def walk(text, base, source="deck", seen=(), visited=None):
     visited = set() if visited is None else visited
     yield source, text
     for line in _logical_lines(text):
-        match = _include(line)
-        if not match:
+        found = _include(line, source)
+        if not found:
             continue
-        path, section = _include_target(match, base)
+        path, section = _include_target(found, base)
         label = _label(path, section)
         if label in seen:
             raise DeckError(f"{label} includes itself")
@@ -112,22 +162,18 @@ def walk(text, base, source="deck", seen=(), visited=None):
 
 # CONTENT HASH
 
-def _rewrite(text, reach):
+def _rewrite(text, reach, source):
     """The digest of a text whose include lines read '.include sha256:<digest of what they reach>', and the
-    text with each include line replaced as reach(match, physical) returns it with that digest."""
+    text with each include line replaced as reach(found, logical, physical) returns it with that digest."""
     hashed, rewritten = [], []
     for logical, physical in _lines(text):
-        match = _include(logical)
-        if match:
-            digest, physical = reach(match, physical)
+        found = _include(logical, source)
+        if found:
+            digest, physical = reach(found, logical, physical)
             logical = f".include sha256:{digest}"
         hashed.append(logical)
         rewritten.append(physical)
     return hashlib.sha256(_encode("\n".join(hashed))).hexdigest(), "".join(rewritten)
-
-
-def _quoted(path):
-    return f'"{path}"' if re.search(r"\s", str(path)) else f"{path}"
 
 
 def _ending(physical):
@@ -138,14 +184,14 @@ def content_hash(text, base, seen=()):
     """SHA-256 of a deck or file with each include line replaced by the hash of what it reaches.
 
     A .lib FILE SECTION line hashes as an include of the section's text, which is how it is stored."""
-    def reach(match, physical):
-        path, section = _include_target(match, base)
+    def reach(found, logical, physical):
+        path, section = _include_target(found, base)
         label = _label(path, section)
         if label in seen:
             raise DeckError(f"{label} includes itself")
         return content_hash(_read(path, section), path.parent, (*seen, label)), physical
 
-    return _rewrite(text, reach)[0]
+    return _rewrite(text, reach, seen[-1] if seen else "deck")[0]
 
 
 # STORE
@@ -178,8 +224,8 @@ def store(text, base, store_root):
     texts, stored = {}, {}
 
     def stored_text(text, base, seen):
-        def reach(match, physical):
-            path, section = _include_target(match, base)
+        def reach(found, logical, physical):
+            path, section = _include_target(found, base)
             label = _label(path, section)
             if label in seen:
                 raise DeckError(f"{label} includes itself")
@@ -191,9 +237,9 @@ def store(text, base, store_root):
                 put(store_root, digest, _encode(copy))
                 stored[label] = digest
             digest = stored[label]
-            return digest, f".include {_quoted(store_root / digest)}{_ending(physical)}"
+            return digest, include_line(store_root / digest) + _ending(physical)
 
-        return _rewrite(text, reach)
+        return _rewrite(text, reach, seen[-1] if seen else "deck")
 
     digest, text = stored_text(text, base, ())
     return text, digest
@@ -205,21 +251,22 @@ def check_stored(text, store_root):
     store_root = Path(store_root).resolve()
 
     def digest_of(text, seen):
-        def reach(match, physical):
-            path = Path(match.group(2).strip("\"'"))
-            if match.group(3) is not None or path.parent != store_root or not DIGEST.fullmatch(path.name):
-                raise DeckError(f"{match.group(0).strip()} names no stored input under {store_root}")
+        def reach(found, logical, physical):
+            name, section = found
+            path = Path(name)
+            if section is not None or path.parent != store_root or not DIGEST.fullmatch(path.name):
+                raise DeckError(f"{logical.strip()} names no stored input under {store_root}")
             if path.name in seen:
                 raise DeckError(f"stored input {path} includes itself")
             if not path.is_file():
                 raise DeckError(f"stored input {path} is missing")
-            found = digest_of(_read(path), (*seen, path.name))
-            if found != path.name:
-                raise DeckError(f"stored input {path} hashes to {found}, remove it so that the next run stores "
+            digest = digest_of(_read(path), (*seen, path.name))
+            if digest != path.name:
+                raise DeckError(f"stored input {path} hashes to {digest}, remove it so that the next run stores "
                                 f"it again")
-            return found, physical
+            return digest, physical
 
-        return _rewrite(text, reach)[0]
+        return _rewrite(text, reach, str(store_root / seen[-1]) if seen else "deck")[0]
 
     return digest_of(text, ())
 

@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import hashlib
 import io
 import json
 import math
@@ -13,7 +14,7 @@ QUANTITIES = ("driver_delay_ps", "driver_slew_ps", "far_delay_ps", "far_slew_ps"
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 THRESHOLDS = Path("benches/thresholds.toml")
 
-KEYS = ("set", "name", "configuration", "temp", "corner", "cards", "inputs", "keys", "nets")
+KEYS = ("set", "name", "configuration", "temp", "corner", "cards", "inputs", "keys", "nets", "digest")
 INPUTS = ("configuration", "files", "osdi", "ngspice", "measuring_code", "liberty", "set_code")
 INPUT_TABLES = ("files", "measuring_code")
 ROW_KEYS = ("net", "output_edge", *QUANTITIES, "ceff")
@@ -26,6 +27,7 @@ NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 NET = re.compile(r"[^\s|#][^\s|]*")
 COLUMNS = ("net", "quantity", "reference", "candidate", "drift_pct", "threshold_pct", "flag")
 FLAG = "FLAG"
+RERUN = "rerun its configuration with urban-pi nets CONFIG"
 
 
 class DriftError(ValueError):
@@ -45,6 +47,8 @@ class Row:
 
 @dataclasses.dataclass(frozen=True)
 class Comparison:
+    """same is "file" when both sides were read from one file, "set" when they are sets of one set name, "name"
+    when their names are equal and their sets not, and empty otherwise."""
     reference: str
     candidate: str
     rows: tuple
@@ -52,6 +56,8 @@ class Comparison:
     differing_inputs: tuple
     extrapolated: tuple
     corner_mismatches: tuple
+    differing_configuration: tuple = ()
+    same: str = ""
 
 
 def _number(value):
@@ -68,6 +74,30 @@ def _number(value):
 def _positive(value):
     number = _number(value)
     return number is not None and number > 0.0
+
+
+def outside_model_range(temp):
+    low, high = TEMPERATURE_RANGE_C
+    return not low <= float(temp) <= high
+
+
+def model_range():
+    low, high = TEMPERATURE_RANGE_C
+    return f"{low:g} C to {high:g} C"
+
+
+# DIGEST
+
+def set_digest(document):
+    """The SHA-256 of a set without its digest, figures, conditions, inputs and names alike, written as compact
+    JSON with sorted keys, so that the layout of a stored file does not count."""
+    figures = {key: value for key, value in document.items() if key != "digest"}
+    text = json.dumps(figures, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def seal(document):
+    return dict(document, digest=set_digest(document))
 
 
 # THRESHOLDS
@@ -124,7 +154,7 @@ def _inputs(inputs, where):
         raise DriftError(f"{where} has input ngspice {version!r}, not a version string")
 
 
-def _cards(cards, where):
+def _cards(cards, files, where):
     if not isinstance(cards, dict):
         raise DriftError(f"{where} has cards {cards!r}, not a table of kit corners by file name")
     for name, corner in cards.items():
@@ -133,6 +163,8 @@ def _cards(cards, where):
         if corner not in kit.CORNERS:
             raise DriftError(f"{where} has cards {name} of the corner {corner!r}, not one of "
                              f"{', '.join(kit.CORNERS)}")
+        if name not in files:
+            raise DriftError(f"{where} lists under cards {name}, which is not among its input files")
 
 
 def _ceff(ceff, where):
@@ -165,6 +197,8 @@ def check_set(document, where):
     """The rows of a result set by net name, after a check of the whole set."""
     if not isinstance(document, dict):
         raise DriftError(f"{where} is {type(document).__name__}, not a result set")
+    if "digest" not in document:
+        raise DriftError(f"{where} lacks the digest of its figures; {RERUN}")
     _keys(document, KEYS, where)
 
     # Names
@@ -180,10 +214,10 @@ def check_set(document, where):
         raise DriftError(f"{where} has the configuration {document['configuration']!r}, not a table")
     if _number(document["temp"]) is None:
         raise DriftError(f"{where} has the temperature {document['temp']!r}, not a finite number")
-    if not isinstance(document["corner"], str) or not document["corner"]:
-        raise DriftError(f"{where} has the corner {document['corner']!r}, not a name")
-    _cards(document["cards"], where)
+    if document["corner"] not in kit.CORNERS:
+        raise DriftError(f"{where} has the corner {document['corner']!r}, not one of {', '.join(kit.CORNERS)}")
     _inputs(document["inputs"], where)
+    _cards(document["cards"], document["inputs"]["files"], where)
 
     # Cache keys
     keys = document["keys"]
@@ -204,6 +238,11 @@ def check_set(document, where):
         if row["net"] in rows:
             raise DriftError(f"{where}, net {row['net']} is given twice")
         rows[row["net"]] = row
+
+    # Digest, which load_set compares with the figures
+    digest = document["digest"]
+    if not isinstance(digest, str) or not DIGEST.fullmatch(digest):
+        raise DriftError(f"{where} has the digest {digest!r}, not 64 lowercase hex digits; {RERUN}")
     return rows
 
 
@@ -214,6 +253,10 @@ def load_set(path):
     except (OSError, ValueError) as error:
         raise DriftError(f"result set {path} does not read: {error}") from None
     check_set(document, f"result set {path}")
+    found = set_digest(document)
+    if found != document["digest"]:
+        raise DriftError(f"result set {path} no longer matches its digest {document['digest']}: its figures hash "
+                         f"to {found}, so it was changed after it was written; {RERUN}")
     if path.name != f"{document['set']}.json":
         raise DriftError(f"result set {path} holds set {document['set']}, so its file name must be "
                          f"{document['set']}.json")
@@ -241,9 +284,30 @@ def _differing_inputs(reference, candidate):
     return tuple((name, ours.get(name), theirs.get(name)) for name in names if ours.get(name) != theirs.get(name))
 
 
-def _extrapolated(document):
-    low, high = TEMPERATURE_RANGE_C
-    return not low <= float(document["temp"]) <= high
+def _flat_configuration(table, prefix=""):
+    """The fields of a configuration by dotted name; a nested table gives its own fields and an empty one none."""
+    flat = {}
+    for key, value in table.items():
+        if isinstance(value, dict):
+            flat.update(_flat_configuration(value, f"{prefix}{key}."))
+        else:
+            flat[f"{prefix}{key}"] = value
+    return flat
+
+
+def _differing_configuration(reference, candidate):
+    ours, theirs = _flat_configuration(reference), _flat_configuration(candidate)
+    names = list(ours) + [name for name in theirs if name not in ours]
+    return tuple((name, ours.get(name), theirs.get(name)) for name in names
+                 if (name in ours, ours.get(name)) != (name in theirs, theirs.get(name)))
+
+
+def _same(reference, candidate, one_file):
+    if one_file:
+        return "file"
+    if reference["set"] == candidate["set"]:
+        return "set"
+    return "name" if reference["name"] == candidate["name"] else ""
 
 
 def _mismatch(document):
@@ -256,7 +320,8 @@ def corner_mismatch(document):
     return _mismatch(document)
 
 
-def compare(reference, candidate, thresholds):
+def compare(reference, candidate, thresholds, one_file=False):
+    """The drift table of candidate against reference; one_file says that both were read from one file."""
     ours = check_set(reference, "the reference set")
     theirs = check_set(candidate, "the candidate set")
     if missing := [quantity for quantity in QUANTITIES if not _positive(thresholds.get(quantity))]:
@@ -289,9 +354,11 @@ def compare(reference, candidate, thresholds):
         flagged_nets=tuple(sorted({row.net for row in rows if row.flagged})),
         differing_inputs=_differing_inputs(reference["inputs"], candidate["inputs"]),
         extrapolated=tuple(dict.fromkeys(document["set"] for document in (reference, candidate)
-                                         if _extrapolated(document))),
+                                         if outside_model_range(document["temp"]))),
         corner_mismatches=tuple(dict.fromkeys((document["set"], document["corner"], _mismatch(document))
-                                              for document in (reference, candidate) if _mismatch(document))))
+                                              for document in (reference, candidate) if _mismatch(document))),
+        differing_configuration=_differing_configuration(reference["configuration"], candidate["configuration"]),
+        same=_same(reference, candidate, one_file))
 
 
 def flag_count(comparison):
@@ -316,6 +383,23 @@ def _value(value):
     return "absent" if value is None else value
 
 
+def _setting(value, absent="absent"):
+    """A configuration value as written: a number in full where :g would round it, a list or table as JSON."""
+    if value is None:
+        return absent
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        text = f"{value:g}"
+        return text if float(text) == value else repr(value)
+    return json.dumps(value)
+
+
+def _same_text(comparison):
+    return {"file": "one stored set, read from one file", "set": f"the same set {comparison.reference}",
+            "name": f"two sets of the same name {comparison.reference.rpartition('-')[0]}"}[comparison.same]
+
+
 def _cells(row):
     return (row.net, row.quantity, f"{row.reference:.6g}", f"{row.candidate:.6g}", f"{row.drift_pct:+.3f}",
             f"{row.threshold_pct:g}", FLAG if row.flagged else "")
@@ -327,26 +411,29 @@ def _mismatch_text(name, claimed, found):
     return f"{name} claims {claimed} and includes {cards}"
 
 
-def _range():
-    low, high = TEMPERATURE_RANGE_C
-    return f"{low:g} C to {high:g} C"
-
-
 def terminal(comparison):
     lines = [f"Reference set  {_side(comparison, comparison.reference)}",
              f"Candidate set  {_side(comparison, comparison.candidate)}"]
+    if comparison.same:
+        lines.append(f"Both sides  {_same_text(comparison)}")
     if comparison.differing_inputs:
         lines.append("Inputs that differ (input, reference, candidate)")
         lines += [f"  {name}  {_value(ours)}  {_value(theirs)}" for name, ours, theirs in comparison.differing_inputs]
     else:
         lines.append("Inputs that differ  none")
+    if comparison.differing_configuration:
+        lines.append("Configuration that differs (field, reference -> candidate)")
+        lines += [f"  {name}  {_setting(ours)} -> {_setting(theirs)}"
+                  for name, ours, theirs in comparison.differing_configuration]
+    else:
+        lines.append("Configuration that differs  none")
     if comparison.corner_mismatches:
         lines.append("Corner mismatches")
         lines += [f"  {_mismatch_text(*mismatch)}" for mismatch in comparison.corner_mismatches]
     else:
         lines.append("Corner mismatches  none")
     if comparison.extrapolated:
-        lines.append(f"Model extrapolation is a temperature outside the model card's range of {_range()}.")
+        lines.append(f"Model extrapolation is a temperature outside the model card's range of {model_range()}.")
     lines += [f"Flagged rows  {_flagged_rows(comparison)}", f"Flagged nets  {flag_count(comparison)}", ""]
 
     # Table, columns as wide as their widest cell
@@ -367,12 +454,18 @@ def csv_text(comparison):
                      "model extrapolation" if comparison.reference in comparison.extrapolated else ""])
     writer.writerow(["# candidate set", comparison.candidate,
                      "model extrapolation" if comparison.candidate in comparison.extrapolated else ""])
+    if comparison.same:
+        writer.writerow(["# both sides", _same_text(comparison)])
     if not comparison.differing_inputs:
         writer.writerow(["# differing inputs", "none"])
 
     # A value absent on one side is an empty field
     for name, ours, theirs in comparison.differing_inputs:
         writer.writerow(["# differing input", name, ours or "", theirs or ""])
+    if not comparison.differing_configuration:
+        writer.writerow(["# differing configuration", "none"])
+    for name, ours, theirs in comparison.differing_configuration:
+        writer.writerow(["# differing configuration", name, _setting(ours, ""), _setting(theirs, "")])
     if not comparison.corner_mismatches:
         writer.writerow(["# corner mismatches", "none"])
     for mismatch in comparison.corner_mismatches:
@@ -396,8 +489,11 @@ def markdown(comparison):
              f"- Reference set: `{comparison.reference}`"
              f"{' (model extrapolation)' if comparison.reference in comparison.extrapolated else ''}",
              f"- Candidate set: `{comparison.candidate}`"
-             f"{' (model extrapolation)' if comparison.candidate in comparison.extrapolated else ''}",
-             f"- Inputs that differ: {len(comparison.differing_inputs) or 'none'}"]
+             f"{' (model extrapolation)' if comparison.candidate in comparison.extrapolated else ''}"]
+    if comparison.same:
+        lines.append(f"- Both sides: {_same_text(comparison)}")
+    lines += [f"- Inputs that differ: {len(comparison.differing_inputs) or 'none'}",
+              f"- Configuration that differs: {len(comparison.differing_configuration) or 'none'}"]
     if not comparison.corner_mismatches:
         lines.append("- Corner mismatches: none")
     lines += [f"- Corner mismatch: {_mismatch_text(f'`{name}`', claimed, found)}"
@@ -405,11 +501,15 @@ def markdown(comparison):
     lines += [f"- Flagged rows: {_flagged_rows(comparison)}", f"- Flagged nets: {flag_count(comparison)}"]
     if comparison.extrapolated:
         lines += ["", f"A set marked model extrapolation ran at a temperature outside the model card's range of "
-                      f"{_range()}."]
+                      f"{model_range()}."]
     if comparison.differing_inputs:
         lines += ["", "| Input | Reference | Candidate |", "|---|---|---|"]
         lines += [f"| {_escaped(name)} | {_escaped(_value(ours))} | {_escaped(_value(theirs))} |"
                   for name, ours, theirs in comparison.differing_inputs]
+    if comparison.differing_configuration:
+        lines += ["", "| Field | Reference | Candidate |", "|---|---|---|"]
+        lines += [f"| {_escaped(name)} | {_escaped(_setting(ours))} | {_escaped(_setting(theirs))} |"
+                  for name, ours, theirs in comparison.differing_configuration]
 
     lines += ["", "| Net | Quantity | Reference | Candidate | Drift (%) | Threshold (%) | Flag |",
               "|---|---|---|---|---|---|---|"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ceff, cell, edits, files, kit, liberty, nets, reduce, spef, sta, wire
+from . import ceff, cell, deck, edits, files, kit, liberty, nets, reduce, spef, sta, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import common, operating_point, pincap
@@ -58,7 +58,7 @@ def kit_setting(kit_access, flavour, corner_name, build):
     """The kit's card and netlist at one of its corners, for runs outside signoff."""
     corner = kit.corner(corner_name)
     header = Path(build) / "nets" / corner_name / "header.sp"
-    _write_if_changed(header, f"* kit corner {corner_name}\n.include {kit_access.card(corner_name)}\n"
+    _write_if_changed(header, f"* kit corner {corner_name}\n{deck.include_line(kit_access.card(corner_name))}\n"
                               f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
     return Setting(corner, flavour, header.resolve(), kit_access.netlist(flavour))
 

@@ -1,6 +1,7 @@
 import concurrent.futures
 import ctypes
 import dataclasses
+import errno
 import functools
 import hashlib
 import importlib
@@ -28,7 +29,24 @@ ERROR_LINE = re.compile(r"(?im)^(?!circuit:).*(\berror\b\s*(:|on line)|fatal err
 # ends ngspice while it reads its input, so the deck never ran to its end.
 LOAD_FAILURE = re.compile(r"(?i)error opening osdi lib|couldn't be loaded|unknown model type"
                           r"|could not find include file|fatal error in ngspice")
-LOAD_DETAIL = re.compile(r"(?i)netlist line no\.|expression err|undefined parameter|cannot compute substitute")
+LOAD_DETAIL = re.compile(r"(?i)netlist line no\.|expression err|undefined parameter|cannot compute substitute"
+                         r"|\.include statement failed|could not open file|while reading")
+
+# What ngspice 45 prints when it does not take an option of a .options line or an option command. It goes on with
+# the default or a clamped value, so the deck would run with other settings than the configuration's.
+OPTION_REFUSED = re.compile(r"(?i)setanalysisparm\(options\)|option \S+ [<>] \d+ not allowed|bad type given for option"
+                            r"|^error:\s+\S+ equals what\?|option too small|cannot convert 'option")
+OPTION_DETAIL = re.compile(r"(?i)^type given was|^set to ")
+
+# ngspice names a file that it could not open by its path and the C library's message, as in "out.raw: Read-only
+# file system". A write that fails after the open goes unreported, so a full disk leaves a short raw file in silence.
+FILE_ERRORS = (errno.ENOSPC, errno.EDQUOT, errno.EROFS, errno.EACCES, errno.EPERM, errno.EIO, errno.ENOENT)
+FILE_FAILURE = re.compile(r"^(?P<path>\S.*?): (?P<cause>"
+                          + "|".join(re.escape(os.strerror(number)) for number in FILE_ERRORS) + ")$")
+
+# A full disk cuts raw files and logs short, and other workers delete their raw files as they finish, so a disk
+# with less than this free is taken as full.
+LOW_SPACE_BYTES = 64 * 2 ** 20
 
 STOP_WAIT_S = 5.0
 PR_SET_PDEATHSIG = 1
@@ -167,7 +185,10 @@ def _start_worker():
 
 
 def _spiceinit(osdi):
-    return f"osdi {osdi}\nset num_threads=1\n"
+    # ngspice keeps a path in single quotes whole, blanks and all, and has no way to quote a quote.
+    if "'" in str(osdi):
+        raise ValueError(f"the OSDI copy {osdi} holds a single quote, which ngspice's osdi command cannot take")
+    return f"osdi '{osdi}'\nset num_threads=1\n"
 
 
 def error_lines(output, tolerated=()):
@@ -191,6 +212,56 @@ def load_failures(output):
     if not any(LOAD_FAILURE.search(line) for line in lines):
         return []
     return [line for line in lines if LOAD_FAILURE.search(line) or LOAD_DETAIL.search(line)]
+
+
+def refused_options(output):
+    """The lines by which ngspice says that it did not take an option, each with its detail."""
+    lines = [line.strip() for line in output.splitlines()]
+    found = []
+    for number, line in enumerate(lines):
+        if OPTION_REFUSED.search(line):
+            found.append(line)
+            if number + 1 < len(lines) and OPTION_DETAIL.search(lines[number + 1]):
+                found.append(lines[number + 1])
+    return found
+
+
+def file_failures(output):
+    """(path, cause) of each file that ngspice says it could not open, the cause as the C library gives it."""
+    matches = (FILE_FAILURE.match(line.strip()) for line in output.splitlines())
+    return [(match["path"], match["cause"]) for match in matches if match]
+
+
+def _cause(message):
+    return message[:1].lower() + message[1:]
+
+
+def _free_space(folder):
+    try:
+        return shutil.disk_usage(folder).free
+    except OSError:
+        return None
+
+
+def _space(free):
+    return "free space unknown" if free is None else f"{free / 2 ** 20:.1f} MiB free"
+
+
+def _io_failure(job, error, doing):
+    """A RunError that names the cause of an OSError, what was being done and the file, if that is another."""
+    cause = _cause(error.strerror) if error.strerror else str(error)
+    where = f" ({error.filename})" if error.filename and str(error.filename) not in doing else ""
+    return RunError(f"{job.name}: {cause} while {doing}{where}")
+
+
+def _incomplete_raw(job, folder, problem):
+    """The RunError of a run that ended normally without a complete raw file, naming the space left."""
+    free = _free_space(folder)
+    if free is not None and free < LOW_SPACE_BYTES:
+        cause = f"no space left on device while writing {RAW} in {folder}"
+    else:
+        cause = f"ngspice ended normally without a complete {RAW} in {folder}"
+    return RunError(f"{job.name}: {cause}: {problem}; {_space(free)}")
 
 
 def _check_inputs(job, key, osdi):
@@ -229,13 +300,17 @@ def _ngspice(job, folder):
         process.returncode = os.waitstatus_to_exitcode(status)
         output = "\n".join(path.read_bytes().decode(errors="replace") for path in logs)
     except OSError as error:
-        raise RunError(f"{job.name}: I/O error in the run folder {folder}: {error}") from None
+        raise _io_failure(job, error, f"keeping ngspice's output in {folder}") from None
     return output, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
     """Run one stored job and write its record; RunError for every failure that is not the deck's own."""
     _check_inputs(job, key, osdi)
+    try:
+        spiceinit = _spiceinit(osdi)
+    except ValueError as error:
+        raise RunError(f"{job.name}: {error}") from None
 
     # A worker process runs its jobs on its main thread; a thread pool gets a folder for each thread.
     worker = f"worker{os.getpid()}"
@@ -245,43 +320,69 @@ def simulate(job, key, run_root, cache_root, osdi, keep_raw=False):
     raw = folder / RAW
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(_spiceinit(osdi))
+        (folder / ".spiceinit").write_text(spiceinit)
         raw.unlink(missing_ok=True)
         (folder / "deck.sp").write_bytes(job.deck.encode("utf-8", "surrogateescape"))
     except OSError as error:
-        raise RunError(f"{job.name}: I/O error in the run folder {folder}: {error}") from None
+        raise _io_failure(job, error, f"preparing the run folder {folder}") from None
 
+    # Failures that are not the deck's
     output, code, cpu = _ngspice(job, folder)
     if code < 0:
         raise Killed(f"{job.name}: ngspice ended by signal {signal.Signals(-code).name}")
     failures = load_failures(output)
     if failures:
         raise RunError(f"{job.name}: ngspice did not load its inputs: {'; '.join(failures[:8])}")
+    unopened = file_failures(output)
+    if unopened:
+        path, cause = unopened[0]
+        action = "writing" if Path(path).name == RAW else "reading"
+        raise RunError(f"{job.name}: {_cause(cause)} while {action} {path} in {folder}")
+    refused = refused_options(output)
+    if refused:
+        raise RunError(f"{job.name}: ngspice did not accept an option: {'; '.join(refused[:8])}")
 
+    # The deck's own failure or its measured values
     record = {"name": job.name, "key": key, "cpu_s": round(cpu, 4), "ok": False}
+    reported = error_lines(output)
     errors = error_lines(output, job.request.get("tolerate", []))
+    doing = f"reading {raw}"
     try:
-        if code != 0 or errors or not raw.is_file():
-            record["message"] = "; ".join(errors[:8]) or f"ngspice exit {code}, no raw file"
+        if code != 0 or errors or (reported and not raw.is_file()):
+            record["message"] = "; ".join((errors or reported)[:8]) or f"ngspice exit {code}, no raw file"
+        elif not raw.is_file():
+            raise _incomplete_raw(job, folder, "no raw file")
         else:
             module_name, _, function_name = job.measure.partition(":")
             function = getattr(importlib.import_module(module_name), function_name)
             try:
                 values = function(raw, job.request)
                 cache.check(job.measure, values, job.request)
+            except rawfile.RawFileError as error:
+                raise _incomplete_raw(job, folder, str(error)) from None
             except cache.RecordError as error:
                 record["message"] = f"measured values fail their check: {error}"
-            except (measure.MeasureError, rawfile.RawFileError) as error:
+            except measure.MeasureError as error:
                 record["message"] = f"measurement failed: {error}"
             else:
                 record["values"] = values
                 record["ok"] = True
+
+        # ngspice says nothing when a write fails on a full disk, so no failure met there is taken as the deck's.
+        free = None if record["ok"] else _free_space(folder)
+        if free is not None and free < LOW_SPACE_BYTES:
+            raise RunError(f"{job.name}: no space left on device in {folder} ({_space(free)}) when the deck failed: "
+                           f"{record['message']}")
+
+        doing = f"keeping {raw}" if keep_raw else f"removing {raw}"
         if keep_raw and raw.is_file():
             raw.rename(folder / f"{job.name.replace('/', '_')}.raw")
         raw.unlink(missing_ok=True)
-        return cache.write_record(Path(cache_root) / key[:2] / f"{key}.json", record)
+        path = Path(cache_root) / key[:2] / f"{key}.json"
+        doing = f"writing the cache record {path}"
+        return cache.write_record(path, record)
     except OSError as error:
-        raise RunError(f"{job.name}: I/O error after the run: {error}") from None
+        raise _io_failure(job, error, doing) from None
 
 
 # RUNNER

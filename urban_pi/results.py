@@ -7,7 +7,8 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from . import ceff, cell, config, deck, files, kit, liberty, netbench, nets, ngspice, reduce, table, wire
+from . import ceff, cell, config, deck, drift, files, kit, liberty, netbench, nets, ngspice, reduce
+from . import table, wire
 
 RESULTS = "results"
 HASH_DIGITS = 12
@@ -122,9 +123,9 @@ def run(runner, kit_access, setting, net_list, build, name, configuration, confi
               "osdi": ngspice.file_hash(runner.osdi), "ngspice": ngspice.ngspice_version(),
               "measuring_code": dict(sorted(recorder.measuring_code.items())),
               "liberty": file_sha256(library_path), "set_code": code_hash()}
-    return {"set": set_name(name, keys, inputs), "name": name, "configuration": configuration,
-            "temp": setting.corner.temp, "corner": setting.corner.name, "cards": dict(sorted(recorder.cards.items())),
-            "inputs": inputs, "keys": keys, "nets": found}
+    return drift.seal({"set": set_name(name, keys, inputs), "name": name, "configuration": configuration,
+                       "temp": setting.corner.temp, "corner": setting.corner.name,
+                       "cards": dict(sorted(recorder.cards.items())), "inputs": inputs, "keys": keys, "nets": found})
 
 
 def set_name(name, keys, inputs):

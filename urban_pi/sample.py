@@ -178,7 +178,7 @@ def check_kit(kit_access, libraries):
                     raise SampleError(f"{library.origin['cells']}: cell {name} is in no kit Liberty of "
                                       f"{library.flavour}/{corner_name} ({files})")
             card = kit_access.card(corner_name)
-            defined = {name for kind, name in deck.definitions(f".include {card}\n", str(card.parent))
+            defined = {name for kind, name in deck.definitions(deck.include_line(card) + "\n", str(card.parent))
                        if kind == "model"}
             absent = sorted(used - defined)
             if absent:

@@ -143,6 +143,14 @@ def read_stat(text, where=STAT):
 
 # YOSYS
 
+ERROR = re.compile(r"^(?:\S+:\d+: )?ERROR: ")
+
+
+def first_error(lines):
+    """The first of Yosys's error lines, bare or after the file and line it is about, or None."""
+    return next((line for line in lines if ERROR.match(line)), None)
+
+
 def _run(command, folder, tool, log):
     """Run a tool in folder with its output kept in log; a time-out or a signal fails."""
     # ABC, which Yosys starts, gets the short TMPDIR /tmp as a guard against hangs under a long one.
@@ -177,9 +185,12 @@ def map_design(folder, design, liberty_path, cells):
     result = _run(["yosys", "-q", "-l", YOSYS_LOG, "-s", str(SCRIPT)], folder, "Yosys", YOSYS_OUTPUT)
     log = (folder / YOSYS_LOG).read_text() if (folder / YOSYS_LOG).is_file() else ""
     if result.returncode != 0:
-        errors = [line for line in [*log.splitlines(), *result.stdout.splitlines()] if line.startswith("ERROR")]
-        raise SynthError(f"Yosys exited with {result.returncode} on {design.name}: "
-                         f"{'; '.join(dict.fromkeys(errors)) or 'no ERROR line'}; see {folder / YOSYS_LOG}")
+        error = first_error([*log.splitlines(), *result.stdout.splitlines()]) or "no ERROR line"
+
+        # Yosys reads the copy, which has the design's lines, so its error is put on the design's own path
+        if error.startswith(f"{DESIGN}:"):
+            error = f"{design}{error.removeprefix(DESIGN)}"
+        raise SynthError(f"Yosys exited with {result.returncode} on {design.name}: {error}; see {folder / YOSYS_LOG}")
     warnings = tuple(dict.fromkeys(line for line in log.splitlines() if line.startswith("Warning:")))
     return read_mapping(folder, design.stem, cells, warnings)
 

@@ -1,6 +1,6 @@
 * urban-pi arc ${cell} ${related} to ${output}, input ${input_edge}, side ${side}
-.include ${card}
-.include ${cell_netlist}
+${card_include}
+${cell_include}
 .temp ${temp}
 .options ${options}
 

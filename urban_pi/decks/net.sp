@@ -1,5 +1,5 @@
 * urban-pi net ${net}
-.include ${header}
+${header_include}
 ${cell_includes}
 .options ${options}
 

@@ -1,6 +1,6 @@
 * urban-pi operating point ${cell} ${related} at ${input_level} V, side ${side}
 ${models}
-.include ${cell_netlist}
+${cell_include}
 .options ${options}
 
 * SUPPLIES AND SIDE PINS

@@ -1,5 +1,5 @@
 * urban-pi path ${path} from a ${launch} input
-.include ${header}
+${header_include}
 ${cell_includes}
 .options ${options}
 

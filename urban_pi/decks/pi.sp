@@ -1,5 +1,5 @@
 * urban-pi pi model of ${net}
-.include ${header}
+${header_include}
 ${cell_includes}
 .options ${options}
 

@@ -1,6 +1,6 @@
 * urban-pi pin capacitance ${cell} ${pin}, side ${side}
 ${models}
-.include ${cell_netlist}
+${cell_include}
 .options ${options}
 
 * SUPPLIES AND SIDE PINS

@@ -46,8 +46,8 @@ def job(setup, series, corner, card, thresholds, points, cell_netlist, scales=No
     # Deck and request
     text = deck.render("arc.sp", cell=setup.name, related=series.related, output=series.output,
                        input_edge=series.input_edge, side=logic.when(series.state) or "none",
-                       card=card, cell_netlist=cell_netlist, temp=f"{corner.temp:g}",
-                       options=common.OPTIONS, vdd=f"{corner.vdd:g}",
+                       card_include=deck.include_line(card), cell_include=deck.include_line(cell_netlist),
+                       temp=f"{corner.temp:g}", options=common.OPTIONS, vdd=f"{corner.vdd:g}",
                        nodesets=common.nodesets(voltages or {}, "other_"), loads="\n".join(loads),
                        side_sources=common.side_sources(series.state, corner), input_start=start, input_end=end,
                        ports=common.ports(setup, common.pin_nodes(series) | nodes), points="\n".join(lines))

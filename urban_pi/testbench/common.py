@@ -1,5 +1,7 @@
 import numpy as np
 
+from .. import deck
+
 START_PS = 5.0
 STEPS_PER_SLEW = 25
 RAMP_STEPS = 4
@@ -26,8 +28,8 @@ def options(extra=""):
 def models(card, corner, header=None):
     """The include and temperature of a kit card, or a header file that stands for both."""
     if header:
-        return f".include {header}"
-    return f".include {card}\n.temp {corner.temp:g}"
+        return deck.include_line(header)
+    return f"{deck.include_line(card)}\n.temp {corner.temp:g}"
 
 
 # PORTS AND SIDE PINS

@@ -84,8 +84,8 @@ def job(kind, plan, setting, setup, thresholds, files, voltages, net_list, scale
     # Deck and request
     probes = ["out", "far"] + (["receiver_out"] if kind == "net" else [])
     cells = [setup.name] + ([net_list.receiver] if kind == "net" else [])
-    text = deck.render(f"{kind}.sp", net=plan.net.name, header=setting.header,
-                       cell_includes="\n".join(f".include {files[name]}" for name in cells),
+    text = deck.render(f"{kind}.sp", net=plan.net.name, header_include=deck.include_line(setting.header),
+                       cell_includes="\n".join(deck.include_line(files[name]) for name in cells),
                        options=common.options(setting.options), vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(series.state, corner), ramp=ramp,
                        ports=common.ports(setup, common.pin_nodes(series) | nodes), cell=setup.name,

@@ -11,7 +11,7 @@ def job(setup, series, corner, card, cell_netlist, header=None, options=""):
     """The starting state's operating point; a header file, where given, stands for the card and temperature."""
     level = 0.0 if series.input_edge == "rise" else corner.vdd
     text = deck.render("op.sp", cell=setup.name, related=series.related, input_level=f"{level:g}",
-                       side=logic.when(series.state) or "none", cell_netlist=cell_netlist,
+                       side=logic.when(series.state) or "none", cell_include=deck.include_line(cell_netlist),
                        models=common.models(card, corner, header), options=common.options(options),
                        vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(series.state, corner),

@@ -139,7 +139,7 @@ def nodesets(plan, stage_voltages, receiver_voltages):
 
 def _cells(plan, receiver, files):
     names = dict.fromkeys([stage.series.cell for stage in plan.stages] + [receiver])
-    return "\n".join(f".include {files[name]}" for name in names)
+    return "\n".join(deck.include_line(files[name]) for name in names)
 
 
 # DECKS
@@ -165,8 +165,9 @@ def job(plan, setting, setups, thresholds, files, voltages, path_list, receiver,
     # Deck and request
     receiver_ports = kit.subckt_ports(files[receiver].read_text(), receiver)
     edges = probes(plan)
-    text = deck.render("path.sp", path=plan.path, launch=plan.launch, header=setting.header,
-                       cell_includes=_cells(plan, receiver, files), options=common.options(setting.options), vdd=f"{corner.vdd:g}",
+    text = deck.render("path.sp", path=plan.path, launch=plan.launch,
+                       header_include=deck.include_line(setting.header), cell_includes=_cells(plan, receiver, files),
+                       options=common.options(setting.options), vdd=f"{corner.vdd:g}",
                        side_sources=side_sources(plan, corner), ramp=ramp,
                        circuit=circuit(plan, setups, receiver, receiver_ports, path_list.receiver_load_ff),
                        nodesets=nodesets(plan, voltages[:-1], voltages[-1]), step=f"{step:.4g}", stop=f"{stop:.6f}",

@@ -22,7 +22,7 @@ def job(setup, pin, corner, card, cell_netlist, header=None, options=""):
                 f"{fall_at + ramp:g}p 0")
     pin_node = {pin: "in"} | {side: f"side_{side}" for side, _ in state}
     text = deck.render("pincap.sp", cell=setup.name, pin=pin, side=logic.when(state) or "none",
-                       cell_netlist=cell_netlist, models=common.models(card, corner, header),
+                       cell_include=deck.include_line(cell_netlist), models=common.models(card, corner, header),
                        options=common.options(options), vdd=f"{corner.vdd:g}",
                        side_sources=common.side_sources(state, corner), waveform=waveform, step="0.25p",
                        stop=f"{stop:g}p", ports=common.ports(setup, pin_node))

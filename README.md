@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our Ceff calculator runs beside OpenSTA's on the nets bench and writes SDF of the timed paths; its own accuracy rows are to follow.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations into result sets and prints the drift table between two of them. Everything not built yet, the Ceff rows, device edits and the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet, the Ceff rows and the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -12,6 +12,8 @@ On a fresh machine with the kit and the flow in `$PDK_ROOT` and `$FLOW_HOME`, th
 |---|---|
 | `make` | installs the package into `.venv`, characterises the CI sample (`benches/ci.toml`) into `build/lib/<corner>/`, prints the pending list and runs `signoff run signoff/urban_pi.toml` |
 | `make test` | installs the package into `.venv` and runs the tests |
+
+`make WORKERS=4` hands four workers to every command that simulates (`--workers 4` of `urban-pi characterize`, `-j 4` of `signoff run`, and `URBAN_PI_WORKERS=4` to the benches that signoff starts), and without `WORKERS` each command keeps its own default.
 
 The command line is `urban-pi` (in `.venv/bin`). Options may stand before or after the subcommand, and `urban-pi SUBCOMMAND --help` gives each option with its default.
 
@@ -26,10 +28,10 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
 | `nets CONFIG` | runs the net decks of a configuration (`benches/configs/*.toml`) and writes its result set under `build/results/` |
 | `drift REF CAND` | the drift table of a candidate against a reference, each a stored result set or a configuration; exit 1 when a row is flagged, 2 when the comparison cannot run |
-| `drift-bench` | the `drift` bench under `signoff`: an identical and a reordered candidate against the reference from signoff's files, and the committed sets of `tests/cases/drift/`, printing the six drift figures; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `drift-bench` | the `drift` bench under `signoff`: an identical and a reordered candidate against the reference from signoff's files, and the committed sets of `tests/cases/drift/`, printing `identical_flags`, `reordered_flags`, `up_flags`, `down_flags`, `wrong_net_flags`, `short_flags` and `corner_mismatches`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
-| `cache --check`, `cache --drop KEY` | lists the cache records that do not read, or removes records |
+| `cache --check`, `cache --drop KEY`, `cache --drop-failures` | lists the cache records that do not read and the failed decks, removes records, or removes every failed deck's record |
 | `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--paths`, `reports/paths.md` from the `paths` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
 
 ## Build folder and cache
@@ -43,7 +45,7 @@ Everything a run makes goes under `build/` in the project folder, the one that h
 | `build/run/` | one run folder a worker |
 | `build/lib/` | the Liberty of each corner and `characterization.json` |
 
-A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
+A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record and every failed deck's record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failure whose cause is the machine (no space left, a file ngspice could not open, a model that did not load, an option that ngspice did not take) is never cached, and names its cause. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
 
 ## Exit codes
 
@@ -53,6 +55,8 @@ Every command follows one rule. A run that finished with nothing to flag exits 0
 |---|---|
 | `characterize`, `refine`, `nets-bench` | decks that failed or an ngspice that was killed |
 | `check-names` | a missing name |
+| `drift` | a flagged row |
+| `cache --check` | a record that does not read |
 | `pending` | an accuracy row on the pending list |
 
 Ctrl-C ends a run with 130 and SIGTERM with 143, and both stop every worker and its ngspice first. A bench command run by `signoff` exits 0 whenever it has printed its figures.
@@ -61,7 +65,7 @@ Ctrl-C ends a run with 130 and SIGTERM with 143, and both stop every worker and 
 
 The project needs the `signoff` command of this machine. It simulates our Liberty again in ngspice and judges it, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state while parts of the specification are not built.
 
-The locked specification `signoff/urban_pi.limits.toml` is a copy that `signoff run` compares with the shared lock. We never edit it.
+The locked specification `signoff/urban_pi.limits.toml` holds the limit of each bench figure named above, and is a copy that `signoff run` compares with the shared lock. We never edit it.
 
 ## Figures
 

@@ -27,7 +27,8 @@ An edit sets the `nfin` of one transistor of a kit cell. BSIM-CMG takes a fracti
 - The edit goes into a renamed copy of the cell's own subcircuit, `NAND2xp33_ASAP7_75t_R__edit1`, with the cell's parasitic subcircuits called under their own names. Edited cells are numbered in the order of their first edit.
 - The cell file of an edited cell holds the kit's cell untouched and then the copy, so no name is defined twice, and the file is named by its content.
 - The decks of the configuration instantiate the copy wherever they would instantiate the cell, driver or receiver. Other configurations never see it.
-- An edit of a device that the cell lacks, of a device that gives no `nfin`, of a device twice, or of a cell that no deck of the run instantiates stops the run before any deck.
+- An edit of a cell that no deck of the run instantiates, or of one device twice, stops the run before any deck.
+- An edit of a device that the cell lacks, or of a device that gives no `nfin`, stops the run when the edited cell's file is written. The receiver's file is written first, so such an edit of INVx2 stops the run before any deck. The drivers' files are written after the receiver's pin-capacitance deck, so such an edit of a driver stops the run after that one deck has run or been read from the cache, and before any operating-point or net deck.
 
 ## Result sets
 
@@ -38,8 +39,15 @@ A set is written to `build/results/<name>-<hash>.json`. The hash covers the sort
 - A set stores what its name covers under `inputs`, each file by its name.
 - A set records under `cards` every file its decks reached that is one of the kit's three model cards, with that card's corner.
 - A stored set is never overwritten. A set whose name is taken by a stored set with other figures is an error, and the stored set is kept.
+- A set's `corner` is one of the kit's corners, and every file named under `cards` is one of its input files.
 - A rebuilt OSDI binary, another ngspice or a change in the measuring code changes the cache keys and so gives a new set name.
 - Two identical configurations give the same decks and read the same cache records, so their sets are equal.
+
+### The digest of a set
+
+A set ends with `digest`, the SHA-256 of the whole set without the digest, written as compact JSON with sorted keys. It covers every field, so a changed figure, Ceff figure, temperature, corner, card, configuration field, input hash, cache key or name is caught alike. The layout of the file does not count, and a set written again with other spacing or key order still loads.
+
+A stored set whose digest is missing, is not 64 lowercase hex digits or does not match its contents fails to load with exit 2. The message names the file and asks to rerun its configuration with `urban-pi nets CONFIG`. A set stored before sets carried a digest has none and must be rerun. The code that makes a set is part of its name, so the rerun set gets a new name beside the old file.
 
 ## Drift
 
@@ -48,8 +56,11 @@ A set is written to `build/results/<name>-<hash>.json`. The hash covers the sort
 - The drift of a quantity is 100 (candidate - reference) / reference in %.
 - `benches/thresholds.toml` gives one flag threshold a quantity, in % of the reference value. A row is flagged when the magnitude of its drift is greater than its threshold.
 - The table has one row a net and quantity, with both values, the drift, the threshold and the flag, sorted by the largest magnitude of drift.
-- Its header names both sets, lists every input under `inputs` that differs between them, names each side that is a corner mismatch, and marks a side whose temperature lies outside -40 to 125 C as model extrapolation.
+- Its header names both sets and says when both sides are one stored set read from one file, the same set, or two sets of the same name. It lists every input under `inputs` that differs between them, names each side that is a corner mismatch, and marks a side whose temperature lies outside -40 to 125 C as model extrapolation.
+- The header also names each field of the two configurations that differs, with both values, such as `options.reltol 0.0001 -> 0.001` or `temp 25 -> 85`. A nested table gives dotted names, a list is compared whole, and a field on one side only is absent on the other.
 - The table goes to the terminal and to CSV and Markdown files under `build/drift/`, or where `--csv` and `--markdown` say.
+
+`urban-pi nets` marks a configuration whose temperature lies outside the same range as model extrapolation when it has written the set.
 
 | Quantity | Threshold (%) |
 |---|---|
@@ -60,9 +71,20 @@ A set is written to `build/results/<name>-<hash>.json`. The hash covers the sort
 
 The fingerprint of a model card is the SHA-256 of its statements, lower case with their blanks collapsed, comments and blank lines left out. A copy of a kit card names the card's corner, and a copy with one value changed names none. A set whose decks reach a kit card of another corner than the one its configuration claims is a corner mismatch, whatever its drift. A set that reaches no kit card, as one with an edited card, is not. `reports/drift.md` gives the fingerprints of the three kit cards.
 
+## Outputs and the build folder
+
+Every output is written under a temporary name and then renamed, so a stopped run leaves no half file. No output replaces a stored set, a cache record or a file that the command reads. Before anything is written, `drift` and `net-list` refuse with exit 2 an output path (`--csv`, `--markdown`, `--output`) that
+
+- is a folder, or lies below a file,
+- lies in `build/results/` or `build/cache/`,
+- is the reference, the candidate or the threshold file of the same `drift` run,
+- or is the path of the other table of the same `drift` run.
+
+A command that writes into the build folder first makes a file there, and exits 2 naming the folder if it cannot. The cache check and `report` only read the build folder and are not held to this. `drift` with a stored set on each side writes only its two tables. It therefore prints its table even from a build folder it cannot write, names each table file it could not write and exits 2. A script takes exit 0 or 1 to mean that both table files were written, so a table file that could not be written ends the command with 2. The path of the build folder may hold a blank.
+
 ## Exit status
 
-`drift` exits 0 when no row is flagged and neither side is a corner mismatch, and 1 otherwise. It exits 2 when the comparison cannot run, which is a missing or unreadable set, a net in one set and not the other, a deck that failed and a pinned file that does not match. A drift table is never made with a hole in it.
+`drift` exits 0 when no row is flagged and neither side is a corner mismatch, and 1 otherwise. It exits 2 when the comparison cannot run, which is a missing, unreadable or changed set, a net in one set and not the other, a deck that failed and a pinned file that does not match. It also exits 2 on a refused output path and on a table file it could not write. A drift table is never made with a hole in it.
 
 ## The drift bench
 
@@ -71,7 +93,7 @@ The `drift` bench runs under `signoff` at each corner and prints seven figures, 
 - The reference takes its card, temperature, supply and cells only from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, as the nets bench does.
 - The identical candidate runs the same setting again and must flag no net (`identical_flags`, row `drift_identical`).
 - The reordered candidate runs a copy of the header with its lines in reverse order, its leading comments kept first. Its decks differ in text and run again, and it must flag no net (`reordered_flags`, row `drift_reordered`).
-- `tests/cases/drift/` holds a reference set from our run of `reference.toml` on four nets of the sample, and three candidates derived from it by `derive.py`. Each moves the far-end delay of `NAND2xp33.A.Y.B=1.rise.thin.100` by 1.001 times its threshold up, 1.001 times down, or 0.999 times up. The bench prints `up_flags` and `down_flags`, which must each be 1, `wrong_net_flags`, the flagged nets other than the moved one, and `short_flags`, each of which must be 0.
+- `tests/cases/drift/` holds a reference set from our run of `reference.toml` on four nets of the sample, and three candidates derived from it by `derive.py`. Each moves the far-end delay of `NAND2xp33.A.Y.B=1.rise.thin.100` by 1.001 times its threshold up, 1.001 times down, or 0.999 times up. The reference was stored before sets carried a digest, and `derive.py` sealed it with the figures it held. The bench prints `up_flags` and `down_flags`, which must each be 1, `wrong_net_flags`, the flagged nets other than the moved one, and `short_flags`, each of which must be 0.
 
 - The bench prints `corner_mismatches`, the sets among the reference and its two candidates that are corner mismatches, which must be 0 (row `corner_mismatches`).
 

@@ -82,7 +82,7 @@ The cache key is the SHA-256 of these parts.
 
 A record holds the deck's name, its key, the CPU time, whether the deck succeeded, the measured values or the failure message, and `payload_sha256`, the SHA-256 of all the other fields. It is written to a temporary name and renamed. A record is used only when it parses, holds exactly these fields with their types, names the key of its file and hashes to its `payload_sha256`, and when its values pass the record check of their measurement. Any other record stops the run with an error that names the file and the command that drops it, `urban-pi cache --build BUILD --drop PATH` with both paths absolute, so that it works from any folder. Fresh values pass the same check before they are written, and values that fail it make the deck's own failure record. A measurement without a record check stops the run before any deck. Each testbench module registers its record check beside its measurement, and `urban_pi/cache.py` holds the record format and the helpers that the checks share.
 
-A deck's own failure is a cached record with its message. ngspice ran to its end and printed an error line (a singular matrix, a time step too small, a model the deck does not define), or the measurement found no crossing. Failures outside the deck are never cached. They stop the run with the deck's name when ngspice ended by a signal or could not be started, when the OSDI library did not load ("Error opening osdi lib"), when a model type is unknown ("Unknown model type"), when an include is missing ("Could not find include file"), when ngspice stopped while reading its input ("fatal error in ngspice", which a card cut short after `name=` gives), when a stored copy is missing or changed, and on an I/O error in the run folder, the store or the cache. Queued decks are then cancelled, and decks already running finish and keep their records.
+A deck's own failure is a cached record with its message. ngspice ran to its end and printed an error line (a singular matrix, a time step too small, a model the deck does not define), or the measurement found no crossing. Failures outside the deck are never cached. They stop the run with the deck's name when ngspice ended by a signal or could not be started, when the OSDI library did not load ("Error opening osdi lib"), when a model type is unknown ("Unknown model type"), when an include is missing ("Could not find include file"), when ngspice stopped while reading its input ("fatal error in ngspice", which a card cut short after `name=` gives), when a stored copy is missing or changed, and on an I/O error in the run folder, the store or the cache. ngspice's own line about an option it did not take ("unsupported integration method", "Option maxord > 6 not allowed") and a file it could not open ("out.raw: Read-only file system") stop the run too. ngspice says nothing when a write fails on a full disk, so a run that ended normally without a complete raw file, or a deck failure met with less than 64 MiB free, stops the run with the free space named. Queued decks are then cancelled, and decks already running finish and keep their records.
 
 ngspice 45 says nothing when a card is cut between two whole parameters. The model loads with the parameters that are left and the deck runs as if the card were whole. A parameter name cut before its `=` gave a diode model undefined values and a cached "timestep too small", and made ngspice end by SIGSEGV on the BSIM-CMG card.
 
