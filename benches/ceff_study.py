@@ -1,48 +1,47 @@
 import argparse
 import json
-import math
-import statistics
 from pathlib import Path
 
-import numpy as np
-
 from urban_pi import cell, ceff, files, kit, liberty, logic, nets, netbench, reduce, wire
-from urban_pi.reduce import OHM_PER_KOHM
 
 CORNERS = ("tt", "ff", "ss")
 FIGURES = (("driver delay", "driver_delay_ps", "net_delay_ps"), ("far-end delay", "far_delay_ps", "far_delay_ps"),
            ("far-end slew", "far_slew_ps", "far_slew_ps"))
+METHODS = {
+    "nearest": "Nearest source, one Ceff",
+    "slope": "Slope resistance, one Ceff",
+    "two": "Slope resistance, two Ceffs",
+}
 
 
-def slope_fit(total):
-    """Start and duration at each Ceff behind a resistance of ln 2 times the table's delay slope at the total
-    capacitance, over 1 fF, as OpenSTA's dmp_ceff calculators take it."""
-    def fit(tables, capacitance, levels):
-        slope = tables.delay(total + 1.0) - tables.delay(total)
-        largest = tables.slew(capacitance) * levels.derate / (
-            capacitance * math.log((1.0 - levels.early) / (1.0 - levels.late)))
-        resistance = min(math.log(1.0 / (1.0 - levels.delay)) * slope, largest)
-        return ceff.source_for(tables.delay(capacitance), tables.slew(capacitance) * levels.derate, capacitance,
-                               resistance, levels)
-    return fit
+# ONE-CEFF FORMS
+
+def nearest_source(tables, load, total, levels):
+    """A step behind the largest resistance whose step meets the table's slew at the load, the source that the
+    three-value fit fell back to on every net of the CI sample."""
+    span = tables.slew(load) * levels.derate
+    largest = span / (load * ceff.step_factor(levels))
+    return ceff.source_for(tables.delay(load), span, load, largest, levels)
 
 
-def chain_response(chain, receiver_ff, source):
-    """The whole segment chain behind the source, solved exactly, with the receiver pin at its far end."""
-    capacitances = np.array(chain.capacitances_ff)
-    capacitances[-1] += receiver_ff
-    resistances = np.array(chain.resistances_ohm) / OHM_PER_KOHM
-    size = len(capacitances)
-    conductance = np.zeros((size, size))
-    conductance[0, 0] = 1.0 / source.resistance
-    for position, resistance in enumerate(resistances):
-        for node, other in ((position, position + 1), (position + 1, position)):
-            conductance[node, node] += 1.0 / resistance
-            conductance[node, other] -= 1.0 / resistance
-    vector = np.zeros(size)
-    vector[0] = 1.0 / (source.resistance * capacitances[0])
-    return ceff.Response(-conductance / capacitances[:, None], vector, source), size - 1
+def one_ceff(tables, pi, transfer, levels, source_at):
+    """Ceff matched up to the delay level, and the figures of its one source on the pi load and the transfer."""
+    load = ceff.load_of(pi)
+    total = load.capacitance
+    capacitance, _ = ceff.converge(lambda value: load.matched_early(source_at(tables, value, total, levels), levels),
+                                   total)
+    source = source_at(tables, capacitance, total, levels)
+    matrix, vector, sink = ceff.with_transfer(load, source.resistance, transfer)
+    response = ceff.Response(matrix, vector, source)
+    found = {}
+    for key, row in (("driver", 0), ("far", sink)):
+        early, middle, late = (response.crossing(row, level) for level in (levels.early, levels.delay, levels.late))
+        found[f"{key}_delay_ps"] = middle
+        found[f"{key}_slew_ps"] = (late - early) / levels.derate
+    return {key: found[key] for key in ("driver_delay_ps", "far_delay_ps", "far_slew_ps")}, capacitance
 
+
+# STUDY
 
 def worst(pairs):
     """The worst relative error in % among pairs off by more than the bench's floor, signed, with its net."""
@@ -60,14 +59,14 @@ def study(build, corner, net_list, kit_access):
     thresholds = kit_access.thresholds("R", corner)
     arcs = netbench.driver_arcs(cell.driver_setups(kit_access, "R", corner))
     sample = {net.name: net for net in net_list.sample}
-    pairs = {method: {key: [] for _, key, _ in FIGURES} for method in ("fit", "slope", "chain")}
-    exact, misses, ratios = 0, [], []
+    pairs = {method: {key: [] for _, key, _ in FIGURES} for method in METHODS}
+    shielded_slews = {method: [] for method in METHODS}
+    shares = []
     for row in rows["nets"]:
         net = sample[row["net"]]
         edge = logic.output_edge(nets.sense(arcs[(net.driver, net.output)], net.input, net.state), net.edge)
         name, when = kit.cell_name(net.driver, "R"), logic.when(net.state) or None
-        chain = wire.chain(net.wire, net.length_um)
-        tree = reduce.tree_of(chain, row["receiver_ff"])
+        tree = reduce.tree_of(wire.chain(net.wire, net.length_um), row["receiver_ff"])
         pi, transfer = reduce.pi_model(tree), reduce.transfer_moments(tree)["far"]
         levels = ceff.levels(thresholds, edge)
 
@@ -76,29 +75,23 @@ def study(build, corner, net_list, kit_access):
                                   liberty.timing_table(library, name, net.output, net.input, when,
                                                        f"{edge}_transition"), net_list.input_slew_ps)
 
-        # The delay slope against slew over load at Ceff, which a step behind a resistance takes up to ln 2 / ln 9
-        fitted = ceff.solve(tables(), pi, transfer, levels)
-        probe = tables()
-        capacitance = fitted.ceff_ff
-        slope = (probe.delay(capacitance) - probe.delay(ceff.SECOND_LOAD * capacitance)) / (
-            (1.0 - ceff.SECOND_LOAD) * capacitance)
-        ratios.append(slope / (probe.slew(capacitance) * levels.derate / capacitance))
-        sloped = ceff.solve(tables(), pi, transfer, levels, slope_fit(pi.c_near + pi.c_far))
-        exact += fitted.source.second_miss == 0.0
-        misses.append(fitted.source.second_miss)
-        response, far = chain_response(chain, row["receiver_ff"], fitted.source)
-        chained = {"driver_delay_ps": response.crossing(0, levels.delay),
-                   "far_delay_ps": response.crossing(far, levels.delay),
-                   "far_slew_ps": (response.crossing(far, levels.late) - response.crossing(far, levels.early))
-                   / levels.derate}
-        for _, key, measured in FIGURES:
-            pairs["fit"][key].append((getattr(fitted, key), row[measured], row["net"]))
-            pairs["slope"][key].append((getattr(sloped, key), row[measured], row["net"]))
-            pairs["chain"][key].append((chained[key], row[measured], row["net"]))
-    return {"nets": len(rows["nets"]), "exact": exact, "median_miss_ps": statistics.median(misses),
-            "ratio": (min(ratios), statistics.median(ratios)),
+        two = ceff.solve(tables(), pi, transfer, reduce.elmore(tree)["far"], levels)
+        figures = {"two": {key: getattr(two, key) for _, key, _ in FIGURES},
+                   "nearest": one_ceff(tables(), pi, transfer, levels, nearest_source)[0],
+                   "slope": one_ceff(tables(), pi, transfer, levels, ceff.driver_source)[0]}
+        shares.append((two.ceff1_ff / two.total_ff, row["net"]))
+        for method, found in figures.items():
+            for _, key, measured in FIGURES:
+                pairs[method][key].append((found[key], row[measured], row["net"]))
+            if two.shielded:
+                shielded_slews[method].append((found["far_slew_ps"], row["far_slew_ps"], row["net"]))
+    shielded = {net for share, net in shares if share < ceff.SHIELDED_SHARE}
+    return {"nets": len(rows["nets"]), "shielded": sorted(shielded), "least_share": min(shares),
             "worst": {method: {key: worst(found) for key, found in figures.items()}
-                      for method, figures in pairs.items()}}
+                      for method, figures in pairs.items()},
+            "unshielded_slew": {method: worst([pair for pair in pairs[method]["far_slew_ps"]
+                                               if pair[2] not in shielded]) for method in METHODS},
+            "shielded_slew": {method: worst(found) for method, found in shielded_slews.items()}}
 
 
 def markdown(results, run):
@@ -106,25 +99,29 @@ def markdown(results, run):
              f"Generated by `benches/ceff_study.py` from the run below; do not edit. Run: {run}", "",
              "Each net of the CI sample at each corner is solved on our own R Liberty of the corner and compared "
              "with ngspice of the distributed net, in the worst relative error among the nets off by more than "
-             f"{netbench.FLOOR_PS:g} ps, signed, with its net. The bench's bound is 5 %.", "",
-             "## Three-value fit", "",
-             "A ramp behind a resistance gives a delay slope of at most ln 2 / ln 9 = "
-             f"{math.log(2.0) / math.log(9.0):.3f} times its slew over the load, which a step behind the resistance "
-             "reaches. The last two columns give that ratio of our tables at Ceff, between Ceff and the second load.",
-             "", "| Corner | Nets | Nets whose fit meets all three values | Median miss at the second load (ps) "
-             "| Least ratio | Median ratio |", "|---|---|---|---|---|---|"]
-    lines += [f"| {corner} | {result['nets']} | {result['exact']} | {result['median_miss_ps']:.2f} "
-              f"| {result['ratio'][0]:.3f} | {result['ratio'][1]:.3f} |" for corner, result in results.items()]
-    titles = {"fit": "The three-value fit, two-pole far end",
-              "slope": "Resistance from the delay slope at the total capacitance, two-pole far end",
-              "chain": "The three-value fit's source driving the whole chain"}
-    for method, title in titles.items():
-        lines += ["", f"## {title}", "", "| Corner | " + " | ".join(label for label, _, _ in FIGURES) + " |",
-                  "|---" * (len(FIGURES) + 1) + "|"]
+             f"{netbench.FLOOR_PS:g} ps, signed, with its net. The far end is the two-pole model of the transfer in "
+             "every method.", "",
+             "- The nearest source is a step behind the largest resistance whose step meets the table's slew at Ceff, "
+             "the source that the dropped three-value fit fell back to.",
+             "- The slope resistance is ln 2 times the table's delay slope at the total capacitance over 1 fF, "
+             "clamped to that largest resistance.",
+             "- One Ceff is matched up to the delay threshold. Two Ceffs add a second one matched between the delay "
+             "threshold and the late slew threshold, as `urban_pi/ceff.py` computes.", "",
+             "## Shielded nets", "",
+             f"A net is shielded when its Ceff1 (two-Ceff method) is below {ceff.SHIELDED_SHARE:g} of its total "
+             "capacitance.", "", "| Corner | Nets | Shielded nets | Least Ceff1 share |", "|---|---|---|---|"]
+    for corner, result in results.items():
+        share, net = result["least_share"]
+        lines.append(f"| {corner} | {result['nets']} | {', '.join(result['shielded']) or 'none'} "
+                     f"| {share:.3f} ({net}) |")
+    for method, title in METHODS.items():
+        lines += ["", f"## {title}", "",
+                  "| Corner | " + " | ".join(label for label, _, _ in FIGURES)
+                  + " | far-end slew, unshielded | far-end slew, shielded |", "|---" * (len(FIGURES) + 3) + "|"]
         for corner, result in results.items():
-            cells = [f"{error:+.2f} % ({net})" for error, net in
-                     (result["worst"][method][key] for _, key, _ in FIGURES)]
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+            found = [result["worst"][method][key] for _, key, _ in FIGURES]
+            found += [result["unshielded_slew"][method], result["shielded_slew"][method]]
+            lines.append(f"| {corner} | " + " | ".join(f"{error:+.2f} % ({net})" for error, net in found) + " |")
     return "\n".join(lines) + "\n"
 
 

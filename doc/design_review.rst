@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design reviews worked concrete cases through the design and found where it would fail. Each case that held has a rule or fix in the design and a test, run or pending row that covers it. A case whose part is not built yet names its row in ``signoff/pending``. Two reviews read the design before it was built, a third after the first landing, and a fourth read the layout of the modules.
+The design reviews worked concrete cases through the design and found where it would fail. Each case that held has a rule or fix in the design and a test, run or pending row that covers it. A case whose part is not built yet names its row in ``signoff/pending``. Two reviews read the design before it was built, a third after the first landing, a fourth read the layout of the modules, and a fifth read the Ceff change.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - A single 50 % Ceff ramp misses the driver delay on BUFx4 into 1000 um of thin wire by 6 to 14 % and the far-end slew by 40 %.
      - high
      - A Thevenin driver charge-matched to the pi load.
-     - Not met yet: ``unbuilt:ceff``. ``urban_pi/ceff.py`` is built and ``tests/test_ceff.py`` tests it, but on BUFx4 into 1000 um of thin wire neither the three-value fit nor a resistance read from the delay slope meets the 5 % bound of the driver delay, far-end delay and far-end slew at every corner (``doc/ceff.md``, ``reports/ceff_study.md``).
+     - Two effective capacitances behind the slope resistance (``doc/ceff.md``). ``tests/test_ceff.py`` (the study's figures of BUFx4 rising into 1000 um of thin wire at tt reproduced within 0.5 %, the driver delay being the Ceff1 source's crossing on the pi load and not the table at Ceff1, the joined waveform continuous and rising at the joint, the far end against the two-pole closed form, a sampled convolution and ngspice). The rows ``ceff_delay``, ``far_delay``, ``far_slew`` and ``far_slew_shielded`` of the ``nets`` bench at tt, ff and ss. The dropped three-value fit: its tests are removed with it, and ``doc/ceff.md`` keeps the finding with the run that made its figures.
    * - R3
      - The CI budget assumed a third of the measured cost of a point.
      - high
@@ -120,7 +120,7 @@ The third review read the design after the first landing. Its cases whose part i
    * - T1
      - FAx1's net decks load the other output, while its tables are measured with that output open.
      - The unmeasured output carries a copy of the measured net, its pi model or its Ceff, and the arc decks load every output.
-     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_netbench.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit db9a7cc, whose figures ``reports/characterization.md`` gives beside the run with CON open. The lumped deck is not built yet and stands under ``unbuilt:ceff``.
+     - ``tests/test_characterize.py`` (FAx1's arc deck loads CON and SN with the point's load and INVx2's holds one load; one ngspice point of SN from A rising with B high and CI low, where the delay with CON loaded is more than 1.5 times the delay with CON open). ``tests/test_netbench.py`` (a net deck carries a copy of the net and a pi deck a copy of the pi on the other output). ``tests/test_nets.py`` (a net list whose ``other_output`` is missing or not ``copy`` is refused). The clean CI run of commit db9a7cc, whose figures ``reports/characterization.md`` gives beside the run with CON open. ``tests/test_lumped.py`` (the lumped deck loads FAx1's other output with the same Ceff1 capacitor).
    * - T2
      - Result sets collide across a rebuilt OSDI, another ngspice or a change in the measuring code.
      - A set is named by a hash over the sorted cache keys of its decks.
@@ -132,7 +132,7 @@ The third review read the design after the first landing. Its cases whose part i
    * - T4
      - ngspice could read other bytes than the cache key hashed, and environment failures were cached as deck failures.
      - Every file a deck reaches and the OSDI binary are copied once into ``build/inputs/`` under their hash, and the deck includes the copies. The worker checks the hashes before it runs. A run ended by a signal or never started, an OSDI, card or include that does not load and an I/O error are never cached. A record holds its key and the hash of its payload, and its values are checked when read.
-     - ``tests/test_ngspice.py`` (a card edited after keying still runs the hashed bytes; a damaged stored card or OSDI copy; ngspice ended by SIGKILL or SIGTERM, ngspice not started and an I/O error each leave no record, and a second run simulates; an OSDI and a model card that do not load fail again on a second run and leave no record; ngspice's messages for a missing include are read as a load failure). ``tests/test_deck.py`` (the store's digest is the content hash, the same copies from two folders, an edited or missing copy fails its check). ``tests/test_cache.py`` (a value edited by a plausible amount, a record copied over another, bad fields and values, ``check_cache`` and ``drop_records``). ``tests/test_inputs.py`` (a damaged record stops ``characterize`` with exit 2, keeps the earlier Liberty and is dropped by the command its message names; a killed ngspice leaves no record).
+     - ``tests/test_ngspice.py`` (a card edited after keying still runs the hashed bytes; a damaged stored card or OSDI copy; ngspice ended by SIGKILL or SIGTERM, ngspice not started and an I/O error each leave no record, and a second run simulates; an OSDI and a model card that do not load fail again on a second run and leave no record; ngspice's messages for a missing include are read as a load failure). ``tests/test_deck.py`` (the store's digest is the content hash, the same copies from two folders, an edited or missing copy fails its check). ``tests/test_cache.py`` (a value edited by a plausible amount, a record copied over another, bad fields and values, ``check_cache`` and ``drop_records``). ``tests/test_inputs.py`` (a damaged record stops ``characterize`` with exit 2, keeps the earlier Liberty and is dropped by the command its message names; a killed ngspice leaves no record). Failures whose cause is the machine: ``tests/test_ngspice.py`` (a run without a complete raw file at low and ample free space, a file that ngspice could not open, a deck failure on a full disk, a cache record that cannot be written, real runs writing their raw file to ``/dev/full`` and to a missing folder, and options that ngspice refuses each leave no record and name their cause) and ``tests/test_cache.py`` (``cache --check`` lists failed decks apart from records that do not read, and ``--drop-failures`` removes only the former).
    * - T5
      - The SDF writer counted the driver delay twice.
      - An INTERCONNECT is the far-end delay less the driver delay, and the SDF-timed path is held to the same bound.
@@ -167,3 +167,37 @@ The layout review read the modules after the wire half had grown into characteri
      - The ``pi_delay`` row moving into the locked specification could stand in both files, which signoff refuses, or in neither, so that the nets bench never runs and the planted C1/C2 swap has nothing to fail.
      - The new lock is copied and our own row dropped in one commit, checked first with ``signoff validate signoff/urban_pi.toml``.
      - The row stands in the locked specification alone, and ``signoff validate signoff/urban_pi.toml`` reads the configuration that includes it. In the clean CI run of commit e5250f8 the row passed at tt, ff and ss, with a worst of 1.39 %, and the ``pi_swap_c1_c2`` fault failed it with 24.4 to 68.4 %.
+
+Review of the Ceff change
+-------------------------
+
+This review read the two-Ceff design and the study that chose it, and hunted faults where Ceff meets the other parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Case
+     - Rule or fix
+     - Covered by
+   * - V1
+     - The plan divided the delay slope by ln 2 where the study and OpenSTA multiply by it, which makes every source a step.
+     - The resistance is the slope times ln(1 / (1 - v)), clamped to the largest resistance whose step meets the slew.
+     - ``tests/test_ceff.py`` (``test_slope_resistance_is_the_delay_slope_at_the_total_over_1_ff`` worked by hand at 50 and 60 % thresholds, ``test_resistance_is_clamped_to_the_largest_whose_step_meets_the_slew``, ``test_clamp_begins_where_the_step_just_meets_the_slew`` and ``test_study_figures_of_bufx4_into_1000_um_of_thin_wire``).
+   * - V2
+     - A 10 % far-slew bound over every net would pass the rejected one-Ceff form and an 8 % error on any weak cell.
+     - Shielded nets, with Ceff1 below 80 % of the total capacitance, are held to 10 %, and every other net to 5 %, in two rows.
+     - ``tests/test_ceff.py`` (``test_shielded_below_80_percent_of_the_total``). ``tests/test_netbench.py`` (the split just above and below 80 %). Rows ``far_slew`` and ``far_slew_shielded``.
+   * - V3
+     - The stronger L and SL drivers may reach the class bound, and the CI sample has no shielded net of those flavours.
+     - The method is adopted for R. The full net set of each flavour runs outside CI, and a net that misses stands in ``signoff/pending`` by name with its figure.
+     - Not run yet: ``unbuilt:ceff_net_sets``.
+   * - V4
+     - A net without a figure would drop out of the worst case, and a fault planted as an iteration limit of 1 would read 0.
+     - ``ceff_missing`` is a gated count, and the ``ceff_first_iteration`` fault returns the first iterate as if converged.
+     - ``tests/test_netbench.py`` (an error net counted and named). ``tests/test_ceff_fault.py`` (BUFx4 rising into 1000 um of thin wire at tt worked by hand from its pi values and our table, where the first iterate reads +5.19 % and the converged Ceff1 +0.22 % against ngspice, and the patch applied to a copy gives the first iterate). The ``[[fault]]`` entry must fail ``spec:ceff_delay``.
+   * - V5
+     - The lumped run reproduces the table at Ceff1, not the calculator's delay, so a row gated on it would read -5.7 % on a correct build.
+     - ``ceff_delay`` is the calculator's own delay, and the report splits the error into the table, the source on the pi and Ceff1 itself.
+     - ``tests/test_ceff.py`` (``test_driver_delay_is_the_crossing_on_the_pi_not_the_table_at_ceff1``). ``tests/test_lumped.py`` (INVx2 at tt into one capacitor in ngspice against our table). ``tests/test_netbench.py`` (the three terms add up to the whole error). ``reports/ceff.md``.

@@ -30,10 +30,17 @@ def _digest(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def _ceff(values=(12.5, 20.0, 14.0, 25.0), **changes):
+    """Our calculator's figures of a net, with some of them changed."""
+    figures = {"ceff1_ff": 3.1, "ceff2_ff": 3.3, "iterations1": 2, "iterations2": 3,
+               "driver_delay_ps": values[0] - 0.25, "driver_slew_ps": values[1] - 1.0,
+               "far_delay_ps": values[2] - 0.25, "far_slew_ps": values[3] - 1.0, "elmore_ps": 0.75}
+    figures.update(changes)
+    return {key: value for key, value in figures.items() if value is not None}
+
+
 def _row(net, edge, values):
-    ceff = {"error": "no Ceff figure"} if net == BUF else {
-        "ceff_ff": 3.1, "driver_delay_ps": values[0] - 0.25, "driver_slew_ps": values[1] - 1.0,
-        "far_delay_ps": values[2] - 0.25, "far_slew_ps": values[3] - 1.0}
+    ceff = {"error": "no Ceff figure"} if net == BUF else _ceff(values)
     return {"net": net, "output_edge": edge, **dict(zip(QUANTITIES, values)), "ceff": ceff}
 
 
@@ -300,14 +307,20 @@ ROW_FAULTS = {
     "missing quantity": ("far_slew_ps", None, "lacks far_slew_ps"),
     "unknown key": ("net_delay_ps", 3.0, "unknown keys net_delay_ps"),
     "output edge": ("output_edge", "high", "output edge 'high'"),
-    "ceff without ceff_ff": ("ceff", {"driver_delay_ps": 1.0, "driver_slew_ps": 1.0, "far_delay_ps": 1.0,
-                                      "far_slew_ps": 1.0}, "neither a table"),
-    "ceff with an error and figures": ("ceff", {"error": "no root", "ceff_ff": 3.0}, "neither a table"),
+    "ceff without ceff2_ff": ("ceff", _ceff(ceff2_ff=None), "neither a table"),
+    "ceff without elmore_ps": ("ceff", _ceff(elmore_ps=None), "neither a table"),
+    "ceff of the one-Ceff fit": ("ceff", {"ceff_ff": 3.1, "driver_delay_ps": 1.0, "driver_slew_ps": 1.0,
+                                          "far_delay_ps": 1.0, "far_slew_ps": 1.0}, "neither a table"),
+    "ceff with an error and figures": ("ceff", {"error": "no root", "ceff1_ff": 3.0}, "neither a table"),
     "ceff error not a message": ("ceff", {"error": 3}, "Ceff error 3"),
-    "ceff figure negative": ("ceff", {"ceff_ff": -3.1, "driver_delay_ps": 1.0, "driver_slew_ps": 1.0,
-                                      "far_delay_ps": 1.0, "far_slew_ps": 1.0}, "Ceff figure ceff_ff -3.1"),
-    "ceff figure string": ("ceff", {"ceff_ff": 3.1, "driver_delay_ps": "1", "driver_slew_ps": 1.0,
-                                    "far_delay_ps": 1.0, "far_slew_ps": 1.0}, "Ceff figure driver_delay_ps '1'"),
+    "ceff figure negative": ("ceff", _ceff(ceff1_ff=-3.1), "Ceff figure ceff1_ff -3.1"),
+    "ceff figure zero": ("ceff", _ceff(elmore_ps=0.0), "Ceff figure elmore_ps 0.0"),
+    "ceff figure string": ("ceff", _ceff(driver_delay_ps="1"), "Ceff figure driver_delay_ps '1'"),
+    "ceff figure NaN": ("ceff", _ceff(ceff2_ff=math.nan), "Ceff figure ceff2_ff nan"),
+    **{f"{key} {label}": ("ceff", _ceff(**{key: value}), f"Ceff iteration count {key} {value!r}")
+       for key in ("iterations1", "iterations2")
+       for label, value in [("zero", 0), ("negative", -2), ("fractional", 2.5), ("float", 2.0), ("string", "2"),
+                            ("bool", True)]},
     "ceff not a table": ("ceff", "none", "ceff 'none'"),
 }
 
@@ -323,6 +336,13 @@ def test_a_garbled_row_fails_naming_where_and_the_net(fault):
         row[key] = value
     with pytest.raises(DriftError, match=rf"^result set garbled\.json, net {re.escape(INV)} .*{re.escape(message)}"):
         drift.check_set(document, "result set garbled.json")
+
+
+@pytest.mark.parametrize("key", ["iterations1", "iterations2"])
+def test_one_iteration_is_a_count_a_set_may_hold(key):
+    document = _set()
+    document["nets"][1]["ceff"][key] = 1
+    drift.check_set(document, "result set one_iteration.json")
 
 
 @pytest.mark.parametrize("net", [None, "", "INVx2 A", "a|b", 7])
@@ -485,7 +505,8 @@ def _other_keys(document):
 CHANGES = {
     "one figure 5 % up": _scaled(["nets", 1, "far_delay_ps"], 1.05),
     "one figure 5 % down": _scaled(["nets", 0, "driver_slew_ps"], 0.95),
-    "a Ceff figure": _scaled(["nets", 0, "ceff", "ceff_ff"], 1.05),
+    "a Ceff figure": _scaled(["nets", 0, "ceff", "ceff1_ff"], 1.05),
+    "an iteration count": _scaled(["nets", 0, "ceff", "iterations2"], 2),
     "temperature": _set_field(["temp"], 85.0),
     "corner": _set_field(["corner"], "ss"),
     "corner of a card": _set_field(["cards", "7nm_TT.pm"], "ss"),

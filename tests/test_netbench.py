@@ -1,5 +1,6 @@
 import dataclasses
 import errno
+import json
 import math
 import os
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from urban_pi import cache, cell, cli, deck, kit, liberty, measure, nets, netbench, ngspice, reduce, sta, wire
+from urban_pi import cache, ceff, cell, cli, deck, kit, liberty, measure, nets, netbench, ngspice, reduce, sta, wire
 from urban_pi.paths import Stage
 from urban_pi.testbench import arc, common, operating_point, pincap
 from urban_pi.testbench import net as net_deck
@@ -402,6 +403,222 @@ def test_swapping_c1_and_c2_moves_the_bufx4_delay_past_the_bound():
     assert 100.0 * (swapped - right) / right > 5.0
 
 
+# FIGURES OF OUR CALCULATOR
+
+def _figures(driver_ps, far_delay_ps=150.0, far_slew_ps=80.0, share=1.0, inside=True):
+    """Our calculator's figures of a net of 100 fF whose Ceff1 is share of its total."""
+    source = ceff.Source(0.0, 10.0, 1.0)
+    return netbench.figures_of(ceff.Result(100.0, 100.0 * share, 120.0, 3, 4, source, source, driver_ps, 30.0,
+                                           far_delay_ps, far_slew_ps, 20.0, inside, 0 if inside else 1, 0))
+
+
+def _bench_row(name, own, kit=None, net_ps=(100.0, 150.0, 80.0)):
+    """A row of the bench with ngspice's driver delay, far-end delay and far-end slew of the net."""
+    return {"net": name, "net_delay_ps": net_ps[0], "far_delay_ps": net_ps[1], "far_slew_ps": net_ps[2],
+            "sta": {"own": {"urban_pi": own}, "kit": {"urban_pi": kit or _figures(net_ps[0])}}}
+
+
+def test_figures_of_a_result_on_numpy_numbers_write_as_json():
+    # The calculator's numbers are numpy floats, whose comparisons give numpy's bool, which JSON does not write
+    source = ceff.Source(0.0, 10.0, 1.0)
+    result = ceff.Result(np.float64(100.0), np.float64(50.0), np.float64(120.0), 3, 4, source, source,
+                         np.float64(120.0), 30.0, 150.0, 80.0, 20.0, np.bool_(True), 0, 0)
+    figures = netbench.figures_of(result)
+    assert figures["shielded"] is True and figures["ceff1_inside"] is True
+    assert json.loads(json.dumps(figures))["shielded"] is True
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_of_each_figure_in_both_orders(order):
+    rows = [_bench_row("a", _figures(110.0, 156.0, 83.0)), _bench_row("b", _figures(212.0, 306.0, 164.0),
+                                                                        net_ps=(200.0, 300.0, 160.0))][::order]
+
+    figures, missing = netbench.ceff_bench(rows)
+
+    # a: 10, 4 and 3.75 %; b: 6, 2 and 2.5 %
+    assert figures["ceff_delay_worst_pct"] == pytest.approx(10.0)
+    assert figures["far_delay_worst_pct"] == pytest.approx(4.0)
+    assert figures["far_slew_worst_pct"] == pytest.approx(3.75)
+    assert figures["far_slew_shielded_worst_pct"] == 0.0
+    assert figures["ceff_missing"] == 0
+    assert missing == []
+
+
+@pytest.mark.parametrize("driver_ps, expected", [(102.01, 2.01), (101.99, 0.0), (97.99, 2.01), (98.01, 0.0)])
+def test_floor_of_2_ps_just_past_and_just_short(driver_ps, expected):
+    figures, _ = netbench.ceff_bench([_bench_row("a", _figures(driver_ps))])
+    assert figures["ceff_delay_worst_pct"] == pytest.approx(expected)
+
+
+def test_floor_holds_a_large_share_of_a_small_delay_out():
+    # 1.99 ps on 10 ps is 19.9 %, but within the floor
+    figures, _ = netbench.ceff_bench([_bench_row("a", _figures(11.99, 10.0, 8.0), net_ps=(10.0, 10.0, 8.0))])
+    assert figures["ceff_delay_worst_pct"] == 0.0
+
+
+@pytest.mark.parametrize("share, shielded", [(0.8 * (1.0 - 1e-6), True), (0.8 * (1.0 + 1e-6), False)])
+def test_far_slew_splits_at_80_percent_of_the_total(share, shielded):
+    rows = [_bench_row("a", _figures(100.0, 150.0, 88.0, share)), _bench_row("b", _figures(100.0, 150.0, 83.0))]
+
+    figures, _ = netbench.ceff_bench(rows)
+
+    # a is 10 % off, b 3.75 %
+    if shielded:
+        assert figures["far_slew_shielded_worst_pct"] == pytest.approx(10.0)
+        assert figures["far_slew_worst_pct"] == pytest.approx(3.75)
+        assert (figures["far_slew_unshielded_nets"], figures["far_slew_shielded_nets"]) == (1, 1)
+    else:
+        assert figures["far_slew_shielded_worst_pct"] == 0.0
+        assert figures["far_slew_worst_pct"] == pytest.approx(10.0)
+        assert (figures["far_slew_unshielded_nets"], figures["far_slew_shielded_nets"]) == (2, 0)
+
+
+def test_net_without_a_figure_is_counted_and_named():
+    rows = [_bench_row("a", _figures(103.0)), _bench_row("b", {"error": "Ceff1 changed by more than 0.01 %"})]
+
+    figures, missing = netbench.ceff_bench(rows)
+
+    assert figures["ceff_missing"] == 1
+    assert missing == [("b", "Ceff1 changed by more than 0.01 %")]
+    assert figures["ceff_delay_worst_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_median_over_inside_nets_with_the_count_outside(order):
+    rows = [_bench_row("a", _figures(100.0), _figures(101.0)),
+            _bench_row("b", _figures(100.0), _figures(97.0)),
+            _bench_row("c", _figures(100.0), _figures(110.0)),
+            _bench_row("d", _figures(100.0), _figures(150.0, inside=False)),
+            _bench_row("e", _figures(100.0), _figures(160.0, inside=False)),
+            _bench_row("f", _figures(100.0), {"error": "no root"})][::order]
+
+    found = netbench.kit_median(rows)
+
+    # 1, 3 and 10 % inside; 50 and 60 % outside
+    assert found.median_pct == pytest.approx(3.0)
+    assert (found.inside, found.outside, found.missing) == (3, 2, 1)
+
+
+def test_kit_median_without_an_inside_net_has_no_value():
+    found = netbench.kit_median([_bench_row("a", _figures(100.0), _figures(150.0, inside=False))])
+    assert found.median_pct is None
+    assert (found.inside, found.outside, found.missing) == (0, 1, 0)
+
+
+def _garbled(change):
+    row = _bench_row("a", _figures(103.0))
+    change(row)
+    return row
+
+
+@pytest.mark.parametrize("row, message", [
+    (_garbled(lambda row: row.pop("sta")), "net 'a' has no figures of our calculator on our Liberty"),
+    (_garbled(lambda row: row["sta"]["own"].pop("urban_pi")), "net 'a' has no figures of our calculator"),
+    (_garbled(lambda row: row["sta"].update(own={"urban_pi": "error"})), "not an object"),
+    (_garbled(lambda row: row["sta"]["own"]["urban_pi"].pop("driver_delay_ps")), "driver_delay_ps None"),
+    (_garbled(lambda row: row["sta"]["own"]["urban_pi"].update(far_slew_ps="80")), "far_slew_ps '80'"),
+    (_garbled(lambda row: row["sta"]["own"]["urban_pi"].update(far_delay_ps=float("nan"))), "far_delay_ps nan"),
+    (_garbled(lambda row: row["sta"]["own"]["urban_pi"].update(shielded=1)), "shielded 1, not true or false"),
+    (_garbled(lambda row: row["sta"]["own"].update(urban_pi={"error": ""})), "an empty error"),
+    (_garbled(lambda row: row.pop("net_delay_ps")), "net_delay_ps None"),
+    (_garbled(lambda row: row.update(far_slew_ps=0.0)), "far_slew_ps 0.0 ps of ngspice"),
+])
+def test_missing_or_garbled_row_fails(row, message):
+    with pytest.raises(netbench.NetBenchError, match=message):
+        netbench.ceff_bench([row])
+
+
+def test_garbled_kit_figure_fails():
+    row = _bench_row("a", _figures(100.0), _figures(101.0))
+    row["sta"]["kit"]["urban_pi"]["ceff1_inside"] = "yes"
+    with pytest.raises(netbench.NetBenchError, match="ceff1_inside 'yes'"):
+        netbench.kit_median([row])
+    del row["sta"]["kit"]
+    with pytest.raises(netbench.NetBenchError, match="the kit's Liberty"):
+        netbench.kit_median([row])
+
+
+def test_empty_sample_fails():
+    with pytest.raises(netbench.NetBenchError, match="no net"):
+        netbench.ceff_bench([])
+    with pytest.raises(netbench.NetBenchError, match="no net"):
+        netbench.kit_median([])
+
+
+# THE DRIVER-DELAY ERROR IN THREE TERMS
+
+def test_three_terms_add_up_to_the_calculator_error():
+    # BUFx4 falling into 1000 um of thin wire at tt, as the design review worked it
+    split = netbench.delay_split(117.5, 112.9, 112.6, 119.4)
+
+    assert split["table_pct"] == pytest.approx(100.0 * (112.9 - 112.6) / 119.4)
+    assert split["source_pct"] == pytest.approx(100.0 * (117.5 - 112.9) / 119.4)
+    assert split["ceff1_pct"] == pytest.approx(100.0 * (112.6 - 119.4) / 119.4)
+    assert split["total_pct"] == pytest.approx(100.0 * (117.5 - 119.4) / 119.4)
+    assert split["table_pct"] + split["source_pct"] + split["ceff1_pct"] == pytest.approx(split["total_pct"])
+
+
+def test_table_delay_at_ceff1_is_our_table_there():
+    library = liberty.read_library(SAMPLE_LIBRARY)
+    group = netbench.own_cell(library, SAMPLE_LIBRARY, "BUFx4_ASAP7_75t_R")
+    case = sta.NetCase("n", "BUFx4_ASAP7_75t_R", "A", "Y", (), ("A",), ("Y",), "fall", "fall")
+    table = liberty.timing_table(library, "BUFx4_ASAP7_75t_R", "Y", "A", None, "cell_fall")
+    assert netbench.table_delay(group, case, 20.0, 108.2) == pytest.approx(table.lookup(20.0, 108.2), rel=1e-12)
+
+
+class _Lumped:
+    """Settles every lumped deck, at a delay of a tenth of its Ceff1's picofarads."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def run(self, jobs, stage=None):
+        self.jobs += jobs
+        records = []
+        for job in jobs:
+            load = next(line for line in job.deck.splitlines() if line.startswith("cload"))
+            capacitance = float(load.split()[3].removesuffix("f"))
+            records.append({"name": job.name, "ok": True, "cpu_s": 0.5,
+                            "values": {"settled": True, "delay_ps": 90.0 + capacitance / 10.0, "slew_ps": 70.0}})
+        return records
+
+
+def _lumped_bench(tmp_path, names):
+    setting, files, net_list = _deck_inputs(tmp_path)
+    plans = [dataclasses.replace(_plan(), net=dataclasses.replace(_plan().net, length_um=length))
+             for length in (100.0, 200.0)]
+    assert [plan.net.name for plan in plans] == names
+    return netbench.Bench(setting, measure.Thresholds(), {"INV": _inverter_setup()}, plans, files,
+                          {netbench.start(plans[0].series): {}}, net_list)
+
+
+def test_lumped_runs_at_ceff1_of_our_liberty_and_split_each_net(tmp_path):
+    names = ["INV.A.Y.none.rise.thin.100", "INV.A.Y.none.rise.thin.200"]
+    bench = _lumped_bench(tmp_path, names)
+    own = _figures(117.5, share=0.5)
+    own["table_delay_ps"] = 94.0
+    rows = [_bench_row(names[0], own, net_ps=(119.4, 150.0, 80.0)),
+            _bench_row(names[1], {"error": "no root"})]
+    runner = _Lumped()
+
+    netbench.simulate_lumped(runner, bench, rows)
+
+    # Ceff1 is 50 fF, so the lumped run reads 95 ps
+    assert [job.name for job in runner.jobs] == [f"{names[0]}/ss/lumped"]
+    assert "cload out 0 50f" in runner.jobs[0].deck.splitlines()
+    assert rows[0]["lumped"] == {"ceff1_ff": 50.0, "delay_ps": 95.0, "slew_ps": 70.0, "cpu_s": 0.5}
+    assert rows[0]["ceff_split"] == pytest.approx(netbench.delay_split(117.5, 94.0, 95.0, 119.4))
+    assert rows[1]["lumped"] is None and rows[1]["ceff_split"] is None
+
+
+def test_lumped_run_needs_the_table_delay_at_ceff1(tmp_path):
+    names = ["INV.A.Y.none.rise.thin.100", "INV.A.Y.none.rise.thin.200"]
+    bench = _lumped_bench(tmp_path, names)
+    rows = [_bench_row(names[0], _figures(117.5)), _bench_row(names[1], _figures(117.5))]
+    with pytest.raises(netbench.NetBenchError, match="table_delay_ps None"):
+        netbench.simulate_lumped(_Lumped(), bench, rows)
+
+
 # PATHS WITH BLANKS
 
 def _blank_inputs(tmp_path):
@@ -508,6 +725,60 @@ def test_bench_with_a_net_over_its_limit_stops_before_any_net_deck(tmp_path, cap
     assert not (tmp_path / "build" / "nets" / "tt" / "nets.json").exists()
 
 
+def _printed_rows():
+    """Two nets as the bench has them once timed and run into Ceff1: BUFx4's shielded, NAND2xp33's not."""
+    opensta = {"driver_delay_ps": 100.0, "receiver_slew_ps": 80.0}
+    rows = []
+    for name, own, kit_figures, net_ps in (
+            ("BUFx4.A.Y.none.rise.thin.1000", _figures(123.0, 250.0, 92.0, share=0.5), _figures(150.0, inside=False),
+             (120.0, 240.0, 100.0)),
+            ("NAND2xp33.A.Y.B=1.rise.thin.100", _figures(52.0, 60.0, 41.0), _figures(55.0), (50.0, 58.0, 40.0))):
+        row = _bench_row(name, own, kit_figures, net_ps)
+        row["pi_delay_ps"] = net_ps[0]
+        for library in netbench.LIBRARIES:
+            row["sta"][library].update({calculator: opensta for calculator in sta.CALCULATORS})
+        rows.append(row)
+    rows[0]["sta"]["own"]["urban_pi"]["table_delay_ps"] = 118.0
+    rows[1]["sta"]["own"]["urban_pi"] = {"error": "Ceff2 changed by more than 0.01 % at each of 50 iterations"}
+    return rows
+
+
+def _lumped_rows(runner, bench, rows):
+    rows[0]["lumped"] = {"ceff1_ff": 50.0, "delay_ps": 116.0, "slew_ps": 90.0, "cpu_s": 0.5}
+    rows[0]["ceff_split"] = netbench.delay_split(123.0, 118.0, 116.0, 120.0)
+    rows[1]["lumped"], rows[1]["ceff_split"] = None, None
+    return rows
+
+
+def test_bench_prints_the_figures_of_our_calculator(tmp_path, monkeypatch, capsys):
+    net_list = tmp_path / "nets.toml"
+    names = [nets.parse(row["net"]) for row in _printed_rows()]
+    net_list.write_text(nets.text(nets.NetList("INVx2", 1.0, 20.0, tuple(names), tuple(names)), "for a test"))
+    rows = _printed_rows()
+    monkeypatch.setattr(netbench, "prepare", lambda *arguments: None)
+    monkeypatch.setattr(netbench, "simulate_bench", lambda *arguments: rows)
+    reports = {library: sta.Report({}, (), ()) for library in netbench.LIBRARIES}
+    monkeypatch.setattr(netbench, "time_nets", lambda *arguments: (reports, {"own": 0.1, "kit": 0.1}))
+    monkeypatch.setattr(netbench, "simulate_lumped", _lumped_rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+
+    status = cli.main(["--build", str(tmp_path / "build"), "nets-bench", "--corner", "tt", "--nets", str(net_list)])
+
+    assert status == 0
+    lines = capsys.readouterr().out.splitlines()
+    # BUFx4: 2.5 % driver delay, 4.17 % far-end delay, 8 % far-end slew on a shielded net
+    for line in ("ceff_delay_worst_pct = 2.500", "far_delay_worst_pct = 4.167", "far_slew_worst_pct = 0.000",
+                 "far_slew_shielded_worst_pct = 8.000", "far_slew_unshielded_nets = 0", "far_slew_shielded_nets = 1",
+                 "ceff_missing = 1", "kit_ceff_median_pct = 10.000", "kit_ceff_inside = 1", "kit_ceff_outside = 1",
+                 "kit_ceff_missing = 0",
+                 "NAND2xp33.A.Y.B=1.rise.thin.100: no figure of our calculator on our Liberty: Ceff2 changed by more "
+                 "than 0.01 % at each of 50 iterations"):
+        assert line in lines
+    written = json.loads((tmp_path / "signoff" / "nets.json").read_text())
+    assert written["nets"][0]["ceff_split"]["total_pct"] == pytest.approx(2.5)
+    assert written["nets"][1]["lumped"] is None
+
+
 # WRITES THAT FAIL
 
 def disk_full(monkeypatch):
@@ -533,9 +804,11 @@ def test_failed_write_keeps_the_old_bench_results(tmp_path, monkeypatch, capsys)
     results = build / "nets" / "tt" / "nets.json"
     results.write_text('{"corner": "tt", "nets": []}\n')
     rows = [{"net": net.name, "net_delay_ps": 10.0, "pi_delay_ps": 10.5}]
-    monkeypatch.setattr(netbench, "simulate_nets", lambda *arguments: rows)
+    monkeypatch.setattr(netbench, "prepare", lambda *arguments: None)
+    monkeypatch.setattr(netbench, "simulate_bench", lambda *arguments: rows)
     reports = {library: sta.Report({}, (), ()) for library in netbench.LIBRARIES}
     monkeypatch.setattr(netbench, "time_nets", lambda *arguments: (reports, {"own": 0.1, "kit": 0.1}))
+    monkeypatch.setattr(netbench, "simulate_lumped", lambda *arguments: rows)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     disk_full(monkeypatch)
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from urban_pi import report, netbench
+from urban_pi import cli, report, netbench
 from urban_pi.nets import NetList, parse
 
 
@@ -545,3 +545,199 @@ def test_budget_takes_the_busy_price_when_dearer():
 def test_budget_needs_a_named_run():
     with pytest.raises(report.ReportError, match="does not name its run"):
         _budget(2.0, 1.0, run="")
+
+
+# EFFECTIVE CAPACITANCE
+
+def _ceff_net(name, net_ps, ours_ps, iterations=(3, 4), share=1.0, kit_ps=None, inside=True, corner="tt"):
+    """A net of the nets bench at its driver delay, far-end delay and far-end slew in ngspice and in our calculator
+    on our Liberty, with the table at Ceff1 2 ps under the calculator and the lumped run 1 ps under the table."""
+    row = _net(name, net_ps[0], net_ps[0], corner)
+    row["far_delay_ps"], row["far_slew_ps"] = net_ps[1], net_ps[2]
+    own = {"total_ff": 100.0, "ceff1_ff": 100.0 * share, "ceff2_ff": 110.0, "iterations1": iterations[0],
+           "iterations2": iterations[1], "driver_delay_ps": ours_ps[0], "driver_slew_ps": 30.0,
+           "far_delay_ps": ours_ps[1], "far_slew_ps": ours_ps[2], "elmore_ps": 20.0, "shielded": share < 0.8,
+           "ceff1_inside": True, "outside": 0, "steps": 0, "table_delay_ps": ours_ps[0] - 2.0}
+    kit = dict(own, driver_delay_ps=kit_ps or net_ps[0], ceff1_inside=inside)
+    row["sta"] = {"own": {"urban_pi": own}, "kit": {"urban_pi": kit}}
+    row["lumped"] = {"ceff1_ff": own["ceff1_ff"], "delay_ps": ours_ps[0] - 3.0, "slew_ps": 30.0, "cpu_s": 0.5}
+    row["ceff_split"] = netbench.delay_split(ours_ps[0], ours_ps[0] - 2.0, ours_ps[0] - 3.0, net_ps[0])
+    return row
+
+
+def _missing_net(name, corner="tt"):
+    row = _ceff_net(name, (100.0, 150.0, 80.0), (100.0, 150.0, 80.0), corner=corner)
+    row["sta"]["own"]["urban_pi"] = {"error": "Ceff2 changed by more than 0.01 % at each of 50 iterations"}
+    row["lumped"], row["ceff_split"] = None, None
+    return row
+
+
+def _ceff_corners():
+    return {"tt": _corner("tt", [_ceff_net("BUFx4.A.Y.none.rise.thin.1000", (120.0, 240.0, 100.0),
+                                           (123.0, 250.0, 92.0), (4, 7), 0.5, kit_ps=150.0, inside=False),
+                                 _ceff_net("NAND2xp33.A.Y.B=1.rise.thin.100", (50.0, 58.0, 40.0),
+                                           (52.0, 60.0, 41.0), (1, 2), kit_ps=55.0)]),
+            "ff": _corner("ff", [_ceff_net("NAND2xp33.A.Y.B=1.rise.thin.100", (40.0, 46.0, 30.0), (41.0, 47.0, 30.5),
+                                           (2, 2), kit_ps=44.0, corner="ff"),
+                                 _missing_net("BUFx4.A.Y.none.rise.thin.1000", "ff")]),
+            "ss": _corner("ss", [_ceff_net("NAND2xp33.A.Y.B=1.rise.thin.100", (80.0, 90.0, 60.0), (76.0, 90.0, 63.0),
+                                           (5, 3), kit_ps=60.0, corner="ss")])}
+
+
+def test_ceff_errors_by_hand_with_sign_and_the_nets_without_a_figure():
+    errors, missing = report.ceff_errors(_ceff_corners()["ff"]["nets"])
+
+    # (41 - 40) / 40, (47 - 46) / 46 and (30.5 - 30) / 30
+    assert errors["driver_delay_ps"] == pytest.approx([2.5])
+    assert errors["far_delay_ps"] == pytest.approx([100.0 / 46.0])
+    assert errors["far_slew_ps"] == pytest.approx([100.0 * 0.5 / 30.0])
+    assert missing == [("BUFx4.A.Y.none.rise.thin.1000",
+                        "Ceff2 changed by more than 0.01 % at each of 50 iterations")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_iteration_counts_least_median_most_in_both_orders(order):
+    rows = [_ceff_net(f"n{count}", (100.0, 150.0, 80.0), (100.0, 150.0, 80.0), (count, 10 - count))
+            for count in (2, 7, 3)][::order]
+    rows.append(_missing_net("m"))
+    assert report.iteration_counts(rows) == {"iterations1": (2, 3.0, 7), "iterations2": (3, 7.0, 8)}
+
+
+@pytest.mark.parametrize("field, value, message, function", [
+    ("iterations1", 2.5, "iterations1 2.5", report.iteration_counts),
+    ("iterations2", True, "iterations2 True", report.iteration_counts),
+    ("iterations1", 0, "iterations1 0", report.iteration_counts),
+    ("driver_delay_ps", "52", "driver_delay_ps '52'", report.ceff_errors),
+    ("far_slew_ps", None, "far_slew_ps None", report.ceff_errors),
+])
+def test_ceff_figures_refuse_a_garbled_figure(field, value, message, function):
+    row = _ceff_net("a", (100.0, 150.0, 80.0), (100.0, 150.0, 80.0))
+    row["sta"]["own"]["urban_pi"][field] = value
+    with pytest.raises(report.ReportError, match=f"net a has {message}"):
+        function([row])
+
+
+def test_ceff_figures_refuse_a_net_without_figures_or_split():
+    row = _ceff_net("a", (100.0, 150.0, 80.0), (100.0, 150.0, 80.0))
+    del row["sta"]
+    with pytest.raises(report.ReportError, match="net a has no figures of our calculator on our Liberty"):
+        report.ceff_errors([row])
+    row = _ceff_net("a", (100.0, 150.0, 80.0), (100.0, 150.0, 80.0))
+    del row["ceff_split"]
+    with pytest.raises(report.ReportError, match="net a has no ceff_split"):
+        report.split_summary([row])
+    row = _ceff_net("a", (100.0, 150.0, 80.0), (100.0, 150.0, 80.0))
+    row["ceff_split"] = None
+    with pytest.raises(report.ReportError, match="net a has a figure of our calculator but no split"):
+        report.split_summary([row])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_summary_median_and_worst_of_each_term_in_both_orders(order):
+    rows = [_ceff_net("a", (100.0, 150.0, 80.0), (104.0, 150.0, 80.0)),
+            _ceff_net("b", (50.0, 60.0, 40.0), (49.0, 60.0, 40.0)),
+            _ceff_net("c", (200.0, 260.0, 90.0), (196.0, 260.0, 90.0)), _missing_net("m")][::order]
+
+    found = report.split_summary(rows)
+
+    # The table is 1 ps over the lumped run, the calculator 2 ps over the table: 1, 2 and 0.5 % against 100, 50 and
+    # 200 ps, and 2, 4 and 1 %
+    assert found["nets"] == 3
+    assert found["table_pct"] == pytest.approx((1.0, 2.0))
+    assert found["source_pct"] == pytest.approx((2.0, 4.0))
+    # The lumped run against the net: +1, -8 and -3.5 %, median -3.5 and worst -8, the largest magnitude
+    assert found["ceff1_pct"] == pytest.approx((-3.5, -8.0))
+    # In all: +4, -2 and -2 %
+    assert found["total_pct"] == pytest.approx((-2.0, 4.0))
+
+
+def test_ceff_markdown_names_the_run_and_every_section():
+    text = report.ceff_markdown(_ceff_corners(), "Run: the test run.", "ceff.png")
+
+    assert "Generated by `urban-pi report --ceff` from the run below; do not edit. Run: the test run." in text
+    # tt: BUFx4 2.5 %, 4.17 % and -8 % (shielded); NAND2xp33 is off by 2 ps at most, within the floor
+    assert "| tt | 2 | 0 | 2.50 | 4.17 | 0.00 | 8.00 | 1 |" in text
+    # ff: one net without a figure and one within the floor; ss: 4 ps of 80 and 3 ps of 60
+    assert "| ff | 2 | 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0 |" in text
+    assert "| ss | 1 | 0 | 5.00 | 0.00 | 5.00 | 0.00 | 0 |" in text
+    # kit: tt has NAND2xp33 inside (10 %) and BUFx4 outside; ff has 10 and 0 % inside
+    assert "| tt | 10.00 | 1 | 1 | 0 |" in text
+    assert "| ff | 5.00 | 2 | 0 | 0 |" in text
+    assert "| ss | 25.00 | 1 | 0 | 0 |" in text
+    assert "| tt | 1 | 2.5 | 4 | 2 | 4.5 | 7 |" in text
+    assert "- ff: BUFx4.A.Y.none.rise.thin.1000, Ceff2 changed by more than 0.01 % at each of 50 iterations" in text
+    assert "![Error of our calculator by corner](ceff.png)" in text
+    for heading in ("## Error histograms", "## Iterations", "## Driver-delay error in three terms",
+                    "## The kit's tables", "## Nets without a figure"):
+        assert heading in text
+
+
+def test_ceff_markdown_without_an_inside_kit_net_says_so():
+    corners = _ceff_corners()
+    corners["ss"]["nets"][0]["sta"]["kit"]["urban_pi"]["ceff1_inside"] = False
+    text = report.ceff_markdown(corners, "Run: test.", "ceff.png")
+    assert "| ss | none inside | 0 | 1 | 0 |" in text
+
+
+def test_write_ceff_writes_report_and_figure(tmp_path):
+    _write_corners(tmp_path / "build", _ceff_corners())
+    output, png = tmp_path / "reports" / "ceff.md", tmp_path / "reports" / "figures" / "ceff.png"
+
+    text = report.write_ceff(tmp_path / "build", output, png, "Run: test.")
+
+    assert output.read_text() == text
+    assert "(figures/ceff.png)" in text
+    assert png.read_bytes().startswith(PNG_SIGNATURE)
+
+
+def test_write_ceff_fails_on_a_missing_corner(tmp_path):
+    corners = _ceff_corners()
+    del corners["ff"]
+    _write_corners(tmp_path, corners)
+    with pytest.raises(report.ReportError, match=r"spec/nets/ff/nets\.json does not exist"):
+        report.write_ceff(tmp_path, tmp_path / "ceff.md", tmp_path / "ceff.png", "Run: test.")
+    assert not (tmp_path / "ceff.md").exists()
+
+
+def test_write_ceff_fails_on_a_corner_without_a_figure(tmp_path):
+    corners = _ceff_corners()
+    corners["ss"]["nets"] = [_missing_net("NAND2xp33.A.Y.B=1.rise.thin.100", "ss")]
+    _write_corners(tmp_path, corners)
+    with pytest.raises(report.ReportError, match="corner ss has no net with a figure of our calculator"):
+        report.write_ceff(tmp_path, tmp_path / "ceff.md", tmp_path / "ceff.png", "Run: test.")
+    assert not (tmp_path / "ceff.png").exists()
+
+
+def test_histogram_table_counts_each_label_in_its_column():
+    lines = report.histogram_table({"delay": [-6.0, 0.2, 0.3], "slew": [0.5, 7.0]})
+
+    assert lines[0] == "| Error (%) | delay | slew |"
+    assert len(lines) == 2 + 20 + 2
+    assert "| below -5.0 | 1 | 0 |" in lines
+    assert "| +0.0 to +0.5 | 2 | 0 |" in lines
+    assert "| +0.5 to +1.0 | 0 | 1 |" in lines
+    assert "| +5.0 and above | 0 | 1 |" in lines
+
+
+def test_report_command_writes_the_ceff_report_and_names_its_run(tmp_path, capsys):
+    _write_corners(tmp_path / "build", _ceff_corners())
+    output = tmp_path / "reports" / "ceff.md"
+
+    assert cli.main(["--build", str(tmp_path / "build"), "report", "--ceff", "--output", str(output)]) == 0
+
+    png = tmp_path / "reports" / "ceff_error.png"
+    assert f"wrote {output} and {png}" in capsys.readouterr().out
+    assert "do not edit. Run: `make characterize` and `signoff run signoff/urban_pi.toml` from " \
+        in output.read_text()
+    assert png.read_bytes().startswith(PNG_SIGNATURE)
+
+
+def test_report_command_with_a_garbled_ceff_row_fails(tmp_path, capsys):
+    corners = _ceff_corners()
+    corners["ss"]["nets"][0]["sta"]["own"]["urban_pi"]["far_delay_ps"] = "90"
+    _write_corners(tmp_path / "build", corners)
+
+    assert cli.main(["--build", str(tmp_path / "build"), "report", "--ceff", "--output",
+                     str(tmp_path / "ceff.md")]) == 2
+    assert "far_delay_ps '90'" in capsys.readouterr().err
+    assert not (tmp_path / "ceff.md").exists()

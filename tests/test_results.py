@@ -64,7 +64,10 @@ def test_identical_configurations_give_equal_sets_from_the_same_records(tmp_path
     assert candidate == reference
     assert re.fullmatch(r"tt-[0-9a-f]{12}", reference["set"])
     assert [row["net"] for row in reference["nets"]] == [NET]
-    assert set(reference["nets"][0]["ceff"]) == set(results.CEFF_FIGURES)
+    figures = reference["nets"][0]["ceff"]
+    assert set(figures) == set(results.CEFF_FIGURES)
+    assert all(type(figures[key]) is int and figures[key] >= 1 for key in ("iterations1", "iterations2"))
+    assert figures["ceff1_ff"] <= figures["ceff2_ff"] and figures["far_delay_ps"] > figures["driver_delay_ps"]
     comparison = drift.compare(reference, candidate, drift.read_thresholds(ROOT / drift.THRESHOLDS))
     assert comparison.flagged_nets == () and comparison.differing_inputs == ()
 

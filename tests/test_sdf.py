@@ -207,15 +207,15 @@ def test_first_stage_worked_by_hand(timed):
     iopath = entries[("nand_aoi_oai_buf/s1", "A", "Y")]["fall"]
     interconnect = entries[("", "nand_aoi_oai_buf/s1/Y", "nand_aoi_oai_buf/s2/A1")]["fall"]
 
-    # IOPATH: our Liberty's fall delay at the input slew and Ceff, between the table's points. The driver delay is
-    # the 50 % crossing of the fitted source on the pi load, which lies 0.07 % from the table's delay at Ceff here.
+    # IOPATH: our Liberty's fall delay at the input slew and Ceff1, between the table's points. The driver delay is
+    # the 50 % crossing of the Ceff1 source on the pi load, which lies 0.04 % from the table's delay at Ceff1 here.
     library = liberty.read_library(SAMPLE_LIBRARY)
     nand = library.get_groups("cell", "NAND2xp33_ASAP7_75t_R")[0]
     table = liberty.state_table(nand, "Y", "A", (("B", 1),), "cell_fall")
     chain = wire.chain("thin", 50.0)
     pin_ff = max(liberty.pin_capacitance(library, "AOI22xp5_ASAP7_75t_R", "A1").values())
-    assert 0.5 * chain.total_capacitance_ff < stage["ceff_ff"] <= chain.total_capacitance_ff + pin_ff
-    assert iopath == pytest.approx(_bilinear(table, 20.0, stage["ceff_ff"]), rel=2e-3)
+    assert 0.5 * chain.total_capacitance_ff < stage["ceff1_ff"] <= chain.total_capacitance_ff + pin_ff
+    assert iopath == pytest.approx(_bilinear(table, 20.0, stage["ceff1_ff"]), rel=2e-3)
     assert iopath == pytest.approx(stage["driver_delay_ps"], abs=1e-4)
 
     # INTERCONNECT: about the wire's Elmore delay, two 27.499 ohm segments of 2.0135, 4.0271 and 2.0135 fF

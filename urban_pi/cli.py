@@ -394,12 +394,16 @@ def nets_bench_command(arguments):
     print(f"corner {setting.corner.name}, models from {setting.header}, cells from {setting.netlist}, "
           f"urban_pi from {Path(netbench.__file__).parent}")
     with _running(arguments, build) as runner:
-        results = netbench.simulate_nets(runner, kit_access, setting, net_list, build)
-    for row in results:
-        print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps on "
-              f"its pi model")
+        bench = netbench.prepare(runner, kit_access, setting, net_list, build)
+        results = netbench.simulate_bench(runner, bench)
+        for row in results:
+            print(f"{row['net']}: driver output {row['net_delay_ps']:.2f} ps on the net, {row['pi_delay_ps']:.2f} ps "
+                  f"on its pi model")
+
+        # The lumped decks take Ceff1 from our calculator on our Liberty
+        reports, ceff_cpu = netbench.time_nets(kit_access, setting, net_list, results, build)
+        netbench.simulate_lumped(runner, bench, results)
     print(f"decks simulated {runner.simulated}, from cache {runner.cached}")
-    reports, ceff_cpu = netbench.time_nets(kit_access, setting, net_list, results, build)
     folder = Path(os.environ.get("SIGNOFF_DIR") or build / "nets" / setting.corner.name)
     files.replace(folder / "nets.json", json.dumps(
         {"corner": setting.corner.name, "decks_simulated": runner.simulated, "decks_cached": runner.cached,
@@ -433,6 +437,28 @@ def nets_bench_command(arguments):
             print(f"dcalc_{library}_{calculator}_slew_worst_pct = {slew[0]:.3f}")
             print(f"dcalc_{library}_{calculator}_slew_median_pct = {slew[1]:.3f}")
             print(f"dcalc_{library}_{calculator}_failed_nets = {failed}")
+
+    # OUR CALCULATOR AGAINST THE NETS
+    for row in results:
+        split = row["ceff_split"]
+        if split is not None:
+            print(f"{row['net']}: driver delay {row['sta']['own']['urban_pi']['driver_delay_ps']:.2f} ps from our "
+                  f"calculator, {row['lumped']['delay_ps']:.2f} ps into Ceff1 of {row['lumped']['ceff1_ff']:.2f} fF, "
+                  f"error {split['total_pct']:+.2f} % of which table {split['table_pct']:+.2f} %, source on the pi "
+                  f"{split['source_pct']:+.2f} %, Ceff1 {split['ceff1_pct']:+.2f} %")
+    figures, missing = netbench.ceff_bench(results)
+    for net, reason in missing:
+        print(f"{net}: no figure of our calculator on our Liberty: {reason}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if name.endswith("_pct") else f"{name} = {value}")
+    kit_figures = netbench.kit_median(results)
+    if kit_figures.median_pct is None:
+        print("no net's Ceff1 lookup lies inside the kit's index, so kit_ceff_median_pct has no value")
+    else:
+        print(f"kit_ceff_median_pct = {kit_figures.median_pct:.3f}")
+    print(f"kit_ceff_inside = {kit_figures.inside}")
+    print(f"kit_ceff_outside = {kit_figures.outside}")
+    print(f"kit_ceff_missing = {kit_figures.missing}")
     return 0
 
 
@@ -532,6 +558,83 @@ def nets_command(arguments):
         print(f"model extrapolation: {configuration.temp:g} C lies outside the model card's range of "
               f"{drift.model_range()}")
     return 0
+
+
+CEFF_COLUMNS = {"c1_ff": "{:.3f}", "r_ohm": "{:.2f}", "c2_ff": "{:.3f}", "ceff1_ff": "{:.3f}", "ceff2_ff": "{:.3f}",
+                "iterations1": "{:d}", "iterations2": "{:d}", "driver_delay_ps": "{:.2f}", "driver_slew_ps": "{:.2f}",
+                "far_delay_ps": "{:.2f}", "far_slew_ps": "{:.2f}", "elmore_ps": "{:.2f}"}
+
+
+def ceff_command(arguments):
+    _, build = _folders(arguments, grids_needed=False)
+    configuration = config.read(arguments.configuration)
+    config.check_pins(configuration)
+    kit_access = kit.Kit()
+    setting = results.configuration_setting(configuration, kit_access, build)
+    library_path = results.own_library(setting, build)
+    net_list = nets.read(configuration.nets)
+    corner = setting.corner.name
+
+    # Our Liberty and its drivers, before any run
+    try:
+        library = liberty.read_library(library_path)
+    except (ValueError, LibertyParserError) as error:
+        raise CommandError(f"{library_path} does not read: {error}") from None
+    drivers = cell.driver_setups(kit_access, setting.flavour, corner)
+    groups = {drivers[net.driver].name: netbench.own_cell(library, library_path, drivers[net.driver].name)
+              for net in net_list.sample}
+    print(f"corner {corner}, models from {setting.header}, cells from {setting.netlist}, Liberty {library_path}")
+
+    # The receiver's pin capacitance is the only figure that ngspice gives here
+    receiver = kit.cell_name(net_list.receiver, setting.flavour)
+    edits.check(setting.edits, set(groups) | {receiver})
+    with _running(arguments, build) as runner:
+        receiver_ff = netbench.receiver_capacitance(runner, kit_access, setting, receiver,
+                                                    {receiver: netbench.cell_file(setting, receiver, build)})
+    _, plans = netbench.plan_nets(kit_access, setting, net_list, receiver_ff)
+    cases = netbench.sta_cases(drivers, net_list, [{"net": plan.net.name, "output_edge": plan.series.output_edge}
+                                                   for plan in plans])
+
+    # A Liberty without a net's tables is bad input, while the calculator's own failure leaves that net without
+    # a figure
+    for case in cases:
+        for kind in (f"cell_{case.output_edge}", f"{case.output_edge}_transition"):
+            try:
+                liberty.state_table(groups[case.driver], case.output, case.input, case.state, kind)
+            except ValueError as error:
+                raise CommandError(f"{library_path}: {error}") from None
+
+    # Our calculator on each net
+    thresholds = kit_access.thresholds(setting.flavour, corner)
+    found, missing = [], 0
+    for position, (plan, case) in enumerate(zip(plans, cases), 1):
+        try:
+            result = netbench.calculate(groups[case.driver], case.output, case.input, case.state, case.output_edge,
+                                        net_list.input_slew_ps, plan.chain, plan.receiver_ff, thresholds)
+        except ValueError as error:
+            found.append((plan.net.name, f"error: {error}"))
+            missing += 1
+        else:
+            figures = {"c1_ff": plan.pi.c_near, "r_ohm": plan.pi.resistance, "c2_ff": plan.pi.c_far,
+                       **netbench.figures_of(result)}
+            found.append((plan.net.name, [form.format(figures[key]) for key, form in CEFF_COLUMNS.items()]))
+        print(f"{corner} Ceff: {position} of {len(plans)} nets, {missing} without a figure", file=sys.stderr,
+              flush=True)
+
+    # FIGURES
+    header = ["net", *CEFF_COLUMNS]
+    widths = [max([len(header[0]), *(len(name) for name, _ in found)])]
+    widths += [max([len(key), *(len(values[column]) for _, values in found if isinstance(values, list))])
+               for column, key in enumerate(CEFF_COLUMNS)]
+    print("  ".join(f"{text:>{width}}" if column else f"{text:<{width}}"
+                    for column, (text, width) in enumerate(zip(header, widths))))
+    for name, values in found:
+        if isinstance(values, str):
+            print(f"{name:<{widths[0]}}  {values}")
+        else:
+            print("  ".join([f"{name:<{widths[0]}}", *(f"{text:>{width}}" for text, width in zip(values, widths[1:]))]))
+    print(f"{len(found)} nets, {missing} without a figure")
+    return 1 if missing else 0
 
 
 def drift_command(arguments):
@@ -684,6 +787,12 @@ def report_command(arguments):
         report.write_nets(build, output, png, run)
         print(f"wrote {output} and {png}")
         return 0
+    if arguments.ceff:
+        output = arguments.output or Path("reports/ceff.md")
+        png = output.with_name("ceff_error.png")
+        report.write_ceff(build, output, png, run)
+        print(f"wrote {output} and {png}")
+        return 0
     if arguments.paths:
         output = arguments.output or Path("reports/paths.md")
         path_report.write(build, output, run)
@@ -820,6 +929,15 @@ def parser():
     _common(running, PROJECT_BUILD)
     running.add_argument("configuration", type=Path, help="configuration (TOML)")
 
+    figured = commands.add_parser("ceff", help="our Ceff calculator on every net of a configuration's sample",
+                                  description="The pi model, both effective capacitances with their iteration "
+                                              "counts, and the driver and far-end delays and slews of each net, on "
+                                              "our Liberty <build>/lib/<corner>/urban_pi_<flavour>_<corner>.lib. "
+                                              "ngspice runs only the receiver's pin capacitance. Exit 1 when a net "
+                                              "gets no figure, and 2 on bad input.")
+    _common(figured, PROJECT_BUILD)
+    figured.add_argument("configuration", type=Path, help="configuration (TOML)")
+
     drifting = commands.add_parser("drift", help="the drift table of a candidate against a reference",
                                    description="Either side is a stored result set (.json) or a configuration "
                                                "(.toml), which is run first. Exit 1 when a row is flagged or a "
@@ -866,11 +984,15 @@ def parser():
     written = commands.add_parser("report", help="write the characterisation report from the last run")
     _common(written, PROJECT_BUILD)
     written.add_argument("--output", type=Path, metavar="FILE",
-                         help="report written (default: reports/characterization.md, with --nets reports/nets.md)")
+                         help="report written (default: reports/characterization.md, with --nets reports/nets.md, "
+                              "with --ceff reports/ceff.md)")
     written.add_argument("--nets", action="store_true",
                          help="the pi playback report of the nets bench (default: off)")
     written.add_argument("--dcalc", action="store_true",
                          help="the delay calculators' report of the nets bench, reports/dcalc.md (default: off)")
+    written.add_argument("--ceff", action="store_true",
+                         help="our calculator's report of the nets bench, reports/ceff.md and reports/ceff_error.png "
+                              "(default: off)")
     written.add_argument("--paths", action="store_true",
                          help="the timed paths' report of the paths bench, reports/paths.md (default: off)")
     written.add_argument("--groups", type=Path, metavar="FILE",
@@ -899,7 +1021,7 @@ HANDLERS = {"check-names": check_names, "characterize": characterize_command, "r
             "pending": pending_command, "report": report_command, "net-list": net_list_command,
             "nets-bench": nets_bench_command, "synth-bench": synth_bench_command,
             "paths-bench": paths_bench_command, "spef": spef_command, "cache": cache_command, "nets": nets_command,
-            "drift": drift_command, "drift-bench": drift_bench_command}
+            "drift": drift_command, "drift-bench": drift_bench_command, "ceff": ceff_command}
 
 
 @contextlib.contextmanager

@@ -18,7 +18,9 @@ KEYS = ("set", "name", "configuration", "temp", "corner", "cards", "inputs", "ke
 INPUTS = ("configuration", "files", "osdi", "ngspice", "measuring_code", "liberty", "set_code")
 INPUT_TABLES = ("files", "measuring_code")
 ROW_KEYS = ("net", "output_edge", *QUANTITIES, "ceff")
-CEFF_KEYS = ("ceff_ff", "driver_delay_ps", "driver_slew_ps", "far_delay_ps", "far_slew_ps")
+CEFF_KEYS = ("ceff1_ff", "ceff2_ff", "iterations1", "iterations2", "driver_delay_ps", "driver_slew_ps",
+             "far_delay_ps", "far_slew_ps", "elmore_ps")
+CEFF_COUNTS = ("iterations1", "iterations2")
 OUTPUT_EDGES = ("rise", "fall")
 DIGEST = re.compile(r"[0-9a-f]{64}")
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
@@ -175,7 +177,11 @@ def _ceff(ceff, where):
     if not isinstance(ceff, dict) or sorted(ceff) != sorted(CEFF_KEYS):
         raise DriftError(f"{where} has ceff {ceff!r}, neither a table of {', '.join(CEFF_KEYS)} nor an error")
     for key in CEFF_KEYS:
-        if not _positive(ceff[key]):
+        if key in CEFF_COUNTS:
+            if isinstance(ceff[key], bool) or not isinstance(ceff[key], int) or ceff[key] < 1:
+                raise DriftError(f"{where} has the Ceff iteration count {key} {ceff[key]!r}, not a whole number "
+                                 f"of at least 1")
+        elif not _positive(ceff[key]):
             raise DriftError(f"{where} has the Ceff figure {key} {ceff[key]!r}, not a positive number")
 
 

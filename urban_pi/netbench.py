@@ -1,15 +1,17 @@
 import dataclasses
 import hashlib
+import math
 import os
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import ceff, cell, deck, edits, files, kit, liberty, nets, reduce, spef, sta, wire
+from . import ceff, cell, deck, edits, files, kit, liberty, measure, nets, reduce, spef, sta, wire
 from .cell import Series
 from .ngspice import DeckFailed
 from .testbench import common, operating_point, pincap
+from .testbench import lumped as lumped_deck
 from .testbench import net as net_deck
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -179,9 +181,21 @@ def plan_nets(kit_access, setting, net_list, receiver_ff):
     return setups, plans
 
 
-def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
-    """The distributed net and, with playback, its pi model for every net of the sample, measured at the driver
-    output."""
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """The nets of a sample with all that their decks need: the plans, the drivers as instantiated, their cell files,
+    the operating points by start(series), and the net list with the receiver as instantiated."""
+    setting: Setting
+    thresholds: measure.Thresholds
+    setups: dict
+    plans: list
+    files: dict
+    voltages: dict
+    net_list: nets.NetList
+
+
+def prepare(runner, kit_access, setting, net_list, build):
+    """Receiver pin, plans, cell files and operating points of every net of the sample, before any net deck."""
     thresholds = kit_access.thresholds(setting.flavour, setting.corner.name)
     receiver = kit.cell_name(net_list.receiver, setting.flavour)
     drivers = {kit.cell_name(net.driver, setting.flavour) for net in net_list.sample}
@@ -201,17 +215,29 @@ def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
     # One operating point a driver, input, measured output, side state and input edge serves all its nets.
     voltages = operating_points(runner, [plan.series for plan in plans], setups, setting, files,
                                 f"{setting.corner.name} operating point")
+    return Bench(setting, thresholds, setups, plans, files, voltages, deck_list)
+
+
+def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
+    """The distributed net and, with playback, its pi model for every net of the sample, measured at the driver
+    output."""
+    return simulate_bench(runner, prepare(runner, kit_access, setting, net_list, build), playback)
+
+
+def simulate_bench(runner, bench, playback=True):
+    """The net decks and, with playback, the pi decks of a prepared bench, one row a net."""
+    setting = bench.setting
 
     def job_maker(kind):
         def make(plan, scale):
-            return net_deck.job(kind, plan, setting, setups[plan.series.cell], thresholds, files,
-                                voltages[start(plan.series)], deck_list, scale)
+            return net_deck.job(kind, plan, setting, bench.setups[plan.series.cell], bench.thresholds, bench.files,
+                                bench.voltages[start(plan.series)], bench.net_list, scale)
         return make
 
-    distributed = run_settled(runner, job_maker("net"), plans, f"{setting.corner.name} nets")
-    models = run_settled(runner, job_maker("pi"), plans, f"{setting.corner.name} pi models") if playback else {}
+    distributed = run_settled(runner, job_maker("net"), bench.plans, f"{setting.corner.name} nets")
+    models = run_settled(runner, job_maker("pi"), bench.plans, f"{setting.corner.name} pi models") if playback else {}
     results = []
-    for plan in plans:
+    for plan in bench.plans:
         net_values = distributed[plan.net.name]["values"]
         row = {
             "net": plan.net.name, "corner": setting.corner.name, "output_edge": plan.series.output_edge,
@@ -228,6 +254,42 @@ def simulate_nets(runner, kit_access, setting, net_list, build, playback=True):
                         "pi_slew_ps": pi_record["values"]["slew_ps"]["out"], "pi_cpu_s": pi_record["cpu_s"]})
         results.append(row)
     return results
+
+
+def simulate_lumped(runner, bench, rows):
+    """The driver of each net into one capacitor of its Ceff1 on our Liberty. Each row gains the run under 'lumped'
+    and the three terms of its driver-delay error under 'ceff_split', both None where our calculator gave no
+    Ceff1."""
+    plans = {plan.net.name: plan for plan in bench.plans}
+    chosen, ceff1, table, calculator = [], {}, {}, {}
+    for row in rows:
+        figures = _calculator(row, "own")
+        if "error" in figures:
+            continue
+        name = row["net"]
+        if name not in plans:
+            raise NetBenchError(f"net {name!r} is no net of the bench")
+        ceff1[name] = _number(figures.get("ceff1_ff"), f"net {name!r} has ceff1_ff")
+        table[name] = _number(figures.get("table_delay_ps"), f"net {name!r} has table_delay_ps")
+        calculator[name] = _number(figures.get("driver_delay_ps"), f"net {name!r} has driver_delay_ps")
+        chosen.append(plans[name])
+
+    def make(plan, scale):
+        return lumped_deck.job(plan, bench.setting, bench.setups[plan.series.cell], bench.thresholds, bench.files,
+                               bench.voltages[start(plan.series)], bench.net_list, ceff1[plan.net.name], scale)
+
+    found = run_settled(runner, make, chosen, f"{bench.setting.corner.name} lumped Ceff1")
+    for row in rows:
+        record = found.get(row["net"])
+        if record is None:
+            row["lumped"], row["ceff_split"] = None, None
+            continue
+        name, values = row["net"], record["values"]
+        row["lumped"] = {"ceff1_ff": ceff1[name], "delay_ps": values["delay_ps"], "slew_ps": values["slew_ps"],
+                         "cpu_s": record["cpu_s"]}
+        row["ceff_split"] = delay_split(calculator[name], table[name], values["delay_ps"],
+                                        _reference(row, "net_delay_ps"))
+    return rows
 
 
 # FIGURES
@@ -248,9 +310,115 @@ def worst_error_pct(pairs, floor_ps=FLOOR_PS):
     return worst
 
 
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise NetBenchError(f"{what} {value!r}, not a finite number")
+    return float(value)
+
+
+def _reference(row, field):
+    value = _number(row.get(field), f"net {row.get('net')!r} has {field}")
+    if value <= 0.0:
+        raise NetBenchError(f"net {row.get('net')!r} has {field} {value!r} ps of ngspice, which is not positive")
+    return value
+
+
+def _calculator(row, library):
+    """Our calculator's figures of a bench row on one library: numbers, or an error with its reason."""
+    try:
+        figures = row["sta"][library]["urban_pi"]
+    except (KeyError, TypeError):
+        raise NetBenchError(f"net {row.get('net')!r} has no figures of our calculator on "
+                            f"{LIBRARY_NAMES[library]}") from None
+    if not isinstance(figures, dict):
+        raise NetBenchError(f"the figures of our calculator of net {row.get('net')!r} on {LIBRARY_NAMES[library]} "
+                            f"are {figures!r}, not an object")
+    if "error" in figures and (not isinstance(figures["error"], str) or not figures["error"]):
+        raise NetBenchError(f"net {row.get('net')!r} has an empty error on {LIBRARY_NAMES[library]}")
+    return figures
+
+
+def _flag(figures, field, net):
+    value = figures.get(field)
+    if not isinstance(value, bool):
+        raise NetBenchError(f"net {net!r} has {field} {value!r}, not true or false")
+    return value
+
+
+CEFF_PAIRS = (("ceff_delay", "driver_delay_ps", "net_delay_ps"), ("far_delay", "far_delay_ps", "far_delay_ps"),
+              ("far_slew", "far_slew_ps", "far_slew_ps"))
+
+
+def ceff_bench(rows):
+    """Our calculator on our Liberty against ngspice of each net: the worst error of each figure over the nets off
+    by more than FLOOR_PS (0 when none is), the far-end slew of shielded nets apart, the count of nets in each
+    class, and the nets without a figure, with their reasons."""
+    if not rows:
+        raise NetBenchError("the bench holds no net to compare")
+    pairs = {name: [] for name in ("ceff_delay", "far_delay", "far_slew", "far_slew_shielded")}
+    missing = []
+    for row in rows:
+        figures = _calculator(row, "own")
+        references = {field: _reference(row, field) for _, _, field in CEFF_PAIRS}
+        if "error" in figures:
+            missing.append((row["net"], figures["error"]))
+            continue
+        shielded = _flag(figures, "shielded", row["net"])
+        for name, key, field in CEFF_PAIRS:
+            if name == "far_slew" and shielded:
+                name = "far_slew_shielded"
+            pairs[name].append((_number(figures.get(key), f"net {row['net']!r} has {key}"), references[field]))
+
+    # A class without a net has no error; its count stands beside it
+    found = {f"{name}_worst_pct": worst_error_pct(compared) if compared else 0.0 for name, compared in pairs.items()}
+    found["far_slew_unshielded_nets"] = len(pairs["far_slew"])
+    found["far_slew_shielded_nets"] = len(pairs["far_slew_shielded"])
+    found["ceff_missing"] = len(missing)
+    return found, missing
+
+
+@dataclasses.dataclass(frozen=True)
+class KitMedian:
+    """Median driver-delay error of our calculator on the kit's tables over the nets whose Ceff1 lookup lies inside
+    the kit's index, None without such a net; the nets outside and the nets without a figure are counted."""
+    median_pct: float | None
+    inside: int
+    outside: int
+    missing: int
+
+
+def kit_median(rows):
+    if not rows:
+        raise NetBenchError("the bench holds no net to compare")
+    errors, outside, missing = [], 0, 0
+    for row in rows:
+        figures = _calculator(row, "kit")
+        reference = _reference(row, "net_delay_ps")
+        if "error" in figures:
+            missing += 1
+            continue
+        delay = _number(figures.get("driver_delay_ps"), f"net {row['net']!r} has driver_delay_ps")
+        if not _flag(figures, "ceff1_inside", row["net"]):
+            outside += 1
+            continue
+        errors.append(100.0 * abs(delay - reference) / reference)
+    return KitMedian(float(np.median(errors)) if errors else None, len(errors), outside, missing)
+
+
+def delay_split(calculator_ps, table_ps, lumped_ps, net_ps):
+    """The calculator's driver-delay error against the net in three terms that add up to it, each in % of the net's
+    delay: the table at Ceff1 against the lumped run, the calculator against the table at Ceff1, and the lumped run
+    against the net."""
+    return {"table_pct": 100.0 * (table_ps - lumped_ps) / net_ps,
+            "source_pct": 100.0 * (calculator_ps - table_ps) / net_ps,
+            "ceff1_pct": 100.0 * (lumped_ps - net_ps) / net_ps,
+            "total_pct": 100.0 * (calculator_ps - net_ps) / net_ps}
+
+
 # STATIC TIMING
 
 LIBRARIES = ("own", "kit")
+LIBRARY_NAMES = {"own": "our Liberty", "kit": "the kit's Liberty"}
 
 
 def sta_cases(drivers, net_list, rows):
@@ -291,14 +459,23 @@ def timing_libraries(kit_access, setting, build):
     return {"own": [own], "kit": shipped}
 
 
+def arc_tables(cell_group, output, related, state, edge, input_slew_ps):
+    return ceff.ArcTables(liberty.state_table(cell_group, output, related, state, f"cell_{edge}"),
+                          liberty.state_table(cell_group, output, related, state, f"{edge}_transition"),
+                          input_slew_ps)
+
+
+def table_delay(cell_group, case, input_slew_ps, load_ff):
+    """The library's delay of the net's arc at one load, as our calculator looks it up."""
+    return arc_tables(cell_group, case.output, case.input, case.state, case.output_edge, input_slew_ps).delay(load_ff)
+
+
 def calculate(cell_group, output, related, state, edge, input_slew_ps, chain, sink_ff, thresholds):
     """Our calculator on the arc that a side state selects in a library's cell, into a segment chain with a sink
     pin at its far end."""
     tree = reduce.tree_of(chain, sink_ff)
-    tables = ceff.ArcTables(liberty.state_table(cell_group, output, related, state, f"cell_{edge}"),
-                            liberty.state_table(cell_group, output, related, state, f"{edge}_transition"),
-                            input_slew_ps)
-    return ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"],
+    tables = arc_tables(cell_group, output, related, state, edge, input_slew_ps)
+    return ceff.solve(tables, reduce.pi_model(tree), reduce.transfer_moments(tree)["far"], reduce.elmore(tree)["far"],
                       ceff.levels(thresholds, edge))
 
 
@@ -310,10 +487,17 @@ def ceff_figures(cell_group, case, row, net, net_list, thresholds):
                            thresholds)
     except ceff.CeffError as error:
         return {"error": str(error)}
-    return {"ceff_ff": result.ceff_ff, "iterations": result.iterations, "driver_delay_ps": result.driver_delay_ps,
-            "driver_slew_ps": result.driver_slew_ps, "far_delay_ps": result.far_delay_ps,
-            "far_slew_ps": result.far_slew_ps, "outside": result.outside,
-            "second_miss_ps": result.source.second_miss}
+    return figures_of(result)
+
+
+def figures_of(result):
+    """The figures of a Ceff result that reports and result sets carry."""
+    return {"total_ff": result.total_ff, "ceff1_ff": result.ceff1_ff, "ceff2_ff": result.ceff2_ff,
+            "iterations1": result.iterations1, "iterations2": result.iterations2,
+            "driver_delay_ps": result.driver_delay_ps, "driver_slew_ps": result.driver_slew_ps,
+            "far_delay_ps": result.far_delay_ps, "far_slew_ps": result.far_slew_ps, "elmore_ps": result.elmore_ps,
+            "shielded": bool(result.shielded), "ceff1_inside": bool(result.ceff1_inside), "outside": result.outside,
+            "steps": result.steps}
 
 
 def time_nets(kit_access, setting, net_list, rows, build):
@@ -356,6 +540,13 @@ def time_nets(kit_access, setting, net_list, rows, build):
                                                thresholds)
             row.setdefault("sta", {})[library] = figures
         cpu[library] = time.process_time() - started
+
+        # The table at Ceff1, which splits the driver-delay error
+        for case, row in zip(cases, rows):
+            found = row["sta"][library]["urban_pi"]
+            if "error" not in found:
+                found["table_delay_ps"] = table_delay(groups[case.driver], case, net_list.input_slew_ps,
+                                                      found["ceff1_ff"])
     return reports, cpu
 
 

@@ -420,11 +420,11 @@ SDF_ROUNDING_PS = 1e-3
 
 @dataclasses.dataclass(frozen=True)
 class StageDelay:
-    """Our calculator on one stage: the edge at its output, its input slew, Ceff, and the driver and far-end delays
+    """Our calculator on one stage: the edge at its output, its input slew, Ceff1, and the driver and far-end delays
     from the stage input's 50 % point, in ps and fF."""
     edge: str
     input_slew_ps: float
-    ceff_ff: float
+    ceff1_ff: float
     driver_delay_ps: float
     far_delay_ps: float
     far_slew_ps: float
@@ -450,7 +450,7 @@ def calculate_path(library, timed, senses, launch, flavour, thresholds, pin_ff, 
                                         load - chain.total_capacitance_ff, thresholds)
         except (ValueError, reduce.ReduceError) as error:
             raise PathBenchError(f"{where}: {error}") from None
-        found.append(StageDelay(edge, slew, result.ceff_ff, result.driver_delay_ps, result.far_delay_ps,
+        found.append(StageDelay(edge, slew, result.ceff1_ff, result.driver_delay_ps, result.far_delay_ps,
                                 result.far_slew_ps))
         slew = result.far_slew_ps
     return found

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cell, kit, logic, nets, netbench
+from . import ceff, cell, kit, logic, nets, netbench
 
 
 class ReportError(Exception):
@@ -622,6 +622,284 @@ def write_nets(build, output, png, run, faults=NETS_FAULTS):
     text = nets_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix(), planted)
     write_pi_histogram_png({corner: [error["error_pct"] for error in pi_errors(document["nets"])]
                             for corner, document in results_by_corner.items()}, png, run)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return text
+
+
+# EFFECTIVE CAPACITANCE
+
+CEFF_FIGURES = (("driver delay", "driver_delay_ps", "net_delay_ps"),
+                ("far-end delay", "far_delay_ps", "far_delay_ps"),
+                ("far-end slew", "far_slew_ps", "far_slew_ps"))
+SPLIT_TERMS = (("table_pct", "table at Ceff1 against the lumped run"),
+               ("source_pct", "calculator against the table at Ceff1"),
+               ("ceff1_pct", "lumped run against the net"), ("total_pct", "in all"))
+
+
+def _own_figures(row):
+    """Our calculator's figures on our Liberty of one bench row, numbers or an error."""
+    name = row.get("net", "(unnamed)") if isinstance(row, dict) else "(unnamed)"
+    try:
+        figures = row["sta"]["own"]["urban_pi"]
+    except (KeyError, TypeError):
+        raise ReportError(f"net {name} has no figures of our calculator on our Liberty") from None
+    if not isinstance(figures, dict):
+        raise ReportError(f"net {name} has {figures!r} as figures of our calculator, not an object")
+    return name, figures
+
+
+def _figure(figures, field, net):
+    value = figures.get(field)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"net {net} has {field} {value!r}, not a finite number")
+    return float(value)
+
+
+def _count(figures, field, net):
+    value = figures.get(field)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ReportError(f"net {net} has {field} {value!r}, not a count of iterations")
+    return value
+
+
+def ceff_errors(rows):
+    """Signed error in % of our calculator on our Liberty against the net, per figure, over the nets with a figure,
+    and the nets without one with their reasons."""
+    errors = {key: [] for _, key, _ in CEFF_FIGURES}
+    missing = []
+    for row in rows:
+        net, figures = _own_figures(row)
+        if "error" in figures:
+            missing.append((net, figures["error"]))
+            continue
+        for _, key, measured in CEFF_FIGURES:
+            reference = _number(row, measured)
+            if reference <= 0.0:
+                raise ReportError(f"net {net} has {measured} {reference} ps, which is not positive")
+            errors[key].append(100.0 * (_figure(figures, key, net) - reference) / reference)
+    return errors, missing
+
+
+def iteration_counts(rows):
+    """Least, median and most iterations of each Ceff over the nets with a figure."""
+    counts = {"iterations1": [], "iterations2": []}
+    for row in rows:
+        net, figures = _own_figures(row)
+        if "error" not in figures:
+            for field, found in counts.items():
+                found.append(_count(figures, field, net))
+    if not counts["iterations1"]:
+        raise ReportError("no net has a figure of our calculator")
+    return {field: (min(found), float(np.median(found)), max(found)) for field, found in counts.items()}
+
+
+def histogram_table(errors_by_label, bins=HISTOGRAM_EDGES_PCT):
+    """A Markdown table of the counts of each bin, a column a label."""
+    counts = {label: histogram_counts(errors, bins) for label, errors in errors_by_label.items()}
+    labels = ([f"below {bins[0]:+.1f}"] + [f"{low:+.1f} to {high:+.1f}" for low, high in zip(bins, bins[1:])]
+              + [f"{bins[-1]:+.1f} and above"])
+    lines = ["| Error (%) | " + " | ".join(counts) + " |", "|---" * (len(counts) + 1) + "|"]
+    for position, label in enumerate(labels):
+        lines.append(f"| {label} | " + " | ".join(str(found[position]) for found in counts.values()) + " |")
+    return lines
+
+
+def _worst_signed(values):
+    return max(values, key=abs)
+
+
+def split_terms(rows):
+    """The three terms of each net's driver-delay error, None where our calculator gave no figure."""
+    found = []
+    for row in rows:
+        net, figures = _own_figures(row)
+        if "ceff_split" not in row or "lumped" not in row:
+            raise ReportError(f"net {net} has no ceff_split or lumped run; the nets bench of this result is older "
+                              f"than the lumped deck")
+        split = row["ceff_split"]
+        if "error" in figures:
+            found.append(None)
+            continue
+        if not isinstance(split, dict) or not isinstance(row["lumped"], dict):
+            raise ReportError(f"net {net} has a figure of our calculator but no split of its driver-delay error")
+        terms = {key: _figure(split, key, net) for key, _ in SPLIT_TERMS}
+        terms.update({"ceff1_ff": _figure(row["lumped"], "ceff1_ff", net),
+                      "lumped_ps": _figure(row["lumped"], "delay_ps", net),
+                      "table_ps": _figure(figures, "table_delay_ps", net),
+                      "calculator_ps": _figure(figures, "driver_delay_ps", net)})
+        found.append(terms)
+    return found
+
+
+def split_summary(rows):
+    """Median and worst (largest magnitude, signed) of each term over the nets with a figure."""
+    terms = [found for found in split_terms(rows) if found is not None]
+    if not terms:
+        raise ReportError("no net has a split of its driver-delay error")
+    summary = {"nets": len(terms)}
+    for key, _ in SPLIT_TERMS:
+        values = [found[key] for found in terms]
+        summary[key] = (float(np.median(values)), _worst_signed(values))
+    return summary
+
+
+def _bench_figures(rows, where):
+    try:
+        return netbench.ceff_bench(rows), netbench.kit_median(rows)
+    except netbench.NetBenchError as error:
+        raise ReportError(f"{where}: {error}") from None
+
+
+def ceff_markdown(results_by_corner, run, png_name):
+    if not results_by_corner:
+        raise ReportError("no corner has nets bench results")
+    errors_by_corner, gated, kits, iterations, splits, missing = {}, {}, {}, {}, {}, {}
+    for corner, document in results_by_corner.items():
+        where = f"the nets bench result of corner {corner}"
+        _check_nets_document(document, where)
+        if document.get("corner") != corner:
+            raise ReportError(f"{where} is marked {document.get('corner')!r}")
+        rows = document["nets"]
+        errors_by_corner[corner], missing[corner] = ceff_errors(rows)
+        if not errors_by_corner[corner]["driver_delay_ps"]:
+            raise ReportError(f"corner {corner} has no net with a figure of our calculator")
+        (gated[corner], _), kits[corner] = _bench_figures(rows, where)
+        iterations[corner] = iteration_counts(rows)
+        splits[corner] = split_summary(rows)
+
+    lines = [
+        "# Effective capacitance against ngspice",
+        "",
+        f"Generated by `urban-pi report --ceff` from the run below; do not edit. {run}",
+        "",
+        "## Method",
+        "",
+        "The nets bench ran each net of the CI sample of `benches/nets.toml` at each corner of signoff. Our "
+        "calculator, with two effective capacitances (design note Effective capacitance), solved each net on our "
+        "Liberty of the corner and on the kit's. ngspice of the distributed net is the reference, measured at the "
+        "same pins with the same thresholds. The driver of each net also drove one capacitor of its Ceff1 on our "
+        "Liberty, with FAx1's other output carrying the same capacitor.",
+        "",
+        "- Every error is 100 (calculator - ngspice) / ngspice, negative where the calculator is faster.",
+        f"- The gated figures are the worst magnitude among the nets off by more than {netbench.FLOOR_PS:g} ps, and 0 "
+        "when no net is.",
+        f"- A net is shielded when its Ceff1 is below {100.0 * ceff.SHIELDED_SHARE:g} % of its total capacitance. "
+        "The far-end slew of shielded nets is gated apart from the others.",
+        "",
+        "## Results",
+        "",
+        "| Corner | Nets | Without a figure | Driver delay (%) | Far-end delay (%) | Far-end slew, unshielded (%) "
+        "| Far-end slew, shielded (%) | Shielded nets |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in gated.items():
+        lines.append(f"| {corner} | {len(results_by_corner[corner]['nets'])} | {figures['ceff_missing']} | "
+                     f"{figures['ceff_delay_worst_pct']:.2f} | {figures['far_delay_worst_pct']:.2f} | "
+                     f"{figures['far_slew_worst_pct']:.2f} | {figures['far_slew_shielded_worst_pct']:.2f} | "
+                     f"{figures['far_slew_shielded_nets']} |")
+
+    lines += ["", "## Error histograms", "",
+              "Nets a bin of the signed error of our calculator on our Liberty, over the nets with a figure. A value "
+              "on a bin edge counts in the bin above it."]
+    for corner, errors in errors_by_corner.items():
+        by_figure = {label: errors[key] for label, key, _ in CEFF_FIGURES}
+        lines += ["", f"Corner {corner}:", "", *histogram_table(by_figure)]
+    lines += ["", f"![Error of our calculator by corner]({png_name})"]
+
+    lines += ["", "## Iterations", "",
+              "Each Ceff iterates until it changes by less than "
+              f"{100.0 * ceff.TOLERANCE:g} % or {ceff.ITERATIONS} iterations have run. The counts are over the nets "
+              "with a figure.", "",
+              "| Corner | Ceff1 least | Ceff1 median | Ceff1 most | Ceff2 least | Ceff2 median | Ceff2 most |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, counts in iterations.items():
+        first, second = counts["iterations1"], counts["iterations2"]
+        lines.append(f"| {corner} | {first[0]} | {first[1]:g} | {first[2]} | {second[0]} | {second[1]:g} | "
+                     f"{second[2]} |")
+
+    lines += ["", "## Driver-delay error in three terms", "",
+              "The calculator's driver delay is the crossing of the Ceff1 source on the pi load, not the table's "
+              "delay at Ceff1. Its error against the net is therefore split into the table at Ceff1 against the "
+              "lumped run (the table), the calculator against the table at Ceff1 (the source on the pi), and the "
+              "lumped run against the net (Ceff1 itself). Each term is in % of the net's delay, so that the three "
+              "add up to the error in all. The worst is the value of largest magnitude.", "",
+              "| Corner | Nets | Term | Median (%) | Worst (%) |", "|---|---|---|---|---|"]
+    for corner, summary in splits.items():
+        for key, label in SPLIT_TERMS:
+            median, worst = summary[key]
+            lines.append(f"| {corner} | {summary['nets']} | {label} | {median:+.2f} | {worst:+.2f} |")
+    lines += ["", "| Net | Corner | Ceff1 (fF) | Net (ps) | Calculator (ps) | Table at Ceff1 (ps) | Lumped run (ps) "
+                  "| Table (%) | Source on the pi (%) | Ceff1 (%) | In all (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, document in results_by_corner.items():
+        for row, terms in zip(document["nets"], split_terms(document["nets"])):
+            if terms is None:
+                continue
+            lines.append(f"| {row['net']} | {corner} | {terms['ceff1_ff']:.2f} | {row['net_delay_ps']:.2f} | "
+                         f"{terms['calculator_ps']:.2f} | {terms['table_ps']:.2f} | {terms['lumped_ps']:.2f} | "
+                         f"{terms['table_pct']:+.2f} | {terms['source_pct']:+.2f} | {terms['ceff1_pct']:+.2f} | "
+                         f"{terms['total_pct']:+.2f} |")
+
+    lines += ["", "## The kit's tables", "",
+              "The median magnitude of the driver-delay error of our calculator on the kit's Liberty, over the nets "
+              "whose Ceff1 lookup lies inside the kit's index. The nets outside it and the nets for which the "
+              "calculator gave no figure on the kit's tables are counted beside it.", "",
+              "| Corner | Median (%) | Nets inside | Outside | Without a figure |", "|---|---|---|---|---|"]
+    for corner, found in kits.items():
+        median = "none inside" if found.median_pct is None else f"{found.median_pct:.2f}"
+        lines.append(f"| {corner} | {median} | {found.inside} | {found.outside} | {found.missing} |")
+
+    lines += ["", "## Nets without a figure", ""]
+    listed = [f"- {corner}: {net}, {reason}" for corner, found in missing.items() for net, reason in found]
+    lines += listed or ["Every net of the sample has a figure of our calculator on our Liberty at every corner."]
+    return "\n".join(lines) + "\n"
+
+
+def write_ceff_png(errors_by_corner, path, run):
+    """One panel a corner and figure, the signed errors of our calculator against ngspice of the nets."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    if not errors_by_corner:
+        raise ReportError("no corner has errors of our calculator to plot")
+    step = HISTOGRAM_EDGES_PCT[1] - HISTOGRAM_EDGES_PCT[0]
+    every = [value for errors in errors_by_corner.values() for values in errors.values() for value in values]
+    if not every:
+        raise ReportError("no net has an error of our calculator to plot")
+    low = min(HISTOGRAM_EDGES_PCT[0], step * math.floor(min(every) / step))
+    high = max(HISTOGRAM_EDGES_PCT[-1], step * (math.floor(max(every) / step) + 1))
+    edges = np.linspace(low, high, int(round((high - low) / step)) + 1)
+
+    figure = Figure(figsize=(11.0, 7.0), dpi=100)
+    FigureCanvasAgg(figure)
+    panels = figure.subplots(len(errors_by_corner), len(CEFF_FIGURES), sharex=True, squeeze=False)
+    for row, (corner, errors) in zip(panels, errors_by_corner.items()):
+        for axes, (label, key, _) in zip(row, CEFF_FIGURES):
+            axes.hist(errors[key], bins=edges, linewidth=1.0, edgecolor="black")
+            axes.set_title(f"{corner}, {label}", fontsize=9)
+            axes.yaxis.get_major_locator().set_params(integer=True)
+        row[0].set_ylabel("nets")
+    for axes in panels[-1]:
+        axes.set_xlabel("error against ngspice (%)")
+    figure.suptitle("\n".join(textwrap.wrap(f"Our calculator on our Liberty against ngspice of the nets. {run}",
+                                            110)), fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png")
+
+
+def write_ceff(build, output, png, run):
+    results_by_corner = {}
+    for corner in kit.CORNERS:
+        path = nets_path(build, corner)
+        document = _load(path, "nets bench result")
+        _check_nets_document(document, f"nets bench result {path}")
+        results_by_corner[corner] = document
+    output, png = Path(output), Path(png)
+    text = ceff_markdown(results_by_corner, run, Path(os.path.relpath(png, output.parent)).as_posix())
+    write_ceff_png({corner: ceff_errors(document["nets"])[0] for corner, document in results_by_corner.items()},
+                   png, run)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     return text

@@ -12,7 +12,8 @@ from . import table, wire
 
 RESULTS = "results"
 HASH_DIGITS = 12
-CEFF_FIGURES = ("ceff_ff", "driver_delay_ps", "driver_slew_ps", "far_delay_ps", "far_slew_ps")
+CEFF_FIGURES = ("ceff1_ff", "ceff2_ff", "iterations1", "iterations2", "driver_delay_ps", "driver_slew_ps",
+                "far_delay_ps", "far_slew_ps", "elmore_ps")
 
 
 class ResultsError(ValueError):

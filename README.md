@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our Ceff calculator runs beside OpenSTA's on the nets bench and writes SDF of the timed paths; its own accuracy rows are to follow.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net and OpenSTA's delay calculators beside ours. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet, the Ceff rows and the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet, the L and SL flavours among it, stands in `signoff/pending`.
 
 ## Commands
 
@@ -23,16 +23,17 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib`; `--kit-index` takes the kit's index for a cell that has no grid |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
-| `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors; `--corner tt` runs it on the kit's corner outside `signoff` |
+| `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors, then each net's driver into one capacitor of its Ceff1, printing `ceff_delay_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct`, `far_slew_shielded_worst_pct`, `kit_ceff_median_pct` and `ceff_missing`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `paths-bench` | the `paths` bench under `signoff`: each timed path of `benches/paths.toml` whole in ngspice from both launch edges and in OpenSTA on our Liberty and one SPEF a wire, then again with SDF from our Ceff calculator, printing `sta_path_error_pct`, `sdf_path_error_pct` and `paths_sta_warnings`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
+| `ceff CONFIG` | our Ceff calculator on each net of a configuration's sample, on our Liberty of its corner: the pi values, Ceff1, Ceff2, both iteration counts, the driver and far-end delay and slew and the Elmore delay; exit 1 when a net gets no figure |
 | `nets CONFIG` | runs the net decks of a configuration (`benches/configs/*.toml`) and writes its result set under `build/results/` |
 | `drift REF CAND` | the drift table of a candidate against a reference, each a stored result set or a configuration; exit 1 when a row is flagged, 2 when the comparison cannot run |
 | `drift-bench` | the `drift` bench under `signoff`: an identical and a reordered candidate against the reference from signoff's files, and the committed sets of `tests/cases/drift/`, printing `identical_flags`, `reordered_flags`, `up_flags`, `down_flags`, `wrong_net_flags`, `short_flags` and `corner_mismatches`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `spef` | writes one SPEF file a net of the net list under `build/spef/`, or of the CI sample with `--sample` |
 | `pending` | prints `signoff/pending` and fails when an accuracy figure stands on it |
 | `cache --check`, `cache --drop KEY`, `cache --drop-failures` | lists the cache records that do not read and the failed decks, removes records, or removes every failed deck's record |
-| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--paths`, `reports/paths.md` from the `paths` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
+| `report` | writes `reports/characterization.md` from the last characterisation and sign-off run; with `--nets`, `reports/nets.md` and its histogram from the `nets` bench of that run; with `--dcalc`, `reports/dcalc.md` and its histogram from the OpenSTA figures of that run; with `--paths`, `reports/paths.md` from the `paths` bench of that run; with `--ceff`, `reports/ceff.md` and its histogram from the `nets` bench of that run; with `--groups FILE`, the arc-group figures of FAx1 as JSON |
 
 ## Build folder and cache
 
@@ -54,6 +55,7 @@ Every command follows one rule. A run that finished with nothing to flag exits 0
 | Command | Exit 1 reports |
 |---|---|
 | `characterize`, `refine`, `nets-bench` | decks that failed or an ngspice that was killed |
+| `ceff` | a net without a figure |
 | `check-names` | a missing name |
 | `drift` | a flagged row |
 | `cache --check` | a record that does not read |
@@ -73,7 +75,7 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 
 `reports/dcalc.md` puts OpenSTA's four delay calculators and ours beside ngspice on the nets of the sample, and names its run.
 
-`reports/ceff_study.md`, from `benches/ceff_study.py`, compares the Ceff calculator with the distributed nets of a clean CI run and names that run.
+`reports/ceff.md` gives the Ceff figures of the `nets` bench, the iteration counts and the split of the driver-delay error, and names its run. `reports/ceff_study.md`, from `benches/ceff_study.py`, compares the nearest source, the slope source with one Ceff and our two-Ceff method on the distributed nets of a clean CI run, and names that run.
 
 `libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
 
@@ -81,7 +83,7 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 
 - `doc/method.md` describes how a table point is simulated and measured.
 - `doc/nets.md` describes the wires, the net list, the pi reduction and the `nets` bench.
-- `doc/ceff.md` describes the effective-capacitance calculator and why its bench rows wait.
+- `doc/ceff.md` describes the effective-capacitance calculator, its bench rows and the class bound of shielded nets.
 - `doc/sta.md` describes the SPEF and netlists of the nets, how OpenSTA is run on them and what of its behaviour matters.
 - `doc/paths.md` describes the timed paths, their decks, their SDF and how OpenSTA times them.
 - `doc/drift.md` describes configurations, result sets, the drift table and the `drift` bench.

@@ -57,7 +57,7 @@ The deck measures the delay from the input's 50 % point and the slew at every st
 
 `sta/paths.tcl` reads the SDF after the SPEF in a session of its own, with the same netlists and script. OpenSTA then takes every stage delay from the SDF, and the path delay on our SDF must equal the sum of our stage delays to within 1e-3 ps, or the bench stops. OpenSTA reads past an instance or pin that the netlist lacks with a warning alone, so any warning in that session stops the bench too, and a garbled triple makes OpenSTA exit with an error.
 
-Our calculator's driver model does not meet the three table values that the Ceff method fits to (`case:ceff_three_value_fit`). It then takes the nearest source, and the Ceff rows of the nets bench stay in the pending list. The paths are short and every stage is within its driver's `max_capacitance`, so the SDF-timed paths are held to the same 10 % as the SPEF-timed ones.
+Each stage takes our two-Ceff calculator of `doc/ceff.md`, whose driver and far-end figures the nets bench holds to ngspice of the distributed net. The paths are short and every stage is within its driver's `max_capacitance`, so the SDF-timed paths are held to the same 10 % as the SPEF-timed ones.
 
 ## The paths bench
 
