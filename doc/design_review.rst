@@ -182,7 +182,7 @@ This review read the two-Ceff design and the study that chose it, and hunted fau
      - Rule or fix
      - Covered by
    * - V1
-     - The plan divided the delay slope by ln 2 where the study and OpenSTA multiply by it, which makes every source a step.
+     - The design first divided the delay slope by ln 2 where the study and OpenSTA multiply by it, which makes every source a step.
      - The resistance is the slope times ln(1 / (1 - v)), clamped to the largest resistance whose step meets the slew.
      - ``tests/test_ceff.py`` (``test_slope_resistance_is_the_delay_slope_at_the_total_over_1_ff`` worked by hand at 50 and 60 % thresholds, ``test_resistance_is_clamped_to_the_largest_whose_step_meets_the_slew``, ``test_clamp_begins_where_the_step_just_meets_the_slew`` and ``test_study_figures_of_bufx4_into_1000_um_of_thin_wire``).
    * - V2

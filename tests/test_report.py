@@ -741,3 +741,25 @@ def test_report_command_with_a_garbled_ceff_row_fails(tmp_path, capsys):
                      str(tmp_path / "ceff.md")]) == 2
     assert "far_delay_ps '90'" in capsys.readouterr().err
     assert not (tmp_path / "ceff.md").exists()
+
+
+def test_two_output_figures_of_a_build(tmp_path, monkeypatch):
+    # A build with FAx1 characterised at tt, whose reference rows and sign-off items are read by the helpers below
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "characterization.json").write_text(json.dumps({"cells": [
+        {"cell": "FAx1_ASAP7_75t_R", "corner": "tt", "arcs": {"CON/A/rise": {}, "SN/A/rise": {}}},
+        {"cell": "INVx2_ASAP7_75t_R", "corner": "tt", "arcs": {"Y/A/rise": {}}}]}))
+    (tmp_path / "signoff" / "urban_pi").mkdir(parents=True)
+    (tmp_path / "signoff" / "urban_pi" / "report.json").write_text(json.dumps(_signoff([])))
+    monkeypatch.setattr(report, "two_output_cells", lambda summary: ["FAx1_ASAP7_75t_R"])
+    monkeypatch.setattr(report, "_reference_rows", lambda build, corner: [])
+    monkeypatch.setattr(report, "group_medians", lambda rows, name, functions: {"cell": name, "outputs": functions})
+    monkeypatch.setattr(report, "worst_grid_slews", lambda found, name, corner: {"corner": corner})
+
+    figures = report.two_output_figures(tmp_path, "a run")
+
+    assert figures["run"] == "a run"
+    tt = figures["cells"]["FAx1_ASAP7_75t_R"]["tt"]
+    assert tt["groups"]["cell"] == "FAx1_ASAP7_75t_R"
+    assert set(tt["groups"]["outputs"]) == {"CON", "SN"}
+    assert tt["slews"] == {"corner": "tt"}

@@ -223,12 +223,12 @@ def two_output_figures(build, run):
     signoff_report = _load(build / "signoff" / "urban_pi" / "report.json", "sign-off report")
     kit_access = kit.Kit()
     found = {}
-    for cell in two_output_cells(characterization):
-        corners = sorted({figures["corner"] for figures in characterization["cells"] if figures["cell"] == cell})
-        flavour = cell.rsplit("_", 1)[-1]
-        functions = cell.cell_setup(kit_access, flavour, corners[0], cell).outputs
-        found[cell] = {corner: {"groups": group_medians(_reference_rows(build, corner), cell, functions),
-                                "slews": worst_grid_slews(signoff_report, cell, corner)}
+    for name in two_output_cells(characterization):
+        corners = sorted({figures["corner"] for figures in characterization["cells"] if figures["cell"] == name})
+        flavour = name.rsplit("_", 1)[-1]
+        functions = cell.cell_setup(kit_access, flavour, corners[0], name).outputs
+        found[name] = {corner: {"groups": group_medians(_reference_rows(build, corner), name, functions),
+                                "slews": worst_grid_slews(signoff_report, name, corner)}
                        for corner in corners}
     return {"generator": "urban-pi report --groups; generated file, do not edit", "run": run, "cells": found}
 

@@ -43,13 +43,23 @@ The gated driver delay is the calculator's own, where the Ceff1 source crosses t
 - The calculator against the table at Ceff1, which is the source on the pi load.
 - The lumped run against the distributed net, which is Ceff1 itself.
 
+The clean CI run of commit 62ac797 read these figures, and `reports/ceff.md` gives the histograms, the iteration counts and the split of every net.
+
+| Corner | Driver delay | Far-end delay | Far-end slew, unshielded | Far-end slew, shielded | Kit median | Missing |
+|---|---|---|---|---|---|---|
+| tt | 1.45 % | 1.43 % | 1.70 % | 4.86 % | 3.22 % | 0 |
+| ff | 2.37 % | 0.45 % | 3.59 % | 7.79 % | 1.03 % | 0 |
+| ss | 1.37 % | 1.36 % | 0.84 % | 2.65 % | 5.00 % | 0 |
+
+In the same run the `ceff_first_iteration` fault, which returns the first iterate of Ceff1 as if it had converged, read 15.2 % driver delay at ff and failed `ceff_delay`. BUFx4 falling into 1000 um of thin wire at tt shows why the gated delay is the calculator's own. The calculator read 117.49 ps, the lumped run at Ceff1 112.60 ps and ngspice of the net 119.39 ps, so a row gated on the lumped run would read -5.7 % on a correct build.
+
 ## Shielded nets
 
 A net is resistively shielded when its Ceff1 is below 80 % of its total capacitance. Its far-end slew is held to 10 %, and every other net's to 5 %.
 
 The table holds a driver's delay and slew into lumped loads only. The tail of its edge into a resistive net is therefore an estimate, and that tail sets the far-end slew of a strong driver on long thin wire. BUFx4 into 1000 um of thin wire reads the widest far-end slew error of the CI sample, and no charge-matching form we tried did better there (`reports/ceff_study.md`). The bound does not widen further. A shielded net of another flavour or of the full net set that misses it is listed by name with its figure in `signoff/pending`.
 
-`benches/ceff_study.py` read the ngspice figures of the clean CI run of commit 624c657 and solved every net of the CI sample with this method. The worst far-end slew errors were these.
+`benches/ceff_study.py` read the ngspice figures of the clean CI run of commit 62ac797 and solved every net of the CI sample with this method (`reports/ceff_study.md`). The worst far-end slew errors were these.
 
 | Corner | Shielded nets | Worst shielded | Worst unshielded |
 |---|---|---|---|

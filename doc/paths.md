@@ -67,18 +67,18 @@ A corner costs 28 decks, 22 operating points and 6 paths, which took about 10 s 
 
 ## Figures
 
-These figures come from the `paths` bench of the clean CI run of commit c4e7eb0 under `signoff` at tt, ff and ss on 8 cores, with our Liberty of the same run. The ngspice and SPEF figures are the same as in the earlier CI run of e4eb17f. The SPEF and SDF columns give OpenSTA's error against ngspice on our Liberty with SPEF, and with our SDF.
+These figures come from the `paths` bench of the clean CI run of commit 62ac797 under `signoff` at tt, ff and ss on 8 cores, with our Liberty of the same run. The ngspice and SPEF figures are the same as in the earlier CI runs of e4eb17f and c4e7eb0, and the SDF figures moved with the two-Ceff calculator. The SPEF and SDF columns give OpenSTA's error against ngspice on our Liberty with SPEF, and with our SDF.
 
 | Path | Launch | tt ngspice (ps) | tt SPEF (%) | tt SDF (%) | ff ngspice (ps) | ff SPEF (%) | ff SDF (%) | ss ngspice (ps) | ss SPEF (%) | ss SDF (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `nand_aoi_oai_buf` | rise | 385.02 | +4.54 | -0.38 | 258.82 | +4.39 | +0.29 | 607.89 | +4.43 | -0.88 |
-| `nand_aoi_oai_buf` | fall | 429.81 | +2.46 | +1.06 | 281.46 | +2.58 | +1.55 | 699.51 | +2.78 | +1.22 |
-| `xor_nand_xor_aoi` | rise | 361.57 | +2.11 | +0.78 | 237.82 | +2.21 | +1.17 | 587.01 | +1.90 | +0.52 |
-| `xor_nand_xor_aoi` | fall | 338.13 | +5.06 | -1.54 | 228.49 | +5.37 | -0.87 | 535.20 | +4.23 | -1.86 |
-| `buf_fa_inv_oai` | rise | 256.21 | +2.68 | +1.86 | 175.93 | +2.92 | +2.39 | 400.63 | +2.20 | +1.28 |
-| `buf_fa_inv_oai` | fall | 265.65 | +3.48 | +2.58 | 177.84 | +3.47 | +2.88 | 426.18 | +3.51 | +2.48 |
-| worst | | | 5.06 | 2.58 | | 5.37 | 2.88 | | 4.43 | 2.48 |
+| `nand_aoi_oai_buf` | rise | 385.02 | +4.54 | -0.42 | 258.82 | +4.39 | +0.24 | 607.89 | +4.43 | -0.91 |
+| `nand_aoi_oai_buf` | fall | 429.81 | +2.46 | +1.04 | 281.46 | +2.58 | +1.51 | 699.51 | +2.78 | +1.21 |
+| `xor_nand_xor_aoi` | rise | 361.57 | +2.11 | +0.75 | 237.82 | +2.21 | +1.13 | 587.01 | +1.90 | +0.50 |
+| `xor_nand_xor_aoi` | fall | 338.13 | +5.06 | -1.58 | 228.49 | +5.37 | -0.93 | 535.20 | +4.23 | -1.89 |
+| `buf_fa_inv_oai` | rise | 256.21 | +2.68 | +1.71 | 175.93 | +2.92 | +2.20 | 400.63 | +2.20 | +1.18 |
+| `buf_fa_inv_oai` | fall | 265.65 | +3.48 | +2.43 | 177.84 | +3.47 | +2.68 | 426.18 | +3.51 | +2.39 |
+| worst | | | 5.06 | 2.43 | | 5.37 | 2.68 | | 4.43 | 2.39 |
 
 OpenSTA reads slower than ngspice on every path at every corner with SPEF, and no OpenSTA warning was printed. The stage arrivals show where the two worst cases gain their error. On `xor_nand_xor_aoi` from a falling input, 15.0 of its 17.1 ps at tt come at the NAND2xp33 after the first XOR2xp5. On `nand_aoi_oai_buf` from a rising input, 11.1 of 17.5 ps come at the OAI21xp5 after AOI22xp5. OpenSTA carries into each stage the worst slew over every arc of the stage before, the arcs of other side states that the tied pins disable included (OpenSTA beside ngspice, section OpenSTA's behaviour that matters here). A stage after XOR2xp5, AOI22xp5 or OAI21xp5 therefore sees a slower input slew in OpenSTA than in ngspice. To measure how much of the error comes from that, the bench times each path once more on a copy of our Liberty in which every cell of the path keeps, for each input the path uses, only the arc that its stage's side state selects. `urban-pi report --paths` writes `reports/paths.md` from the bench's `paths.json` of a run under `signoff`, with the three OpenSTA delays, their errors and the share of the error that the carried slews account for. A path that would pass one arc of a cell in two side states cannot be served by one copy and is refused before any deck runs.
 
-The SDF-timed paths lie within 2.9 % of ngspice at every corner. Our calculator carries each stage's own far-end slew into the next stage, so the carried slews do not touch it. Its largest errors are on `buf_fa_inv_oai`, whose arrival on our SDF runs behind ngspice's at each stage output and ends 4.76 ps late from a rising input and 6.84 ps late from a falling one at tt.
+The SDF-timed paths lie within 2.7 % of ngspice at every corner. Our calculator carries each stage's own far-end slew into the next stage, so the carried slews do not touch it. Its largest errors are on `buf_fa_inv_oai`, whose arrival on our SDF ends 4.39 ps late from a rising input and 6.45 ps late from a falling one at tt.
