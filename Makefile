@@ -14,7 +14,7 @@ endif
 WORKER_OPTION := $(if $(WORKERS),--workers $(WORKERS))
 SIGNOFF_CORES := $(if $(WORKERS),-j $(WORKERS))
 
-.PHONY: all test characterize signoff clean
+.PHONY: all test characterize signoff full clean
 
 all: characterize signoff
 
@@ -33,6 +33,12 @@ characterize: $(BIN)/urban-pi
 signoff: $(BIN)/urban-pi
 	$(BIN)/urban-pi pending signoff/pending
 	signoff run signoff/urban_pi.toml $(SIGNOFF_CORES)
+
+# The whole library of every flavour, signed off outside CI before a release
+full: $(BIN)/urban-pi
+	$(BIN)/urban-pi characterize --sample benches/full.toml $(WORKER_OPTION)
+	$(BIN)/urban-pi pending signoff/pending
+	signoff run signoff/urban_pi_full.toml $(SIGNOFF_CORES)
 
 clean:
 	rm -rf build

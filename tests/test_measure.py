@@ -185,12 +185,21 @@ def test_delay_output_never_crosses():
         delay(time, vin, vout, VDD, "rise", "fall", Thresholds())
 
 
-def test_delay_output_crossing_before_input():
+def test_delay_output_crossing_before_input_is_negative():
     time, vin = ramp(100.0, 200.0, "rise")
     vout = [0.7, 0.0, 0.0, 0.0]
 
-    with pytest.raises(MeasureError, match="after t = 150"):
-        delay(time, vin, vout, VDD, "rise", "fall", Thresholds())
+    # The output falls through 0.35 V at 50 ps, the input rises through it at 150 ps
+    assert delay(time, vin, vout, VDD, "rise", "fall", Thresholds()) == pytest.approx(-100.0)
+
+
+def test_delay_takes_the_last_output_crossing_on_either_side_of_the_input():
+    time = np.array([0.0, 100.0, 200.0, 300.0, 400.0, 500.0])
+    vin = np.array([0.0, 0.0, VDD, VDD, VDD, VDD])
+    vout = np.array([VDD, 0.0, VDD, 0.0, 0.0, 0.0])
+
+    # Falling crossings of 0.35 V at 50 and 250 ps, the input's at 150 ps
+    assert delay(time, vin, vout, VDD, "rise", "fall", Thresholds()) == pytest.approx(100.0)
 
 
 # SETTLED

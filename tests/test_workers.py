@@ -1,5 +1,7 @@
 import argparse
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -45,3 +47,15 @@ def test_make_exports_the_count(tmp_path):
                            cwd=makefile.parent)
     assert found.returncode == 0, found.stderr
     assert found.stdout.strip() == "5"
+
+
+@pytest.mark.parametrize("given, found", [(None, "1"), ("4", "4")])
+def test_blas_gets_one_thread_unless_the_caller_set_it(given, found):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")}
+    if given:
+        environment["OPENBLAS_NUM_THREADS"] = given
+    probe = subprocess.run([sys.executable, "-c", "import os, urban_pi; print(os.environ['OPENBLAS_NUM_THREADS'], "
+                            "os.environ['OMP_NUM_THREADS'])"], capture_output=True, text=True, env=environment)
+    assert probe.returncode == 0, probe.stderr
+    assert probe.stdout.split() == [found, "1"]

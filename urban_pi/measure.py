@@ -137,8 +137,10 @@ def delay(time, vin, vout, vdd, input_edge, output_edge, thresholds) -> float:
     except MeasureError as error:
         raise MeasureError(f"input: {error}") from error
 
+    # A slow input edge into a light load lets a cell switch before its input is half way, as the kit's own
+    # tables show, so the output's last crossing counts wherever it lies and the delay may be negative.
     try:
-        output_time = crossing(time, vout, output_level, output_edge, after=input_time)
+        output_time = crossing(time, vout, output_level, output_edge)
     except MeasureError as error:
         raise MeasureError(f"output: {error}") from error
 

@@ -1,8 +1,8 @@
 # urban-pi
 
-urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our Ceff calculator runs beside OpenSTA's on the nets bench and writes SDF of the timed paths; its own accuracy rows are to follow.
+urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our two-Ceff calculator runs beside OpenSTA's on the nets bench, where ngspice of the distributed nets holds it to its bounds, and writes SDF of the timed paths.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet, the L and SL flavours among it, stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) and INVx2 and NAND2xp33 of the L and SL flavours are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. `make full` builds and signs off the eight cells in all three flavours outside CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -12,6 +12,8 @@ On a fresh machine with the kit and the flow in `$PDK_ROOT` and `$FLOW_HOME`, th
 |---|---|
 | `make` | installs the package into `.venv`, characterises the CI sample (`benches/ci.toml`) into `build/lib/<corner>/`, prints the pending list and runs `signoff run signoff/urban_pi.toml` |
 | `make test` | installs the package into `.venv` and runs the tests |
+
+Outside CI, `make full` characterises the whole library of `benches/full.toml` into `build/lib/<corner>/` and runs `signoff run signoff/urban_pi_full.toml`, which adds the other L and SL cells to the CI configuration.
 
 `make WORKERS=4` hands four workers to every command that simulates (`--workers 4` of `urban-pi characterize`, `-j 4` of `signoff run`, and `URBAN_PI_WORKERS=4` to the benches that signoff starts), and without `WORKERS` each command keeps its own default.
 

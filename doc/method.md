@@ -48,7 +48,7 @@ With the other output open, the SN arcs in which CON switches lay 15.3 to 16.5 %
 
 ## Measurement
 
-`urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction after it. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.
+`urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction. That crossing may come before the input's, so a delay may be negative. NAND2xp33 of L at ff falls through 50 % before a 320 ps input edge is half way when its load is light, and the kit's table of that arc holds -7.53 ps there. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.
 
 Pin capacitance is the charge that an ideal source delivers into the pin over a 20 ps rise and then a fall, divided by the supply (`urban_pi/decks/pincap.sp`, built and measured by `urban_pi/testbench/pincap.py`). The other inputs sit in the first side state that lets the output switch, and the outputs are unloaded. The same deck with an ideal 0.5 fF capacitor in place of the cell measures 0.5 fF within 0.5 % in both edges (`tests/test_characterize.py`).
 
