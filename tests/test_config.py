@@ -245,6 +245,12 @@ def test_supported_options_are_the_listed_ones():
     ("tt_nand2_m2_halved", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", ""),
     ("ff_nand2_m2_halved", "7nm_FF.pm", ".temp 0\n.param vdd=0.77\n", ""),
     ("ss_nand2_m2_halved", "7nm_SS.pm", ".temp 100\n.param vdd=0.63\n", ""),
+    ("tt_L", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", ""),
+    ("ff_L", "7nm_FF.pm", ".temp 0\n.param vdd=0.77\n", ""),
+    ("ss_L", "7nm_SS.pm", ".temp 100\n.param vdd=0.63\n", ""),
+    ("tt_SL", "7nm_TT.pm", ".temp 25\n.param vdd=0.7\n", ""),
+    ("ff_SL", "7nm_FF.pm", ".temp 0\n.param vdd=0.77\n", ""),
+    ("ss_SL", "7nm_SS.pm", ".temp 100\n.param vdd=0.63\n", ""),
 ])
 def test_bench_configurations_read_and_render_as_before(name, card, rest, options):
     found = config.read(BENCH_CONFIGS / f"{name}.toml")
@@ -253,9 +259,19 @@ def test_bench_configurations_read_and_render_as_before(name, card, rest, option
     assert config.option_text(found) == options
 
 
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_flavour_configurations_are_their_corner_with_the_cells_of_the_flavour(corner, flavour):
+    base = config.read(BENCH_CONFIGS / f"{corner}.toml")
+    found = config.read(BENCH_CONFIGS / f"{corner}_{flavour}.toml")
+    assert (found.name, found.flavour) == (f"{corner}_{flavour}", flavour)
+    assert (found.corner, found.temp, found.vdd, found.includes, found.options, found.nets, found.edits) == (
+        base.corner, base.temp, base.vdd, base.includes, base.options, base.nets, base.edits)
+
+
 def test_every_bench_configuration_is_covered():
     covered = {"tt", "ff", "ss", "tt_85c", "tt_reltol", "tt_gear", "tt_nand2_m2_halved", "ff_nand2_m2_halved",
-               "ss_nand2_m2_halved"}
+               "ss_nand2_m2_halved", "tt_L", "ff_L", "ss_L", "tt_SL", "ff_SL", "ss_SL"}
     assert {path.stem for path in BENCH_CONFIGS.glob("*.toml")} == covered
 
 

@@ -44,13 +44,14 @@ def _row(net, edge, values):
     return {"net": net, "output_edge": edge, **dict(zip(QUANTITIES, values)), "ceff": ceff}
 
 
-def _set(name="tt", changes=(), temp=25.0, order=1):
+def _set(name="tt", changes=(), temp=25.0, order=1, flavour="R"):
     """A result set of the three nets, with figures changed as (net, quantity, value)."""
     figures = {net: dict(zip(QUANTITIES, values)) for net, (_, values) in NETS.items()}
     for net, quantity, value in changes:
         figures[net][quantity] = value
     return drift.seal({
-        "set": f"{name}-{_digest(name)[:12]}", "name": name, "configuration": {"vdd": 0.7, "steps": 400},
+        "set": f"{name}-{_digest(name)[:12]}", "name": name,
+        "configuration": {"flavour": flavour, "vdd": 0.7, "steps": 400},
         "temp": temp, "corner": "tt", "cards": {"7nm_TT.pm": "tt"},
         "inputs": {"configuration": _digest("configuration"), "files": {"7nm_TT.pm": _digest("7nm_TT.pm")},
                    "osdi": _digest("osdi"), "ngspice": "ngspice-45",
@@ -651,7 +652,7 @@ def test_renderings_of_different_sets_say_nothing_of_both_sides():
 
 def _configured(name, configuration):
     document = _set(name)
-    document["configuration"] = configuration
+    document["configuration"] = {"flavour": "R", **configuration}
     return drift.seal(document)
 
 
@@ -722,6 +723,72 @@ def test_markdown_names_each_configuration_field_that_differs():
     assert "| temp | 25 | 85 |" in lines
     assert "| options.method | absent | gear |" in lines
     assert "- Configuration that differs: none" in drift.markdown(_compare()).splitlines()
+
+
+# FLAVOURS
+
+def _flavoured(name, configuration, cells=()):
+    """A set with the configuration given and a deck's cell file of each name in cells among its input files."""
+    document = _set(name)
+    document["configuration"] = configuration
+    document["inputs"]["files"].update({f"{cell}-{_digest(cell)[:12]}.sp": _digest(cell) for cell in cells})
+    return drift.seal(document)
+
+
+@pytest.mark.parametrize("ours, theirs", [("R", "L"), ("L", "R"), ("L", "SL"), ("SL", "R")])
+def test_sets_of_two_flavours_are_refused_naming_both(ours, theirs):
+    reference, candidate = _set(flavour=ours), _set("candidate", flavour=theirs)
+    with pytest.raises(DriftError, match=rf"^the reference set {reference['set']} is of flavour {ours} and the "
+                                         rf"candidate set {candidate['set']} of flavour {theirs}; "):
+        drift.compare(reference, candidate, THRESHOLDS)
+
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_sets_of_one_flavour_other_than_r_compare(flavour):
+    comparison = drift.compare(_set(flavour=flavour), _set("candidate", [(NAND, "far_slew_ps", 25.75)],
+                                                           flavour=flavour), THRESHOLDS)
+    assert comparison.flagged_nets == (NAND,)
+    assert comparison.differing_configuration == ()
+
+
+NO_FLAVOUR = f"records no flavour, neither in its configuration nor by a kit cell among its input files; {RERUN}"
+
+
+@pytest.mark.parametrize("side", ["reference", "candidate"])
+@pytest.mark.parametrize("configuration, cells, message", [
+    ({"vdd": 0.7}, (), NO_FLAVOUR),
+    ({"netlist": "asap7sc7p5t_28_R.sp"}, ("INVx2_ASAP7_75t_Q", "INVx2_ASAP7_75t_"), NO_FLAVOUR),
+    ({"flavour": "nokit"}, (), "has the flavour 'nokit', not one of R, L, SL"),
+    ({"flavour": "r"}, (), "has the flavour 'r', not one of R, L, SL"),
+    ({"flavour": ["R"]}, (), "has the flavour ['R'], not one of R, L, SL"),
+    ({"flavour": "R"}, ("INVx2_ASAP7_75t_L",), "is of the flavours R, L at once: configuration R, cell files "
+                                                "INVx2_ASAP7_75t_L-"),
+    ({}, ("NAND2xp33_ASAP7_75t_SL", "INVx2_ASAP7_75t_R"), "is of the flavours R, SL at once: configuration without "
+                                                          "a flavour, cell files INVx2_ASAP7_75t_R-"),
+])
+def test_a_set_without_one_good_flavour_is_refused_on_either_side(side, configuration, cells, message):
+    documents = {"reference": _set(), "candidate": _set("candidate")}
+    documents[side] = _flavoured(side, configuration, cells)
+    with pytest.raises(DriftError, match=rf"^the {side} set {documents[side]['set']} {re.escape(message)}"):
+        drift.compare(documents["reference"], documents["candidate"], THRESHOLDS)
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_a_set_without_a_flavour_in_its_configuration_has_that_of_its_cell_files(flavour):
+    # As the drift bench's sets and the sets derived from a committed reference record it
+    bench = _flavoured("reference_tt", {"header": "tt-0123.sp", "netlist": f"asap7sc7p5t_28_{flavour}.sp"},
+                       [f"INVx2_ASAP7_75t_{flavour}", f"NAND2xp33_ASAP7_75t_{flavour}"])
+    assert drift.compare(bench, _set(flavour=flavour), THRESHOLDS).flagged_nets == ()
+    other = "R" if flavour != "R" else "SL"
+    with pytest.raises(DriftError, match=rf"set {bench['set']} is of flavour {flavour} and the candidate set .* of "
+                                         rf"flavour {other};"):
+        drift.compare(bench, _set(flavour=other), THRESHOLDS)
+
+
+def test_a_configuration_and_cell_files_of_one_flavour_agree():
+    reference = _flavoured("tt_SL", {"flavour": "SL"}, ["INVx2_ASAP7_75t_SL"])
+    candidate = _flavoured("ff_SL", {"flavour": "SL"}, ["BUFx4_ASAP7_75t_SL"])
+    assert drift.compare(reference, candidate, THRESHOLDS).differing_configuration == ()
 
 
 # RENDERINGS

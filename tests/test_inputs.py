@@ -432,6 +432,28 @@ def test_check_names_lists_a_miss_and_refuses_another_suffix(capsys):
     assert "--cells: cell INVx2_ASAP7_75t_Q is not a name of flavour R" in error
 
 
+@pytest.mark.parametrize("argv", [["--flavour", "nokit"], ["--flavours", "R,nokit"]])
+def test_check_names_of_a_flavour_the_kit_lacks_exits_2_naming_the_flavours(capsys, argv):
+    status, output, error = run(["check-names", *argv], capsys)
+    assert status == 2 and output == ""
+    assert "unknown flavour 'nokit'; the flavours are R, L, SL" in error
+
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_check_names_of_one_flavour_looks_in_that_flavour_only(capsys, flavour):
+    status, output, _ = run(["check-names", "--flavour", flavour, "--cells", "INVx2"], capsys)
+    assert status == 0
+    assert [line.split()[:3] for line in output.splitlines()] == [[flavour, f"INVx2_ASAP7_75t_{flavour}", "found"]]
+
+
+def test_characterize_of_a_flavour_the_kit_lacks_exits_2_naming_the_flavours(project, capsys):
+    status, _, error = run(in_project(project, "--flavour", "nokit"), capsys)
+    assert status == 2
+    assert "--flavour: unknown flavour 'nokit'; the flavours are R, L, SL" in error
+    assert not (project / "build" / "cache").exists()
+    assert_kept(project)
+
+
 # RUNS THAT SIMULATE
 # These run INVx2 alone at tt on the 2 x 2 grid: two operating points, two arc decks and one pin-capacitance deck.
 

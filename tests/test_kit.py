@@ -1,7 +1,12 @@
+import dataclasses
+import gzip
+
 import pytest
 
 from urban_pi.kit import (
+    CELL_HEADER,
     CORNERS,
+    FLAVOURS,
     Kit,
     KitError,
     card_fingerprint,
@@ -223,6 +228,53 @@ def test_kit_thresholds(kit):
         input_rise=50.0, input_fall=50.0, output_rise=50.0, output_fall=50.0,
         slew_lower_rise=10.0, slew_lower_fall=10.0, slew_upper_rise=90.0, slew_upper_fall=90.0,
         slew_derate=1.0)
+
+
+# The kit's R, L and SL Liberty headers give the same thresholds, so each flavour's own file is told apart by a
+# copy of the R header with one threshold changed
+CHANGED = {"L": ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;", {"input_rise": 40.0}),
+           "SL": ("slew_upper_threshold_pct_fall : 90;", "slew_upper_threshold_pct_fall : 80;",
+                  {"slew_upper_fall": 80.0})}
+
+
+def _kit_of_headers(tmp_path, monkeypatch, kit, flavours):
+    """A kit whose tt Liberty of each flavour is the header of the kit's R file, changed as CHANGED says."""
+    (path,) = [path for path in kit.liberty_files("R", "tt") if "_SIMPLE_" in path.name]
+    with gzip.open(path, "rt") as handle:
+        text = handle.read()
+    header = text[:CELL_HEADER.search(text).start()] + "}\n"
+    folder = tmp_path / "flow" / "platforms" / "asap7" / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    for flavour in flavours:
+        written = header
+        if flavour in CHANGED:
+            before, after, _ = CHANGED[flavour]
+            assert header.count(before) == 1
+            written = header.replace(before, after)
+        (folder / f"asap7sc7p5t_SIMPLE_{FLAVOURS[flavour]}_TT_nldm_211120.lib").write_text(written)
+    (tmp_path / "pdk" / "asap7").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    return Kit()
+
+
+def test_kit_headers_of_the_three_flavours_give_the_same_thresholds(kit):
+    assert {kit.thresholds(flavour, "tt") for flavour in FLAVOURS} == {kit.thresholds("R", "tt")}
+
+
+def test_thresholds_of_each_flavour_come_from_its_own_kit_liberty(tmp_path, monkeypatch, kit):
+    expected = kit.thresholds("R", "tt")
+    copy = _kit_of_headers(tmp_path, monkeypatch, kit, FLAVOURS)
+    assert {flavour: copy.thresholds(flavour, "tt") for flavour in FLAVOURS} == {
+        "R": expected, **{flavour: dataclasses.replace(expected, **fields)
+                          for flavour, (_, _, fields) in CHANGED.items()}}
+
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_thresholds_of_a_flavour_without_its_kit_liberty_fail(tmp_path, monkeypatch, kit, flavour):
+    copy = _kit_of_headers(tmp_path, monkeypatch, kit, [other for other in FLAVOURS if other != flavour])
+    with pytest.raises(KitError, match=f"no kit Liberty \\*_{FLAVOURS[flavour]}_TT_nldm_\\*"):
+        copy.thresholds(flavour, "tt")
 
 
 # LEF AREA

@@ -37,10 +37,10 @@ def _project(tmp_path, build_name="build"):
     return build
 
 
-def _configuration(folder, file_name="tt.toml", name="tt", pin=None, temp=25):
+def _configuration(folder, file_name="tt.toml", name="tt", pin=None, temp=25, flavour="R"):
     include = f'{{ path = "card.pm", sha256 = "{pin}" }}' if pin else '"card.pm"'
     path = folder / file_name
-    path.write_text(f'name = "{name}"\nflavour = "R"\ncorner = "tt"\ntemp = {temp}\nvdd = 0.7\n'
+    path.write_text(f'name = "{name}"\nflavour = "{flavour}"\ncorner = "tt"\ntemp = {temp}\nvdd = 0.7\n'
                     f'include = [{include}]\nnets = "nets.toml"\n')
     return path
 
@@ -264,6 +264,64 @@ def test_nets_marks_a_temperature_just_below_the_model_range_as_extrapolation(tm
 
     assert status == 0, output.err
     assert "model extrapolation: -40.5 C lies outside the model card's range of -40 C to 125 C" in output.out
+
+
+# FLAVOURS
+
+def _flavoured(folder, flavour):
+    """The committed reference as a set of another flavour, under its own name in its own folder."""
+    _, document = _committed()
+    changed = json.loads(json.dumps(document))
+    changed["name"] = f"reference_{flavour}"
+    changed["set"] = f"reference_{flavour}-{document['set'].rpartition('-')[2]}"
+    changed["configuration"]["flavour"] = flavour
+    changed["inputs"]["files"] = {name.replace("_ASAP7_75t_R-", f"_ASAP7_75t_{flavour}-"): value
+                                  for name, value in document["inputs"]["files"].items()}
+    path = folder / flavour / f"{changed['set']}.json"
+    path.parent.mkdir()
+    path.write_text(results.text(drift.seal(changed)))
+    return path, changed["set"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_of_stored_sets_of_two_flavours_exits_2_naming_both(tmp_path, capsys, order):
+    reference, document = _committed()
+    other, name = _flavoured(tmp_path, "L")
+    sides = [(reference, document["set"], "R"), (other, name, "L")][::order]
+    status, output, error = _drift(tmp_path, sides[0][0], sides[1][0], capsys)
+
+    assert status == 2 and output == ""
+    assert (f"the reference set {sides[0][1]} is of flavour {sides[0][2]} and the candidate set {sides[1][1]} of "
+            f"flavour {sides[1][2]}") in error
+    assert not (tmp_path / "build" / "drift").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_of_configurations_of_two_flavours_exits_2_before_any_deck(tmp_path, capsys, order):
+    build = _project(tmp_path)
+    ours, theirs = _configuration(tmp_path), _configuration(tmp_path, "tt_L.toml", "tt_L", flavour="L")
+    sides = [(ours, "R"), (theirs, "L")][::order]
+    status, _, error = _drift(tmp_path, sides[0][0], sides[1][0], capsys)
+
+    assert status == 2
+    assert (f"the reference configuration {sides[0][0]} is of flavour {sides[0][1]} and the candidate "
+            f"configuration {sides[1][0]} of flavour {sides[1][1]}") in error
+    assert not (build / "cache").exists() and not (build / "results").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_of_a_stored_set_and_a_configuration_of_two_flavours_exits_2_before_any_deck(tmp_path, capsys, order):
+    build = _project(tmp_path)
+    reference, document = _committed()
+    configuration = _configuration(tmp_path, "tt_L.toml", "tt_L", flavour="L")
+    sides = [(reference, f"set {document['set']}", "R"), (configuration, f"configuration {configuration}", "L")]
+    sides = sides[::order]
+    status, _, error = _drift(tmp_path, sides[0][0], sides[1][0], capsys)
+
+    assert status == 2
+    assert (f"the reference {sides[0][1]} is of flavour {sides[0][2]} and the candidate {sides[1][1]} of flavour "
+            f"{sides[1][2]}") in error
+    assert not (build / "cache").exists() and not (build / "results").exists()
 
 
 # SIDES

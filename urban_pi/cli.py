@@ -658,6 +658,14 @@ def drift_command(arguments):
     for configuration in configurations.values():
         config.check_pins(configuration)
 
+    # Both sides of one flavour, before any run
+    flavours = {side: (f"{side} set {document['set']}",
+                       drift.set_flavour(document, f"the {side} set {document['set']}"))
+                for side, document in sides.items()}
+    flavours |= {side: (f"{side} configuration {configuration.source}", configuration.flavour)
+                 for side, configuration in configurations.items()}
+    drift.check_flavours(flavours["reference"], flavours["candidate"])
+
     # Configurations, run in one runner; a failed deck leaves a hole, so the comparison cannot run
     if configurations:
         kit_access = kit.Kit()

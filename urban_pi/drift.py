@@ -25,6 +25,9 @@ OUTPUT_EDGES = ("rise", "fall")
 DIGEST = re.compile(r"[0-9a-f]{64}")
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
+# The cell file of a deck is named by its kit cell and a hash, as NAND2xp33_ASAP7_75t_R-0123456789ab.sp
+CELL_FILE = re.compile(rf"\S+_ASAP7_75t_({'|'.join(kit.FLAVOURS)})-[0-9a-f]{{12}}\.sp")
+
 # Net names are the first field of a table row and of a CSV line, so they hold no blank, no '|' and no leading '#'.
 NET = re.compile(r"[^\s|#][^\s|]*")
 COLUMNS = ("net", "quantity", "reference", "candidate", "drift_pct", "threshold_pct", "flag")
@@ -326,6 +329,34 @@ def corner_mismatch(document):
     return _mismatch(document)
 
 
+def set_flavour(document, where):
+    """The flavour of a checked set: the one its configuration gives and the one of the kit cells among its input
+    files, which agree. A set of the drift bench, or one derived from another, records it by its cell files alone."""
+    table = document["configuration"]
+    flavours = {match.group(1) for name in document["inputs"]["files"] if (match := CELL_FILE.fullmatch(name))}
+    if "flavour" in table:
+        if not isinstance(table["flavour"], str) or table["flavour"] not in kit.FLAVOURS:
+            raise DriftError(f"{where} has the flavour {table['flavour']!r}, not one of {', '.join(kit.FLAVOURS)}")
+        flavours.add(table["flavour"])
+    if not flavours:
+        raise DriftError(f"{where} records no flavour, neither in its configuration nor by a kit cell among its "
+                         f"input files; {RERUN}")
+    if len(flavours) > 1:
+        cells = sorted(name for name in document["inputs"]["files"] if CELL_FILE.fullmatch(name))
+        raise DriftError(f"{where} is of the flavours {', '.join(name for name in kit.FLAVOURS if name in flavours)} "
+                         f"at once: configuration {table.get('flavour', 'without a flavour')}, cell files "
+                         f"{', '.join(cells) or 'none'}")
+    return flavours.pop()
+
+
+def check_flavours(reference, candidate):
+    """Refuse two sides of different flavours; each side is its description and its flavour."""
+    (ours, flavour), (theirs, other) = reference, candidate
+    if flavour != other:
+        raise DriftError(f"the {ours} is of flavour {flavour} and the {theirs} of flavour {other}; drift compares "
+                         f"two sets of one flavour")
+
+
 def compare(reference, candidate, thresholds, one_file=False):
     """The drift table of candidate against reference; one_file says that both were read from one file."""
     ours = check_set(reference, "the reference set")
@@ -333,6 +364,8 @@ def compare(reference, candidate, thresholds, one_file=False):
     if missing := [quantity for quantity in QUANTITIES if not _positive(thresholds.get(quantity))]:
         raise DriftError(f"the thresholds lack a positive figure of {', '.join(missing)}")
     names = {"reference": reference["set"], "candidate": candidate["set"]}
+    check_flavours(*[(f"{side} set {names[side]}", set_flavour(document, f"the {side} set {names[side]}"))
+                     for side, document in (("reference", reference), ("candidate", candidate))])
     for net in ours:
         if net not in theirs:
             raise DriftError(f"net {net} is in reference set {names['reference']} but not in candidate set "
