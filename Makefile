@@ -38,7 +38,7 @@ signoff: $(BIN)/urban-pi
 full: $(BIN)/urban-pi
 	$(BIN)/urban-pi characterize --sample benches/full.toml $(WORKER_OPTION)
 	$(BIN)/urban-pi pending signoff/pending
-	signoff run signoff/urban_pi_full.toml $(SIGNOFF_CORES)
+	bash -c 'set -o pipefail; signoff run signoff/urban_pi_full.toml $(SIGNOFF_CORES) | tee build/signoff.log'
 
 clean:
 	rm -rf build

@@ -1,3 +1,5 @@
+import csv
+import io
 import json
 
 import pytest
@@ -763,3 +765,299 @@ def test_two_output_figures_of_a_build(tmp_path, monkeypatch):
     assert tt["groups"]["cell"] == "FAx1_ASAP7_75t_R"
     assert set(tt["groups"]["outputs"]) == {"CON", "SN"}
     assert tt["slews"] == {"corner": "tt"}
+
+
+# WHOLE LIBRARY
+
+REFERENCE_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+# Our value and the kit's of each reference row, printed to six digits as signoff prints them
+REFERENCE = {
+    # R: 10, 3 and 5 % give 5; L: 20 and 4 % give 12; both: 3, 4, 5, 10 and 20 % give 5
+    "tt": [("INVx2_ASAP7_75t_R", "11.0000", "10.0000"), ("INVx2_ASAP7_75t_R", "9.70000", "10.0000"),
+           ("INVx2_ASAP7_75t_R", "10.5000", "10.0000"), ("INVx2_ASAP7_75t_L", "20.0000", "25.0000"),
+           ("INVx2_ASAP7_75t_L", "26.0000", "25.0000")],
+    # R: 2 and 10 % give 6; L: 4 and 8 % give 6; both: 2, 4, 8 and 10 % give 6
+    "ff": [("INVx2_ASAP7_75t_R", "10.2000", "10.0000"), ("INVx2_ASAP7_75t_R", "9.00000", "10.0000"),
+           ("INVx2_ASAP7_75t_L", "52.0000", "50.0000"), ("INVx2_ASAP7_75t_L", "46.0000", "50.0000")],
+}
+
+
+def _reference_csv(rows):
+    return REFERENCE_HEADER + "".join(f"{cell},A-Y,combinational,cell_rise,0 {position},{own},{kit}\n"
+                                      for position, (cell, own, kit) in enumerate(rows))
+
+
+def _library_report():
+    arcs = []
+    for cell in ("INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_L"):
+        for corner in ("tt", "ff"):
+            arcs += [_item(f"{cell}/{corner}/delay/A-Y/rise", 10.1, 10.0),
+                     _item(f"{cell}/{corner}/slew/A-Y/fall/between", 20.0, 20.1)]
+    liberty = [{"name": "tt/opensta", "status": "pass", "text": "0 complaints from OpenSTA"},
+               {"name": "NAND2xp33_ASAP7_75t_L/tt/present", "status": "fail",
+                "text": "NAND2xp33_ASAP7_75t_L is not in the lib of corner tt", "may_stand": True,
+                "pending": "its A-Y fall delay missed by 6.10 % between grid points"}]
+    return {"name": "urban_pi", "verdict": "OPEN",
+            "figures": {"kit_median_error_tt_plain_pct": 5.0, "kit_median_error_ff_plain_pct": 6.0},
+            "checks": {"liberty": {"status": "open", "items": liberty}, "arcs": {"status": "pass", "items": arcs},
+                       "reference": {"status": "pass", "items": [
+                           {"name": "tt/plain", "status": "pass", "text": "5 %"},
+                           {"name": "ff/plain", "status": "pass", "text": "6 %"}]}}}
+
+
+def _library_summary():
+    cells = [{"cell": "INVx2_ASAP7_75t_R", "corner": "tt", "points": 100, "cpu_s": 4.0},
+             {"cell": "INVx2_ASAP7_75t_R", "corner": "ff", "points": 100, "cpu_s": 6.0},
+             {"cell": "INVx2_ASAP7_75t_L", "corner": "tt", "points": 150, "cpu_s": 15.0},
+             {"cell": "INVx2_ASAP7_75t_L", "corner": "ff", "points": 150, "cpu_s": 30.0}]
+    return {"points": 500, "cpu_s": 55.0, "cpu_s_per_point": 0.11, "decks_simulated": 40, "decks_cached": 0,
+            "cells": cells, "kit_index": []}
+
+
+def _library_build(build, signoff_report=None, reference=None, log=None):
+    (build / "lib").mkdir(parents=True)
+    (build / "lib" / "characterization.json").write_text(json.dumps(_library_summary()))
+    models = build / "signoff" / "urban_pi" / "models"
+    models.mkdir(parents=True)
+    (build / "signoff" / "urban_pi" / "report.json").write_text(json.dumps(signoff_report or _library_report()))
+    for corner, rows in (REFERENCE if reference is None else reference).items():
+        (models / f"reference.{corner}.csv").write_text(_reference_csv(rows))
+    if log is not None:
+        (build / "signoff.log").write_text(log)
+    return build
+
+
+def _reference_rows_of(corner):
+    return list(csv.DictReader(io.StringIO(_reference_csv(REFERENCE[corner]))))
+
+
+def test_flavour_medians_by_hand():
+    medians = report.library_kit_medians({corner: _reference_rows_of(corner) for corner in REFERENCE},
+                                         _library_report())
+
+    assert medians["tt"]["flavours"] == {"R": (pytest.approx(5.0), 3), "L": (pytest.approx(12.0), 2)}
+    assert medians["tt"]["pooled"] == pytest.approx(5.0)
+    assert medians["ff"]["flavours"] == {"R": (pytest.approx(6.0), 2), "L": (pytest.approx(6.0), 2)}
+    assert medians["ff"]["pooled"] == pytest.approx(6.0)
+    assert medians["ff"]["signoff"] == 6.0
+
+
+@pytest.mark.parametrize("figure, agrees", [(5.0010, True), (5.0011, False), (4.9990, True), (4.9989, False)])
+def test_pooled_median_against_signoff_within_the_printed_digits(figure, agrees):
+    signoff_report = _library_report()
+    signoff_report["figures"]["kit_median_error_tt_plain_pct"] = figure
+    rows = {corner: _reference_rows_of(corner) for corner in REFERENCE}
+
+    # 10.5000 against 10.0000, each within 0.00005: from 100 x 0.4999 / 10.00005 = 4.99898 to
+    # 100 x 0.5001 / 9.99995 = 5.00103 %
+    if agrees:
+        assert report.library_kit_medians(rows, signoff_report)["tt"]["signoff"] == figure
+    else:
+        with pytest.raises(report.ReportError, match="corner tt.*disagrees"):
+            report.library_kit_medians(rows, signoff_report)
+
+
+def test_flavour_medians_need_every_corner_and_its_figure():
+    rows = {corner: _reference_rows_of(corner) for corner in REFERENCE}
+    rows["ff"] = []
+    with pytest.raises(report.ReportError, match="no row at corner ff"):
+        report.library_kit_medians(rows, _library_report())
+    signoff_report = _library_report()
+    del signoff_report["figures"]["kit_median_error_ff_plain_pct"]
+    with pytest.raises(report.ReportError, match="None as figure kit_median_error_ff_plain_pct"):
+        report.library_kit_medians({corner: _reference_rows_of(corner) for corner in REFERENCE}, signoff_report)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("own_ps", "x", "own_ps 'x'"),
+    ("kit_ps", "", "kit_ps ''"),
+    ("kit_ps", "nan", "kit_ps 'nan'"),
+    ("cell", "INVx2_ASAP7_75t_Q", "INVx2_ASAP7_75t_Q"),
+    ("cell", "INVx2", "'INVx2'"),
+])
+def test_garbled_reference_row_of_the_library_fails(field, value, message):
+    rows = {corner: _reference_rows_of(corner) for corner in REFERENCE}
+    rows["ff"][1][field] = value
+    with pytest.raises(report.ReportError, match=message):
+        report.library_kit_medians(rows, _library_report())
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_arc_error_by_flavour_on_and_between_points_in_both_orders(order):
+    small = _item("INVx2_ASAP7_75t_L/tt/delay/A-Y/rise", 10.2, 10.0)
+    large = _item("NAND2xp33_ASAP7_75t_L/tt/slew/A-Y/fall", 33.0, 30.0)
+    between_small = _item("INVx2_ASAP7_75t_L/tt/delay/A-Y/rise/between", 10.1, 10.0)
+    between_large = _item("NAND2xp33_ASAP7_75t_L/tt/delay/A-Y/rise/between", 10.4, 10.0)
+    other_flavour = _item("INVx2_ASAP7_75t_R/tt/delay/A-Y/rise", 50.0, 25.0)
+    other_corner = _item("INVx2_ASAP7_75t_L/ff/delay/A-Y/rise", 50.0, 25.0)
+    items = [small, large, between_small, between_large] if order == 0 else \
+        [between_large, between_small, large, small]
+
+    worst = report.worst_arcs_by_flavour(_signoff(items + [other_flavour, other_corner]))
+
+    # on the grid: |33 - 30| / 30 = 10 % against 2 %; between: 4 % against 1 %
+    assert worst[("L", "tt", "on")] == {"error_pct": pytest.approx(10.0), "error_ps": pytest.approx(3.0),
+                                        "item": "NAND2xp33_ASAP7_75t_L/tt/slew/A-Y/fall", "status": "pass"}
+    assert worst[("L", "tt", "between")]["error_pct"] == pytest.approx(4.0)
+    assert worst[("L", "tt", "between")]["item"] == "NAND2xp33_ASAP7_75t_L/tt/delay/A-Y/rise/between"
+    assert worst[("R", "tt", "on")]["error_pct"] == pytest.approx(100.0)
+    assert set(worst) == {("L", "tt", "on"), ("L", "tt", "between"), ("R", "tt", "on"), ("L", "ff", "on")}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("INVx2_ASAP7_75t_L/tt/delay/A-Y/rise/bend", "neither on a grid point nor between"),
+    ("INVx2_ASAP7_75t_L/tt/delay/A-Y", "neither on a grid point nor between"),
+    ("INVx2_ASAP7_75t_Q/tt/delay/A-Y/rise", "INVx2_ASAP7_75t_Q"),
+])
+def test_worst_arc_error_refuses_an_unread_item(name, message):
+    with pytest.raises(report.ReportError, match=message):
+        report.worst_arcs_by_flavour(_signoff([_item(name, 1.0, 1.0)]))
+
+
+def test_failed_cells_listed_with_their_measured_error():
+    signoff_report = _library_report()
+    failed = _item("INVx2_ASAP7_75t_L/ff/delay/A-Y/rise", 11.0, 10.0)
+    failed["status"] = "fail"
+    smaller = _item("INVx2_ASAP7_75t_L/ff/slew/A-Y/rise/between", 10.6, 10.0)
+    smaller["status"] = "fail"
+    signoff_report["checks"]["arcs"]["items"] += [smaller, failed]
+
+    misses = report.library_misses(signoff_report)
+
+    assert [(miss["cell"], miss["corner"]) for miss in misses] == [("INVx2_ASAP7_75t_L", "ff"),
+                                                                   ("NAND2xp33_ASAP7_75t_L", "tt")]
+    assert misses[0]["measured"] == "10.00 % (1.00 ps) at INVx2_ASAP7_75t_L/ff/delay/A-Y/rise"
+    assert misses[0]["in_library"] and misses[0]["pending"] is None
+    assert misses[1]["measured"] == "its A-Y fall delay missed by 6.10 % between grid points"
+    assert not misses[1]["in_library"]
+    assert report.pending_rows(signoff_report["name"], misses) == [
+        "urban_pi:liberty:INVx2_ASAP7_75t_L/ff/present  10.00 % (1.00 ps) at INVx2_ASAP7_75t_L/ff/delay/A-Y/rise",
+        "urban_pi:liberty:NAND2xp33_ASAP7_75t_L/tt/present  its A-Y fall delay missed by 6.10 % between grid points"]
+
+
+def test_failed_corner_item_is_a_corner_miss():
+    signoff_report = _library_report()
+    signoff_report["checks"]["liberty"]["items"][0].update(status="fail", text="3 complaints from OpenSTA")
+
+    misses = report.library_misses(signoff_report)
+
+    assert misses[0]["cell"] is None and misses[0]["corner"] == "tt"
+    assert report.pending_rows("urban_pi", misses)[0] == "urban_pi:liberty:tt/present  3 complaints from OpenSTA"
+
+
+def test_misses_need_the_liberty_check_and_known_statuses():
+    signoff_report = _library_report()
+    del signoff_report["checks"]["liberty"]
+    with pytest.raises(report.ReportError, match="no liberty check"):
+        report.library_misses(signoff_report)
+    signoff_report = _library_report()
+    signoff_report["checks"]["liberty"]["items"][0]["status"] = "maybe"
+    with pytest.raises(report.ReportError, match="tt/opensta has status 'maybe'"):
+        report.library_misses(signoff_report)
+
+
+def test_cpu_a_point_by_flavour_and_in_all():
+    cost = report.cpu_by_flavour(_library_summary())
+
+    # R: 10 CPU-s over 200 points; L: 45 over 300; all: 55 over 500
+    assert cost["R"] == {"cells": 2, "points": 200, "cpu_s": pytest.approx(10.0)}
+    assert cost["L"] == {"cells": 2, "points": 300, "cpu_s": pytest.approx(45.0)}
+    summary = _library_summary()
+    summary["points"] = 499
+    with pytest.raises(report.ReportError, match="499 points.*500"):
+        report.cpu_by_flavour(summary)
+
+
+def test_write_library_names_the_run_and_every_figure(tmp_path):
+    build = _library_build(tmp_path / "build", log="PASS  faults\nSIGNOFF OPEN urban_pi (not signed off): 6 passed\n")
+    output = tmp_path / "reports" / "library.md"
+
+    rows = report.write_library(build, output, "Run: the test run.")
+
+    text = output.read_text()
+    assert text.startswith("# Whole library\n\nGenerated by `urban-pi report --library` from the run below; do not "
+                           "edit. Run: the test run.\n")
+    assert "| tt | 5.00 | 12.00 | 5.00 | 5.00 |" in text
+    assert "| ff | 6.00 | 6.00 | 6.00 | 6.00 |" in text
+    assert "| L | tt | on the grid | 1.00 | 0.10 | INVx2_ASAP7_75t_L/tt/delay/A-Y/rise | pass |" in text
+    assert "| R | ff | between points | 0.50 | 0.10 | INVx2_ASAP7_75t_R/ff/slew/A-Y/fall/between | pass |" in text
+    assert "| NAND2xp33_ASAP7_75t_L | tt | liberty | its A-Y fall delay missed by 6.10 % between grid points | " \
+           "left out | yes |" in text
+    assert "| R | 2 | 200 | 10.0 | 0.050 |" in text
+    assert "| L | 2 | 300 | 45.0 | 0.150 |" in text
+    assert "| all | 4 | 500 | 55.0 | 0.110 |" in text
+    assert "SIGNOFF OPEN urban_pi (not signed off): 6 passed" in text
+    assert rows == ["urban_pi:liberty:NAND2xp33_ASAP7_75t_L/tt/present  its A-Y fall delay missed by 6.10 % "
+                    "between grid points"]
+
+
+def test_write_library_without_a_log_takes_the_verdict(tmp_path):
+    build = _library_build(tmp_path / "build")
+    report.write_library(build, tmp_path / "library.md", "Run: test.")
+    assert "no signoff log" in (tmp_path / "library.md").read_text()
+    assert "verdict OPEN" in (tmp_path / "library.md").read_text()
+
+
+@pytest.mark.parametrize("log, message", [
+    ("PASS  faults\n", "does not end in a verdict"),
+    ("", "does not end in a verdict"),
+    ("SIGNOFF PASS urban_pi\n", "PASS.*OPEN"),
+])
+def test_write_library_refuses_a_log_of_another_run(tmp_path, log, message):
+    build = _library_build(tmp_path / "build", log=log)
+    with pytest.raises(report.ReportError, match=message):
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+    assert not (tmp_path / "library.md").exists()
+
+
+def test_write_library_fails_on_a_missing_corner_table(tmp_path):
+    build = _library_build(tmp_path / "build")
+    (build / "signoff" / "urban_pi" / "models" / "reference.ff.csv").unlink()
+    with pytest.raises(report.ReportError, match="reference.ff.csv does not exist"):
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+    assert not (tmp_path / "library.md").exists()
+
+
+def test_write_library_fails_on_a_garbled_row(tmp_path):
+    reference = {corner: list(rows) for corner, rows in REFERENCE.items()}
+    reference["tt"][2] = ("INVx2_ASAP7_75t_R", "10.5.0", "10.0000")
+    build = _library_build(tmp_path / "build", reference=reference)
+    with pytest.raises(report.ReportError, match="own_ps '10.5.0'"):
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+
+
+def test_write_library_needs_rows_of_each_cell_in_the_library(tmp_path):
+    reference = {"tt": REFERENCE["tt"][:3], "ff": REFERENCE["ff"]}
+    build = _library_build(tmp_path / "build", reference=reference)
+    with pytest.raises(report.ReportError, match="no row of INVx2_ASAP7_75t_L at tt"):
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+
+
+def test_write_library_needs_both_places_of_each_cell(tmp_path):
+    signoff_report = _library_report()
+    signoff_report["checks"]["arcs"]["items"] = [item for item in signoff_report["checks"]["arcs"]["items"]
+                                                 if item["name"] != "INVx2_ASAP7_75t_R/ff/slew/A-Y/fall/between"]
+    build = _library_build(tmp_path / "build", signoff_report=signoff_report)
+    with pytest.raises(report.ReportError, match="no arc item of INVx2_ASAP7_75t_R at ff between points"):
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+
+
+def test_report_command_writes_the_library_report_and_prints_the_rows(tmp_path, capsys):
+    build = _library_build(tmp_path / "build")
+    output = tmp_path / "reports" / "library.md"
+
+    assert cli.main(["--build", str(build), "report", "--library", "--output", str(output)]) == 0
+
+    printed = capsys.readouterr().out
+    assert f"wrote {output}" in printed
+    assert "urban_pi:liberty:NAND2xp33_ASAP7_75t_L/tt/present  its A-Y fall delay" in printed
+    assert "do not edit. Run: `make full`" in output.read_text()
+
+
+def test_report_command_with_a_missing_corner_table_exits_2(tmp_path, capsys):
+    build = _library_build(tmp_path / "build")
+    (build / "signoff" / "urban_pi" / "models" / "reference.tt.csv").unlink()
+
+    assert cli.main(["--build", str(build), "report", "--library", "--output", str(tmp_path / "library.md")]) == 2
+    assert "reference.tt.csv does not exist" in capsys.readouterr().err

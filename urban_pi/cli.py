@@ -787,6 +787,16 @@ def _source_state():
 
 def report_command(arguments):
     _, build = _folders(arguments, grids_needed=False)
+    if arguments.library:
+        run = (f"Run: `make full`, which characterises `benches/full.toml` and runs `signoff run "
+               f"signoff/urban_pi_full.toml`, from {_source_state()}, {datetime.date.today().isoformat()}, "
+               f"{os.cpu_count()} cores.")
+        output = arguments.output or Path("reports/library.md")
+        rows = report.write_library(build, output, run)
+        print(f"wrote {output}")
+        for row in rows:
+            print(row)
+        return 0
     run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
     if arguments.nets:
@@ -1003,6 +1013,9 @@ def parser():
                               "(default: off)")
     written.add_argument("--paths", action="store_true",
                          help="the timed paths' report of the paths bench, reports/paths.md (default: off)")
+    written.add_argument("--library", action="store_true",
+                         help="the whole library's report of a `make full` build, reports/library.md, and the "
+                              "pending rows of the cells and corners that miss (default: off)")
     written.add_argument("--groups", type=Path, metavar="FILE",
                          help="write the arc-group figures of the cells with two outputs to FILE as JSON, as "
                               f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "

@@ -1,5 +1,6 @@
 import bisect
 import csv
+import decimal
 import json
 import math
 import os
@@ -428,6 +429,348 @@ def write_characterization(build, output, run, before_path=OTHER_OUTPUT_OPEN, co
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     return text
+
+
+# WHOLE LIBRARY
+
+CELL_SUFFIX = "_ASAP7_75t_"
+GRID_PLACES = {"on": "on the grid", "between": "between points"}
+ITEM_STATUSES = ("pass", "fail")
+
+
+def cell_flavour(name):
+    """The flavour of a kit cell name, from its suffix."""
+    base, suffix, flavour = str(name).rpartition(CELL_SUFFIX)
+    if not base or not suffix or flavour not in kit.FLAVOURS:
+        raise ReportError(f"cell {name!r} does not end in {CELL_SUFFIX} and a flavour ({', '.join(kit.FLAVOURS)})")
+    return flavour
+
+
+def _printed(row, field):
+    """A value of signoff's reference table and half a unit of its last printed digit."""
+    text = row.get(field)
+    try:
+        value = decimal.Decimal(text.strip())
+    except (AttributeError, decimal.InvalidOperation):
+        value = None
+    if value is None or not value.is_finite():
+        raise ReportError(f"reference row of {row.get('cell')!r} has {field} {text!r}, not a number")
+    return float(value), 0.5 * 10.0 ** value.as_tuple().exponent
+
+
+def error_bounds(row):
+    """The least and greatest error in percent of our entry against the kit's that the printed digits allow, and
+    the error as printed; None where the kit's entry is 0."""
+    own, own_half = _printed(row, "own_ps")
+    reference, reference_half = _printed(row, "kit_ps")
+    if reference == 0.0:
+        return None
+    distance, slack = abs(own - reference), own_half + reference_half
+    low = 100.0 * max(0.0, distance - slack) / (abs(reference) + reference_half)
+    high = 100.0 * (distance + slack) / (abs(reference) - reference_half) if abs(reference) > reference_half \
+        else math.inf
+    return low, high, 100.0 * distance / abs(reference)
+
+
+def library_kit_medians(rows_by_corner, signoff_report):
+    """Median error of our delays and slews against the kit's tables per corner and flavour, and pooled.
+
+    Signoff's reference table prints six digits, so its own median may differ from the one taken here in the last
+    digits. Its figure must therefore lie between the medians of the least and of the greatest errors that the
+    printed digits allow, as the pooled median here does."""
+    order = list(kit.FLAVOURS)
+    found = {}
+    for corner, rows in rows_by_corner.items():
+        name = f"kit_median_error_{corner}_plain_pct"
+        figure = signoff_report.get("figures", {}).get(name)
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise ReportError(f"the sign-off report has {figure!r} as figure {name}, not a number")
+        errors, lows, highs = {}, [], []
+        for row in rows:
+            flavour = cell_flavour(row.get("cell"))
+            bounds = error_bounds(row)
+            if bounds is None:
+                continue
+            errors.setdefault(flavour, []).append(bounds[2])
+            lows.append(bounds[0])
+            highs.append(bounds[1])
+        if not lows:
+            raise ReportError(f"signoff's reference table holds no row at corner {corner}")
+
+        pooled, low, high = (float(np.median(values)) for values in
+                             ([value for values in errors.values() for value in values], lows, highs))
+        if not low <= figure <= high:
+            raise ReportError(f"the median error against the kit's tables at corner {corner}, {pooled:.4f} % "
+                              f"(from {low:.4f} to {high:.4f} % with the printed digits), disagrees with signoff's "
+                              f"{name} of {figure:.4f} %")
+        found[corner] = {"flavours": {flavour: (float(np.median(errors[flavour])), len(errors[flavour]))
+                                      for flavour in sorted(errors, key=order.index)},
+                         "pooled": pooled, "signoff": figure}
+    return found
+
+
+def grid_place(name):
+    """Whether a delay or slew item of signoff lies on a grid point or between points."""
+    fields = name.split("/")
+    if len(fields) == 5:
+        return "on"
+    if len(fields) == 6 and fields[5] == "between":
+        return "between"
+    raise ReportError(f"arc item {name} is neither on a grid point nor between points")
+
+
+def _table_items(signoff_report):
+    """The delay and slew items of the arcs check, with the cell, corner and place of each."""
+    for item in _arc_items(signoff_report):
+        match = ARC_ITEM.match(item.get("name", ""))
+        if match:
+            yield item, match.group("cell"), match.group("corner"), grid_place(item["name"])
+
+
+def worst_arcs_by_flavour(signoff_report):
+    """Worst relative error of a table delay or slew against signoff's ngspice per flavour, corner and place."""
+    worst = {}
+    for item, name, corner, place in _table_items(signoff_report):
+        error_pct, error_ps = item_error(item)
+        key = (cell_flavour(name), corner, place)
+        if key not in worst or error_pct > worst[key]["error_pct"]:
+            worst[key] = {"error_pct": error_pct, "error_ps": error_ps, "item": item["name"],
+                          "status": item.get("status")}
+    if not worst:
+        raise ReportError("the sign-off report has no delay or slew item")
+    return worst
+
+
+def _check_items(signoff_report, check):
+    try:
+        items = signoff_report["checks"][check]["items"]
+    except (KeyError, TypeError):
+        raise ReportError(f"the sign-off report has no {check} check with items") from None
+    for item in items:
+        if item.get("status") not in ITEM_STATUSES:
+            raise ReportError(f"{check} item {item.get('name')} has status {item.get('status')!r}; the statuses "
+                              f"read are {', '.join(ITEM_STATUSES)}")
+    return items
+
+
+def _miss_place(name, check):
+    """The cell and corner of a failed item, or no cell for an item of a whole corner."""
+    fields = name.split("/")
+    if fields[0] in kit.CORNERS:
+        return None, fields[0]
+    if len(fields) < 3 or fields[1] not in kit.CORNERS:
+        raise ReportError(f"failed {check} item {name} names neither a corner nor a cell and corner")
+    cell_flavour(fields[0])
+    return fields[0], fields[1]
+
+
+def library_misses(signoff_report):
+    """The cells and corners with a failed item of the liberty, arcs or reference check, each with its measured
+    error: the worst failed delay or slew, else the reason on the pending list, else signoff's text."""
+    found = {}
+    for check in ("liberty", "arcs", "reference"):
+        for item in _check_items(signoff_report, check):
+            if item["status"] != "fail":
+                continue
+            key = _miss_place(item.get("name", ""), check)
+            miss = found.setdefault(key, {"cell": key[0], "corner": key[1], "checks": [], "worst": None,
+                                          "texts": [], "pending": None, "in_library": True})
+            if check not in miss["checks"]:
+                miss["checks"].append(check)
+            miss["texts"].append(item.get("text") or item["name"])
+            miss["pending"] = miss["pending"] or item.get("pending")
+            if check == "liberty" and item["name"].endswith("/present"):
+                miss["in_library"] = False
+            if check == "arcs" and "table_ps" in item:
+                error_pct, error_ps = item_error(item)
+                if miss["worst"] is None or error_pct > miss["worst"][0]:
+                    miss["worst"] = (error_pct, error_ps, item["name"])
+    misses = []
+    order = list(kit.CORNERS)
+    for key, miss in sorted(found.items(), key=lambda pair: (pair[0][0] or "", order.index(pair[0][1]))):
+        if miss["worst"]:
+            miss["measured"] = f"{miss['worst'][0]:.2f} % ({miss['worst'][1]:.2f} ps) at {miss['worst'][2]}"
+        else:
+            miss["measured"] = miss["pending"] or "; ".join(miss["texts"])
+        misses.append(miss)
+    return misses
+
+
+def pending_rows(name, misses):
+    """The rows of the pending list that leave each miss out of the written library."""
+    rows = []
+    for miss in misses:
+        place = f"{miss['cell']}/{miss['corner']}" if miss["cell"] else miss["corner"]
+        rows.append(f"{name}:liberty:{place}/present  {miss['measured']}")
+    return rows
+
+
+def _positive(figures, field, where):
+    value = figures.get(field)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ReportError(f"{where} has {field} {value!r}, not a positive number")
+    return value
+
+
+def cpu_by_flavour(characterization):
+    """Cells and corners, table points and CPU seconds of ngspice per flavour."""
+    found = {}
+    for figures in characterization.get("cells") or []:
+        where = f"the characterisation summary's entry of {figures.get('cell')} at {figures.get('corner')}"
+        cost = found.setdefault(cell_flavour(figures.get("cell")), {"cells": 0, "points": 0, "cpu_s": 0.0})
+        cost["cells"] += 1
+        cost["points"] += _positive(figures, "points", where)
+        cost["cpu_s"] += _positive(figures, "cpu_s", where)
+    if not found:
+        raise ReportError("the characterisation summary lists no cell")
+    points = _positive(characterization, "points", "the characterisation summary")
+    if points != sum(cost["points"] for cost in found.values()):
+        raise ReportError(f"the characterisation summary gives {points} points in all, against "
+                          f"{sum(cost['points'] for cost in found.values())} over its cells")
+    return dict(sorted(found.items(), key=lambda pair: list(kit.FLAVOURS).index(pair[0])))
+
+
+def signoff_last_line(build, signoff_report):
+    """The last line of the signoff log of the build, which must give the verdict of the report; None without a
+    log."""
+    path = Path(build) / "signoff.log"
+    if not path.is_file():
+        return None
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise ReportError(f"signoff log {path} does not end in a verdict line")
+    fields = lines[-1].split()
+    if fields[1:3] != [signoff_report.get("verdict"), signoff_report.get("name")]:
+        raise ReportError(f"signoff log {path} ends in {' '.join(fields[1:3])}, but its report gives verdict "
+                          f"{signoff_report.get('verdict')} of {signoff_report.get('name')}; they are not one run")
+    return lines[-1]
+
+
+def _reference_cells(characterization, rows_by_corner, misses):
+    """Each cell and corner of the run has reference rows, unless the liberty check found it left out."""
+    left_out = {(miss["cell"], miss["corner"]) for miss in misses if not miss["in_library"]}
+    present = {(row.get("cell"), corner) for corner, rows in rows_by_corner.items() for row in rows}
+    characterised = {(figures["cell"], figures["corner"]) for figures in characterization["cells"]}
+    for cell_name, corner in sorted(characterised - left_out - present):
+        raise ReportError(f"signoff's reference table holds no row of {cell_name} at {corner}, and the liberty "
+                          f"check does not find it left out")
+    for cell_name, corner in sorted(present - characterised):
+        raise ReportError(f"signoff's reference table of corner {corner} holds {cell_name}, which the "
+                          f"characterisation summary does not list")
+    return sorted(present)
+
+
+def _check_places(signoff_report, judged):
+    places = {(name, corner, place) for _, name, corner, place in _table_items(signoff_report)}
+    for cell_name, corner in judged:
+        for place, label in GRID_PLACES.items():
+            if (cell_name, corner, place) not in places:
+                raise ReportError(f"the sign-off report has no arc item of {cell_name} at {corner} {label}")
+
+
+def _spoken(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def library_markdown(characterization, signoff_report, medians, misses, run, last_line):
+    worst = worst_arcs_by_flavour(signoff_report)
+    cost = cpu_by_flavour(characterization)
+    flavours = list(cost)
+    corners = list(medians)
+    lines = [
+        "# Whole library",
+        "",
+        f"Generated by `urban-pi report --library` from the run below; do not edit. {run}",
+        "",
+        f"The run characterised {len(characterization['cells'])} cells and corners of {_spoken(flavours)} at "
+        f"{_spoken(corners)}, and signoff judged the libraries it wrote.",
+        "",
+        "## Kit median",
+        "",
+        "The median magnitude of the error of our delays and slews against the kit's tables at the same index "
+        "points, from signoff's reference tables, by the flavour suffix of the cell name. The pooled median of "
+        "each corner agrees with signoff's own figure within the six digits that the tables print.",
+        "",
+        "| Corner | " + " | ".join(f"{flavour} (%)" for flavour in flavours) + " | All (%) | Signoff's figure (%) |",
+        "|---" * (len(flavours) + 3) + "|",
+    ]
+    for corner, found in medians.items():
+        cells = [f"{found['flavours'][flavour][0]:.2f}" if flavour in found["flavours"] else "none"
+                 for flavour in flavours]
+        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {found['pooled']:.2f} | {found['signoff']:.2f} |")
+
+    lines += ["", "## Arc errors", "",
+              "The worst relative error of a table delay or slew against signoff's own ngspice runs, at the grid "
+              "points and between the points that signoff simulated. Where signoff gives several values for one "
+              "item, the error is the distance outside their span.", "",
+              "| Flavour | Corner | Points | Worst error (%) | (ps) | Item | Status |", "|---|---|---|---|---|---|---|"]
+    for flavour in flavours:
+        for corner in corners:
+            for place, label in GRID_PLACES.items():
+                found = worst.get((flavour, corner, place))
+                if found:
+                    lines.append(f"| {flavour} | {corner} | {label} | {found['error_pct']:.2f} | "
+                                 f"{found['error_ps']:.2f} | {found['item']} | {found['status']} |")
+
+    lines += ["", "## Cells and corners that miss", ""]
+    if misses:
+        lines += ["A cell or corner with a failed item of the liberty, arcs or reference check is to stay out of "
+                  "the written library and to stand on `signoff/pending` by name. The table gives where each stands "
+                  "in this run. The measured error is the worst failed delay or slew of this run, else the reason "
+                  "on the pending list, else signoff's text.", "",
+                  "| Cell | Corner | Check | Measured error | Written library | On the pending list |",
+                  "|---|---|---|---|---|---|"]
+        for miss in misses:
+            lines.append(f"| {miss['cell'] or 'every cell'} | {miss['corner']} | {', '.join(miss['checks'])} | "
+                         f"{miss['measured']} | {'still in' if miss['in_library'] else 'left out'} | "
+                         f"{'yes' if miss['pending'] else 'no'} |")
+        lines += ["", "The rows of the pending list:", "", "```",
+                  *pending_rows(signoff_report["name"], misses), "```"]
+    else:
+        lines.append("No item of the liberty, arcs or reference check failed.")
+
+    lines += ["", "## Cost", "",
+              f"CPU time of ngspice a table point. It includes the operating-point and pin-capacitance decks and any "
+              f"retries. The run simulated {characterization.get('decks_simulated')} decks and read "
+              f"{characterization.get('decks_cached')} from the cache, which count at the cost they had when "
+              f"simulated.", "",
+              "| Flavour | Cells and corners | Points | CPU-s | CPU-s a point |", "|---|---|---|---|---|"]
+    for flavour, found in cost.items():
+        lines.append(f"| {flavour} | {found['cells']} | {found['points']} | {found['cpu_s']:.1f} | "
+                     f"{found['cpu_s'] / found['points']:.3f} |")
+    cells, points, cpu = (sum(found[field] for found in cost.values()) for field in ("cells", "points", "cpu_s"))
+    lines.append(f"| all | {cells} | {points} | {cpu:.1f} | {cpu / points:.3f} |")
+    if characterization.get("kit_index"):
+        lines += ["", f"These cells and corners took the kit's index instead of a refined grid: "
+                      f"{', '.join(characterization['kit_index'])}."]
+
+    lines += ["", "## Signoff", ""]
+    if last_line:
+        lines += ["The last line of the signoff log of the build:", "", "```", last_line, "```"]
+    else:
+        lines.append(f"The build holds no signoff log, so the verdict is taken from signoff's report: verdict "
+                     f"{signoff_report.get('verdict')} of {signoff_report.get('name')}.")
+    return "\n".join(lines) + "\n"
+
+
+def write_library(build, output, run):
+    """Write the whole library's report and return the rows of the pending list for its misses."""
+    characterization = _load(Path(build) / "lib" / "characterization.json", "characterisation summary")
+    signoff_report = _load(Path(build) / "signoff" / "urban_pi" / "report.json", "sign-off report")
+    if not signoff_report.get("name"):
+        raise ReportError("the sign-off report does not give its name")
+    if not characterization.get("cells"):
+        raise ReportError("the characterisation summary lists no cell")
+    corners = sorted({figures["corner"] for figures in characterization["cells"]}, key=list(kit.CORNERS).index)
+    rows_by_corner = {corner: _reference_rows(build, corner) for corner in corners}
+    medians = library_kit_medians(rows_by_corner, signoff_report)
+    misses = library_misses(signoff_report)
+    _check_places(signoff_report, _reference_cells(characterization, rows_by_corner, misses))
+    last_line = signoff_last_line(build, signoff_report)
+    text = library_markdown(characterization, signoff_report, medians, misses, run, last_line)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return pending_rows(signoff_report["name"], misses)
 
 
 # PI PLAYBACK

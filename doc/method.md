@@ -64,6 +64,12 @@ Characterisation runs exactly the index in `benches/grids/<flavour>/<cell>.json`
 
 Every grid of a run is checked before the first deck. An index must hold two to twelve numbers that increase strictly, slews above 0 and loads not below 0, and the grid must index every arc of the cell and no other. A grid that fails a check, a grid still marked with a miss, and a cell with no grid stop the run with exit 2 and name the file and the axis. The kit's index is taken in place of a missing grid only when `--kit-index` is given, and `characterization.json` then says so.
 
+## Flavours and the whole library
+
+The L and SL flavours run through the same commands as R. Each flavour takes its cells from the kit's netlist of that flavour (`asap7sc7p5t_28_L.sp`, `asap7sc7p5t_28_SL.sp`), its thresholds and the tables of the kit median from the kit's Liberty of that flavour and corner, and its grids from `benches/grids/<flavour>/`. The kit's headers give the same thresholds in all three flavours at every corner, and the tests hold the reading to the flavour's own file. Every grid of L and SL was refined from the kit's index by `urban-pi refine`, as for R.
+
+CI characterises the R sample and INVx2 and NAND2xp33 of L and SL (`benches/ci.toml`). `make full` characterises the eight cells in all three flavours (`benches/full.toml`) and runs `signoff run signoff/urban_pi_full.toml`, which adds the twelve other L and SL cells to the CI configuration. `reports/library.md` gives the figures of that run, and we run it before a release.
+
 ## Runner and cache
 
 Each deck runs in its own ngspice process with one thread, in a run folder of its worker under `build/run/`, and `SPICE_USERINIT_DIR` points at that folder so that a user's `.spiceinit` cannot change a result. Before a deck runs, every `.model`, `.subckt` and top-level `.param` name over all its includes is collected, and a name defined twice stops the run with both files named.
