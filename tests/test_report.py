@@ -1061,3 +1061,17 @@ def test_report_command_with_a_missing_corner_table_exits_2(tmp_path, capsys):
 
     assert cli.main(["--build", str(build), "report", "--library", "--output", str(tmp_path / "library.md")]) == 2
     assert "reference.tt.csv does not exist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log, accepted", [
+    ("SIGNOFF OPEN urban_pi: 6 passed; open: liberty\n", True),
+    ("SIGNOFF OPEN urban_pi_full: 6 passed\n", False),
+])
+def test_verdict_line_with_a_colon_after_the_name(tmp_path, log, accepted):
+    build = _library_build(tmp_path / "build", log=log)
+    if accepted:
+        report.write_library(build, tmp_path / "library.md", "Run: test.")
+        assert log.strip() in (tmp_path / "library.md").read_text()
+    else:
+        with pytest.raises(report.ReportError, match="not one run"):
+            report.write_library(build, tmp_path / "library.md", "Run: test.")

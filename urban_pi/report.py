@@ -639,7 +639,9 @@ def signoff_last_line(build, signoff_report):
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines or not lines[-1].startswith("SIGNOFF "):
         raise ReportError(f"signoff log {path} does not end in a verdict line")
+    # The name ends in a colon where the verdict line gives the count of checks after it
     fields = lines[-1].split()
+    fields[2:3] = [field.rstrip(":") for field in fields[2:3]]
     if fields[1:3] != [signoff_report.get("verdict"), signoff_report.get("name")]:
         raise ReportError(f"signoff log {path} ends in {' '.join(fields[1:3])}, but its report gives verdict "
                           f"{signoff_report.get('verdict')} of {signoff_report.get('name')}; they are not one run")
