@@ -1075,3 +1075,13 @@ def test_verdict_line_with_a_colon_after_the_name(tmp_path, log, accepted):
     else:
         with pytest.raises(report.ReportError, match="not one run"):
             report.write_library(build, tmp_path / "library.md", "Run: test.")
+
+
+def test_report_names_the_run_given(tmp_path, monkeypatch, capsys):
+    build = _library_build(tmp_path / "build")
+    monkeypatch.chdir(tmp_path)
+    output = tmp_path / "library.md"
+    status = cli.main(["report", "--library", "--build", str(build), "--output", str(output),
+                       "--run", "`make full` at commit abc1234"])
+    assert status == 0
+    assert "Run: `make full` at commit abc1234" in output.read_text()

@@ -791,6 +791,7 @@ def report_command(arguments):
         run = (f"Run: `make full`, which characterises `benches/full.toml` and runs `signoff run "
                f"signoff/urban_pi_full.toml`, from {_source_state()}, {datetime.date.today().isoformat()}, "
                f"{os.cpu_count()} cores.")
+        run = f"Run: {arguments.run}" if arguments.run else run
         output = arguments.output or Path("reports/library.md")
         rows = report.write_library(build, output, run)
         print(f"wrote {output}")
@@ -799,6 +800,7 @@ def report_command(arguments):
         return 0
     run = (f"Run: `make characterize` and `signoff run signoff/urban_pi.toml` from {_source_state()}, "
            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores.")
+    run = f"Run: {arguments.run}" if arguments.run else run
     if arguments.nets:
         output = arguments.output or Path("reports/nets.md")
         png = output.with_name("nets_pi_error.png")
@@ -1016,6 +1018,9 @@ def parser():
     written.add_argument("--library", action="store_true",
                          help="the whole library's report of a `make full` build, reports/library.md, and the "
                               "pending rows of the cells and corners that miss (default: off)")
+    written.add_argument("--run", metavar="TEXT",
+                         help="the run that made the build folder, as the report names it, where it is not the "
+                              "current checkout's (default: the current checkout's commit, today and the cores)")
     written.add_argument("--groups", type=Path, metavar="FILE",
                          help="write the arc-group figures of the cells with two outputs to FILE as JSON, as "
                               f"{report.OTHER_OUTPUT_OPEN} holds them for the run with the other output open "
