@@ -211,7 +211,26 @@ def _pct(value):
     return "none" if value is None else f"{value:.2f}"
 
 
-def markdown(figures_by_key, limits, run, png_names):
+def speed_lines(speed):
+    """The speed section from the JSON that benches/ceff_speed.py writes, with the run it names."""
+    try:
+        ours, opensta = speed["ours"], speed["opensta"]
+        cells = (speed["flavour"], speed["corner"], speed["nets"], ours["nets_per_s"], opensta["nets_per_s"],
+                 speed["ratio"], speed["load_average"]["before"][0], speed["run"])
+        rates = [float(value) for value in cells[3:7]]
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise ReportError(f"the speed figures do not read: {error!r}") from None
+    return ["", "## Speed", "",
+            "`benches/ceff_speed.py` ran our calculator over every net of the net list in one process, and OpenSTA's "
+            "`report_dcalc` with `dmp_ceff_two_pole` over the same nets in the same run, on one CPU thread each. "
+            f"Run: {cells[7]}", "",
+            "| Flavour | Corner | Nets | Ours (nets a second) | OpenSTA (nets a second) | Ratio | Load average |",
+            "|---|---|---|---|---|---|---|",
+            f"| {cells[0]} | {cells[1]} | {cells[2]} | {rates[0]:.1f} | {rates[1]:.1f} | {rates[2]:.3f} "
+            f"| {rates[3]:.1f} |"]
+
+
+def markdown(figures_by_key, limits, run, png_names, speed=None):
     if not figures_by_key:
         raise ReportError("no flavour and corner to report")
     documents = [figures["document"] for figures in figures_by_key.values()]
@@ -343,6 +362,8 @@ def markdown(figures_by_key, limits, run, png_names):
                      f"{document['decks_cached']} | {cpu['ngspice_nets']:.1f} | {each} | "
                      f"{cpu['ngspice_simulated']:.1f} | {cpu['urban_pi']['own']:.1f} | {cpu['urban_pi']['kit']:.1f} | "
                      f"{document.get('wall_s', 'none')} |")
+    if speed is not None:
+        lines += speed_lines(speed)
     return "\n".join(lines) + "\n"
 
 
@@ -429,6 +450,9 @@ def parser():
     found.add_argument("--output", type=Path, default=Path("reports/nets_full.md"),
                        help="report written; each PNG goes beside it as nets_full_FLAVOUR.png "
                             "(default: reports/nets_full.md)")
+    found.add_argument("--speed", type=Path, metavar="FILE",
+                       help="JSON of benches/ceff_speed.py --output with a run key, for the speed section "
+                            "(default: none)")
     found.add_argument("--limits", type=Path, default=LIMITS,
                        help=f"signoff configuration that bounds the nets bench (default: {LIMITS})")
     return found
@@ -445,8 +469,15 @@ def write(arguments):
     # Every output is made before the first is written
     output = Path(arguments.output)
     pngs = {flavour: output.with_name(f"nets_full_{flavour}.png") for flavour in flavours}
+    speed = None
+    if arguments.speed:
+        try:
+            speed = json.loads(Path(arguments.speed).read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise ReportError(f"the speed figures {arguments.speed} do not read: {error}") from None
     text = markdown(figures_by_key, limits, arguments.run,
-                    {flavour: Path(os.path.relpath(path, output.parent)).as_posix() for flavour, path in pngs.items()})
+                    {flavour: Path(os.path.relpath(path, output.parent)).as_posix() for flavour, path in pngs.items()},
+                    speed)
     images = {flavour: png(flavour, {corner: figures for (other, corner), figures in figures_by_key.items()
                                      if other == flavour}, limits, arguments.run) for flavour in flavours}
     for flavour, path in pngs.items():

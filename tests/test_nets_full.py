@@ -344,3 +344,21 @@ def test_two_sample_nets_run_and_a_rerun_reads_the_cache(tmp_path, capsys):
     assert second["nets"] == first["nets"]
     assert all(cache.read_record(record)["ok"] for record in (build / "cache").rglob("*.json"))
 
+
+
+SPEED = {"flavour": "R", "corner": "tt", "nets": 556, "ratio": 0.025, "load_average": {"before": [3.5, 3.0, 2.5]},
+         "ours": {"nets_per_s": 25.0}, "opensta": {"nets_per_s": 1000.0}, "run": "a speed run"}
+
+
+def test_speed_section_gives_both_rates_and_the_ratio():
+    figures = _figures([_row("FIGURED")])
+    text = nets_full_report.markdown({("R", "tt"): figures}, _limits(), "a test run", {"R": "nets_full_R.png"}, SPEED)
+    assert "| R | tt | 556 | 25.0 | 1000.0 | 0.025 | 3.5 |" in text
+    assert "Run: a speed run" in text
+
+
+@pytest.mark.parametrize("broken", ["ours", "ratio", "run"])
+def test_speed_figures_that_do_not_read_fail(broken):
+    speed = {key: value for key, value in SPEED.items() if key != broken}
+    with pytest.raises(report.ReportError, match="speed figures"):
+        nets_full_report.speed_lines(speed)

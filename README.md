@@ -75,6 +75,8 @@ The locked specification `signoff/urban_pi.limits.toml` holds the limit of each 
 
 The cost and accuracy figures are in `reports/characterization.md`, which names the run that made them, and `reports/cost.md` gives the runs that set the time step and the operating-point stage and the cost of a FAx1 net deck. The characterisation report compares FAx1's arc groups with the run in which the other output was open (`reports/other_output_open.json`, from `urban-pi report --groups`) and takes the bench budget from `reports/net_cost.json`, which `benches/net_cost.py` writes. The budget is 0.1 CPU-s a table point. The pi playback errors of the `nets` bench are in `reports/nets.md`, which names its run too.
 
+`reports/library.md`, from `urban-pi report --library`, gives the `make full` run of the whole library by flavour and corner, and `reports/nets_full.md`, from `benches/nets_full_report.py`, gives every net of the net list in each flavour and corner with the speed of our calculator against OpenSTA's. Each names its run.
+
 `reports/dcalc.md` puts OpenSTA's four delay calculators and ours beside ngspice on the nets of the sample, and names its run.
 
 `reports/ceff.md` gives the Ceff figures of the `nets` bench, the iteration counts and the split of the driver-delay error, and names its run. `reports/ceff_study.md`, from `benches/ceff_study.py`, compares the nearest source, the slope source with one Ceff and our two-Ceff method on the distributed nets of a clean CI run, and names that run.

@@ -80,3 +80,13 @@ The bench prints the count of decks simulated and read from the cache. The cache
 The fault `tests/faults/pi_swap_c1_c2.patch` swaps C1 and C2. On BUFx4 into 1000 um of thin wire, C2 is five times C1, and the swapped model puts the large capacitor at the driver. `tests/test_netbench.py` works this case with a linear driver fitted to our BUFx4 table and shows that the swap moves the delay by more than 5 %.
 
 The figures of the last clean run are in `reports/nets.md`, which names that run. In the clean CI run of commit db9a7cc, the worst errors were 1.39 % at tt, 0 at ff (no net off by more than 2 ps) and 1.30 % at ss, and the swapped pi model gave 42.9, 68.4 and 24.4 %. On the 100 um nets of the weak cells, where the wire's own resistance hardly matters, the pi deck reads 0.9 to 1.4 % slower than the distributed net. There the two decks differ mainly in the receiver, a linear capacitor of the pin's full-swing capacitance in one and INVx2's gate in the other. We have not run a deck that separates the two.
+
+## The full net set
+
+`benches/nets_full.py` runs every net of the net list, not only the CI sample, through the machinery of the nets bench in each flavour and corner, outside CI. ngspice simulates the distributed net and its pi model, and our calculator solves each net on our Liberty and on the kit's. OpenSTA and the lumped decks are left out there. A net that fails keeps its reason, and the rest of its group runs again in halves, so one failed deck costs one net. `benches/nets_full_report.py` writes `reports/nets_full.md` and one histogram a flavour, and prints a pending row for each net past a bound.
+
+Its run at commits d2a5559 (R) and a581c46 (L and SL) ran the 556 nets in R, L and SL at tt, ff and ss, about 5060 CPU-s of ngspice in all. The kit's `max_capacitance` of the L and SL drivers equals R's, so no net was refused.
+
+- Every net met every bound but one. SL's BUFx4 rising into 1000 um of thin wire at ff read +5.51 % driver delay and -10.21 % far-end slew, as the design review expected, and stands in `signoff/pending` with its figures.
+- One net of L at ss, OAI21xp5 into 100 um of dual-rail wire, has no figure. Its net deck stopped on a singular matrix inside the receiver, and it stands in `signoff/pending` too.
+- In the same session `benches/ceff_speed.py` timed our calculator at 23.4 nets a second over the whole net list on our R Liberty at tt, against 1171 for OpenSTA's `report_dcalc` with `dmp_ceff_two_pole`, a ratio of 0.020.
