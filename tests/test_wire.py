@@ -111,3 +111,49 @@ def test_unknown_wire():
         wire.wire("nokit_wire")
     with pytest.raises(WireError, match="unknown wire 'nokit_wire'"):
         wire.chain("nokit_wire", 100.0)
+
+
+# COUPLING FACTOR
+
+@pytest.mark.parametrize("name", ["thin", "thick", "dual_rail"])
+@pytest.mark.parametrize("length", [25.0, 250.0, 1000.0])
+def test_beta_of_1_is_the_chain_with_quiet_neighbours(name, length):
+    today = wire.chain(name, length)
+    coupled = wire.chain(name, length, beta=1.0)
+
+    assert coupled.resistances_ohm == today.resistances_ohm
+    assert coupled.capacitances_ff == today.capacitances_ff
+    assert coupled == today
+
+
+@pytest.mark.parametrize("beta", [0.0, 0.25, 2.0, 3.0])
+def test_beta_sets_the_share_of_both_couplings(beta):
+    kind = wire.wire("thin")
+    segment = kind.ground_ff + beta * 2 * kind.coupling_ff
+
+    chain = wire.chain("thin", 75.0, beta)
+
+    assert chain.resistances_ohm == (kind.resistance_ohm,) * 3
+    assert chain.capacitances_ff == pytest.approx((segment / 2, segment, segment, segment / 2), rel=1e-15)
+
+
+def test_beta_of_0_leaves_the_ground_capacitance():
+    assert wire.chain("thick", 100.0, 0.0).total_capacitance_ff == pytest.approx(4 * 0.8552525)
+
+
+def test_coupling_at_each_node_splits_as_the_chain():
+    chain = wire.chain("thin", 75.0)
+    assert chain.coupling_ff == pytest.approx((1.7081 / 2, 1.7081, 1.7081, 1.7081 / 2), rel=1e-15)
+    assert len(chain.coupling_ff) == len(chain.capacitances_ff)
+
+
+@pytest.mark.parametrize("beta", [-1e-9, 3.0 + 1e-9, -1.0, 4.0, math.nan, math.inf])
+def test_beta_outside_0_to_3_is_refused(beta):
+    with pytest.raises(WireError, match="coupling factor beta of .* lies outside 0 to 3"):
+        wire.chain("thin", 100.0, beta)
+
+
+@pytest.mark.parametrize("beta", ["1", None, True])
+def test_beta_that_is_not_a_number_is_refused(beta):
+    with pytest.raises(WireError, match="is not a number"):
+        wire.chain("thin", 100.0, beta)

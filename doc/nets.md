@@ -59,6 +59,7 @@ For a uniform line of total R and C with an open far end the pi model is C/6, 12
 |---|---|
 | `net.sp` | the driver, the segment chain, and INVx2 with a 1 fF load at the far end |
 | `pi.sp` | the driver into C1, R and C2 |
+| `coupled.sp` | the net between two neighbours of its wire, each line with its own driver and receiver (section Coupled neighbours) |
 
 The ports, side sources, input ramp, the load on the other output and the nodesets come from `urban_pi/testbench/common.py`, as they do for the arc decks.
 
@@ -70,6 +71,33 @@ Both decks include the models only through one header file, which sets the card,
 - The transient stops at the ramp plus the driver's delay and twice its slew at the net's total capacitance, looked up in the kit's table of the arc with linear extrapolation, plus three Elmore delays of the wire. The driver's delay dominates on long nets from weak cells.
 - The largest time step is the smaller of the kit's slew and the input slew over 25.
 - A deck whose driver output, far end or receiver output has not settled within 1 % of the rail at the stop time runs again at twice the stop time, at most twice. A deck that still misses fails the bench, and nothing is filled in for it.
+
+## Coupled neighbours
+
+`urban_pi/testbench/coupled.py` builds `coupled.sp`, a victim net between its two outer neighbours, and measures the victim's delay and slew at its driver output, at its far end, which is the receiver's input, and at the receiver's output.
+
+- Each of the three lines is a chain of 25 um segments of the victim's wire and length, with its own ground capacitance Cg at its nodes.
+- Node by node the victim couples to each neighbour by Cc, split at the segment ends as the chain splits its capacitance. Each neighbour's far side couples by Cc to a quiet line at ground, as in the single net.
+- Each line has its own driver, the victim's cell in its side state, and its own INVx2 receiver with the 1 fF load. The side pins of the three drivers share one set of sources.
+- The case is `same`, `quiet` or `opposite`. The neighbours' inputs ramp with the victim's, ramp against it, or stay at the victim's starting level, which holds their outputs where they start. All ramps start together, so they cross 50 % at the same time. Any other case name is refused.
+- The victim takes the operating point of the net deck. A neighbour takes that of its own starting state under its own node names, which for opposite switching is the state before the other input edge.
+- The unmeasured output of FAx1 on each line carries the single net, its chain with both couplings to ground and its receiver.
+- The stop time, time step and retries are those of the net deck. A deck has settled only when the victim's probes and both neighbours' far ends lie within 1 % of their rails, and a quiet neighbour must be back at the level it started from.
+
+The single-net model is the net deck on `wire.chain(name, length, beta)`, whose segments carry Cg + beta x 2 Cc to ground. Beta must lie in 0 to 3, and beta 1 gives the chain of section Wires, equal to it value for value. `coupled.single_net_plan` reduces the chain at beta again for the stop time and keeps the driver's estimate at beta 1, so a net at a large beta may need the retry at twice the stop time.
+
+`tests/test_coupled.py` runs INVx2 into 250 um of thin wire at the kit's tt corner. Its run on the working copy after commit f459fda gave these far-end delays in ps.
+
+| Input edge | beta 0 | beta 1 | beta 2 | same | quiet | opposite |
+|---|---|---|---|---|---|---|
+| rise | 20.39 | 80.90 | 141.25 | 33.90 | 65.17 | 149.26 |
+| fall | 23.05 | 95.04 | 166.79 | 38.92 | 81.75 | 209.01 |
+
+- With its couplings taken to ground instead of to the neighbours, the quiet deck reads the single net's delays to 6e-10, which ties the deck to the net deck.
+- Quiet neighbours held by their drivers are not the grounded neighbours of the single net. Their far ends move 72 to 104 mV towards the victim's edge, and the victim's far end reads 14 to 19 % faster than the single net at beta 1. The quiet case therefore needs a beta of its own, like the other two.
+- Opposite switching reads above beta 2 on both edges, by 6 % rising and 25 % falling.
+
+The study that fits a beta per case and edge, and the `coupled` bench that holds it, are not built yet.
 
 ## The nets bench
 
