@@ -97,7 +97,22 @@ The single-net model is the net deck on `wire.chain(name, length, beta)`, whose 
 - Quiet neighbours held by their drivers are not the grounded neighbours of the single net. Their far ends move 72 to 104 mV towards the victim's edge, and the victim's far end reads 14 to 19 % faster than the single net at beta 1. The quiet case therefore needs a beta of its own, like the other two.
 - Opposite switching reads above beta 2 on both edges, by 6 % rising and 25 % falling.
 
-The study that fits a beta per case and edge, and the `coupled` bench that holds it, are not built yet.
+### The beta study
+
+`benches/coupled_study.py` runs each series of the CI sample on the longest net of the net list in thin, thick and dual-rail wire, 42 nets, in the three cases and at every beta of the sweep, at tt, ff and ss. `urban_pi/beta.py` matches each coupled far-end delay to a beta by linear interpolation on its net's sweep, and fits one beta a case and input edge by least squares on the first half of the nets, alternate nets in name order. The summed squared error is a parabola between two betas of the sweep, so the fit takes each interval's least point in closed form. The study writes `benches/beta.toml`, a generated file that names its run.
+
+Its run after commit 8e63d16 gave every net a figure and a matching beta. Over the fitting half at all three corners the fitted betas and the spread of the nets' own betas were as follows.
+
+| Case | Input edge | Fitted beta | Least | Most | Nominal factor's worst error, all 42 nets |
+|---|---|---|---|---|---|
+| same | rise | 0.508 | 0.195 | 0.606 | -70.9 % |
+| same | fall | 0.381 | 0.194 | 0.682 | -73.4 % |
+| quiet | rise | 0.896 | 0.725 | 0.942 | +27.8 % |
+| quiet | fall | 0.865 | 0.723 | 0.928 | +24.2 % |
+| opposite | rise | 1.881 | 1.705 | 2.799 | -24.4 % |
+| opposite | fall | 2.174 | 1.450 | 2.739 | +32.7 % |
+
+The nominal factors miss by 24 to 73 %. The nets' own betas spread widely around the fitted one, most for same and opposite switching, so one beta a case and edge may not hold the held-out half to 5 %. The `coupled` bench that would measure that on the second half is not built yet.
 
 ## The nets bench
 
