@@ -624,11 +624,11 @@ def test_load_failures_read_ngspice_messages(tmp_path):
 
 
 def test_unreadable_include_is_named():
-    output = ("Error: .include statement failed.\nCould not open file\n/work/build/inputs/ab12\n"
-              "    While reading /work/build/inputs/ab12\n\nERROR: fatal error in ngspice, exit(1)\n")
+    output = ("Error: .include statement failed.\nCould not open file\n/project/build/inputs/ab12\n"
+              "    While reading /project/build/inputs/ab12\n\nERROR: fatal error in ngspice, exit(1)\n")
 
     assert ngspice.load_failures(output) == ["Error: .include statement failed.", "Could not open file",
-                                             "While reading /work/build/inputs/ab12",
+                                             "While reading /project/build/inputs/ab12",
                                              "ERROR: fatal error in ngspice, exit(1)"]
 
 

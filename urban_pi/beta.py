@@ -91,7 +91,8 @@ def fit(pairs):
 # HALVES OF THE NETS
 
 def halves(net_names):
-    """Fitting and held-out nets: the nets in name order, alternately into the first half (fitting) and the second."""
+    """The two halves of the nets: in name order, alternately into the first half, which the fit takes, and the
+    second."""
     names = sorted(net_names)
     repeated = sorted(name for name, count in collections.Counter(names).items() if count > 1)
     if repeated:
