@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_pi import cell, characterize, cli, grid, kit, measure, ngspice, refine
+from urban_pi import cell, characterize, cli, grid, kit, liberty, measure, ngspice, refine
 from urban_pi.testbench import arc, operating_point, pincap
 from urban_pi.cell import Series
 
@@ -14,6 +14,7 @@ from .test_rawfile import run_deck
 
 CASES = Path(__file__).parent / "cases"
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
+SAMPLE = Path(__file__).parent.parent / "libs" / "urban_pi_R_tt.lib"
 
 
 # SERIES
@@ -389,3 +390,31 @@ def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
 
     # CON switches with SN here, so its load slows the SN edge; a probe measured about 216 ps against 112 ps
     assert with_con > 1.5 * without_con
+
+
+# Our tables take CON at SN's load, as signoff's decks do, so only the middle case holds the arc bound of 5 %.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("con_ff", [None, 2.88, 28.8], ids=["con_open", "con_2.88", "con_28.8"])
+def test_sn_table_holds_whatever_con_drives(tmp_path, con_ff):
+    kit_access = kit.Kit()
+    setup, series = _fax1_sn_series(kit_access)
+    netlist = cell.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
+    corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
+    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1)
+    voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
+
+    # Eight times the stop time, since 28.8 fF on CON makes SN about four times slower than the kit's table says
+    job = arc.job(setup, series, corner, card, thresholds, [(20.0, 2.88)], netlist, scales=[8.0], voltages=voltages)
+
+    # CON's capacitor takes its own value, or goes with its alter line to leave CON open
+    if con_ff is None:
+        lines = [line for line in job.deck.splitlines() if "cload_CON" not in line]
+    else:
+        lines = [f"alter cload_CON {con_ff:g}e-15" if line.startswith("alter cload_CON ") else line
+                 for line in job.deck.splitlines()]
+    record = runner.run([dataclasses.replace(job, name=f"{job.name}/con_{con_ff}", deck="\n".join(lines) + "\n")])[0]
+    assert record["ok"], record.get("message")
+    simulated = record["values"]["delay_ps"][0]
+
+    table = liberty.timing_table(liberty.read_library(SAMPLE), setup.name, "SN", "A", "B & !CI", "cell_rise")
+    assert table.lookup(20.0, 2.88) == pytest.approx(simulated, rel=0.05)
