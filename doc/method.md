@@ -46,6 +46,19 @@ Both outputs of FAx1 carry the point's load while either is timed, as the kit's 
 
 With the other output open, the SN arcs in which CON switches lay 15.3 to 16.5 % below the kit's tables at the median. The open SN output also explains the worst on-grid CON slew error of that run, 5.3 % at the first point above, where signoff's ngspice with SN loaded gives 33.28 ps. `reports/characterization.md` gives the median of each arc group and the worst on-grid slew error for the run with the other output open and for the latest run.
 
+Our SN tables therefore hold only where CON carries about SN's load. `test_sn_table_holds_whatever_con_drives` in `tests/test_characterize.py` runs SN from A rising, B high and CI low at tt, 20 ps and 2.88 fF, with CON at three loads. The figures below are from its run on commit 2ef6d0a.
+
+| Load on CON | ngspice | Our table | Error |
+|---|---|---|---|
+| open | 47.42 ps | 76.77 ps | +61.9 % |
+| 2.88 fF, SN's load | 76.77 ps | 76.77 ps | 0.0 % |
+| 28.8 fF | 286.17 ps | 76.77 ps | -73.2 % |
+
+So a path whose CON drives more than its SN is timed fast on our Liberty, and the open and heavy cases stand on the pending list as misses. Liberty has two usual forms that carry CON's load into SN, and OpenSTA 3.1 follows only the one that it warns on. `tests/test_related_output.py` shows both on a made-up cell.
+
+- A `related_output_pin` table with a `related_out_total_output_net_capacitance` axis reads without a warning, but OpenSTA looks it up at a related-output load of zero whatever CON drives.
+- A timing group from CON to SN, the kit's form, is followed through CON's own delay and slew, and OpenSTA prints Warning 1212 on it at every read.
+
 ## Measurement
 
 `urban_pi/measure.py` finds crossings by linear interpolation between time points. The delay runs from the input's 50 % crossing to the output's last 50 % crossing in its direction. That crossing may come before the input's, so a delay may be negative. NAND2xp33 of L at ff falls through 50 % before a 320 ps input edge is half way when its load is light, and the kit's table of that arc holds -7.53 ps there. The slew is the time between the lower and upper slew thresholds divided by `slew_derate_from_library`. The thresholds come from the header of the kit's NLDM Liberty of the corner, and all of the kit's files of that flavour and corner must agree on them.
