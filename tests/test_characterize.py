@@ -369,15 +369,20 @@ def test_inverter_arc_deck_holds_one_load(tmp_path):
     assert [line for line in job.deck.splitlines() if line.startswith("alter cload")] == ["alter cload 2.88e-15"]
 
 
-@pytest.mark.ngspice
-def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
+def _fax1_sn_point(tmp_path, point, scale=1.0, workers=1):
+    """The runner and the arc deck of the FAx1 SN series at tt on one point, from its own operating point."""
     kit_access = kit.Kit()
     setup, series = _fax1_sn_series(kit_access)
     netlist = cell.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
     corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
-    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=2)
+    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=workers)
     voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
-    loaded = arc.job(setup, series, corner, card, thresholds, [(60.0, 10.0)], netlist, voltages=voltages)
+    return runner, arc.job(setup, series, corner, card, thresholds, [point], netlist, [scale], voltages)
+
+
+@pytest.mark.ngspice
+def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
+    runner, loaded = _fax1_sn_point(tmp_path, (60.0, 10.0), workers=2)
 
     # CON open: the same deck with CON's capacitor and its alter line taken out
     kept = [line for line in loaded.deck.splitlines() if "cload_CON" not in line]
@@ -396,15 +401,8 @@ def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("con_ff", [None, 2.88, 28.8], ids=["con_open", "con_2.88", "con_28.8"])
 def test_sn_table_holds_whatever_con_drives(tmp_path, con_ff):
-    kit_access = kit.Kit()
-    setup, series = _fax1_sn_series(kit_access)
-    netlist = cell.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
-    corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
-    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=1)
-    voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
-
     # Eight times the stop time, since 28.8 fF on CON makes SN about four times slower than the kit's table says
-    job = arc.job(setup, series, corner, card, thresholds, [(20.0, 2.88)], netlist, scales=[8.0], voltages=voltages)
+    runner, job = _fax1_sn_point(tmp_path, (20.0, 2.88), scale=8.0)
 
     # CON's capacitor takes its own value, or goes with its alter line to leave CON open
     if con_ff is None:
@@ -416,5 +414,5 @@ def test_sn_table_holds_whatever_con_drives(tmp_path, con_ff):
     assert record["ok"], record.get("message")
     simulated = record["values"]["delay_ps"][0]
 
-    table = liberty.timing_table(liberty.read_library(SAMPLE), setup.name, "SN", "A", "B & !CI", "cell_rise")
+    table = liberty.timing_table(liberty.read_library(SAMPLE), "FAx1_ASAP7_75t_R", "SN", "A", "B & !CI", "cell_rise")
     assert table.lookup(20.0, 2.88) == pytest.approx(simulated, rel=0.05)
