@@ -233,7 +233,7 @@ def rate(count, cpu_s, what):
 
 
 def figures(arguments):
-    library_path = arguments.build / "lib" / arguments.corner / f"urban_pi_{arguments.flavour}_{arguments.corner}.lib"
+    library_path = liberty.tables_path(arguments.build, arguments.flavour, arguments.corner)
     if not library_path.is_file():
         raise netbench.NetBenchError(f"{library_path} does not exist; characterise the {arguments.flavour} library "
                                      f"at {arguments.corner} first")
@@ -308,7 +308,7 @@ def parser():
                     "every net of the net list, on our Liberty of one flavour and corner. Exit 0 when both timed "
                     "every net, 2 on bad input or a failed OpenSTA run.")
     found.add_argument("--build", type=Path, default=Path("build"), metavar="FOLDER",
-                       help="build folder that holds our Liberty under lib/<corner>/ (default: build)")
+                       help="build folder that holds our tables under tables/<corner>/ (default: build)")
     found.add_argument("--flavour", default="R", choices=list(kit.FLAVOURS), help="flavour (default: R)")
     found.add_argument("--corner", default="tt", choices=list(kit.CORNERS), help="corner (default: tt)")
     found.add_argument("--nets", type=Path, default=nets.NET_LIST, metavar="FILE",

@@ -54,7 +54,7 @@ def worst(pairs):
 
 
 def study(build, corner, net_list, kit_access):
-    library = liberty.read_library(Path(build) / "lib" / corner / f"urban_pi_R_{corner}.lib")
+    library = liberty.read_library(liberty.tables_path(build, "R", corner))
     rows = json.loads((Path(build) / "signoff" / "urban_pi" / "spec" / "nets" / corner / "nets.json").read_text())
     thresholds = kit_access.thresholds("R", corner)
     arcs = netbench.driver_arcs(cell.driver_setups(kit_access, "R", corner))

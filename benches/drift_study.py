@@ -110,7 +110,7 @@ def markdown(documents, counts, thresholds, run):
 
 def main():
     parser = argparse.ArgumentParser(description="drift tables of the study configurations on the CI sample")
-    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder, with our Liberty at tt")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder, with our tables at tt")
     parser.add_argument("--run", required=True, help="the run, as the report names it")
     parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice workers")
     parser.add_argument("--output", type=Path, default=Path("reports/drift.md"), help="report written")

@@ -173,7 +173,7 @@ def parser():
     found.add_argument("--flavour", default=",".join(kit.FLAVOURS), help="flavours, comma-separated (default: all)")
     found.add_argument("--corner", default=",".join(kit.CORNERS), help="corners, comma-separated (default: all)")
     found.add_argument("--build", type=Path, default=Path("build"), metavar="FOLDER",
-                       help="build folder with our Liberty under lib/, for the cache and the results (default: build)")
+                       help="build folder with our tables under tables/, for the cache and the results (default: build)")
     found.add_argument("--nets", type=Path, default=nets.NET_LIST, help=f"net list (default: {nets.NET_LIST})")
     found.add_argument("--workers", type=int, default=None, metavar="COUNT",
                        help=f"worker processes, one ngspice each (default: {cli.WORKERS_VARIABLE} if set, else all "

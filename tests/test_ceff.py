@@ -510,7 +510,7 @@ def test_one_pole_far_end_of_a_step(second):
 # THE DESIGN STUDY'S NET
 
 # The design study read its figures on the R tt Liberty of the clean CI run of 7dc4195, whose bytes these are
-SAMPLE_LIBERTY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBERTY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 SAMPLE_SHA256 = "459a470657a5c06893d04caba4c58fe91a15f05f081ef58bf94094010087079b"
 STUDY_NET = "BUFx4.A.Y.none.rise.thin.1000"
 

@@ -7,7 +7,7 @@ import pytest
 from urban_pi import cli, drift, liberty, wire
 
 ROOT = Path(__file__).parent.parent
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 CASES = ROOT / "tests" / "cases" / "drift"
 BUFFER = "BUFx4.A.Y.none.rise.thin.1000"
 COLUMNS = ("net", "c1_ff", "r_ohm", "c2_ff", "ceff1_ff", "ceff2_ff", "iterations1", "iterations2", "driver_delay_ps",
@@ -20,8 +20,8 @@ FLAT_SLEW = ("14.0307, 20.2323, 32.6921", "14.0307, 14.0307, 32.6921")
 def _build(tmp_path, library=SAMPLE_LIBRARY, text=None):
     """A build folder whose tt Liberty is our committed sample, or the text given."""
     build = tmp_path / "build"
-    (build / "lib" / "tt").mkdir(parents=True)
-    target = build / "lib" / "tt" / "urban_pi_R_tt.lib"
+    (build / "tables" / "tt").mkdir(parents=True)
+    target = build / "tables" / "tt" / "urban_pi_R_tt.lib"
     if text is None:
         shutil.copy(library, target)
     else:

@@ -13,7 +13,7 @@ from scipy import integrate, optimize
 from urban_pi import drift, kit, liberty, reduce, wire
 
 ROOT = Path(__file__).parent.parent
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 FAULT = ROOT / "tests" / "faults" / "ceff_first_iteration.patch"
 CASES = ROOT / "tests" / "cases" / "drift"
 NET = "BUFx4.A.Y.none.rise.thin.1000"

@@ -11,7 +11,7 @@ import pytest
 from urban_pi import nets, spef, sta
 
 ROOT = Path(__file__).parent.parent
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 
 # Three drivers: a NAND2 in one side state, the non-unate XOR2 and FAx1 with its second output left open
 NETS = ("NAND2xp33.A.Y.B=1.rise.thin.50", "XOR2xp5.A.Y.B=0.fall.thick.100", "FAx1.A.SN.B=1_CI=0.rise.thin.100")
@@ -33,8 +33,8 @@ ceff_speed = _bench_module("ceff_speed")
 def build(tmp_path):
     """A build folder with our sample Liberty at tt, and a net list of the three nets beside it."""
     folder = tmp_path / "build"
-    (folder / "lib" / "tt").mkdir(parents=True)
-    shutil.copy(SAMPLE_LIBRARY, folder / "lib" / "tt" / "urban_pi_R_tt.lib")
+    (folder / "tables" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, folder / "tables" / "tt" / "urban_pi_R_tt.lib")
     listed = tuple(nets.parse(name) for name in NETS)
     net_list = nets.NetList("INVx2", 1.0, 20.0, listed, listed)
     (tmp_path / "nets.toml").write_text(nets.text(net_list, "for the speed bench's test"))
@@ -80,13 +80,13 @@ def test_whole_net_list_gives_both_rates_and_their_ratio(build):
 
     # Nothing is left in the build folder
     assert sorted(path.relative_to(build).as_posix() for path in build.rglob("*")) == [
-        "lib", "lib/tt", "lib/tt/urban_pi_R_tt.lib"]
+        "tables", "tables/tt", "tables/tt/urban_pi_R_tt.lib"]
 
 
 # BAD INPUT
 
 def test_missing_liberty_exits_2_naming_it(build, capsys):
-    library = build / "lib" / "tt" / "urban_pi_R_tt.lib"
+    library = build / "tables" / "tt" / "urban_pi_R_tt.lib"
     library.unlink()
     status, printed, error = _run(build, capsys)
     assert status == 2 and printed == ""
@@ -96,11 +96,11 @@ def test_missing_liberty_exits_2_naming_it(build, capsys):
 def test_liberty_of_another_corner_is_not_taken(build, capsys):
     status, printed, error = _run(build, capsys, "--corner", "ff")
     assert status == 2 and printed == ""
-    assert f"{build / 'lib' / 'ff' / 'urban_pi_R_ff.lib'} does not exist" in error
+    assert f"{build / 'tables' / 'ff' / 'urban_pi_R_ff.lib'} does not exist" in error
 
 
 def test_garbled_liberty_exits_2_naming_it(build, capsys):
-    library = build / "lib" / "tt" / "urban_pi_R_tt.lib"
+    library = build / "tables" / "tt" / "urban_pi_R_tt.lib"
     library.write_text(library.read_text()[:5000])
     status, printed, error = _run(build, capsys)
     assert status == 2 and printed == ""
@@ -108,7 +108,7 @@ def test_garbled_liberty_exits_2_naming_it(build, capsys):
 
 
 def test_liberty_without_a_driver_of_the_nets_exits_2(build, capsys):
-    library = build / "lib" / "tt" / "urban_pi_R_tt.lib"
+    library = build / "tables" / "tt" / "urban_pi_R_tt.lib"
     text = library.read_text()
     start = text.index("cell (XOR2xp5_ASAP7_75t_R)")
     library.write_text(text[:start] + text[text.index("cell (", start + 1):])

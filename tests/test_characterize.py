@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from urban_pi import cell, characterize, cli, grid, kit, liberty, measure, ngspice, refine
+from urban_pi import cell, characterize, cli, grid, kit, measure, ngspice, refine
 from urban_pi.testbench import arc, operating_point, pincap
 from urban_pi.cell import Series
 
@@ -14,7 +14,6 @@ from .test_rawfile import run_deck
 
 CASES = Path(__file__).parent / "cases"
 OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
-SAMPLE = Path(__file__).parent.parent / "libs" / "urban_pi_R_tt.lib"
 
 
 # SERIES
@@ -334,11 +333,15 @@ def test_fax1_point_that_stalls_under_the_trapezoidal_rule(tmp_path):
 
 # LOADS ON EVERY OUTPUT
 
-def _fax1_sn_series(kit_access):
+# Side states in which CON switches with SN, one for each input
+CON_SWITCHES = {"A": (("B", 1), ("CI", 0)), "B": (("A", 1), ("CI", 0)), "CI": (("A", 1), ("B", 0))}
+
+
+def _fax1_sn_series(kit_access, related="A"):
     setup = cell.cell_setup(kit_access, "R", "tt", "FAx1_ASAP7_75t_R")
     series = [chosen for chosen in cell.series_of(setup)
-              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", "A", "rise",
-                                                                                     (("B", 1), ("CI", 0)))][0]
+              if (chosen.output, chosen.related, chosen.input_edge, chosen.state) == ("SN", related, "rise",
+                                                                                     CON_SWITCHES[related])][0]
     return setup, series
 
 
@@ -369,20 +372,35 @@ def test_inverter_arc_deck_holds_one_load(tmp_path):
     assert [line for line in job.deck.splitlines() if line.startswith("alter cload")] == ["alter cload 2.88e-15"]
 
 
-def _fax1_sn_point(tmp_path, point, scale=1.0, workers=1):
-    """The runner and the arc deck of the FAx1 SN series at tt on one point, from its own operating point."""
+@dataclasses.dataclass
+class SNPoint:
+    runner: ngspice.Runner
+    setup: cell.CellSetup
+    series: Series
+    netlist: Path
+    corner: kit.Corner
+    card: Path
+    thresholds: measure.Thresholds
+    job: ngspice.Job
+
+
+def _fax1_sn_point(build, point, related="A", scale=1.0, workers=1):
+    """The FAx1 SN series at tt from one input, with its runner and its arc deck on one point from its own
+    operating point."""
     kit_access = kit.Kit()
-    setup, series = _fax1_sn_series(kit_access)
-    netlist = cell.write_cell_netlist(kit_access, "R", setup.name, tmp_path)
+    setup, series = _fax1_sn_series(kit_access, related)
+    netlist = cell.write_cell_netlist(kit_access, "R", setup.name, build)
     corner, card, thresholds = kit.CORNERS["tt"], kit_access.card("tt"), kit_access.thresholds("R", "tt")
-    runner = ngspice.Runner(tmp_path / "build", OSDI, workers=workers)
+    runner = ngspice.Runner(build / "build", OSDI, workers=workers)
     voltages = runner.run([operating_point.job(setup, series, corner, card, netlist)])[0]["values"]["voltages"]
-    return runner, arc.job(setup, series, corner, card, thresholds, [point], netlist, [scale], voltages)
+    job = arc.job(setup, series, corner, card, thresholds, [point], netlist, [scale], voltages)
+    return SNPoint(runner, setup, series, netlist, corner, card, thresholds, job)
 
 
 @pytest.mark.ngspice
 def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
-    runner, loaded = _fax1_sn_point(tmp_path, (60.0, 10.0), workers=2)
+    found = _fax1_sn_point(tmp_path, (60.0, 10.0), workers=2)
+    runner, loaded = found.runner, found.job
 
     # CON open: the same deck with CON's capacitor and its alter line taken out
     kept = [line for line in loaded.deck.splitlines() if "cload_CON" not in line]
@@ -397,12 +415,21 @@ def test_sn_delay_with_con_loaded_exceeds_con_open(tmp_path):
     assert with_con > 1.5 * without_con
 
 
+@pytest.fixture(scope="module")
+def sn_build(tmp_path_factory):
+    return tmp_path_factory.mktemp("fax1_sn")
+
+
 # Our tables take CON at SN's load, as signoff's decks do, so only the middle case holds the arc bound of 5 %.
 @pytest.mark.ngspice
-@pytest.mark.parametrize("con_ff", [None, 2.88, 28.8], ids=["con_open", "con_2.88", "con_28.8"])
-def test_sn_table_holds_whatever_con_drives(tmp_path, con_ff):
+@pytest.mark.parametrize("related, con_ff", [(related, con_ff) for related in CON_SWITCHES
+                                             for con_ff in (None, 2.88, 28.8)],
+                         ids=[f"{related}-con_{name}" for related in CON_SWITCHES
+                              for name in ("open", "2.88", "28.8")])
+def test_sn_table_holds_whatever_con_drives(sn_build, related, con_ff):
     # Eight times the stop time, since 28.8 fF on CON makes SN about four times slower than the kit's table says
-    runner, job = _fax1_sn_point(tmp_path, (20.0, 2.88), scale=8.0)
+    found = _fax1_sn_point(sn_build, (20.0, 2.88), related, scale=8.0)
+    job = found.job
 
     # CON's capacitor takes its own value, or goes with its alter line to leave CON open
     if con_ff is None:
@@ -410,9 +437,13 @@ def test_sn_table_holds_whatever_con_drives(tmp_path, con_ff):
     else:
         lines = [f"alter cload_CON {con_ff:g}e-15" if line.startswith("alter cload_CON ") else line
                  for line in job.deck.splitlines()]
-    record = runner.run([dataclasses.replace(job, name=f"{job.name}/con_{con_ff}", deck="\n".join(lines) + "\n")])[0]
+    record = found.runner.run([dataclasses.replace(job, name=f"{job.name}/con_{con_ff}",
+                                                   deck="\n".join(lines) + "\n")])[0]
     assert record["ok"], record.get("message")
     simulated = record["values"]["delay_ps"][0]
 
-    table = liberty.timing_table(liberty.read_library(SAMPLE), "FAx1_ASAP7_75t_R", "SN", "A", "B & !CI", "cell_rise")
-    assert table.lookup(20.0, 2.88) == pytest.approx(simulated, rel=0.05)
+    # The table's entry at the point, as characterisation simulates it
+    results = characterize.run_series(found.runner, found.setup, [found.series], found.corner, found.card,
+                                      found.thresholds, lambda _: [(20.0, 2.88)], found.netlist)
+    table = results[found.series]["values"]["delay_ps"][0]
+    assert table == pytest.approx(simulated, rel=0.05)

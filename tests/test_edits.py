@@ -8,7 +8,7 @@ from urban_pi import config, drift, edits, kit, netbench, nets, ngspice, results
 from urban_pi.edits import Edit, EditError
 
 ROOT = Path(__file__).parent.parent
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 NAND = "NAND2xp33_ASAP7_75t_R"
 AOI = "AOI22xp5_ASAP7_75t_R"
 
@@ -157,8 +157,8 @@ def test_halving_the_pull_up_of_a_rising_output_moves_its_delay_past_the_thresho
     NAND2xp33 into 100 um of thin wire is mostly the load's charge over that current, so it about doubles: between
     1.8 and 2.1 times, where the threshold is 1 %. The falling output does not use M2 and moves far less."""
     build = tmp_path / "build"
-    (build / "lib" / "tt").mkdir(parents=True)
-    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "tt" / "urban_pi_R_tt.lib")
+    (build / "tables" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "tables" / "tt" / "urban_pi_R_tt.lib")
     rising, falling = "NAND2xp33.A.Y.B=1.fall.thin.100", "NAND2xp33.A.Y.B=1.rise.thin.100"
     (tmp_path / "nets.toml").write_text(
         'receiver = "INVx2"\nreceiver_load_ff = 1\ninput_slew_ps = 20\nother_output = "copy"\n'

@@ -21,6 +21,7 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SMALL_GRIDS = CASES / "inputs_grids"
 GOOD_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+GOOD_TABLES = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 GOOD_SUMMARY = b'{\n "points": 2, "cells": []\n}\n'
 INVERTER = "INVx2_ASAP7_75t_R"
 
@@ -714,11 +715,11 @@ def _without_cell(text, name):
 
 
 def _libraries_project(folder, corner=None, base=None):
-    """A project with the sample library at every corner, less the cell base at corner."""
+    """A project with the sample tables at every corner, less the cell base at corner."""
     (folder / "benches" / "grids").mkdir(parents=True)
-    text = GOOD_LIBRARY.read_text()
+    text = GOOD_TABLES.read_text()
     for name in kit.CORNERS:
-        path = folder / "build" / "lib" / name / f"urban_pi_R_{name}.lib"
+        path = folder / "build" / "tables" / name / f"urban_pi_R_{name}.lib"
         path.parent.mkdir(parents=True)
         path.write_text(_without_cell(text, kit.cell_name(base, "R")) if name == corner else text)
     return folder
@@ -733,7 +734,7 @@ def test_net_list_names_the_library_and_the_cells_to_characterise(tmp_path, monk
     status, _, error = run(["net-list", "--output", str(output)], capsys)
 
     assert status == 2
-    lacking = Path("build") / "lib" / corner / f"urban_pi_R_{corner}.lib"
+    lacking = Path("build") / "tables" / corner / f"urban_pi_R_{corner}.lib"
     assert f"{lacking} has no cell {kit.cell_name(base, 'R')}" in error
     assert f"--cells {','.join((*kit.DRIVERS, kit.RECEIVER))}" in error
     assert not output.exists()

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from urban_pi import characterize, cli, kit, liberty, pending
+from urban_pi import cell, characterize, cli, kit, liberty, pending
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "libs" / "urban_pi_R_tt.lib"
@@ -45,15 +45,17 @@ def _stand_in_cell(runner, kit_access, flavour, corner_name, name, build, grid):
                                                            "cpu_s": 0.0}
 
 
-@pytest.fixture
-def run_of_every_flavour(tmp_path, monkeypatch):
-    monkeypatch.setattr(characterize, "characterize_cell", _stand_in_cell)
-    sample = tmp_path / "sample.toml"
+@pytest.fixture(scope="module")
+def run_of_every_flavour(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("every_flavour")
+    sample = folder / "sample.toml"
     sample.write_text("".join(f'[[library]]\nflavour = "{flavour}"\ncorners = ["tt", "ff", "ss"]\n'
                               f'cells = ["FAx1"]\n\n' for flavour in kit.FLAVOURS))
-    build = tmp_path / "build"
-    status = cli.main(["characterize", "--sample", str(sample), "--build", str(build), "--grids", str(GRIDS),
-                       "--workers", "1"])
+    build = folder / "build"
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterize, "characterize_cell", _stand_in_cell)
+        status = cli.main(["characterize", "--sample", str(sample), "--build", str(build), "--grids", str(GRIDS),
+                           "--workers", "1"])
     assert status == 0
     return build
 
@@ -67,6 +69,14 @@ def test_written_liberty_of_every_flavour_and_corner_times_no_sn(run_of_every_fl
             assert set(outputs["CON"]) == {"A", "B", "CI"}, path
 
 
+def test_tables_of_every_flavour_and_corner_keep_sn(run_of_every_flavour):
+    for flavour in kit.FLAVOURS:
+        for corner_name in kit.CORNERS:
+            path = liberty.tables_path(run_of_every_flavour, flavour, corner_name)
+            outputs = timed_outputs(path, kit.cell_name("FAx1", flavour))
+            assert set(outputs["SN"]) == set(outputs["CON"]) == {"A", "B", "CI"}, path
+
+
 # THE PENDING LIST
 
 def test_pending_list_names_each_sn_arc_with_its_error():
@@ -75,3 +85,12 @@ def test_pending_list_names_each_sn_arc_with_its_error():
         key = f"left_out:FAx1.{related}.SN"
         assert key in rows, f"signoff/pending has no row {key}"
         assert "%" in rows[key], f"the row {key} gives no measured error"
+
+
+def test_left_out_rows_and_left_out_outputs_agree():
+    listed = {key for key, _ in pending.read_pending(PENDING) if key.startswith("left_out:")}
+    expected = set()
+    for base, outputs in characterize.LEFT_OUT.items():
+        setup = cell.cell_setup(kit.Kit(), "R", "tt", kit.cell_name(base, "R"))
+        expected |= {f"left_out:{base}.{related}.{output}" for output in outputs for related in setup.inputs}
+    assert listed == expected

@@ -18,7 +18,7 @@ INVERTER = Arc(("A",), "(!A)", 184.32)
 RECEIVER_FF = 1.32
 ROOT = Path(__file__).parent.parent
 NET_LIST_FILE = ROOT / "benches" / "nets.toml"
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 
 # Per 25 um segment, ground plus two grounded couplings, in fF
 THIN_SEGMENT = 0.8552525 * 0.1 / 0.14 + 2 * 1.7081

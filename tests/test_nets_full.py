@@ -11,7 +11,7 @@ from urban_pi import cache, kit, nets, netbench, ngspice, pending, report
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "urban_pi.toml"
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 OVER_LIMIT = "XOR2xp5.A.Y.B=0.rise.dual_rail.250"
 
 
@@ -291,8 +291,8 @@ def test_run_without_our_liberty_fails_before_any_deck(tmp_path, capsys):
 @pytest.mark.parametrize("stage, status", [("ngspice", 1), ("limit", 0)])
 def test_failed_deck_and_not_a_refused_net_exits_1(tmp_path, monkeypatch, stage, status):
     build = tmp_path / "build"
-    (build / "lib" / "tt").mkdir(parents=True)
-    (build / "lib" / "tt" / "urban_pi_R_tt.lib").write_text("library (urban_pi_R_tt) {}\n")
+    (build / "tables" / "tt").mkdir(parents=True)
+    (build / "tables" / "tt" / "urban_pi_R_tt.lib").write_text("library (urban_pi_R_tt) {}\n")
     monkeypatch.setattr(nets_full, "run_corner", lambda *arguments: {
         "without_figure": [{"net": "N", "stage": stage, "reason": "a reason"}]})
     assert nets_full.main(["--build", str(build), "--flavour", "R", "--corner", "tt"]) == status
@@ -307,8 +307,8 @@ def _script(*argv):
 @pytest.mark.ngspice
 def test_two_sample_nets_run_and_a_rerun_reads_the_cache(tmp_path, capsys):
     build = tmp_path / "build"
-    (build / "lib" / "tt").mkdir(parents=True)
-    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "tt" / "urban_pi_R_tt.lib")
+    (build / "tables" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "tables" / "tt" / "urban_pi_R_tt.lib")
     sample = nets.read().sample
     chosen = (sample[0], sample[1], nets.parse(OVER_LIMIT))
     path = tmp_path / "nets.toml"

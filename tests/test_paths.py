@@ -493,6 +493,14 @@ def test_failed_path_deck_is_not_retried():
 
 # OPENSTA
 
+def test_paths_refuse_a_build_without_the_written_liberty(tmp_path):
+    (tmp_path / "tables" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, tmp_path / "tables" / "tt" / "urban_pi_R_tt.lib")
+    setting = netbench.Setting(kit.corner("tt"), "R", Path("header.sp"), Path("cells.sp"))
+    with pytest.raises(PathBenchError, match=r"lib/tt/urban_pi_R_tt\.lib does not exist; characterise the R library"):
+        pathbench.own_library(setting, tmp_path)
+
+
 @pytest.fixture(scope="module")
 def timed(tmp_path_factory):
     """OpenSTA on the committed paths with our sample Liberty at tt, with a made-up ngspice delay of 1 ps."""

@@ -67,7 +67,8 @@ def test_sentence_is_refused_with_its_line(tmp_path):
 
 @pytest.mark.parametrize("key", ["urban_pi:liberty:INVx2_ASAP7_75t_L/*/present", "urban_pi-dense:liberty",
                                  "urban_*:liberty", "unbuilt:fault:pi_swap_c1_c2",
-                                 "miss:tests/test_inputs.py::test_cells_empty", "case:fax1_sn_con_switching_kit_median",
+                                 "miss:tests/test_inputs.py::test_cells_empty", "left_out:FAx1.A.SN",
+                                 "case:fax1_sn_con_switching_kit_median",
                                  "cost:cpu_per_point"])
 def test_signoff_and_project_keys_pass(tmp_path, key):
     assert pending.read_pending(_write(tmp_path, f"{key}  open\n")) == [(key, "open")]

@@ -16,7 +16,7 @@ from .test_edits import _Capture
 from .test_inputs import _environment, _stand_in
 
 ROOT = Path(__file__).parent.parent
-SAMPLE_LIBRARY = ROOT / "libs" / "urban_pi_R_tt.lib"
+SAMPLE_LIBRARY = ROOT / "tests" / "cases" / "tables" / "urban_pi_R_tt.lib"
 CASES = ROOT / "tests" / "cases" / "drift"
 CARD = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"))
 NET = "NAND2xp33.A.Y.B=1.rise.thin.100"
@@ -28,8 +28,8 @@ PHIG = ("phig    = 4.372", "phig    = 4.392")
 def _project(tmp_path, build_name="build"):
     """A build folder with our sample Liberty, a one-net list and a copy of the typical card."""
     build = tmp_path / build_name
-    (build / "lib" / "tt").mkdir(parents=True)
-    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "tt" / "urban_pi_R_tt.lib")
+    (build / "tables" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "tables" / "tt" / "urban_pi_R_tt.lib")
     (tmp_path / "nets.toml").write_text(
         'receiver = "INVx2"\nreceiver_load_ff = 1\ninput_slew_ps = 20\nother_output = "copy"\n'
         f'nets = ["{NET}"]\nsample = ["{NET}"]\n')
@@ -455,7 +455,7 @@ def test_a_run_into_a_read_only_build_exits_2_before_any_deck(unwritable, comman
 
     assert found.returncode == 2, found.stderr
     assert "build folder build cannot be written" in found.stderr and "Traceback" not in found.stderr
-    assert list((unwritable / "build").iterdir()) == [unwritable / "build" / "lib"]
+    assert list((unwritable / "build").iterdir()) == [unwritable / "build" / "tables"]
 
 
 # DEVICE EDITS
@@ -560,8 +560,8 @@ def test_ss_configuration_that_includes_the_tt_card_is_a_corner_mismatch(tmp_pat
     build = _project(tmp_path)
 
     # Our tt sample stands in for the ss Liberty, which only the Ceff figures read and this test does not look at
-    (build / "lib" / "ss").mkdir(parents=True)
-    shutil.copy(SAMPLE_LIBRARY, build / "lib" / "ss" / "urban_pi_R_ss.lib")
+    (build / "tables" / "ss").mkdir(parents=True)
+    shutil.copy(SAMPLE_LIBRARY, build / "tables" / "ss" / "urban_pi_R_ss.lib")
     body = 'flavour = "R"\ncorner = "ss"\ntemp = 100\nvdd = 0.63\nnets = "nets.toml"\n'
     (tmp_path / "ss.toml").write_text(f'name = "ss"\n{body}include = ["{CARD.parent / "7nm_SS.pm"}"]\n')
     (tmp_path / "ss_tt.toml").write_text(f'name = "ss_tt"\n{body}include = ["{CARD}"]\n')

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 
 from . import cell, kit, liberty, logic
@@ -81,6 +83,21 @@ def slowest(tables_by_state):
         merged[f"{edge}_transition"] = np.take_along_axis(transitions, worst[None], axis=0)[0]
         chosen[edge] = worst
     return merged, chosen
+
+
+# ARCS LEFT OUT OF THE WRITTEN LIBERTY
+# SN of FAx1 waits for CON, so its delay follows the load on CON, and our tables take CON at SN's load. OpenSTA 3.1
+# follows a related output's load only through a timing group from CON, on which it warns, so every arc into SN
+# stays in the tables that the benches read and out of the written Liberty.
+LEFT_OUT = {"FAx1": ("SN",)}
+
+
+def written(model):
+    """The cell as the written Liberty holds it: an output that LEFT_OUT names keeps its pin and loses every arc."""
+    left_out = {kit.cell_name(base, flavour): outputs for base, outputs in LEFT_OUT.items() for flavour in kit.FLAVOURS}
+    outputs = {name: dataclasses.replace(output, arcs=[]) if name in left_out.get(model.name, ()) else output
+               for name, output in model.outputs.items()}
+    return dataclasses.replace(model, outputs=outputs)
 
 
 def characterize_cell(runner, kit_access, flavour, corner_name, name, build, grid):

@@ -243,12 +243,18 @@ def characterize_command(arguments):
         return lambda path: liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", kit.corner(corner_name),
                                                   kit_access.thresholds(flavour, corner_name), cells)
 
-    outputs = [(build / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib",
-                library_writer(flavour, corner_name, cells)) for (flavour, corner_name), cells in models.items()]
-    outputs.append((summary_path, lambda path: path.write_text(json.dumps(totals, indent=1) + "\n")))
-    _write_outputs(outputs)
-    for (path, _), cells in zip(outputs, models.values()):
-        print(f"wrote {path} with {len(cells)} cells")
+    written = [(liberty.written_path(build, flavour, corner_name),
+                library_writer(flavour, corner_name, [characterize.written(model) for model in cells]))
+               for (flavour, corner_name), cells in models.items()]
+    tables = [(liberty.tables_path(build, flavour, corner_name), library_writer(flavour, corner_name, cells))
+              for (flavour, corner_name), cells in models.items()]
+
+    def write_summary(path):
+        path.write_text(json.dumps(totals, indent=1) + "\n")
+
+    _write_outputs([*written, *tables, (summary_path, write_summary)])
+    for (path, _), (tables_file, _), cells in zip(written, tables, models.values()):
+        print(f"wrote {path} with {len(cells)} cells, and every table of them to {tables_file}")
     print(f"table points {points}, CPU {cpu:.1f} s, {totals['cpu_s_per_point']} CPU-s a point; "
           f"decks simulated {runner.simulated}, from cache {runner.cached}")
     return 0
@@ -331,7 +337,7 @@ def net_list_command(arguments):
     bench_cells = (*kit.DRIVERS, kit.RECEIVER)
     libraries = {}
     for corner_name in kit.CORNERS:
-        path = build / "lib" / corner_name / f"urban_pi_{arguments.flavour}_{corner_name}.lib"
+        path = liberty.tables_path(build, arguments.flavour, corner_name)
         try:
             libraries[corner_name] = liberty.read_library(path)
         except (ValueError, LibertyParserError) as error:
@@ -471,7 +477,7 @@ def synth_bench_command(arguments):
     libraries = {}
     for corner in corners:
         kit.corner(corner)
-        libraries[corner] = build / "lib" / corner / f"urban_pi_{arguments.flavour}_{corner}.lib"
+        libraries[corner] = liberty.written_path(build, arguments.flavour, corner)
         if not libraries[corner].is_file():
             raise CommandError(f"no Liberty {libraries[corner]}; characterise corner {corner} first")
     designs = sorted(Path(arguments.designs).glob("*.v"))

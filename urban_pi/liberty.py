@@ -152,6 +152,19 @@ def write_library(path, name, corner, thresholds, cells):
     return path
 
 
+# FILES
+
+def written_path(build, flavour, corner_name):
+    """The Liberty that characterisation writes for timing: signoff, the timed paths and the mapped designs read it."""
+    return Path(build) / "lib" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
+
+
+def tables_path(build, flavour, corner_name):
+    """Every table that characterisation made, the arcs left out of the written Liberty included, for the benches
+    that load both outputs of a cell as its tables do."""
+    return Path(build) / "tables" / corner_name / f"urban_pi_{flavour}_{corner_name}.lib"
+
+
 # READING
 
 def read_library(path):

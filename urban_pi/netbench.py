@@ -434,9 +434,9 @@ def sta_cases(drivers, net_list, rows):
 
 
 def library_path(setting, build):
-    """Where characterisation writes our Liberty of the setting's flavour and corner."""
-    corner = setting.corner.name
-    return Path(build) / "lib" / corner / f"urban_pi_{setting.flavour}_{corner}.lib"
+    """Our tables of the setting's flavour and corner. A net loads both outputs of FAx1 alike, as the tables take
+    them, so it may time SN, which the written Liberty leaves out."""
+    return liberty.tables_path(build, setting.flavour, setting.corner.name)
 
 
 def timing_libraries(kit_access, setting, build):

@@ -67,9 +67,12 @@ def plan_paths(setups, path_list, pin_ff):
     return plans
 
 
-def own_library(kit_access, setting, build):
-    """Our Liberty of the corner, read."""
-    path = netbench.timing_libraries(kit_access, setting, build)["own"][0]
+def own_library(setting, build):
+    """Our written Liberty of the corner, read."""
+    path = liberty.written_path(build, setting.flavour, setting.corner.name)
+    if not path.is_file():
+        raise PathBenchError(f"{path} does not exist; characterise the {setting.flavour} library at "
+                             f"{setting.corner.name} first")
     try:
         return path, liberty.read_library(path)
     except (ValueError, LibertyParserError) as error:
@@ -87,7 +90,7 @@ def simulate_paths(runner, kit_access, setting, path_list, build):
     """Every path from both launch edges in ngspice, measured from the path input to the end of its last wire."""
     flavour, corner = setting.flavour, setting.corner.name
     thresholds = kit_access.thresholds(flavour, corner)
-    _, library = own_library(kit_access, setting, build)
+    _, library = own_library(setting, build)
     setups = stage_setups(kit_access, setting, path_list)
     plans = plan_paths(setups, path_list, pin_capacitance(library, flavour))
     receiver = kit.cell_name(path_list.receiver, flavour)
@@ -540,7 +543,7 @@ def time_paths(kit_access, setting, path_list, rows, build):
     if not shutil.which("sta"):
         raise PathBenchError("OpenSTA (sta) is not on PATH")
     flavour, corner = setting.flavour, setting.corner.name
-    library, parsed = own_library(kit_access, setting, build)
+    library, parsed = own_library(setting, build)
     setups = stage_setups(kit_access, setting, path_list)
     receiver = kit.cell_name(path_list.receiver, flavour)
     folder = (Path(build) / "paths" / corner).resolve()

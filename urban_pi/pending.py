@@ -6,7 +6,7 @@ from pathlib import Path
 ACCURACY = re.compile(r"^[^:\s]+:(spec|arcs|reference|goals)(:|$)")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 SIGNOFF_KEY = re.compile(r"^([A-Za-z0-9_.*-]+):([a-z_]+)(?::(\S+))?$")
-PROJECT_KEY = re.compile(r"^(unbuilt|miss|case|cost):\S+$")
+PROJECT_KEY = re.compile(r"^(unbuilt|miss|left_out|case|cost):\S+$")
 
 
 class PendingError(Exception):
@@ -43,7 +43,7 @@ def check_key(key, configurations):
     match = SIGNOFF_KEY.match(key)
     if not match:
         return (f"key {key!r} is neither NAME:CHECK[:ITEM] nor a project key "
-                f"(unbuilt:, miss:, case:, cost:)")
+                f"(unbuilt:, miss:, left_out:, case:, cost:)")
     if not _names_configuration(match.group(1), configurations):
         return f"key {key!r} names no configuration; the configurations are {', '.join(configurations)}"
     return None

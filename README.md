@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our two-Ceff calculator runs beside OpenSTA's on the nets bench, where ngspice of the distributed nets holds it to its bounds, and writes SDF of the timed paths.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) and INVx2 and NAND2xp33 of the L and SL flavours are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. `make full` builds and signs off the eight cells in all three flavours outside CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) and INVx2 and NAND2xp33 of the L and SL flavours are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The written Liberty holds every arc of these cells except the arcs into FAx1's SN. SN waits for CON, and no Liberty form that OpenSTA reads without a warning carries the load on CON into SN, so those arcs are left out and stand on `signoff/pending` as `left_out:` rows (`doc/method.md`, section The other output of FAx1). `make full` builds and signs off the eight cells in all three flavours outside CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -22,13 +22,13 @@ The command line is `urban-pi` (in `.venv/bin`). Options may stand before or aft
 | Subcommand | Does |
 |---|---|
 | `check-names` | looks up the bench cells and the sweep source in the R, L and SL netlists and prints each missing name |
-| `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib`; `--kit-index` takes the kit's index for a cell that has no grid |
+| `characterize --sample benches/ci.toml` | checks every name, key and grid, runs the arc and pin-capacitance decks and writes the Liberty `build/lib/<corner>/urban_pi_<flavour>_<corner>.lib` and every table, FAx1's SN arcs included, to `build/tables/<corner>/`; `--kit-index` takes the kit's index for a cell that has no grid |
 | `refine --cells INVx2,NAND2xp33` | probes the midpoint of every grid interval and writes the refined index to `benches/grids/` |
 | `net-list` | writes `benches/nets.toml`, the net list and its CI sample, from the characterised R libraries |
 | `nets-bench` | the `nets` bench under `signoff`: each net of the CI sample as a distributed net and as its pi model, printing `pi_delay_worst_pct`, then OpenSTA's calculators and ours on the same nets, printing `sta_warnings` and the calculators' errors, then each net's driver into one capacitor of its Ceff1, printing `ceff_delay_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct`, `far_slew_shielded_worst_pct`, `kit_ceff_median_pct` and `ceff_missing`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `paths-bench` | the `paths` bench under `signoff`: each timed path of `benches/paths.toml` whole in ngspice from both launch edges and in OpenSTA on our Liberty and one SPEF a wire, then again with SDF from our Ceff calculator, printing `sta_path_error_pct`, `sdf_path_error_pct` and `paths_sta_warnings`; `--corner tt` runs it on the kit's corner outside `signoff` |
 | `synth-bench` | the `synth` bench under `signoff`: Yosys maps each design under `synth/` onto our Liberty of every corner and OpenSTA reads the mapped netlists, printing the cells of each design, `unmapped_cells` and `synth_sta_warnings`; `--corner tt` maps onto `build/lib/tt/` alone |
-| `ceff CONFIG` | our Ceff calculator on each net of a configuration's sample, on our Liberty of its corner: the pi values, Ceff1, Ceff2, both iteration counts, the driver and far-end delay and slew and the Elmore delay; exit 1 when a net gets no figure |
+| `ceff CONFIG` | our Ceff calculator on each net of a configuration's sample, on our tables of its corner: the pi values, Ceff1, Ceff2, both iteration counts, the driver and far-end delay and slew and the Elmore delay; exit 1 when a net gets no figure |
 | `nets CONFIG` | runs the net decks of a configuration (`benches/configs/*.toml`) and writes its result set under `build/results/` |
 | `drift REF CAND` | the drift table of a candidate against a reference, each a stored result set or a configuration; exit 1 when a row is flagged, 2 when the comparison cannot run |
 | `drift-bench` | the `drift` bench under `signoff`: an identical and a reordered candidate against the reference from signoff's files, and the committed sets of `tests/cases/drift/`, printing `identical_flags`, `reordered_flags`, `up_flags`, `down_flags`, `wrong_net_flags`, `short_flags` and `corner_mismatches`; `--corner tt` runs it on the kit's corner outside `signoff` |
@@ -47,6 +47,7 @@ Everything a run makes goes under `build/` in the project folder, the one that h
 | `build/inputs/` | the copy of every card, cell netlist and OSDI binary that a deck includes, named by its hash |
 | `build/run/` | one run folder a worker |
 | `build/lib/` | the Liberty of each corner and `characterization.json` |
+| `build/tables/` | every table of each corner in a Liberty file, FAx1's SN arcs included, which the `nets` bench, `net-list`, `ceff` and the result sets read, since their nets load both outputs of FAx1 alike |
 
 A record that does not read, or whose key or payload hash disagrees with its file name, stops the run with exit 2 and names the file. `urban-pi cache --check` lists every such record and every failed deck's record, and `urban-pi cache --drop KEY` removes one, so that its deck runs again. A failure whose cause is the machine (no space left, a file ngspice could not open, a model that did not load, an option that ngspice did not take) is never cached, and names its cause. A failed run writes no Liberty and no summary, so the outputs of the last good run stay in `build/lib/`.
 
@@ -81,7 +82,7 @@ The cost and accuracy figures are in `reports/characterization.md`, which names 
 
 `reports/ceff.md` gives the Ceff figures of the `nets` bench, the iteration counts and the split of the driver-delay error, and names its run. `reports/ceff_study.md`, from `benches/ceff_study.py`, compares the nearest source, the slope source with one Ceff and our two-Ceff method on the distributed nets of a clean CI run, and names that run.
 
-`libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample. `signoff` holds it equal to the rebuilt one.
+`libs/urban_pi_R_tt.lib` is the R library at tt as CI builds it, a generated file kept as a sample, and `tests/cases/tables/urban_pi_R_tt.lib` holds the tables of the same run for the tests of the benches. `signoff` holds each equal to the rebuilt one.
 
 ## Notes
 

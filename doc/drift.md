@@ -9,7 +9,7 @@ A configuration is a TOML file. Every key but `options` is required, and an unkn
 | Key | Meaning |
 |---|---|
 | `name` | label of the configuration and first part of its result-set name, letters, digits and `_` |
-| `flavour`, `corner` | R, L or SL, and tt, ff or ss, which choose the kit's cells, Liberty thresholds and our Liberty |
+| `flavour`, `corner` | R, L or SL, and tt, ff or ss, which choose the kit's cells, Liberty thresholds and our tables |
 | `temp`, `vdd` | simulation temperature (C) and supply (V) |
 | `include` | model files in the order they are included, each a path or `{ path = "...", sha256 = "..." }` |
 | `options` | `.options` values such as `reltol = 1e-4` or `method = "gear"` |
@@ -32,9 +32,9 @@ An edit sets the `nfin` of one transistor of a kit cell. BSIM-CMG takes a fracti
 
 ## Result sets
 
-`urban-pi nets CONFIG` plans the nets of the sample as the nets bench does, runs the receiver's pin capacitance, the operating points and the distributed net decks, and reads from the cache every deck it has run before. The pi decks are not run. For each net and arc the set holds, from ngspice, the driver delay and slew, the far-end delay and slew and the peak supply current. Beside them it holds Ceff and the driver and far-end figures of our calculator on our Liberty of the configuration's corner, or the calculator's reason for giving none. Our Liberty is read from `build/lib/<corner>/`, and a run without it is an error.
+`urban-pi nets CONFIG` plans the nets of the sample as the nets bench does, runs the receiver's pin capacitance, the operating points and the distributed net decks, and reads from the cache every deck it has run before. The pi decks are not run. For each net and arc the set holds, from ngspice, the driver delay and slew, the far-end delay and slew and the peak supply current. Beside them it holds Ceff and the driver and far-end figures of our calculator on our tables of the configuration's corner, or the calculator's reason for giving none. The tables are read from `build/tables/<corner>/`, and a run without them is an error.
 
-A set is written to `build/results/<name>-<hash>.json`. The hash covers the sorted cache keys of all its decks, which in turn cover every file a deck reaches, the OSDI binary, the ngspice version, the measuring code and the request of each deck. It also covers the SHA-256 of the configuration file, of our Liberty and of the code that makes the set's figures out of the records, our calculator's included, which no cache key covers.
+A set is written to `build/results/<name>-<hash>.json`. The hash covers the sorted cache keys of all its decks, which in turn cover every file a deck reaches, the OSDI binary, the ngspice version, the measuring code and the request of each deck. It also covers the SHA-256 of the configuration file, of our tables and of the code that makes the set's figures out of the records, our calculator's included, which no cache key covers.
 
 - A set stores what its name covers under `inputs`, each file by its name.
 - A set records under `cards` every file its decks reached that is one of the kit's three model cards, with that card's corner.

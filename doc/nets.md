@@ -35,7 +35,7 @@ A length that is not a positive whole number of segments is refused.
 
 The list holds every series of every driver on every wire at 50, 100, 250, 500 and 1000 um, where the net's total capacitance with the receiver pin stays within the driver's `max_capacitance` in the kit's Liberty. The generator takes the largest INVx2 pin capacitance of our three R libraries for that sum. The weak cells (23.04 fF) thus reach 100 um of every wire, FAx1 (46.08 fF) 250 um of thin wire and 100 um of the others, and BUFx4 (184.32 fF) 1000 um of thin and thick wire and 500 um of dual-rail wire.
 
-The CI sample takes each driver's first input, its longest thin and its longest thick net, and both edges. For each net it takes the side state whose arc in our tt Liberty has the largest delay at 20 ps and the net's total capacitance. FAx1 contributes its CON and its SN nets, which makes 28 nets. BUFx4's longest thin net is the 1000 um net that shows resistive shielding.
+The CI sample takes each driver's first input, its longest thin and its longest thick net, and both edges. For each net it takes the side state whose arc in our tt tables (`build/tables/tt/`) has the largest delay at 20 ps and the net's total capacitance. FAx1 contributes its CON and its SN nets, which makes 28 nets. BUFx4's longest thin net is the 1000 um net that shows resistive shielding.
 
 Every net of the list is checked before any net deck runs. Only the receiver's pin-capacitance deck runs first, since the limit check needs its value. A name given twice, a name that does not parse, a side state that does not sensitise the arc, and a net over its driver's `max_capacitance` stop the run with the net named.
 
@@ -126,7 +126,7 @@ The figures of the last clean run are in `reports/nets.md`, which names that run
 
 ## The full net set
 
-`benches/nets_full.py` runs every net of the net list, not only the CI sample, through the machinery of the nets bench in each flavour and corner, outside CI. ngspice simulates the distributed net and its pi model, and our calculator solves each net on our Liberty and on the kit's. OpenSTA and the lumped decks are left out there. A net that fails keeps its reason, and the rest of its group runs again in halves, so one failed deck costs one net. `benches/nets_full_report.py` writes `reports/nets_full.md` and one histogram a flavour, and prints a pending row for each net past a bound.
+`benches/nets_full.py` runs every net of the net list, not only the CI sample, through the machinery of the nets bench in each flavour and corner, outside CI. ngspice simulates the distributed net and its pi model, and our calculator solves each net on our tables and on the kit's Liberty. OpenSTA and the lumped decks are left out there. A net that fails keeps its reason, and the rest of its group runs again in halves, so one failed deck costs one net. `benches/nets_full_report.py` writes `reports/nets_full.md` and one histogram a flavour, and prints a pending row for each net past a bound.
 
 Its run at commits d2a5559 (R) and a581c46 (L and SL) ran the 556 nets in R, L and SL at tt, ff and ss, about 5060 CPU-s of ngspice in all. The kit's `max_capacitance` of the L and SL drivers equals R's, so no net was refused.
 

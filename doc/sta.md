@@ -1,6 +1,6 @@
 # OpenSTA beside ngspice
 
-Each net of the CI sample is also timed by OpenSTA 3.1, so that its delay calculators stand beside ngspice and our own calculator. The nets bench does this after the distributed nets have run, at every corner, once on our Liberty of the corner and once on the kit's.
+Each net of the CI sample is also timed by OpenSTA 3.1, so that its delay calculators stand beside ngspice and our own calculator. The nets bench does this after the distributed nets have run, at every corner, once on our tables of the corner and once on the kit's. Our tables (`build/tables/`) are the written Liberty with the arcs into FAx1's SN, which the bench's SN nets need and the written Liberty leaves out.
 
 ## Files
 
