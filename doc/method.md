@@ -46,18 +46,20 @@ Both outputs of FAx1 carry the point's load while either is timed, as the kit's 
 
 With the other output open, the SN arcs in which CON switches lay 15.3 to 16.5 % below the kit's tables at the median. The open SN output also explains the worst on-grid CON slew error of that run, 5.3 % at the first point above, where signoff's ngspice with SN loaded gives 33.28 ps. `reports/characterization.md` gives the median of each arc group and the worst on-grid slew error for the run with the other output open and for the latest run.
 
-Our SN tables therefore hold only where CON carries about SN's load. `test_sn_table_holds_whatever_con_drives` in `tests/test_characterize.py` runs SN from A rising, B high and CI low at tt, 20 ps and 2.88 fF, with CON at three loads. The figures below are from its run on commit 2ef6d0a.
+Our SN tables therefore hold only where CON carries about SN's load. `test_sn_table_holds_whatever_con_drives` in `tests/test_characterize.py` runs SN from each input at tt, 20 ps and 2.88 fF, in a side state where CON switches too, with CON open, at SN's load and at 28.8 fF. It takes our table's entry from the characterisation's own deck of the point. With CON at SN's load, ngspice gives that entry. The figures below are from its run on commit 1da1ef8.
 
-| Load on CON | ngspice | Our table | Error |
-|---|---|---|---|
-| open | 47.42 ps | 76.77 ps | +61.9 % |
-| 2.88 fF, SN's load | 76.77 ps | 76.77 ps | 0.0 % |
-| 28.8 fF | 286.17 ps | 76.77 ps | -73.2 % |
+| Arc | Our table | CON open | Error | 28.8 fF on CON | Error |
+|---|---|---|---|---|---|
+| A rising, B high, CI low | 76.77 ps | 47.42 ps | +61.9 % | 286.17 ps | -73.2 % |
+| B rising, A high, CI low | 79.09 ps | 49.46 ps | +59.9 % | 288.94 ps | -72.6 % |
+| CI rising, A high, B low | 80.17 ps | 48.83 ps | +64.2 % | 295.30 ps | -72.9 % |
 
-So a path whose CON drives more than its SN is timed fast on our Liberty, and the open and heavy cases stand on the pending list as misses. Liberty has two usual forms that carry CON's load into SN, and OpenSTA 3.1 follows only the one that it warns on. `tests/test_related_output.py` shows both on a made-up cell.
+We therefore leave every arc into SN out of the written Liberty, in every flavour and corner, since no Liberty form that OpenSTA 3.1 reads without a warning carries CON's load into SN. `tests/test_related_output.py` shows the two usual forms on a made-up cell.
 
 - A `related_output_pin` table with a `related_out_total_output_net_capacitance` axis reads without a warning, but OpenSTA looks it up at a related-output load of zero whatever CON drives.
 - A timing group from CON to SN, the kit's form, is followed through CON's own delay and slew, and OpenSTA prints Warning 1212 on it at every read.
+
+SN keeps its pin, function and `max_capacitance`, and CON keeps all its arcs. The SN arcs stay in `build/tables/` for the benches whose nets load both outputs of FAx1 alike, and they stand on `signoff/pending` as `left_out:` rows with the errors above. `LEFT_OUT` in `urban_pi/characterize.py` names the outputs that the written Liberty leaves out.
 
 ## Measurement
 
@@ -66,6 +68,8 @@ So a path whose CON drives more than its SN is timed fast on our Liberty, and th
 Pin capacitance is the charge that an ideal source delivers into the pin over a 20 ps rise and then a fall, divided by the supply (`urban_pi/decks/pincap.sp`, built and measured by `urban_pi/testbench/pincap.py`). The other inputs sit in the first side state that lets the output switch, and the outputs are unloaded. The same deck with an ideal 0.5 fF capacitor in place of the cell measures 0.5 fF within 0.5 % in both edges (`tests/test_characterize.py`).
 
 ## Liberty
+
+Characterisation writes each flavour and corner twice. The Liberty under `build/lib/<corner>/` is the one that users, signoff, the timed paths and the mapped designs read. The file under `build/tables/<corner>/` holds every table in the same form, with the arcs that the Liberty leaves out (section The other output of FAx1).
 
 Each side state becomes a `when` arc. A default arc per input, output and sense holds, at every point, the delay of the slowest side state and that state's slew, so the default arc is never optimistic. A cell with no side pins has only the default arc. `capacitance` is the mean of the rise and fall values.
 
