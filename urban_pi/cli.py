@@ -239,9 +239,11 @@ def characterize_command(arguments):
                "decks_simulated": runner.simulated, "decks_cached": runner.cached, "cells": summary,
                "grids": str(grid_root) if grid_root else None, "kit_index": kit_indexed}
 
+    thresholds = {setting: kit_access.thresholds(*setting) for setting in models}
+
     def library_writer(flavour, corner_name, cells):
         return lambda path: liberty.write_library(path, f"urban_pi_{flavour}_{corner_name}", kit.corner(corner_name),
-                                                  kit_access.thresholds(flavour, corner_name), cells)
+                                                  thresholds[(flavour, corner_name)], cells)
 
     written = [(liberty.written_path(build, flavour, corner_name),
                 library_writer(flavour, corner_name, [characterize.written(model) for model in cells]))

@@ -2,7 +2,7 @@
 
 urban-pi tells a timing engineer which wire-loaded delays of the ASAP7 cells moved, and by how much, when the model cards, the ngspice options or the corner change. It characterises driver cells in ngspice 45 with the kit's BSIM-CMG models (loaded through `bsimcmg.osdi`), writes our own NLDM Liberty and reduces RC nets to pi models. Our two-Ceff calculator runs beside OpenSTA's on the nets bench, where ngspice of the distributed nets holds it to its bounds, and writes SDF of the timed paths.
 
-What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) and INVx2 and NAND2xp33 of the L and SL flavours are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The written Liberty holds every arc of these cells except the arcs into FAx1's SN. SN waits for CON, and no Liberty form that OpenSTA reads without a warning carries the load on CON into SN, so those arcs are left out and stand on `signoff/pending` as `left_out:` rows (`doc/method.md`, section The other output of FAx1). `make full` builds and signs off the eight cells in all three flavours outside CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet stands in `signoff/pending`.
+What is built so far is the characterisation path and the first half of the wire path. The characterisation path has kit access, deck templates, the ngspice runner and its cache, the raw-file reader, measurement, table lookup, grid refinement and the Liberty writer. The eight cells of the R flavour (the six drivers, the INVx2 receiver and the CKINVDCx20 sweep source) and INVx2 and NAND2xp33 of the L and SL flavours are characterised at tt, ff and ss in every side state, and `signoff` judges them in CI. The written Liberty holds every arc of these cells except the arcs into FAx1's SN. SN waits for CON, and no Liberty form that OpenSTA reads without a warning carries the load on CON into SN, so those arcs are left out and stand on `signoff/pending` as `left_out:` rows (Characterisation method, section The other output of FAx1). `make full` builds and signs off the eight cells in all three flavours outside CI. The wire path has the segment chains of the dual-rail routing paper's Table I, the net list, the pi reduction, and the net and pi decks that the `nets` bench runs under `signoff`, with SPEF of every net, OpenSTA's delay calculators beside ours, and our two-Ceff calculator held to ngspice of the distributed nets. Timed paths are simulated whole and timed by OpenSTA with SPEF and with SDF from our calculator, and Yosys maps two small designs onto our Liberty. The regression bench runs configurations, each a choice of model cards, ngspice options, temperature, supply and device edits, into result sets and prints the drift table between two of them. Everything not built yet stands in `signoff/pending`.
 
 ## Commands
 
